@@ -1,0 +1,337 @@
+use crate::geom::Nm;
+
+/// The SKY130 layers we draw, by GDS layer and datatype.
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord)]
+pub enum Layer {
+    Nwell,
+    Diff,
+    Tap,
+    Poly,
+    Licon1,
+    Li1,
+    Mcon,
+    Met1,
+    Via,
+    Met2,
+    Via2,
+    Met3,
+    Via3,
+    Met4,
+    Nsdm,
+    Psdm,
+    Npc,
+    Capm,
+    /// URPM, the 2 kOhm/sq implant of res_xhigh_po.
+    Urpm,
+    /// poly.res, the body of a poly resistor.
+    PolyRes,
+    Li1Label,
+    Li1Pin,
+    Met1Label,
+    Met1Pin,
+    Met2Label,
+    Met2Pin,
+    Met3Label,
+    Met3Pin,
+    Met4Label,
+    Met4Pin,
+    Boundary,
+}
+
+impl Layer {
+    pub fn gds(self) -> (i16, i16) {
+        use Layer::*;
+        match self {
+            Nwell => (64, 20),
+            Diff => (65, 20),
+            Tap => (65, 44),
+            Poly => (66, 20),
+            Licon1 => (66, 44),
+            Li1 => (67, 20),
+            Mcon => (67, 44),
+            Met1 => (68, 20),
+            Via => (68, 44),
+            Met2 => (69, 20),
+            Via2 => (69, 44),
+            Met3 => (70, 20),
+            Via3 => (70, 44),
+            Met4 => (71, 20),
+            Nsdm => (93, 44),
+            Psdm => (94, 20),
+            Npc => (95, 20),
+            Capm => (89, 44),
+            Urpm => (79, 20),
+            PolyRes => (66, 13),
+            Li1Label => (67, 5),
+            Li1Pin => (67, 16),
+            Met1Label => (68, 5),
+            Met1Pin => (68, 16),
+            Met2Label => (69, 5),
+            Met2Pin => (69, 16),
+            Met3Label => (70, 5),
+            Met3Pin => (70, 16),
+            Met4Label => (71, 5),
+            Met4Pin => (71, 16),
+            Boundary => (235, 4),
+        }
+    }
+
+    /// Routing layers from li1 up, in order.
+    pub const CONDUCTORS: [Layer; 5] = [Layer::Li1, Layer::Met1, Layer::Met2, Layer::Met3, Layer::Met4];
+
+    pub fn is_conductor(self) -> bool {
+        Self::CONDUCTORS.contains(&self)
+    }
+
+    /// Position in CONDUCTORS.
+    pub fn level(self) -> Option<usize> {
+        Self::CONDUCTORS.iter().position(|&layer| layer == self)
+    }
+
+    pub fn pin(self) -> Option<Layer> {
+        use Layer::*;
+        match self {
+            Li1 => Some(Li1Pin),
+            Met1 => Some(Met1Pin),
+            Met2 => Some(Met2Pin),
+            Met3 => Some(Met3Pin),
+            Met4 => Some(Met4Pin),
+            _ => None,
+        }
+    }
+
+    pub fn label(self) -> Option<Layer> {
+        use Layer::*;
+        match self {
+            Li1 => Some(Li1Label),
+            Met1 => Some(Met1Label),
+            Met2 => Some(Met2Label),
+            Met3 => Some(Met3Label),
+            Met4 => Some(Met4Label),
+            _ => None,
+        }
+    }
+
+    /// Minimum width of a drawn conductor.
+    pub fn min_width(self) -> Option<Nm> {
+        use Layer::*;
+        match self {
+            Li1 => Some(LI_WIDTH),
+            Met1 => Some(MET1_WIDTH),
+            Met2 => Some(MET2_WIDTH),
+            Met3 => Some(MET3_WIDTH),
+            Met4 => Some(MET4_WIDTH),
+            Poly => Some(POLY_WIDTH),
+            _ => None,
+        }
+    }
+
+    pub fn min_spacing(self) -> Option<Nm> {
+        use Layer::*;
+        match self {
+            Li1 => Some(LI_SPACE),
+            Met1 => Some(MET1_SPACE),
+            Met2 => Some(MET2_SPACE),
+            Met3 => Some(MET3_SPACE),
+            Met4 => Some(MET4_SPACE),
+            Poly => Some(POLY_SPACE),
+            _ => None,
+        }
+    }
+
+    /// Minimum area in nm^2.
+    pub fn min_area(self) -> Option<i128> {
+        use Layer::*;
+        match self {
+            Li1 => Some(LI_AREA),
+            Met1 => Some(MET1_AREA),
+            Met2 => Some(MET2_AREA),
+            Met3 => Some(MET3_AREA),
+            Met4 => Some(MET4_AREA),
+            _ => None,
+        }
+    }
+}
+
+/// One cut level between two conductors: cut size and spacing, and the
+/// enclosure by the conductor below and above. The enclosures are the larger
+/// of each pair of rules (all sides, two opposite sides), applied on all sides.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub struct CutRule {
+    pub cut: Layer,
+    pub below: Layer,
+    pub above: Layer,
+    pub size: Nm,
+    pub space: Nm,
+    pub below_enclosure: Nm,
+    pub above_enclosure: Nm,
+}
+
+pub const CUTS: [CutRule; 4] = [
+    CutRule {
+        cut: Layer::Mcon,
+        below: Layer::Li1,
+        above: Layer::Met1,
+        size: MCON_SIZE,
+        space: MCON_SPACE,
+        below_enclosure: 0,
+        above_enclosure: MET1_MCON_ENCLOSURE_END,
+    },
+    CutRule {
+        cut: Layer::Via,
+        below: Layer::Met1,
+        above: Layer::Met2,
+        size: VIA_SIZE,
+        space: VIA_SPACE,
+        below_enclosure: MET1_VIA_ENCLOSURE_END,
+        above_enclosure: MET2_VIA_ENCLOSURE_END,
+    },
+    CutRule {
+        cut: Layer::Via2,
+        below: Layer::Met2,
+        above: Layer::Met3,
+        size: VIA2_SIZE,
+        space: VIA2_SPACE,
+        below_enclosure: MET2_VIA2_ENCLOSURE_END,
+        above_enclosure: MET3_VIA2_ENCLOSURE,
+    },
+    CutRule {
+        cut: Layer::Via3,
+        below: Layer::Met3,
+        above: Layer::Met4,
+        size: VIA3_SIZE,
+        space: VIA3_SPACE,
+        below_enclosure: MET3_VIA3_ENCLOSURE_END,
+        above_enclosure: MET4_VIA3_ENCLOSURE,
+    },
+];
+
+/// The cut level whose lower conductor is below.
+pub fn cut_above(below: Layer) -> Option<&'static CutRule> {
+    CUTS.iter().find(|rule| rule.below == below)
+}
+
+/// Manufacturing grid (x.1b).
+pub const GRID: Nm = 5;
+
+// Wells and implants
+pub const NWELL_WIDTH: Nm = 840; // nwell.1
+pub const NWELL_SPACE: Nm = 1270; // nwell.2a
+pub const NWELL_PDIFF_ENCLOSURE: Nm = 180; // diff/tap.8
+pub const NWELL_NTAP_ENCLOSURE: Nm = 180; // diff/tap.10
+pub const NWELL_NDIFF_SPACE: Nm = 340; // diff/tap.9
+pub const NWELL_PTAP_SPACE: Nm = 130; // diff/tap.11
+pub const SDM_WIDTH: Nm = 380; // nsdm.2, psdm.2
+pub const SDM_SPACE: Nm = 380; // nsdm.1, psdm.1
+pub const SDM_DIFF_ENCLOSURE: Nm = 125; // nsd.5a, psd.5a
+
+// Diffusion and tap
+pub const DIFF_WIDTH: Nm = 150; // difftap.1
+pub const DIFF_SPACE: Nm = 270; // difftap.3
+pub const TAP_AREA: i128 = 70_110 * 1000; // nsd.10b, psd.10b, in nm^2
+
+// Poly
+pub const POLY_WIDTH: Nm = 150; // poly.1a
+pub const POLY_SPACE: Nm = 210; // poly.2
+pub const POLY_DIFF_SPACE: Nm = 75; // poly.4
+pub const POLY_TAP_SPACE: Nm = 55; // poly.5
+pub const DIFF_GATE_EXTENSION: Nm = 250; // poly.7
+pub const POLY_GATE_EXTENSION: Nm = 130; // poly.8
+
+// Transistors
+pub const MOS_MIN_W: Nm = 420; // diff/tap.2
+pub const MOS_MIN_L: Nm = 150; // poly.1a
+
+// Local interconnect contact
+pub const LICON_SIZE: Nm = 170; // licon.1
+pub const LICON_SPACE: Nm = 170; // licon.2
+pub const DIFF_LICON_ENCLOSURE: Nm = 40; // licon.5a
+pub const DIFF_LICON_ENCLOSURE_END: Nm = 60; // licon.5c
+pub const TAP_LICON_ENCLOSURE_END: Nm = 120; // licon.7
+pub const POLY_LICON_ENCLOSURE: Nm = 50; // licon.8
+pub const POLY_LICON_ENCLOSURE_END: Nm = 80; // licon.8a
+pub const LICON_GATE_SPACE: Nm = 55; // licon.11
+pub const POLY_LICON_DIFF_SPACE: Nm = 190; // licon.14
+pub const POLY_LICON_PDIFF_SPACE: Nm = 235; // licon.9 with psdm.5a
+pub const NPC_LICON_ENCLOSURE: Nm = 100; // npc.4
+pub const NPC_DIFF_LICON_SPACE: Nm = 90; // licon.4
+pub const NPC_WIDTH: Nm = 270; // npc.1
+pub const NPC_SPACE: Nm = 270; // npc.2
+
+// Local interconnect
+pub const LI_WIDTH: Nm = 170; // li.1
+pub const LI_SPACE: Nm = 170; // li.3
+pub const LI_LICON_ENCLOSURE_END: Nm = 80; // li.5
+pub const LI_AREA: i128 = 56_100 * 1000; // li.6, in nm^2
+
+// Metal 1 and mcon
+pub const MCON_SIZE: Nm = 170; // ct.1
+pub const MCON_SPACE: Nm = 190; // ct.2
+pub const MET1_MCON_ENCLOSURE: Nm = 30; // m1.4
+pub const MET1_MCON_ENCLOSURE_END: Nm = 60; // m1.5
+pub const MET1_WIDTH: Nm = 140; // m1.1
+pub const MET1_SPACE: Nm = 140; // m1.2
+pub const MET1_AREA: i128 = 83_000 * 1000; // m1.6, in nm^2
+
+// Via and metal 2
+pub const VIA_SIZE: Nm = 150; // via.1a
+pub const VIA_SPACE: Nm = 170; // via.2
+pub const MET1_VIA_ENCLOSURE: Nm = 55; // via.4a
+pub const MET1_VIA_ENCLOSURE_END: Nm = 85; // via.5a
+pub const MET2_VIA_ENCLOSURE: Nm = 55; // m2.4
+pub const MET2_VIA_ENCLOSURE_END: Nm = 85; // m2.5
+pub const MET2_WIDTH: Nm = 140; // m2.1
+pub const MET2_SPACE: Nm = 140; // m2.2
+pub const MET2_AREA: i128 = 67_600 * 1000; // m2.6, in nm^2
+
+// Via2 and metal 3
+pub const VIA2_SIZE: Nm = 200; // via2.1a
+pub const VIA2_SPACE: Nm = 200; // via2.2
+pub const MET2_VIA2_ENCLOSURE: Nm = 40; // via2.4
+pub const MET2_VIA2_ENCLOSURE_END: Nm = 85; // via2.5
+pub const MET3_VIA2_ENCLOSURE: Nm = 65; // m3.4
+pub const MET3_WIDTH: Nm = 300; // m3.1
+pub const MET3_SPACE: Nm = 300; // m3.2
+pub const MET3_AREA: i128 = 240_000 * 1000; // m3.6, in nm^2
+
+// Via3 and metal 4
+pub const VIA3_SIZE: Nm = 200; // via3.1
+pub const VIA3_SPACE: Nm = 200; // via3.2
+pub const MET3_VIA3_ENCLOSURE: Nm = 60; // via3.4
+pub const MET3_VIA3_ENCLOSURE_END: Nm = 90; // via3.5
+pub const MET4_VIA3_ENCLOSURE: Nm = 65; // m4.3
+pub const MET4_WIDTH: Nm = 300; // m4.1
+pub const MET4_SPACE: Nm = 300; // m4.2
+pub const MET4_AREA: i128 = 240_000 * 1000; // m4.4a, in nm^2
+
+/// Metal wider than this keeps the wide spacing (m1.3ab to m4.5ab).
+pub const WIDE_METAL: Nm = 3000;
+pub const WIDE_MET12_SPACE: Nm = 280;
+pub const WIDE_MET34_SPACE: Nm = 400;
+
+// MIM capacitor, capm over met3
+pub const CAPM_WIDTH: Nm = 1000; // capm.1
+pub const CAPM_SPACE: Nm = 840; // capm.2a
+pub const MET3_CAPM_ENCLOSURE: Nm = 140; // capm.3
+pub const CAPM_VIA3_ENCLOSURE: Nm = 140; // capm.4
+pub const CAPM_VIA3_SPACE: Nm = 140; // capm.5
+/// Magic asks for 1.34 um from a MIM to unrelated met3, more than capm.11.
+pub const CAPM_MET3_SPACE: Nm = 1340;
+pub const BOTTOM_PLATE_SPACE: Nm = 1200; // capm.2b
+
+// res_xhigh_po
+pub const XHIGH_PO_WIDTH: Nm = 1410;
+/// Poly head past the body: Magic wants the contact region to reach 2.16 um
+/// past the resistor, and it takes back 0.08 um of poly.res for the contact.
+pub const XHIGH_PO_HEAD: Nm = 2080;
+pub const XHIGH_PO_SLOT_WIDTH: Nm = 190; // licon.1b
+pub const XHIGH_PO_SLOT_LENGTH: Nm = 2000; // licon.1c
+pub const XHIGH_PO_SLOT_SPACE: Nm = 520;
+pub const XHIGH_PO_SLOT_ENCLOSURE: Nm = 80;
+pub const URPM_POLY_ENCLOSURE: Nm = 200; // rpm.3
+pub const PSDM_RES_ENCLOSURE: Nm = 110;
+pub const NPC_RES_ENCLOSURE: Nm = 95;
+pub const URPM_WIDTH: Nm = 1270; // urpm.1a
+pub const RES_DIFF_SPACE: Nm = 480; // poly.9
+/// Precision resistor to N+ diffusion, rpm.3 + rpm.6 + nsd.5a.
+pub const RES_NDIFF_SPACE: Nm = 525;

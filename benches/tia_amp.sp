@@ -1,0 +1,51 @@
+* tia_amp open-loop gain, phase margin, input noise and supply current
+
+* supply and PTAT bias
+* The bias is kT/q ln 8 over a res_xhigh_po, as the PTAT core will make it, scaled to
+* ibias_nom at tt and 27 C. irnom is the current of the sense resistor there.
+.param ibias_nom = 1u
+.param irnom = 6.959655u
+vdd vdd 0 {vdd}
+vsense rsense 0 1
+xrsense rsense 0 0 sky130_fd_pr__res_xhigh_po_1p41 l=100
+bibias vdd ibias i = {ibias_nom/irnom}*(temper+273.15)/300.15*(-i(vsense))
+
+* references, PTAT as in the block
+bvrefi vrefi 0 v = 0.2*(temper+273.15)/300.15
+bvcm vcm 0 v = 0.6*(temper+273.15)/300.15
+
+* open loop at DC bias
+* A slow ideal servo holds out at vcm through inn. Its filter has no effect above a
+* nanohertz, so the AC and noise runs see the open-loop amplifier.
+einp inp 0 vrefi 0 1
+vac inp_ac inp dc 0 ac 1
+eservo error 0 out vcm 1
+rservo error filtered 1g
+cservo filtered 0 1
+einn inn 0 vol = 'v(vrefi) + v(filtered)'
+cload out 0 10p
+
+xdut inp_ac inn out ibias vdd 0 tia_amp
+
+.control
+op
+let supply_ua = -i(vdd)*1e6
+echo "supply_ua = $&supply_ua"
+
+ac dec 40 1 1e9
+let gain = db(v(out))
+let phase = 180*cph(v(out))/pi
+meas ac gain_db find gain at=1
+meas ac unity when gain=0
+meas ac phase_unity find phase when gain=0
+let ugbw_mhz = unity/1e6
+let phase_margin_deg = 180 + phase_unity
+echo "ugbw_mhz = $&ugbw_mhz"
+echo "phase_margin_deg = $&phase_margin_deg"
+
+noise v(out) vac lin 1 16e3 16e3
+setplot noise1
+let noise_nv = inoise_spectrum*1e9
+echo "noise_nv = $&noise_nv"
+.endc
+.end
