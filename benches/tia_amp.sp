@@ -1,14 +1,12 @@
 * tia_amp open-loop gain, phase margin, input noise and supply current
 
 * supply and PTAT bias
-* The bias is kT/q ln 8 over a res_xhigh_po, as the PTAT core will make it, scaled to
-* ibias_nom at tt and 27 C. irnom is the current of the sense resistor there.
+* The PTAT core gives 0.58 of its nominal current at slow_cold (-40 C) and 1.63 at
+* fast_hot (85 C). Each locked corner has its own temperature, so the factor is the
+* parabola through those three points.
 .param ibias_nom = 1u
-.param irnom = 6.959655u
 vdd vdd 0 {vdd}
-vsense rsense 0 1
-xrsense rsense 0 0 sky130_fd_pr__res_xhigh_po_1p41 l=100
-bibias vdd ibias i = {ibias_nom/irnom}*(temper+273.15)/300.15*(-i(vsense))
+bibias vdd ibias i = {ibias_nom}*(0.58*(temper-27)*(temper-85)/(67*125) - (temper+40)*(temper-85)/(67*58) + 1.63*(temper+40)*(temper-27)/(125*58))
 
 * references, PTAT as in the block
 bvrefi vrefi 0 v = 0.2*(temper+273.15)/300.15

@@ -149,7 +149,8 @@ pub fn build(design: &Path, folder: &Path) -> Result<(), String> {
     std::fs::create_dir_all(&spice_folder).map_err(|error| format!("{}: {error}", spice_folder.display()))?;
     let path = spice_folder.join("tia_amp.spice");
     std::fs::write(&path, spice).map_err(|error| format!("{}: {error}", path.display()))?;
-    Ok(())
+    let cell = crate::layout::tia_amp::draw(&list, &PORTS);
+    crate::gds::write(&[cell], &folder.join("gds").join("tia_amp.gds"))
 }
 
 #[cfg(test)]

@@ -2,7 +2,7 @@ use std::path::PathBuf;
 use std::process::ExitCode;
 
 fn usage() -> ExitCode {
-    eprintln!("usage: legar build DESIGN OUTDIR | legar prims OUTDIR");
+    eprintln!("usage: legar build DESIGN OUTDIR");
     ExitCode::from(2)
 }
 
@@ -10,7 +10,6 @@ fn main() -> ExitCode {
     let args: Vec<String> = std::env::args().skip(1).collect();
     let result = match args.first().map(String::as_str) {
         Some("build") if args.len() == 3 => legar::amp::build(&PathBuf::from(&args[1]), &PathBuf::from(&args[2])),
-        Some("prims") if args.len() == 2 => legar::layout::test_cells::write_all(&PathBuf::from(&args[1])),
         _ => return usage(),
     };
     match result {

@@ -1,1 +1,8 @@
-pub mod test_cells;
+pub mod mim;
+pub mod mos;
+pub mod resistor;
+pub mod ring;
+pub mod tia_amp;
+pub mod via;
+
+pub use crate::gds::Cell;

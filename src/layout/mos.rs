@@ -1,0 +1,145 @@
+use super::via::cut_array;
+use super::Cell;
+use crate::geom::{Nm, Point, Rect};
+use crate::tech::{self, Layer};
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum MosKind {
+    Nfet,
+    Pfet,
+}
+
+/// Width of a source or drain region between two gates.
+pub const SD: Nm = 290;
+/// Poly gate bar height, above the diffusion.
+pub const GATE_BAR: Nm = 350;
+/// Space from the top of the diffusion to the gate bar.
+pub const GATE_BAR_SPACE: Nm = 350;
+
+/// A transistor of n fingers of w by l on shared diffusion, gates joined by a poly bar above.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Mos {
+    pub kind: MosKind,
+    pub w: Nm,
+    pub l: Nm,
+    pub fingers: u32,
+}
+
+#[derive(Clone, Debug)]
+pub struct MosDrawn {
+    pub cell: Cell,
+    /// met1 over each source or drain region, left to right; even ones are sources
+    pub strips: Vec<Rect>,
+    /// met1 over the gate contacts
+    pub gate: Rect,
+    pub diff: Rect,
+    pub gates: Vec<Rect>,
+}
+
+impl Mos {
+    pub fn new(kind: MosKind, w: Nm, l: Nm, fingers: u32) -> Self {
+        Mos { kind, w, l, fingers }
+    }
+
+    pub fn width(&self) -> Nm {
+        self.fingers as Nm * (self.l + SD) + SD
+    }
+
+    /// Draws with the diffusion's lower left corner at origin and the gate bar at
+    /// bar_above over it, which must leave room for the tallest device in the row.
+    pub fn draw(&self, origin: Point, bar_above: Nm) -> MosDrawn {
+        assert!(bar_above >= self.w + GATE_BAR_SPACE, "gate bar too low for w = {}", self.w);
+        let mut cell = Cell::new("mos");
+        let (x0, y0) = (origin.x, origin.y);
+        let diff = Rect::new(x0, y0, x0 + self.width(), y0 + self.w);
+        cell.rect(Layer::Diff, diff);
+        let implant = match self.kind {
+            MosKind::Nfet => Layer::Nsdm,
+            MosKind::Pfet => Layer::Psdm,
+        };
+        cell.rect(implant, diff.grow(tech::SDM_DIFF_ENCLOSURE));
+
+        // gates and their bar
+        let bar_y = y0 + bar_above;
+        let mut gates = Vec::new();
+        for finger in 0..self.fingers as Nm {
+            let gx = x0 + SD + finger * (self.l + SD);
+            let gate = Rect::new(gx, y0, gx + self.l, y0 + self.w);
+            gates.push(gate);
+            cell.rect(Layer::Poly, Rect::new(gx, y0 - tech::POLY_GATE_EXTENSION, gx + self.l, bar_y + GATE_BAR));
+        }
+        let span = Rect::new(gates[0].x0, bar_y, gates[gates.len() - 1].x1, bar_y + GATE_BAR);
+        let bar = span.at_least(330, GATE_BAR);
+        cell.rect(Layer::Poly, bar);
+        let licons = cut_array(&bar.grow_xy(-tech::POLY_LICON_ENCLOSURE_END, -90), tech::LICON_SIZE, tech::LICON_SPACE);
+        let contacts = crate::geom::bounds(licons.iter()).expect("gate bar holds a contact");
+        for licon in &licons {
+            cell.rect(Layer::Licon1, *licon);
+        }
+        cell.rect(Layer::Npc, contacts.grow(tech::NPC_LICON_ENCLOSURE));
+        let li = contacts.grow_xy(tech::LI_LICON_ENCLOSURE_END, 40).at_least(330, 250);
+        cell.rect(Layer::Li1, li);
+        for mcon in cut_array(&li.grow_xy(-40, 0), tech::MCON_SIZE, tech::MCON_SPACE) {
+            cell.rect(Layer::Mcon, mcon);
+        }
+        let gate = li.grow_xy(0, 40);
+        cell.rect(Layer::Met1, gate);
+
+        // source and drain contacts
+        let mut strips = Vec::new();
+        for region in 0..=self.fingers as Nm {
+            let rx = x0 + region * (self.l + SD);
+            let column = Rect::new(rx + 60, y0 + 60, rx + SD - 60, y0 + self.w - 60);
+            let licons = cut_array(&column, tech::LICON_SIZE, tech::LICON_SPACE);
+            let contacts = crate::geom::bounds(licons.iter()).expect("diffusion holds a contact");
+            for licon in &licons {
+                cell.rect(Layer::Licon1, *licon);
+            }
+            let li = contacts.grow_xy(0, tech::LI_LICON_ENCLOSURE_END);
+            cell.rect(Layer::Li1, li);
+            let mcons = cut_array(&li, tech::MCON_SIZE, tech::MCON_SPACE);
+            let reach = crate::geom::bounds(mcons.iter()).expect("li1 strip holds an mcon");
+            for mcon in &mcons {
+                cell.rect(Layer::Mcon, *mcon);
+            }
+            let centre = rx + SD / 2;
+            let strip = Rect::new(centre - 130, reach.y0 - tech::MET1_MCON_ENCLOSURE_END, centre + 130, reach.y1 + tech::MET1_MCON_ENCLOSURE_END);
+            cell.rect(Layer::Met1, strip);
+            strips.push(strip);
+        }
+        MosDrawn { cell, strips, gate, diff, gates }
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn drawn_gate_area_is_w_times_l() {
+        let mos = Mos::new(MosKind::Pfet, 2000, 500, 3);
+        let drawn = mos.draw(Point::new(0, 0), 2000 + GATE_BAR_SPACE);
+        let channel: i128 = drawn.gates.iter().filter_map(|gate| gate.intersection(&drawn.diff)).map(|cut| cut.area()).sum();
+        assert_eq!(channel, 3 * 2000 * 500);
+        assert_eq!(drawn.strips.len(), 4);
+    }
+
+    #[test]
+    fn contacts_keep_clear_of_gates() {
+        let drawn = Mos::new(MosKind::Nfet, 1000, 150, 2).draw(Point::new(0, 0), 1400);
+        for licon in drawn.cell.on(Layer::Licon1) {
+            for gate in &drawn.gates {
+                let (dx, dy) = licon.gap(gate);
+                assert!(dx.max(dy) >= tech::LICON_GATE_SPACE, "{licon:?} {gate:?}");
+            }
+        }
+    }
+
+    #[test]
+    fn nfet_has_n_implant_and_pfet_p_implant() {
+        let n = Mos::new(MosKind::Nfet, 1000, 500, 1).draw(Point::new(0, 0), 1400);
+        let p = Mos::new(MosKind::Pfet, 1000, 500, 1).draw(Point::new(0, 0), 1400);
+        assert_eq!((n.cell.on(Layer::Nsdm).count(), n.cell.on(Layer::Psdm).count()), (1, 0));
+        assert_eq!((p.cell.on(Layer::Nsdm).count(), p.cell.on(Layer::Psdm).count()), (0, 1));
+    }
+}

@@ -1,5 +1,0 @@
-use std::path::Path;
-
-pub fn write_all(_folder: &Path) -> Result<(), String> {
-    Err("no test cells yet".into())
-}

@@ -1,0 +1,31 @@
+# Legar
+
+Legar is a Rust sizing tool and layout generator for one analog block, `ambient_tia`, an ambient-light-rejecting photodiode TIA on SKY130 at 1.8 V. The DC part of the photocurrent is cancelled through R3 by a switched-capacitor servo, so a weak 16 kHz signal can be read under full sun. Legar writes the SPICE netlists and the GDS of the block's cells from the same sizes, and `signoff` judges the result against the locked specification. Today only the amplifier cell `tia_amp` is built. Every part that is not built yet stands in `signoff/pending`.
+
+## Tools
+
+- Rust through cargo, with `RUSTUP_HOME=/root/.rustup` and `/root/.cargo/bin` on `PATH`. The GDS is written by the gds21 crate, version 0.2.0.
+- ngspice.
+- The machine's `signoff` command, which runs DRC, LVS, extraction and our testbenches on the extracted netlists.
+- `PDK_ROOT` pointing at a kit folder that holds sky130A.
+
+## Use
+
+```
+make         # build the netlists and layout of the block, then signoff run signoff/ambient_tia.toml
+make test    # build everything from source, cargo test, signoff run whole, print signoff/pending and each step's time
+```
+
+Only a last line of `SIGNOFF PASS` from `signoff` counts as signed off.
+
+## Layout of the repository
+
+| path | contents |
+|---|---|
+| designs/ | sizes and choices for the block's cells |
+| src/ | the Rust crate `legar` |
+| benches/ | ngspice testbenches |
+| signoff/ | signoff configuration, the locked limits and the pending list |
+| doc/ | design notes and the design review |
+| views/ | committed LEF, xschem symbol and netlist, rebuilt in CI (not written yet) |
+| tests/cases/ | test inputs written for this project |
