@@ -228,7 +228,7 @@ pub const SDM_DIFF_ENCLOSURE: Nm = 125; // nsd.5a, psd.5a
 // Diffusion and tap
 pub const DIFF_WIDTH: Nm = 150; // difftap.1
 pub const DIFF_SPACE: Nm = 270; // difftap.3
-pub const TAP_AREA: i128 = 70_110 * 1000; // nsd.10b, psd.10b, in nm^2
+pub const TAP_AREA: i128 = 70_110; // nsd.10b, psd.10b, in nm^2
 
 // Poly
 pub const POLY_WIDTH: Nm = 150; // poly.1a
@@ -262,7 +262,7 @@ pub const NPC_SPACE: Nm = 270; // npc.2
 pub const LI_WIDTH: Nm = 170; // li.1
 pub const LI_SPACE: Nm = 170; // li.3
 pub const LI_LICON_ENCLOSURE_END: Nm = 80; // li.5
-pub const LI_AREA: i128 = 56_100 * 1000; // li.6, in nm^2
+pub const LI_AREA: i128 = 56_100; // li.6, in nm^2
 
 // Metal 1 and mcon
 pub const MCON_SIZE: Nm = 170; // ct.1
@@ -271,7 +271,7 @@ pub const MET1_MCON_ENCLOSURE: Nm = 30; // m1.4
 pub const MET1_MCON_ENCLOSURE_END: Nm = 60; // m1.5
 pub const MET1_WIDTH: Nm = 140; // m1.1
 pub const MET1_SPACE: Nm = 140; // m1.2
-pub const MET1_AREA: i128 = 83_000 * 1000; // m1.6, in nm^2
+pub const MET1_AREA: i128 = 83_000; // m1.6, in nm^2
 
 // Via and metal 2
 pub const VIA_SIZE: Nm = 150; // via.1a
@@ -282,7 +282,7 @@ pub const MET2_VIA_ENCLOSURE: Nm = 55; // m2.4
 pub const MET2_VIA_ENCLOSURE_END: Nm = 85; // m2.5
 pub const MET2_WIDTH: Nm = 140; // m2.1
 pub const MET2_SPACE: Nm = 140; // m2.2
-pub const MET2_AREA: i128 = 67_600 * 1000; // m2.6, in nm^2
+pub const MET2_AREA: i128 = 67_600; // m2.6, in nm^2
 
 // Via2 and metal 3
 pub const VIA2_SIZE: Nm = 200; // via2.1a
@@ -292,7 +292,7 @@ pub const MET2_VIA2_ENCLOSURE_END: Nm = 85; // via2.5
 pub const MET3_VIA2_ENCLOSURE: Nm = 65; // m3.4
 pub const MET3_WIDTH: Nm = 300; // m3.1
 pub const MET3_SPACE: Nm = 300; // m3.2
-pub const MET3_AREA: i128 = 240_000 * 1000; // m3.6, in nm^2
+pub const MET3_AREA: i128 = 240_000; // m3.6, in nm^2
 
 // Via3 and metal 4
 pub const VIA3_SIZE: Nm = 200; // via3.1
@@ -302,7 +302,7 @@ pub const MET3_VIA3_ENCLOSURE_END: Nm = 90; // via3.5
 pub const MET4_VIA3_ENCLOSURE: Nm = 65; // m4.3
 pub const MET4_WIDTH: Nm = 300; // m4.1
 pub const MET4_SPACE: Nm = 300; // m4.2
-pub const MET4_AREA: i128 = 240_000 * 1000; // m4.4a, in nm^2
+pub const MET4_AREA: i128 = 240_000; // m4.4a, in nm^2
 
 /// Metal wider than this keeps the wide spacing (m1.3ab to m4.5ab).
 pub const WIDE_METAL: Nm = 3000;
