@@ -5,7 +5,7 @@ Legar is a Rust sizing tool and layout generator for one analog block, `ambient_
 ## Tools
 
 - Rust through cargo, with `RUSTUP_HOME=/root/.rustup` and `/root/.cargo/bin` on `PATH`. The GDS is written by the gds21 crate, version 0.2.0.
-- ngspice.
+- ngspice, Magic, Netgen and KLayout, which signoff calls.
 - The machine's `signoff` command, which runs DRC, LVS, extraction and our testbenches on the extracted netlists.
 - `PDK_ROOT` pointing at a kit folder that holds sky130A.
 
@@ -27,5 +27,6 @@ Only a last line of `SIGNOFF PASS` from `signoff` counts as signed off.
 | benches/ | ngspice testbenches |
 | signoff/ | signoff configuration, the locked limits and the pending list |
 | doc/ | design notes and the design review |
-| views/ | committed LEF, xschem symbol and netlist, rebuilt in CI (not written yet) |
+| views/ | committed netlist of tia_amp, held equal to the built one by signoff (LEF and symbol not written yet) |
+| tests/faults/ | planted faults, each a patch that signoff applies to a copy |
 | tests/cases/ | test inputs written for this project |
