@@ -113,9 +113,9 @@ noise      16.0 nV      26.17 nV       0.61     miss: thermal part only
 The UGBW reads higher than gm1/(2 pi Cc) because Rz (about 28 kOhm) is larger than
 1/gm6 (8.4 kOhm), so the nulling zero lies in the left half plane near 1.1 MHz and
 lifts the gain before the second pole (gm6/CL, about 1.9 MHz) pulls it down again.
-The noise estimate misses the band because it holds the thermal part alone. The
-mirror's flicker noise makes up the rest, and it stands as a pending row until its
-hand figure is worked out.
+The noise estimate misses the band because it holds the thermal part alone. We
+have not yet split the simulated noise by source, so the flicker part stands as a
+pending row until its hand figure is worked out.
 
 Figures after extraction
 ------------------------
