@@ -91,8 +91,8 @@ volt.
 * Supply. The bias source (1 uA), the turn branch (1 uA), the tail (14 uA) and the
   sink (10 uA) add up to 26 uA.
 * Noise. The thermal part referred to the input is
-  2 x 4kT x 0.7/gm1 x (1 + gm3/gm1), which gives 16.0 nV/rtHz. We have not yet
-  worked out the flicker part by hand.
+  2 x 4kT x 0.7/gm1 x (1 + gm3/gm1), which gives 16.0 nV/rtHz. The flicker part has
+  no hand estimate yet.
 
 Comparison with simulation
 --------------------------

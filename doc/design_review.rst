@@ -1,7 +1,7 @@
 Design review
 =============
 
-``ambient_tia`` is a photodiode TIA on SKY130 at 1.8 V whose DC photocurrent is cancelled through R3 by a switched-capacitor servo around A2, so that a 1 nA signal at 16 kHz can be read on 20 µA of ambient current. The plan was reviewed before any design work by working concrete cases through it at the worst corner, and every fault found is kept here with its fix and the testbench or run that covers it.
+``ambient_tia`` is a photodiode TIA on SKY130 at 1.8 V whose DC photocurrent is cancelled through R3 by a switched-capacitor servo around A2, so that a 1 nA signal at 16 kHz can be read on 20 µA of ambient current. The design review of the plan worked concrete cases through it at the worst corner before any design work, and every fault it found is kept here with its fix and the testbench or run that covers it.
 
 First review
 ------------
