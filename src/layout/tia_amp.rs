@@ -144,7 +144,10 @@ pub fn draw(devices: &[Device], ports: &[&str]) -> Cell {
     };
     let rows_x = 1000 + nets.len() as Nm * TRACK_PITCH + 2000;
     let x0 = rows_x + 4000;
-    let block = |name: &str| Block { device: find(devices, name), mos: mos_of(find(devices, name)) };
+    let block = |name: &str| {
+        let device = find(devices, name);
+        Block { device, mos: mos_of(device) }
+    };
     let mut y = 4000;
 
     // NMOS bias and sink in a p-tap ring

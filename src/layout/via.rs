@@ -103,7 +103,7 @@ mod tests {
     }
 
     #[test]
-    fn stack_from_li1_to_met3_has_two_cuts_and_three_pads() {
+    fn stack_from_li1_to_met2_has_two_cuts_and_three_pads() {
         let mut cell = Cell::new("stack");
         ViaStack::new(Layer::Li1, Layer::Met2).draw(&mut cell, Point::new(0, 0));
         assert_eq!(cell.on(Layer::Mcon).count(), 1);
