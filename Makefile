@@ -6,7 +6,10 @@ DESIGN := designs/ambient_tia.toml
 CONFIG := signoff/ambient_tia.toml
 LEGAR := target/release/legar
 
-.PHONY: all build views signoff test clean
+PDK_ROOT ?= /opt/pdk
+KIT := sky130A
+
+.PHONY: all build views signoff test clean gmid gmid-tables
 
 all: build signoff
 
@@ -29,12 +32,42 @@ test:
 	@start=$$(date +%s); \
 	$(MAKE) --no-print-directory build; \
 	now=$$(date +%s); echo "time: build $$((now - start)) s"; start=$$now; \
+	$(MAKE) --no-print-directory -j$$(nproc) gmid-tables; \
+	now=$$(date +%s); echo "time: gm/ID tables $$((now - start)) s"; start=$$now; \
 	cargo test --release --locked -q; \
 	now=$$(date +%s); echo "time: cargo test $$((now - start)) s"; start=$$now; \
 	status=0; signoff run $(CONFIG) || status=$$?; \
 	now=$$(date +%s); echo "time: signoff run $$((now - start)) s"; \
 	echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
+
+# gm/ID tables: one ngspice run for each device, process and temperature, each in
+# its own folder, so that make -j spreads them over the cores. Names end in the
+# temperature, with m for minus (nfet_01v8_ss_m40).
+GMID_TABLES := $(foreach device,nfet_01v8 pfet_01v8,$(foreach process,tt ss ff,$(foreach celsius,m40 27 85,$(device)_$(process)_$(celsius))))
+gmid_word = $(word $(1),$(subst _, ,$(2)))
+
+GMID_BUILD ?= build/gmid
+
+gmid-tables: $(GMID_TABLES:%=$(GMID_BUILD)/tables/%.csv)
+
+$(GMID_BUILD)/tables/%.csv: gmid/sweep.sp
+	@rm -rf $(GMID_BUILD)/$* && mkdir -p $(GMID_BUILD)/$* $(GMID_BUILD)/tables
+	@cd $(GMID_BUILD)/$* && OMP_NUM_THREADS=1 ngspice -b -D pdk_root=$(PDK_ROOT) -D kit=$(KIT) \
+	    -D device=$(call gmid_word,1,$*)_$(call gmid_word,2,$*) -D process=$(call gmid_word,3,$*) \
+	    -D celsius=$(subst m,-,$(call gmid_word,4,$*)) $(CURDIR)/gmid/sweep.sp > sweep.log 2>&1 || \
+	    { grep -m3 -iE 'error|not found' sweep.log >&2; echo "gmid: ngspice failed for $* with kit $(KIT)" >&2; exit 1; }
+	@if grep -E '^(Error|ERROR)|Warning from checkvalid|[Ee]rror:' $(GMID_BUILD)/$*/sweep.log; then \
+	    echo "gmid: ngspice reported an error for $*, see $(GMID_BUILD)/$*/sweep.log" >&2; exit 1; fi
+	@grep -q '^sweep done' $(GMID_BUILD)/$*/sweep.log || { echo "gmid: sweep of $* did not finish" >&2; exit 1; }
+	@cp $(GMID_BUILD)/$*/table.csv $@
+
+gmid:
+	@start=$$(date +%s); \
+	$(MAKE) --no-print-directory gmid-tables; \
+	cp $(GMID_TABLES:%=build/gmid/tables/%.csv) gmid/tables/; \
+	python3 gmid/plot.py gmid/tables doc/gmid; \
+	echo "time: gmid $$(( $$(date +%s) - start )) s"
 
 clean:
 	rm -rf build

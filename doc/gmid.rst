@@ -1,0 +1,132 @@
+gm/ID tables
+============
+
+The sizer looks transistors up in tables that ngspice sweeps from the kit's
+``sky130.lib.spice`` (``libs.tech/combined`` under ``$PDK_ROOT/sky130A``). There is one
+table for each of nfet_01v8 and pfet_01v8 at each process (tt, ss, ff) and each
+temperature (-40, 27 and 85 °C), 18 in all, in ``gmid/tables/``. A corner is always
+looked up in its own table. ss at -40 °C is the table of slow_cold and ff at 85 °C the
+table of fast_hot, and a pair that has no table is an error that names it.
+
+``make -j8 gmid`` runs ``gmid/sweep.sp`` once for every table, each in its own folder
+under ``build/gmid`` with one ngspice thread, copies the tables into ``gmid/tables`` and
+draws the plots below. On this machine (8 cores) the 18 sweeps took 40 s. CI sweeps
+again and signoff holds the new tables equal to the committed ones.
+
+Sweep
+-----
+
+Each sweep holds one finger 10 µm wide at each of the lengths 0.15, 0.25, 0.5, 1, 1.5,
+2, 3 and 4 µm, with the body on the source. VGS runs from 0 to 1.8 V in 10 mV steps at
+VDS of 0.2, 0.5, 0.9 and 1.4 V. For a pfet every voltage and current is a magnitude.
+Each bias point is one ngspice noise run at 16 kHz and 1 MHz, after which the
+operating point of every length is read.
+
+===================  =========  ====================================================
+column               unit       meaning
+===================  =========  ====================================================
+l, vds, vgs          µm, V, V   the swept point
+id_w                 A/µm       drain current over width
+gm_id                1/V        gm/ID
+gds_id               1/V        gds/ID
+vth, vdsat           V          from the model
+cgg_w, cgd_w         F/µm       gate and gate-drain capacitance, overlaps included
+ft                   Hz         gm/(2π Cgg)
+sid_thermal_16k      A²/Hz/µm   drain current noise that is not flicker, at 16 kHz
+sid_flicker_16k      A²/Hz/µm   flicker part of the drain current noise, at 16 kHz
+sid_thermal_1m       A²/Hz/µm   the same at 1 MHz
+sid_flicker_1m       A²/Hz/µm   the same at 1 MHz
+===================  =========  ====================================================
+
+The kit's ``cgg`` and ``cgd`` operating-point values leave out the overlap
+capacitances, so the sweep adds ``cgso``, ``cgdo`` and ``cgbo``. The noise columns come
+from ngspice's per-source noise summary, in which ``1overf`` is the flicker part. The
+rest is almost all channel thermal noise. At the one point we compared (nfet, L = 1 µm,
+VGS = 1.0 V, VDS = 0.5 V) the series and body resistances added 0.08 %.
+
+Reading a table
+---------------
+
+``legar::gmid::Tables::get`` reads one table and checks its header, its kit, device,
+process and temperature, and its sweep order (VDS rising, then VGS rising, then the
+same lengths in the same order at every step). A lookup takes L, VDS and one of gm/ID,
+ID/W or VGS, and returns every column at that point. Between swept lengths it
+interpolates on a log scale of L, and between swept drains linearly in VDS. Currents,
+capacitances, fT and noise are interpolated on a log scale, the other columns linearly.
+A lookup outside the swept L, VDS or value range is an error and is never
+extrapolated.
+
+The width dependence matters. The sky130 pfet has a strong narrow-width effect, so the
+tables hold only for fingers 10 µm wide, and the sizer draws every device that it sizes
+from the tables in fingers of that width. ``gmid/width.sp`` shows the size of the effect
+at L = 1 µm and |VDS| = 0.9 V (run with ngspice-45 on 2026-12-22).
+
+=========  ===========  ======================  ======================
+\|VGS|     finger W     nfet ID/W, gm/ID        pfet ID/W, gm/ID
+=========  ===========  ======================  ======================
+0.7 V      2 µm         1.93 µA/µm, 13.76       0.74 nA/µm, 21.54
+0.7 V      10 µm        2.12 µA/µm, 13.87       0.26 nA/µm, 25.42
+0.7 V      40 µm        2.14 µA/µm, 13.84       0.24 nA/µm, 25.62
+1.0 V      2 µm         20.1 µA/µm, 4.50        163 nA/µm, 16.28
+1.0 V      10 µm        21.6 µA/µm, 4.42        92 nA/µm, 16.96
+1.0 V      40 µm        21.7 µA/µm, 4.42        86 nA/µm, 17.02
+=========  ===========  ======================  ======================
+
+The pfet_01v8 curves have a second hump of gm/ID in moderate inversion (see the plots),
+so one gm/ID can be met at up to three VGS on the same curve. The reader then takes the
+crossing at the highest VGS, which is the smallest device for that gm/ID. The nfet
+curves are monotonic.
+
+Second simulation
+-----------------
+
+Each table was checked against ngspice on one transistor alone: a 10 µm finger at tt,
+27 °C and VDS = 0.5 V, at the table's point for a gm/ID of 15 per volt. The simulation
+sweeps VGS in 0.1 mV steps and reads ID/W where gm/ID is 15, and gm/ID where ID/W is
+the table's. The figures come from ``cargo test --release gmid -- --nocapture`` on
+2026-12-22 (tests ``table_agrees_with_a_second_simulation_at_a_swept_length`` and
+``..._between_lengths``).
+
+==========  ===========  ==================  =====================  ============  ============
+device      L            table ID/W          ngspice ID/W           ID/W ratio    gm/ID ratio
+==========  ===========  ==================  =====================  ============  ============
+nfet_01v8   1 µm         1.6450 µA/µm        1.6458 µA/µm           1.0005        1.0002
+pfet_01v8   1 µm         0.27334 µA/µm       0.27358 µA/µm          1.0009        1.0002
+nfet_01v8   0.75 µm      2.1339 µA/µm        2.1410 µA/µm           1.0033        1.0010
+pfet_01v8   0.75 µm      0.35932 µA/µm       0.36118 µA/µm          1.0052        1.0009
+==========  ===========  ==================  =====================  ============  ============
+
+The tests hold the ratios within 2 % at a swept length and 5 % at 0.75 µm. Note that
+VGS interpolated between lengths is less exact than the currents. At 0.75 µm the pfet
+meets a gm/ID of 15 at 1.0569 V, where the table gives 1.0525 V, so a headroom budget
+that takes VGS between swept lengths should allow about 5 mV.
+
+Bin edges
+---------
+
+The kit's models are binned in L and W, and a binned model can step at a bin edge. We
+simulate one finger at 1 and 2 nm on both sides of every edge (L = 0.18, 0.25, 0.5, 1,
+2, 4 and 8 µm at W = 10 µm, and W = 0.55, 1, 3, 5 and 7 µm at L = 1 µm), at tt, 27 °C,
+|VDS| = 0.9 V and |VGS| of 0.5, 0.7, 1.0 and 1.3 V. The jump is the step across the edge
+less the steps beside it, over the value below the edge, and the greatest over VGS is
+kept. An edge counts as smooth while gm/ID jumps by at most 0.5 % and ID by at most 2 %.
+
+Only one edge misses. At L = 0.18 µm nfet_01v8 jumps by +2.0 % in gm/ID and −9.7 % in
+ID (at |VGS| = 1.0 V). That edge lies between the swept lengths 0.15 and 0.25 µm, so
+lookups there interpolate across the step, and no nfet is sized there. The edge stands
+as a listed miss in ``signoff/pending``. The largest of the other jumps are 0.27 % in
+gm/ID (pfet, L = 0.18 µm) and 1.1 % in ID (pfet, L = 0.18 µm). These figures come from the
+test ``bin_jumps_are_exactly_the_listed_misses`` (same run as above), which fails
+where a jump is found that ``signoff/pending`` does not list, or a listed one is no
+longer found.
+
+Plots
+-----
+
+Each figure shows L = 0.15, 0.5, 1 and 4 µm at VDS = 0.9 V, at tt and 27 °C (solid),
+ss and -40 °C (dashed) and ff and 85 °C (dotted). ``gmid/plot.py`` draws them from the
+committed tables.
+
+.. image:: gmid/nfet_01v8.png
+
+.. image:: gmid/pfet_01v8.png

@@ -6,6 +6,7 @@ Legar is a Rust sizing tool and layout generator for one analog block, `ambient_
 
 - Rust through cargo, with `RUSTUP_HOME=/root/.rustup` and `/root/.cargo/bin` on `PATH`. The GDS is written by the gds21 crate, version 0.2.0.
 - ngspice, Magic, Netgen and KLayout, which signoff calls.
+- Python 3 with matplotlib (3.11.2 from PyPI), for the plots that `make gmid` draws.
 - The machine's `signoff` command, which runs DRC, LVS, extraction and our testbenches on the extracted netlists.
 - `PDK_ROOT` pointing at a kit folder that holds sky130A.
 
@@ -14,6 +15,7 @@ Legar is a Rust sizing tool and layout generator for one analog block, `ambient_
 ```
 make         # build the netlists and layout of the block, then signoff run signoff/ambient_tia.toml
 make test    # build everything from source, cargo test, signoff run whole, print signoff/pending and each step's time
+make -j8 gmid   # sweep the 18 gm/ID tables into gmid/tables and draw doc/gmid/*.png
 ```
 
 Only a last line of `SIGNOFF PASS` from `signoff` counts as signed off.
@@ -23,6 +25,7 @@ Only a last line of `SIGNOFF PASS` from `signoff` counts as signed off.
 | path | contents |
 |---|---|
 | designs/ | sizes and choices for the block's cells |
+| gmid/ | the gm/ID sweep deck, its tables (generated, committed) and the plot script |
 | src/ | the Rust crate `legar` |
 | benches/ | ngspice testbenches |
 | signoff/ | signoff configuration, the locked limits and the pending list |
