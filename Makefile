@@ -9,7 +9,7 @@ LEGAR := target/release/legar
 PDK_ROOT ?= /opt/pdk
 KIT := sky130A
 
-.PHONY: all build views signoff test clean gmid gmid-tables
+.PHONY: all build views signoff test clean gmid gmid-tables thesis-plot
 
 all: build signoff
 
@@ -68,6 +68,13 @@ gmid:
 	cp $(GMID_TABLES:%=build/gmid/tables/%.csv) gmid/tables/; \
 	python3 gmid/plot.py gmid/tables doc/gmid; \
 	echo "time: gmid $$(( $$(date +%s) - start )) s"
+
+# the thesis's transfer, equations against the ideal deck, for the design note
+thesis-plot: $(LEGAR)
+	rm -rf build/thesis && mkdir -p build/thesis
+	cd build/thesis && OMP_NUM_THREADS=1 ngspice -b $(CURDIR)/tests/cases/thesis_discrete.sp > deck.log 2>&1
+	$(LEGAR) thesis build/thesis/equations.csv
+	python3 doc/plots/thesis_transfer.py build/thesis doc/thesis_transfer.png
 
 clean:
 	rm -rf build

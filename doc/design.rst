@@ -1,3 +1,86 @@
+===========
+ambient_tia
+===========
+
+Servo loop
+==========
+
+The photodiode current leaves the summing node ``in``. A1 holds ``in`` at vrefi, so the
+current flows through R4 and ``out`` rises by I·R4. A2 integrates ``out`` against vcm
+and drives v9, which feeds current back into ``in`` through R3 until the DC part of the
+photocurrent is cancelled. Above the servo corner A2 no longer follows, and the signal
+sees the full R4. The loop is the one of A Photodetecting Device That Rejects Ambient
+Light (section 2.1), and the ``servo`` module codes its analysis.
+
+In the thesis's notation (figure 2.1) the integrator is non-inverting. R1 and C1 low-pass
+``out`` into its + input, and R2 and C2 set its feedback. The thesis counts Id as the
+current injected into the summing node, so the mid-band output is −Id·R4 (equation 16).
+With ideal amplifiers the transfer is (equation 10) ::
+
+  Vout/Id = −R4 · s / (s + (1/(R1 C2)) · (s C2 + 1/R2)/(s C1 + 1/R1) · R4/R3)
+
+which with R1 = R2 = R and C1 = C2 = C becomes a first-order high-pass with its corner at
+R4/(R3 · 2π R C) (equation 15). At DC, V9 = −Id·R3 (equation 17), so the largest
+current rejected is the swing of V9 over R3. ``servo::Discrete::nodes_with_gain`` also
+solves the loop with amplifiers of finite gain (equations 6 and 7 in place of 4 and 5).
+
+Our servo is the switched-capacitor form of the thesis's section 4.3. C5 is switched at
+500 kHz, so it stands for a resistor Req = T/C5, and C6 is the integrating capacitor.
+Because ``out`` rests at vcm and ``in`` at vrefi, R4 always feeds (vcm − vrefi)/R4 into
+``in``, and R3 only has to supply the rest of the photocurrent. At DC ::
+
+  v9 = vrefi + R3 · (Iph − (vcm − vrefi)/R4)
+
+At the plan's values for tt (R3 = 40 kΩ, R4 = 1 MΩ, C5 = 35 fF, C6 = 46 pF, 500 kHz,
+vrefi = 0.2 V, vcm = 0.6 V) the module gives the figures below. The unit tests
+``block_corner_at_the_plan_values`` and ``v9_at_no_light_and_at_20_ua`` hold them.
+
+==========================  ===========
+figure                      value
+==========================  ===========
+Req = T/C5                  57.14 MΩ
+servo corner                1513 Hz
+standing current of R4      0.40 µA
+v9 at no light              0.184 V
+v9 at 20 µA                 0.984 V
+==========================  ===========
+
+Thesis regression
+-----------------
+
+``tests/cases/thesis_discrete.sp`` builds the thesis's discrete circuit (R4 = 10 MΩ,
+R3 = 10 kΩ, C1 = C2 = 0.01 µF) with voltage-controlled sources as amplifiers. It has
+three cases: R1 = R2 = 1 MΩ with a gain of 10⁹, the built values R1 = 0.99 MΩ and
+R2 = 1.01 MΩ with the same gain, and R1 = R2 = 1 MΩ with a flat gain of 2900 (the
+thesis's LM6361 at low frequency). For each it prints Vout/Id at ten frequencies from
+100 Hz to 1 MHz, the corner where ``|Vout/Id|`` falls to R4/√2, and V9/Id at DC. The test
+``thesis_regression_against_the_ideal_deck`` holds every point against the equations
+within 2 % as a complex difference, which bounds the magnitude to 2 % and the phase to
+1.15°. The figures below come from ``cargo test --release servo -- --nocapture`` on
+2026-12-22.
+
+========================  ===============  ===============  ==================
+figure                    equations        ngspice          worst of 10 points
+========================  ===============  ===============  ==================
+corner, matched           15.92 kHz        15.92 kHz        0.001 %
+corner, built values      16.08 kHz        16.08 kHz        0.001 %
+V9/Id at DC               −10.0 kΩ         −10.0 kΩ
+transfer, gain 2900       (no corner)                       below 0.001 %
+========================  ===============  ===============  ==================
+
+The thesis's maximum rejected current is 4.85 V over 10 kΩ, which the module gives as
+485 µA. A corner wrong by 3 % fails the comparison (and one wrong by 1 % passes), and
+so does V9/Id with its sign swapped.
+
+The case with a gain of 2900 shows why the amplifier's gain matters here. R3 to the
+low-impedance v9 makes the TIA's feedback factor R3/(R3 + R4) = 1/1001 at mid band, so
+the loop gain is only 2.9 and the mid-band transimpedance falls to 7.43 MΩ. The thesis
+reads about 7 MΩ in its own CMOS simulation (section 4.2) for the same reason.
+
+.. image:: thesis_transfer.png
+
+``make thesis-plot`` draws the figure from the same deck and from ``legar thesis``.
+
 tia_amp
 =======
 

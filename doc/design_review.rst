@@ -36,7 +36,7 @@ The first review found eight faults, and the plan was fixed for all of them with
      - The R4 standing current had the wrong sign. A v9 start 32 mV high makes ``out`` clip and leaves a 6 mV tail at 16 kHz against the 1 mV signal.
      - high
      - Sign corrected (R4 feeds 0.4 µA into ``in``). Run-mode benches start v9 from their own hold-mode operating point and fit out∞ plus A·exp(−t/τ). The tran bench takes the difference of runs with and without the signal.
-     - Not built yet: the sizer test of v9 at 0 and 20 µA, the tran and offset benches, and one offset read against a run settled to 0.1 mV.
+     - The ``servo`` unit test ``v9_at_no_light_and_at_20_ua`` pins v9 at 0.184 and 0.984 V at tt. Not built yet: the tran and offset benches, and one offset read against a run settled to 0.1 mV.
    * - R5
      - Benches at a fixed code measure the untrimmed block. The corner bench reads 1.67 kHz at mid code against 1.16 to 2.15 kHz trimmed, so the prediction check misses by −22 % and +44 %.
      - medium
@@ -51,7 +51,7 @@ The first review found eight faults, and the plan was fixed for all of them with
      - gm/ID tables at 27 °C only. gm/ID is 29 % higher at −40 °C, beyond the ±25 % UGBW tolerance, and A1's tail would be credited 0.33 V of headroom where 0.235 V exists.
      - medium
      - Tables at tt, ss and ff, each at −40, 27 and 85 °C. A lookup is keyed by process and temperature, and a missing pair is an error that names it.
-     - Not built yet: the gm/ID tables with their reader tests, and the prediction check at slow_cold and fast_hot.
+     - The 18 gm/ID tables and the reader tests ``missing_pair_is_named`` and ``table_of_another_corner_is_refused``. Not built yet: the prediction check at slow_cold and fast_hot.
    * - R8
      - Mismatch at tt alone never stresses the trim range (codes near 7 at slow_cold and 59 at fast_hot). Samples at every corner with 0.25 ms settling runs came to about 73 minutes on 2 cores.
      - medium

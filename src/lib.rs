@@ -1,8 +1,10 @@
 pub mod amp;
+pub mod complex;
 pub mod geom;
 pub mod gds;
 pub mod gmid;
 pub mod layout;
 pub mod netlist;
+pub mod servo;
 pub mod ngspice;
 pub mod tech;

@@ -16,6 +16,7 @@ Legar is a Rust sizing tool and layout generator for one analog block, `ambient_
 make         # build the netlists and layout of the block, then signoff run signoff/ambient_tia.toml
 make test    # build everything from source, cargo test, signoff run whole, print signoff/pending and each step's time
 make -j8 gmid   # sweep the 18 gm/ID tables into gmid/tables and draw doc/gmid/*.png
+make thesis-plot   # the thesis's transfer, equations against ngspice, for doc/design.rst
 ```
 
 Only a last line of `SIGNOFF PASS` from `signoff` counts as signed off.
