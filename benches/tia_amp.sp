@@ -3,8 +3,8 @@
 * supply and PTAT bias
 * The PTAT core gives 0.58 of its nominal current at slow_cold (-40 C) and 1.63 at
 * fast_hot (85 C). Each locked corner has its own temperature, so the factor is the
-* parabola through those three points.
-.param ibias_nom = 1u
+* parabola through those three points. ibias_nom comes from build/spice/params.spice,
+* which legar build writes from the design file and signoff includes.
 vdd vdd 0 {vdd}
 bibias vdd ibias i = {ibias_nom}*(0.58*(temper-27)*(temper-85)/(67*125) - (temper+40)*(temper-85)/(67*58) + 1.63*(temper+40)*(temper-27)/(125*58))
 
@@ -40,6 +40,11 @@ let ugbw_mhz = unity/1e6
 let phase_margin_deg = 180 + phase_unity
 echo "ugbw_mhz = $&ugbw_mhz"
 echo "phase_margin_deg = $&phase_margin_deg"
+
+* gain-bandwidth at 16 kHz, which sets the TIA's gain error there
+meas ac gain_16k_db find gain at=16e3
+let gbw_16k_mhz = 10^(gain_16k_db/20)*16e3/1e6
+echo "gbw_16k_mhz = $&gbw_16k_mhz"
 
 noise v(out) vac lin 1 16e3 16e3
 setplot noise1

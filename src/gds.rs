@@ -43,11 +43,6 @@ impl Cell {
     pub fn bounds(&self) -> Option<Rect> {
         crate::geom::bounds(self.shapes.iter().map(|(_, rect)| rect))
     }
-
-    /// Bounds on some layers only.
-    pub fn bounds_of(&self, layers: &[Layer]) -> Option<Rect> {
-        crate::geom::bounds(self.shapes.iter().filter(|(layer, _)| layers.contains(layer)).map(|(_, rect)| rect))
-    }
 }
 
 fn point(x: Nm, y: Nm) -> Result<GdsPoint, String> {

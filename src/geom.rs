@@ -70,21 +70,8 @@ impl Rect {
         self.width() as i128 * self.height() as i128
     }
 
-    /// The shorter side.
-    pub fn min_side(&self) -> Nm {
-        self.width().min(self.height())
-    }
-
     pub fn centre(&self) -> Point {
         Point::new((self.x0 + self.x1) / 2, (self.y0 + self.y1) / 2)
-    }
-
-    pub fn lower_left(&self) -> Point {
-        Point::new(self.x0, self.y0)
-    }
-
-    pub fn translate(&self, dx: Nm, dy: Nm) -> Rect {
-        Rect { x0: self.x0 + dx, y0: self.y0 + dy, x1: self.x1 + dx, y1: self.y1 + dy }
     }
 
     pub fn union(&self, other: &Rect) -> Rect {
@@ -128,11 +115,6 @@ impl Rect {
         Rect { x0: self.x0 - dx, y0: self.y0 - dy, x1: self.x1 + dx, y1: self.y1 + dy }
     }
 
-    /// Grows the sides towards the larger side by along and the other two by across.
-    pub fn grow_along(&self, along: Nm, across: Nm) -> Rect {
-        if self.width() >= self.height() { self.grow_xy(along, across) } else { self.grow_xy(across, along) }
-    }
-
     /// The smallest rectangle with the same centre that is at least width by height.
     pub fn at_least(&self, width: Nm, height: Nm) -> Rect {
         let dx = (width - self.width()).max(0);
@@ -155,73 +137,11 @@ impl Rect {
     pub fn is_empty(&self) -> bool {
         self.x0 >= self.x1 || self.y0 >= self.y1
     }
-
-    pub fn is_on_grid(&self, grid: Nm) -> bool {
-        [self.x0, self.y0, self.x1, self.y1].iter().all(|value| value.rem_euclid(grid) == 0)
-    }
 }
 
 /// Bounding box of several rectangles.
 pub fn bounds<'a>(rects: impl IntoIterator<Item = &'a Rect>) -> Option<Rect> {
     rects.into_iter().fold(None, |acc, rect| Some(acc.map_or(*rect, |seen: Rect| seen.union(rect))))
-}
-
-/// Reflection applied before the translation, as in GDS.
-#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, Default)]
-pub enum Mirror {
-    #[default]
-    None,
-    /// y becomes -y.
-    AboutX,
-    /// x becomes -x.
-    AboutY,
-    /// Both, which is a half turn.
-    Both,
-}
-
-#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, Default)]
-pub struct Transform {
-    pub mirror: Mirror,
-    pub dx: Nm,
-    pub dy: Nm,
-}
-
-impl Transform {
-    pub fn translate(dx: Nm, dy: Nm) -> Self {
-        Transform { mirror: Mirror::None, dx, dy }
-    }
-
-    pub fn new(mirror: Mirror, dx: Nm, dy: Nm) -> Self {
-        Transform { mirror, dx, dy }
-    }
-
-    pub fn point(&self, point: Point) -> Point {
-        let (x, y) = match self.mirror {
-            Mirror::None => (point.x, point.y),
-            Mirror::AboutX => (point.x, -point.y),
-            Mirror::AboutY => (-point.x, point.y),
-            Mirror::Both => (-point.x, -point.y),
-        };
-        Point::new(x + self.dx, y + self.dy)
-    }
-
-    pub fn rect(&self, rect: &Rect) -> Rect {
-        Rect::from_points(self.point(rect.lower_left()), self.point(Point::new(rect.x1, rect.y1)))
-    }
-
-    /// The transform that applies inner first and then self.
-    pub fn then(&self, inner: &Transform) -> Transform {
-        let mirror = match (self.mirror, inner.mirror) {
-            (a, Mirror::None) => a,
-            (Mirror::None, b) => b,
-            (Mirror::AboutX, Mirror::AboutX) | (Mirror::AboutY, Mirror::AboutY) | (Mirror::Both, Mirror::Both) => Mirror::None,
-            (Mirror::AboutX, Mirror::AboutY) | (Mirror::AboutY, Mirror::AboutX) => Mirror::Both,
-            (Mirror::Both, Mirror::AboutX) | (Mirror::AboutX, Mirror::Both) => Mirror::AboutY,
-            (Mirror::Both, Mirror::AboutY) | (Mirror::AboutY, Mirror::Both) => Mirror::AboutX,
-        };
-        let origin = self.point(Point::new(inner.dx, inner.dy));
-        Transform { mirror, dx: origin.x, dy: origin.y }
-    }
 }
 
 #[cfg(test)]
@@ -234,15 +154,7 @@ mod tests {
         assert_eq!((rect.width(), rect.height()), (100, 200));
         assert_eq!(rect.centre(), Point::new(50, 100));
         assert_eq!(rect.grow(10), Rect::new(-10, -10, 110, 210));
-        assert_eq!(rect.translate(5, 5).union(&rect), Rect::new(0, 0, 105, 205));
+        assert_eq!(Rect::new(5, 5, 105, 205).union(&rect), Rect::new(0, 0, 105, 205));
         assert_eq!(rect.at_least(150, 100), Rect::new(-25, 0, 125, 200));
-    }
-
-    #[test]
-    fn transforms_compose() {
-        let inner = Transform::new(Mirror::AboutX, 10, 20);
-        let outer = Transform::new(Mirror::AboutY, 100, 0);
-        let point = Point::new(3, 4);
-        assert_eq!(outer.then(&inner).point(point), outer.point(inner.point(point)));
     }
 }

@@ -1,10 +1,13 @@
-pub mod amp;
+pub mod build;
+pub mod cells;
 pub mod complex;
-pub mod geom;
+pub mod design;
+pub mod device;
 pub mod gds;
+pub mod geom;
 pub mod gmid;
 pub mod layout;
 pub mod netlist;
-pub mod servo;
 pub mod ngspice;
+pub mod servo;
 pub mod tech;

@@ -22,7 +22,7 @@ fn thesis(path: &PathBuf) -> Result<(), String> {
 fn main() -> ExitCode {
     let args: Vec<String> = std::env::args().skip(1).collect();
     let result = match args.first().map(String::as_str) {
-        Some("build") if args.len() == 3 => legar::amp::build(&PathBuf::from(&args[1]), &PathBuf::from(&args[2])),
+        Some("build") if args.len() == 3 => legar::build::build(&PathBuf::from(&args[1]), &PathBuf::from(&args[2])),
         Some("thesis") if args.len() == 2 => thesis(&PathBuf::from(&args[1])),
         _ => return usage(),
     };

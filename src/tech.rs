@@ -79,37 +79,9 @@ impl Layer {
     /// Routing layers from li1 up, in order.
     pub const CONDUCTORS: [Layer; 5] = [Layer::Li1, Layer::Met1, Layer::Met2, Layer::Met3, Layer::Met4];
 
-    pub fn is_conductor(self) -> bool {
-        Self::CONDUCTORS.contains(&self)
-    }
-
     /// Position in CONDUCTORS.
     pub fn level(self) -> Option<usize> {
         Self::CONDUCTORS.iter().position(|&layer| layer == self)
-    }
-
-    pub fn pin(self) -> Option<Layer> {
-        use Layer::*;
-        match self {
-            Li1 => Some(Li1Pin),
-            Met1 => Some(Met1Pin),
-            Met2 => Some(Met2Pin),
-            Met3 => Some(Met3Pin),
-            Met4 => Some(Met4Pin),
-            _ => None,
-        }
-    }
-
-    pub fn label(self) -> Option<Layer> {
-        use Layer::*;
-        match self {
-            Li1 => Some(Li1Label),
-            Met1 => Some(Met1Label),
-            Met2 => Some(Met2Label),
-            Met3 => Some(Met3Label),
-            Met4 => Some(Met4Label),
-            _ => None,
-        }
     }
 
     /// Minimum width of a drawn conductor.
@@ -122,19 +94,6 @@ impl Layer {
             Met3 => Some(MET3_WIDTH),
             Met4 => Some(MET4_WIDTH),
             Poly => Some(POLY_WIDTH),
-            _ => None,
-        }
-    }
-
-    pub fn min_spacing(self) -> Option<Nm> {
-        use Layer::*;
-        match self {
-            Li1 => Some(LI_SPACE),
-            Met1 => Some(MET1_SPACE),
-            Met2 => Some(MET2_SPACE),
-            Met3 => Some(MET3_SPACE),
-            Met4 => Some(MET4_SPACE),
-            Poly => Some(POLY_SPACE),
             _ => None,
         }
     }
@@ -206,13 +165,15 @@ pub const CUTS: [CutRule; 4] = [
     },
 ];
 
-/// The cut level whose lower conductor is below.
-pub fn cut_above(below: Layer) -> Option<&'static CutRule> {
-    CUTS.iter().find(|rule| rule.below == below)
-}
-
 /// Manufacturing grid (x.1b).
 pub const GRID: Nm = 5;
+
+// Device models
+pub const NFET: &str = "sky130_fd_pr__nfet_01v8";
+pub const PFET: &str = "sky130_fd_pr__pfet_01v8";
+pub const MIM: &str = "sky130_fd_pr__cap_mim_m3_1";
+/// Magic extracts a res_xhigh_po by its width, so the model is that of XHIGH_PO_WIDTH.
+pub const XHIGH_PO: &str = "sky130_fd_pr__res_xhigh_po_1p41";
 
 // Wells and implants
 pub const NWELL_WIDTH: Nm = 840; // nwell.1
@@ -263,6 +224,9 @@ pub const LI_WIDTH: Nm = 170; // li.1
 pub const LI_SPACE: Nm = 170; // li.3
 pub const LI_LICON_ENCLOSURE_END: Nm = 80; // li.5
 pub const LI_AREA: i128 = 56_100; // li.6, in nm^2
+
+/// Half width of the met1 strip over a source or drain contact column, and of a gate stub.
+pub const STRIP_HALF_WIDTH: Nm = 130;
 
 // Metal 1 and mcon
 pub const MCON_SIZE: Nm = 170; // ct.1

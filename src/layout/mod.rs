@@ -1,8 +1,9 @@
 pub mod mim;
+pub mod miller;
 pub mod mos;
+pub mod place;
 pub mod resistor;
 pub mod ring;
-pub mod tia_amp;
 pub mod via;
 
 pub use crate::gds::Cell;

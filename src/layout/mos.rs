@@ -16,39 +16,54 @@ pub const GATE_BAR: Nm = 350;
 /// Space from the top of the diffusion to the gate bar.
 pub const GATE_BAR_SPACE: Nm = 350;
 
-/// A transistor of n fingers of w by l on shared diffusion, gates joined by a poly bar above.
-#[derive(Clone, Copy, Debug, PartialEq)]
+/// Fingers of w by l on one diffusion at one poly pitch. The fingers fall into
+/// segments (one per device in a chain such as dummy, A, B, B, A, dummy), and the
+/// gates of each segment are joined by a poly bar of their own above the diffusion.
+#[derive(Clone, Debug, PartialEq)]
 pub struct Mos {
     pub kind: MosKind,
     pub w: Nm,
     pub l: Nm,
-    pub fingers: u32,
+    pub segments: Vec<u32>,
 }
 
 #[derive(Clone, Debug)]
 pub struct MosDrawn {
     pub cell: Cell,
-    /// met1 over each source or drain region, left to right; even ones are sources
+    /// met1 over each source or drain region, left to right
     pub strips: Vec<Rect>,
-    /// met1 over the gate contacts
-    pub gate: Rect,
+    /// met1 over the gate contacts of each segment
+    pub gate_pads: Vec<Rect>,
     pub diff: Rect,
     pub gates: Vec<Rect>,
 }
 
+/// Narrowest gate bar that holds a contact.
+const BAR_MIN_WIDTH: Nm = 330;
+
 impl Mos {
+    /// One device of n fingers.
     pub fn new(kind: MosKind, w: Nm, l: Nm, fingers: u32) -> Self {
-        Mos { kind, w, l, fingers }
+        Mos { kind, w, l, segments: vec![fingers] }
+    }
+
+    pub fn chain(kind: MosKind, w: Nm, l: Nm, segments: Vec<u32>) -> Self {
+        Mos { kind, w, l, segments }
+    }
+
+    pub fn fingers(&self) -> u32 {
+        self.segments.iter().sum()
     }
 
     pub fn width(&self) -> Nm {
-        self.fingers as Nm * (self.l + SD) + SD
+        self.fingers() as Nm * (self.l + SD) + SD
     }
 
-    /// Draws with the diffusion's lower left corner at origin and the gate bar at
+    /// Draws with the diffusion's lower left corner at origin and the gate bars at
     /// bar_above over it, which must leave room for the tallest device in the row.
     pub fn draw(&self, origin: Point, bar_above: Nm) -> MosDrawn {
         assert!(bar_above >= self.w + GATE_BAR_SPACE, "gate bar too low for w = {}", self.w);
+        assert!(self.segments.iter().all(|&fingers| fingers > 0), "a segment has no finger");
         let mut cell = Cell::new("mos");
         let (x0, y0) = (origin.x, origin.y);
         let diff = Rect::new(x0, y0, x0 + self.width(), y0 + self.w);
@@ -59,35 +74,48 @@ impl Mos {
         };
         cell.rect(implant, diff.grow(tech::SDM_DIFF_ENCLOSURE));
 
-        // gates and their bar
+        // gates
         let bar_y = y0 + bar_above;
         let mut gates = Vec::new();
-        for finger in 0..self.fingers as Nm {
+        for finger in 0..self.fingers() as Nm {
             let gx = x0 + SD + finger * (self.l + SD);
-            let gate = Rect::new(gx, y0, gx + self.l, y0 + self.w);
-            gates.push(gate);
+            gates.push(Rect::new(gx, y0, gx + self.l, y0 + self.w));
             cell.rect(Layer::Poly, Rect::new(gx, y0 - tech::POLY_GATE_EXTENSION, gx + self.l, bar_y + GATE_BAR));
         }
-        let span = Rect::new(gates[0].x0, bar_y, gates[gates.len() - 1].x1, bar_y + GATE_BAR);
-        let bar = span.at_least(330, GATE_BAR);
-        cell.rect(Layer::Poly, bar);
-        let licons = cut_array(&bar.grow_xy(-tech::POLY_LICON_ENCLOSURE_END, -90), tech::LICON_SIZE, tech::LICON_SPACE);
-        let contacts = crate::geom::bounds(licons.iter()).expect("gate bar holds a contact");
-        for licon in &licons {
-            cell.rect(Layer::Licon1, *licon);
+
+        // one bar and contact for each segment; beside other segments a bar must not
+        // grow past its own gates, so it has to be wide enough already
+        let mut gate_pads = Vec::new();
+        let mut all_contacts: Option<Rect> = None;
+        let mut first = 0usize;
+        for &fingers in &self.segments {
+            let last = first + fingers as usize - 1;
+            let span = Rect::new(gates[first].x0, bar_y, gates[last].x1, bar_y + GATE_BAR);
+            assert!(self.segments.len() == 1 || span.width() >= BAR_MIN_WIDTH, "a gate bar of {} nm beside another segment holds no contact", span.width());
+            let bar = span.at_least(BAR_MIN_WIDTH, GATE_BAR);
+            cell.rect(Layer::Poly, bar);
+            let licons = cut_array(&bar.grow_xy(-tech::POLY_LICON_ENCLOSURE_END, -90), tech::LICON_SIZE, tech::LICON_SPACE);
+            let contacts = crate::geom::bounds(licons.iter()).expect("gate bar holds a contact");
+            for licon in &licons {
+                cell.rect(Layer::Licon1, *licon);
+            }
+            all_contacts = Some(all_contacts.map_or(contacts, |seen| seen.union(&contacts)));
+            let li = contacts.grow_xy(tech::LI_LICON_ENCLOSURE_END, 40).at_least(BAR_MIN_WIDTH, 250);
+            cell.rect(Layer::Li1, li);
+            for mcon in cut_array(&li.grow_xy(-40, 0), tech::MCON_SIZE, tech::MCON_SPACE) {
+                cell.rect(Layer::Mcon, mcon);
+            }
+            let pad = li.grow_xy(0, 40);
+            cell.rect(Layer::Met1, pad);
+            gate_pads.push(pad);
+            first = last + 1;
         }
-        cell.rect(Layer::Npc, contacts.grow(tech::NPC_LICON_ENCLOSURE));
-        let li = contacts.grow_xy(tech::LI_LICON_ENCLOSURE_END, 40).at_least(330, 250);
-        cell.rect(Layer::Li1, li);
-        for mcon in cut_array(&li.grow_xy(-40, 0), tech::MCON_SIZE, tech::MCON_SPACE) {
-            cell.rect(Layer::Mcon, mcon);
-        }
-        let gate = li.grow_xy(0, 40);
-        cell.rect(Layer::Met1, gate);
+        // one NPC over every gate contact, since separate ones would sit closer than npc.2
+        cell.rect(Layer::Npc, all_contacts.expect("a gate contact").grow(tech::NPC_LICON_ENCLOSURE));
 
         // source and drain contacts
         let mut strips = Vec::new();
-        for region in 0..=self.fingers as Nm {
+        for region in 0..=self.fingers() as Nm {
             let rx = x0 + region * (self.l + SD);
             let column = Rect::new(rx + 60, y0 + 60, rx + SD - 60, y0 + self.w - 60);
             let licons = cut_array(&column, tech::LICON_SIZE, tech::LICON_SPACE);
@@ -103,11 +131,12 @@ impl Mos {
                 cell.rect(Layer::Mcon, *mcon);
             }
             let centre = rx + SD / 2;
-            let strip = Rect::new(centre - 130, reach.y0 - tech::MET1_MCON_ENCLOSURE_END, centre + 130, reach.y1 + tech::MET1_MCON_ENCLOSURE_END);
+            let half = tech::STRIP_HALF_WIDTH;
+            let strip = Rect::new(centre - half, reach.y0 - tech::MET1_MCON_ENCLOSURE_END, centre + half, reach.y1 + tech::MET1_MCON_ENCLOSURE_END);
             cell.rect(Layer::Met1, strip);
             strips.push(strip);
         }
-        MosDrawn { cell, strips, gate, diff, gates }
+        MosDrawn { cell, strips, gate_pads, diff, gates }
     }
 }
 
@@ -122,6 +151,21 @@ mod tests {
         let channel: i128 = drawn.gates.iter().filter_map(|gate| gate.intersection(&drawn.diff)).map(|cut| cut.area()).sum();
         assert_eq!(channel, 3 * 2000 * 500);
         assert_eq!(drawn.strips.len(), 4);
+    }
+
+    #[test]
+    fn chain_shares_its_diffusion_with_one_pad_per_segment() {
+        let drawn = Mos::chain(MosKind::Pfet, 5000, 2000, vec![1, 4, 4, 1]).draw(Point::new(0, 0), 5000 + GATE_BAR_SPACE);
+        assert_eq!(drawn.cell.on(Layer::Diff).count(), 1);
+        assert_eq!(drawn.gates.len(), 10);
+        assert_eq!(drawn.strips.len(), 11);
+        assert_eq!(drawn.gate_pads.len(), 4);
+        // one pitch everywhere, dummies included
+        assert!(drawn.gates.windows(2).all(|pair| pair[1].x0 - pair[0].x0 == 2000 + SD));
+        // the bars of neighbouring segments keep poly spacing
+        let bars: Vec<&Rect> = drawn.cell.on(Layer::Poly).filter(|rect| rect.height() == GATE_BAR).collect();
+        assert_eq!(bars.len(), 4);
+        assert!(bars.windows(2).all(|pair| pair[0].gap(pair[1]).0 >= tech::POLY_SPACE));
     }
 
     #[test]

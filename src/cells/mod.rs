@@ -1,0 +1,2 @@
+pub mod miller;
+pub mod tia_amp;

@@ -1,0 +1,246 @@
+//! The row and channel placer shared by the analog cells. Transistors stand in rows,
+//! each row in its own tap ring. Every source, drain and gate net of a row runs on a
+//! met2 bar of its own to the channel on the cell's left, where each net has a met3
+//! track and the ports are labelled.
+
+use super::mos::{Mos, MosKind, GATE_BAR, GATE_BAR_SPACE};
+use super::ring::{GuardRing, TapKind, TAP_WIDTH};
+use super::via::ViaStack;
+use super::Cell;
+use crate::device::{Device, Kind};
+use crate::geom::{nm, Nm, Point, Rect};
+use crate::tech::{self, Layer};
+use std::collections::BTreeMap;
+
+/// Height and pitch of the met2 bars.
+pub const BAR: Nm = 400;
+pub const BAR_PITCH: Nm = 700;
+/// met3 tracks of the channel, one for each net.
+pub const TRACK: Nm = 400;
+pub const TRACK_PITCH: Nm = 1000;
+/// Space between chains in a row.
+pub const CHAIN_GAP: Nm = 1000;
+
+/// A met2 bar from the channel to x_end at one height, with via1 drops at some x.
+#[derive(Clone, Debug)]
+struct Bar {
+    net: String,
+    y: Nm,
+    x_end: Nm,
+    drops: Vec<Nm>,
+}
+
+pub struct Placer {
+    pub cell: Cell,
+    bars: Vec<Bar>,
+    nets: Vec<String>,
+}
+
+fn mos_kind(device: &Device) -> MosKind {
+    match device.kind {
+        Kind::Nfet => MosKind::Nfet,
+        Kind::Pfet => MosKind::Pfet,
+        _ => panic!("{} is not a transistor", device.name),
+    }
+}
+
+/// Nets of a device's source and drain regions, left to right, drawn source first
+/// or, flipped, drain first.
+fn oriented(device: &Device, flipped: bool) -> Vec<&str> {
+    (0..=device.fingers).map(|region| if (region % 2 == 0) != flipped { device.source() } else { device.drain() }).collect()
+}
+
+fn try_chain(chain: &[&Device], first_flipped: bool) -> Result<Vec<String>, String> {
+    let mut regions: Vec<String> = oriented(chain[0], first_flipped).iter().map(|net| net.to_string()).collect();
+    for device in &chain[1..] {
+        let shared = regions.last().unwrap().clone();
+        let nets = [false, true].into_iter().map(|flipped| oriented(device, flipped)).find(|nets| nets[0] == shared);
+        let nets = nets.ok_or_else(|| format!("{} has neither its source nor its drain on {shared}, where the chain reaches it", device.name))?;
+        regions.extend(nets[1..].iter().map(|net| net.to_string()));
+    }
+    Ok(regions)
+}
+
+/// The source or drain net of every region of a chain drawn on one diffusion, left
+/// to right. Where two devices meet they share a region, so each device is drawn
+/// source first or drain first as its neighbour needs.
+pub fn chain_regions(chain: &[&Device]) -> Result<Vec<String>, String> {
+    try_chain(chain, false).or_else(|error| try_chain(chain, true).map_err(|_| error))
+}
+
+impl Placer {
+    /// The channel holds a track for every net of devices, in their order.
+    pub fn new(name: &str, devices: &[Device]) -> Placer {
+        let mut nets: Vec<String> = Vec::new();
+        for device in devices {
+            for net in &device.nets {
+                if !nets.contains(net) {
+                    nets.push(net.clone());
+                }
+            }
+        }
+        Placer { cell: Cell::new(name), bars: Vec::new(), nets }
+    }
+
+    fn track_x(&self, net: &str) -> Nm {
+        let index = self.nets.iter().position(|name| name == net).unwrap_or_else(|| panic!("no track for {net}")) as Nm;
+        1000 + index * TRACK_PITCH
+    }
+
+    /// Left edge of the rows, clear of the channel.
+    pub fn rows_x(&self) -> Nm {
+        1000 + self.nets.len() as Nm * TRACK_PITCH + 6000
+    }
+
+    pub fn bar(&mut self, net: &str, y: Nm, x_end: Nm, drops: Vec<Nm>) {
+        self.bars.push(Bar { net: net.into(), y, x_end, drops });
+    }
+
+    /// Draws a row of chains side by side, each chain on one diffusion, with the bars
+    /// of its sources and drains below and of its gates above. Returns the row's
+    /// bounds without the bars' run to the channel.
+    pub fn row(&mut self, chains: &[Vec<&Device>], x0: Nm, y0: Nm) -> Rect {
+        let mut sd_nets: Vec<String> = Vec::new();
+        let mut gate_nets: Vec<String> = Vec::new();
+        let mut regions = Vec::new();
+        for chain in chains {
+            let nets = chain_regions(chain).unwrap_or_else(|error| panic!("{error}"));
+            for net in &nets {
+                if !sd_nets.contains(net) {
+                    sd_nets.push(net.clone());
+                }
+            }
+            for device in chain {
+                if !gate_nets.iter().any(|net| net == device.gate()) {
+                    gate_nets.push(device.gate().to_string());
+                }
+            }
+            regions.push(nets);
+        }
+        let bar_y = |index: usize| y0 + index as Nm * BAR_PITCH;
+        let diff_y = y0 + sd_nets.len() as Nm * BAR_PITCH + BAR;
+        let tallest = chains.iter().flatten().map(|device| nm(device.w)).max().unwrap_or(0);
+        let bar_above = tallest + GATE_BAR_SPACE;
+        let gate_bar_y = |index: usize| diff_y + bar_above + GATE_BAR + 650 + index as Nm * BAR_PITCH;
+
+        let mut x = x0;
+        let mut sd_drops: Vec<Vec<Nm>> = vec![Vec::new(); sd_nets.len()];
+        let mut gate_drops: Vec<Vec<Nm>> = vec![Vec::new(); gate_nets.len()];
+        let mut bounds: Option<Rect> = None;
+        for (chain, nets) in chains.iter().zip(&regions) {
+            let first = chain[0];
+            assert!(chain.iter().all(|device| device.kind == first.kind && device.w == first.w && device.l == first.l), "chain of {} mixes sizes", first.name);
+            let mos = Mos::chain(mos_kind(first), nm(first.w), nm(first.l), chain.iter().map(|device| device.fingers).collect());
+            let drawn = mos.draw(Point::new(x, diff_y), bar_above);
+            for (strip, net) in drawn.strips.iter().zip(nets) {
+                let index = sd_nets.iter().position(|name| name == net).unwrap();
+                self.cell.rect(Layer::Met1, Rect::new(strip.x0, bar_y(index), strip.x1, strip.y1));
+                sd_drops[index].push(strip.centre().x);
+            }
+            for (pad, device) in drawn.gate_pads.iter().zip(chain) {
+                let index = gate_nets.iter().position(|name| name == device.gate()).unwrap();
+                let centre = pad.centre().x;
+                let half = tech::STRIP_HALF_WIDTH;
+                self.cell.rect(Layer::Met1, Rect::new(centre - half, pad.y0, centre + half, gate_bar_y(index) + BAR));
+                gate_drops[index].push(centre);
+            }
+            let outline = drawn.cell.bounds().unwrap();
+            bounds = Some(bounds.map_or(outline, |seen| seen.union(&outline)));
+            self.cell.append(&drawn.cell);
+            x += mos.width() + CHAIN_GAP;
+        }
+        let outline = bounds.expect("a row holds a chain");
+        for (index, net) in sd_nets.iter().enumerate() {
+            self.bar(net, bar_y(index), outline.x1, sd_drops[index].clone());
+        }
+        for (index, net) in gate_nets.iter().enumerate() {
+            self.bar(net, gate_bar_y(index), outline.x1, gate_drops[index].clone());
+        }
+        Rect::new(outline.x0, y0, outline.x1, gate_bar_y(gate_nets.len() - 1) + BAR)
+    }
+
+    /// A ring around inner, tied to net by a bar along its bottom side.
+    pub fn ring(&mut self, kind: TapKind, inner: Rect, net: &str) -> Rect {
+        let ring = GuardRing { kind, inner };
+        ring.draw(&mut self.cell);
+        let outer = ring.outer();
+        let y = outer.y0 + TAP_WIDTH / 2 - BAR / 2;
+        self.bar(net, y, outer.x0 + TAP_WIDTH, vec![outer.x0 + TAP_WIDTH / 2]);
+        outer
+    }
+
+    /// Draws the bars and the channel, labels the ports on their tracks, and returns
+    /// the cell.
+    pub fn finish(mut self, ports: &[&str]) -> Cell {
+        let mut reach: BTreeMap<String, (Nm, Nm)> = BTreeMap::new();
+        let left = 500;
+        for bar in std::mem::take(&mut self.bars) {
+            self.cell.rect(Layer::Met2, Rect::new(left, bar.y, bar.x_end, bar.y + BAR));
+            let centre_y = bar.y + BAR / 2;
+            for &x in &bar.drops {
+                ViaStack::new(Layer::Met1, Layer::Met2).draw(&mut self.cell, Point::new(x, centre_y));
+            }
+            let track = self.track_x(&bar.net);
+            ViaStack::new(Layer::Met2, Layer::Met3).draw(&mut self.cell, Point::new(track, centre_y));
+            let span = reach.entry(bar.net.clone()).or_insert((centre_y, centre_y));
+            span.0 = span.0.min(centre_y);
+            span.1 = span.1.max(centre_y);
+        }
+        for (net, (low, high)) in &reach {
+            let x = self.track_x(net);
+            let track = Rect::new(x - TRACK / 2, low - 600, x + TRACK / 2, high + 600);
+            self.cell.rect(Layer::Met3, track);
+            if ports.contains(&net.as_str()) {
+                self.cell.rect(Layer::Met3Pin, track);
+                self.cell.label(Layer::Met3Label, net, track.centre());
+            }
+        }
+        for port in ports {
+            assert!(reach.contains_key(*port), "port {port} has no net in the cell");
+        }
+        self.cell
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn device(name: &str, fingers: u32, nets: [&str; 4]) -> Device {
+        Device::mos(name, Kind::Pfet, 5.0, 1.0, fingers, nets)
+    }
+
+    #[test]
+    fn chain_of_even_fingers_shares_sources() {
+        let dummy = device("d0", 1, ["t", "t", "t", "t"]);
+        let a = device("a", 2, ["x", "g", "t", "t"]);
+        let b = device("b", 2, ["y", "h", "t", "t"]);
+        assert_eq!(chain_regions(&[&dummy, &a, &b]).unwrap(), ["t", "t", "x", "t", "y", "t"]);
+    }
+
+    #[test]
+    fn chain_of_single_fingers_flips_every_other_device() {
+        // dummy, A, B, B, A, dummy with one finger each: the pairs share drains
+        let left = device("d0", 1, ["x", "t", "t", "t"]);
+        let a = device("a", 1, ["x", "g", "t", "t"]);
+        let b = device("b", 1, ["y", "h", "t", "t"]);
+        let right = device("d1", 1, ["x", "t", "t", "t"]);
+        let regions = chain_regions(&[&left, &a, &b, &b, &a, &right]).unwrap();
+        assert_eq!(regions, ["t", "x", "t", "y", "t", "x", "t"]);
+    }
+
+    #[test]
+    fn first_device_is_flipped_when_only_that_works() {
+        let a = device("a", 1, ["x", "g", "t", "t"]);
+        let b = device("b", 1, ["y", "h", "x", "x"]);
+        assert_eq!(chain_regions(&[&a, &b]).unwrap(), ["t", "x", "y"]);
+    }
+
+    #[test]
+    fn chain_whose_nets_do_not_meet_is_refused() {
+        let a = device("a", 2, ["x", "g", "t", "t"]);
+        let b = device("b", 2, ["y", "h", "u", "u"]);
+        let error = chain_regions(&[&a, &b]).unwrap_err();
+        assert!(error.contains("b has neither its source nor its drain on t"), "{error}");
+    }
+}
