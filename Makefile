@@ -5,24 +5,29 @@ SHELL := /bin/bash
 DESIGN := designs/ambient_tia.toml
 CONFIG := signoff/ambient_tia.toml
 LEGAR := target/release/legar
+SIZING := build/ambient_tia/sizing.json
 
 PDK_ROOT ?= /opt/pdk
 KIT := sky130A
 
-.PHONY: all build views signoff test clean gmid gmid-tables thesis-plot
+.PHONY: all size build views signoff test clean gmid gmid-tables thesis-plot
 
 all: build signoff
 
 $(LEGAR): Cargo.toml Cargo.lock $(wildcard src/*.rs src/*/*.rs)
 	cargo build --release --locked -q
 
-build: $(LEGAR)
-	$(LEGAR) build $(DESIGN) build
+# every amplifier size comes from the sizer, which reads the committed gm/ID tables
+size: $(LEGAR)
+	$(LEGAR) size $(DESIGN) $(SIZING)
+
+build: size
+	$(LEGAR) build $(SIZING) build
 
 # committed copies of the generated netlists, held equal by the rebuilt check
 views: build
 	mkdir -p views
-	cp build/spice/tia_amp.spice views/
+	cp build/spice/tia_amp.spice build/spice/servo_amp.spice views/
 
 signoff: build
 	signoff run $(CONFIG)
@@ -49,23 +54,43 @@ gmid_word = $(word $(1),$(subst _, ,$(2)))
 
 GMID_BUILD ?= build/gmid
 
-gmid-tables: $(GMID_TABLES:%=$(GMID_BUILD)/tables/%.csv)
+# res_xhigh_po and cap_mim_m3_1 at each corner of the specification: resistor set,
+# capacitor set, the kit's file of both, temperature
+PASSIVE_CORNERS := tt slow_cold fast_hot
+passives_tt := nom nom res_typical__cap_typical 27
+passives_slow_cold := high high res_high__cap_high -40
+passives_fast_hot := low low res_low__cap_low 85
 
-$(GMID_BUILD)/tables/%.csv: gmid/sweep.sp
+gmid-tables: $(GMID_TABLES:%=$(GMID_BUILD)/tables/%.csv) $(PASSIVE_CORNERS:%=$(GMID_BUILD)/tables/passives_%.csv)
+
+$(GMID_BUILD)/tables/passives_%.csv: gmid/passives.sp
+	@rm -rf $(GMID_BUILD)/passives_$* && mkdir -p $(GMID_BUILD)/passives_$* $(GMID_BUILD)/tables
+	@set -- $(passives_$*); cd $(GMID_BUILD)/passives_$* && OMP_NUM_THREADS=1 ngspice -b -D pdk_root=$(PDK_ROOT) -D kit=$(KIT) \
+	    -D corner=$* -D res=$$1 -D cap=$$2 -D rescap=$$3 -D celsius=$$4 $(CURDIR)/gmid/passives.sp > passives.log 2>&1 || \
+	    { grep -m3 -iE 'error|not found' passives.log >&2; echo "gmid: ngspice failed for the passives at $* with kit $(KIT)" >&2; exit 1; }
+	@if grep -E '^(Error|ERROR)|Warning from checkvalid|[Ee]rror:' $(GMID_BUILD)/passives_$*/passives.log; then \
+	    echo "gmid: ngspice reported an error for the passives at $*" >&2; exit 1; fi
+	@grep -q '^passives done' $(GMID_BUILD)/passives_$*/passives.log || { echo "gmid: passives at $* did not finish" >&2; exit 1; }
+	@cp $(GMID_BUILD)/passives_$*/passives.csv $@
+
+$(GMID_BUILD)/tables/%.csv: gmid/sweep.sp gmid/table.awk
 	@rm -rf $(GMID_BUILD)/$* && mkdir -p $(GMID_BUILD)/$* $(GMID_BUILD)/tables
 	@cd $(GMID_BUILD)/$* && OMP_NUM_THREADS=1 ngspice -b -D pdk_root=$(PDK_ROOT) -D kit=$(KIT) \
 	    -D device=$(call gmid_word,1,$*)_$(call gmid_word,2,$*) -D process=$(call gmid_word,3,$*) \
-	    -D celsius=$(subst m,-,$(call gmid_word,4,$*)) $(CURDIR)/gmid/sweep.sp > sweep.log 2>&1 || \
-	    { grep -m3 -iE 'error|not found' sweep.log >&2; echo "gmid: ngspice failed for $* with kit $(KIT)" >&2; exit 1; }
-	@if grep -E '^(Error|ERROR)|Warning from checkvalid|[Ee]rror:' $(GMID_BUILD)/$*/sweep.log; then \
+	    -D celsius=$(subst m,-,$(call gmid_word,4,$*)) $(CURDIR)/gmid/sweep.sp > sweep.out 2> sweep.log || \
+	    { grep -h -m3 -iE 'error|not found' sweep.out sweep.log >&2; echo "gmid: ngspice failed for $* with kit $(KIT)" >&2; exit 1; }
+	@if grep -h -E '^(Error|ERROR)|Warning from checkvalid|[Ee]rror:' $(GMID_BUILD)/$*/sweep.out $(GMID_BUILD)/$*/sweep.log; then \
 	    echo "gmid: ngspice reported an error for $*, see $(GMID_BUILD)/$*/sweep.log" >&2; exit 1; fi
-	@grep -q '^sweep done' $(GMID_BUILD)/$*/sweep.log || { echo "gmid: sweep of $* did not finish" >&2; exit 1; }
+	@grep -q '^sweep done' $(GMID_BUILD)/$*/sweep.out || { echo "gmid: sweep of $* did not finish" >&2; exit 1; }
+	@awk -v folder=$(GMID_BUILD)/$* -v drains=$$(sed -n 's/^drains = //p' $(GMID_BUILD)/$*/sweep.out) \
+	    -v lengths=$$(sed -n 's/^lengths = //p' $(GMID_BUILD)/$*/sweep.out) -f gmid/table.awk \
+	    $(GMID_BUILD)/$*/header.csv > $(GMID_BUILD)/$*/table.csv
 	@cp $(GMID_BUILD)/$*/table.csv $@
 
 gmid:
 	@start=$$(date +%s); \
 	$(MAKE) --no-print-directory gmid-tables; \
-	cp $(GMID_TABLES:%=build/gmid/tables/%.csv) gmid/tables/; \
+	cp $(GMID_TABLES:%=build/gmid/tables/%.csv) $(PASSIVE_CORNERS:%=build/gmid/tables/passives_%.csv) gmid/tables/; \
 	python3 gmid/plot.py gmid/tables doc/gmid; \
 	echo "time: gmid $$(( $$(date +%s) - start )) s"
 

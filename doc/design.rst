@@ -81,6 +81,274 @@ reads about 7 MΩ in its own CMOS simulation (section 4.2) for the same reason.
 
 ``make thesis-plot`` draws the figure from the same deck and from ``legar thesis``.
 
+Sizing
+======
+
+``legar size designs/ambient_tia.toml build/ambient_tia/sizing.json`` picks every size
+of tia_amp (A1) and servo_amp (A2) from the gm/ID tables in ``gmid/tables``. ``make
+build`` runs it and then draws both cells from the sizing file with ``legar build``.
+The design file holds the targets, the loads and the grid of choices. The sizing file
+holds the sizes and the sizer's predicted figures for each amplifier at tt, slow_cold
+and fast_hot.
+
+Every transistor is drawn in fingers 10 µm wide, the width at which the tables are
+swept. A table point then scales to a device by its finger count alone, and no width
+has to be interpolated. The bias devices mb, mbn and mbp are single fingers at the bias
+length (4 µm), and the tail and the sink are fingers of the same length, so their
+currents are whole multiples of the 1 µA bias.
+
+The amplifier model
+-------------------
+
+The model reads the tables of one corner at a time, at that corner's process and
+temperature. The sink takes the VGS of the bias diode at its own VDS, the output device
+carries the sink's current plus whatever the load takes, and the tail takes the VSG of
+the PMOS diode. Every other device is looked up by its current density and its VDS, and
+the node voltages (n1, n2 and the tail) are iterated until they move by less than
+0.1 mV.
+
+The open-loop gain is solved from the nodal equations of n2, of the node between Rz
+and Cc, and of ``out``. The first stage drives n2 through the mirror's pole-zero pair,
+and the drain transcapacitance Cdg of the pair and of the mirror output adds its lag.
+A1's open-loop figures are taken with the 10 pF of its own testbench on ``out``. For
+the TIA loop, Cf in series with the diode is added to that load, and the loop gain is
+A·Yf/(Yf + Yin), with Yf = 1/R4 + jωCf and Yin = 1/R3 + jω(Cdiode + Cgate). In A2's
+position it is A·C6/(C6 + Cinn + Cgate). The input noise is the drain noise of the pair
+and the mirror at 16 kHz, thermal and flicker from the tables, over gm1². The supply
+current is the bias current plus the currents of the turn, the tail and the output
+device.
+
+A2 is judged at its v9 with no light and at 20 µA, and the worse of the two counts.
+That is the higher figure for the noise and for the bottom of the swing, and the lower
+one for the gain, the bandwidths, the margins and the top of the swing. The supply is
+taken at no light. A2's source current is that of the output device with its gate on
+vss at v9 = vdd − 0.15 V, less the sink's. Its sink headroom is 0.14 V less the sink's
+VDSAT at that v9.
+
+Steps
+-----
+
+Each amplifier is sized on its own, in four steps.
+
+1. First stages. For every tail count, every pair length and count and every mirror
+   length and count on the grid, the input noise of the pair and the mirror is checked
+   against the noise targets at every corner, and for A1 the TIA's input current noise
+   too. The stages that pass are sorted by area.
+2. Output stages. For every sink count and every output length and count, A2's source
+   current at slow_cold and its sink headroom at every corner are checked. A1 has no
+   target here, so all its output stages go on.
+3. Joining. The tail and sink counts set the supply current, so the sizer works upward
+   in their sum. At each sum it joins up to four of the smallest first stages, each with
+   its own pair and mirror lengths, with up to four output stages. The targets that Cc
+   and Rz do not move (gain, noise, supply and so on) are judged first with Rz at
+   3/gm6 and Cc in the middle of its grid. Then Rz is set to 2, 3 and 4 times 1/gm6,
+   with gm6 taken at tt with the output at rest. For each Rz the sizer finds the
+   largest Cc on the grid that still meets the bandwidth targets (UGBW and the
+   gain-bandwidth at 16 kHz) at every corner, by halving the grid, since the bandwidth
+   falls as Cc grows and a larger Cc buys phase margin. The joined candidate is then
+   judged on every target at every corner.
+4. Choice. The first sum that gives any candidate meeting every target ends the
+   search. Of its candidates we take the one with the least supply current at tt, and
+   among equal currents the one with the least area (gates, Rz and Cc).
+
+The rest point is vcm for A1 and the no-light v9 for A2. A2's output device carries
+far more current when v9 rises, because R3 then draws the photocurrent through it, so
+the same Rz is a different multiple of 1/gm6 at every v9. The sizer gave A2 an Rz of
+17.5 kΩ, which is 2.0/gm6 at rest in the bench's operating point at tt (see the
+servo_amp hand checks), the least factor on the grid.
+
+If no size meets every target, the sizer stops and names each target that no judged
+size met, with the best value reached and its corner. With a copy of the design file in
+which A2's supply target is 12 µA, ``legar size`` stopped on 2026-12-22 with
+``servo_amp: no size meets supply_ua at most 12 (best 13.5628 at tt)``.
+
+The grid of the design file:
+
+=========================  ===================  ===================
+choice                     tia_amp              servo_amp
+=========================  ===================  ===================
+bias length (µm)           4                    4
+pair lengths (µm)          1, 2, 4              1, 2, 4, 8
+pair fingers per half      1 to 6               1 to 6
+mirror lengths (µm)        4, 8, 16             4, 8, 16
+mirror fingers per half    1 to 2               1 to 2
+output lengths (µm)        0.5, 1, 2            0.5, 1, 2, 4
+output fingers             1 to 4               1 to 6
+tail fingers               4 to 24              2 to 20
+sink fingers               2 to 20              1 to 12
+Rz                         2, 3, 4 times 1/gm6  2, 3, 4 times 1/gm6
+Cc side (µm)               20 to 80, by 2.5     10 to 60, by 2.5
+=========================  ===================  ===================
+
+Targets
+-------
+
+The sizer holds its predictions to the targets, and signoff holds the measured figures
+to the rows, so each target sits inside its row. The gap is what a prediction may be
+wrong by before a row fails. The prediction check (the predict_tia_amp and
+predict_servo_amp rows) holds each prediction to the tolerance in the last column.
+
+==========================  ===================  ===================  =========
+tia_amp                     target               row                  tolerance
+==========================  ===================  ===================  =========
+DC gain                     at least 75 dB       at least 70 dB       ±3 dB
+UGBW                        at least 2.4 MHz     at least 2 MHz       ±25 %
+phase margin                at least 66°         at least 60°         ±8°
+gain-bandwidth at 16 kHz    at least 3.6 MHz     at least 3.25 MHz    ±25 %
+                            at fast_hot          at fast_hot
+input noise at 16 kHz       at most 30 nV/√Hz    at most 35 nV/√Hz    ±25 %
+supply current at tt        at most 32 µA        at most 35 µA
+TIA loop phase margin       at least 60°         at least 50°         ±8°
+TIA loop crossover                                                    ±25 %
+TIA input current noise     at most 2.5 pA/√Hz   at most 3 pA/√Hz     ±25 %
+==========================  ===================  ===================  =========
+
+==========================  ===================  ===================  =========
+servo_amp                   target               row                  tolerance
+==========================  ===================  ===================  =========
+DC gain with R3             at least 52 dB       at least 47 dB       ±3 dB
+UGBW in the integrator      at least 1.0 MHz     at least 0.85 MHz    ±25 %
+phase margin, integrator    at least 66°         at least 60°         ±8°
+input noise at 16 kHz       at most 36 nV/√Hz    at most 40 nV/√Hz    ±25 %
+supply current at tt        at most 22 µA        at most 24 µA
+source at slow_cold         at least 30 µA       at least 24.7 µA
+sink at 0.14 V              headroom of at       shortfall of at
+                            least 20 mV          most 5 %
+==========================  ===================  ===================  =========
+
+The gap is 5 dB on the gain against a tolerance of 3 dB, and 6° on the amplifier
+margins against 8°. On the bandwidths (11 to 20 %) and on the noise (10 to 17 %) it is
+narrower than the 25 % tolerance, so a prediction that errs by its whole tolerance in
+the unlucky direction can still fail a row, and both that row and the prediction check
+will then show it. The supply, source and sink targets have no prediction row, and they
+sit 8 to 21 % inside their rows. The model does not compute the sink's shortfall, so a
+headroom of 20 mV above VDSAT stands in for it. A sink exactly at VDSAT falls 8.7 to
+14.4 % short (see the servo_amp hand checks), so the headroom must be kept positive
+with room to spare.
+
+``make build`` prints the time the sizer takes. On 2026-12-22 it printed ``legar size:
+tia_amp 589 and servo_amp 729 candidates judged in 0.577 s``, and the whole ``make
+build`` took 0.6 s with legar already compiled.
+
+Predictions against the extracted cells
+---------------------------------------
+
+The predictions come from ``build/ambient_tia/sizing.json`` of that build, and the
+measured figures from ``signoff run signoff/ambient_tia.toml --only spec -v -j 3`` on
+2026-12-22, on the netlists that signoff extracts from the layout. Each cell gives the
+prediction, the measurement, and in parentheses the figure of the predict_* row, which
+is the ratio of the two or, for gains and margins, their difference.
+
+===============================  =======================  =======================  =======================  =========
+tia_amp                          tt                       slow_cold                fast_hot                 tolerance
+===============================  =======================  =======================  =======================  =========
+DC gain (dB)                     88.92 / 88.91 (+0.01)    90.04 / 89.83 (+0.21)    76.08 / 76.50 (−0.42)    ±3 dB
+UGBW (MHz)                       4.136 / 3.951 (1.047)    2.802 / 2.677 (1.047)    5.534 / 5.386 (1.027)    ±25 %
+phase margin (°)                 71.87 / 69.30 (+2.57)    75.42 / 73.38 (+2.05)    68.51 / 66.35 (+2.16)    ±8°
+gain-bandwidth at 16 kHz (MHz)   2.535 / 2.423 (1.046)    1.691 / 1.618 (1.045)    3.655 / 3.486 (1.049)    ±25 %
+input noise (nV/√Hz)             29.05 / 29.11 (0.998)    29.33 / 29.43 (0.997)    27.76 / 27.87 (0.996)    ±25 %
+TIA loop phase margin (°)        114.44 / 115.88 (−1.43)  108.12 / 109.41 (−1.29)  117.84 / 119.44 (−1.60)  ±8°
+TIA loop crossover (kHz)         193.5 / 181.4 (1.067)    130.1 / 122.4 (1.063)    280.9 / 267.5 (1.050)    ±25 %
+TIA input noise (pA/√Hz)         1.004 / 1.005 (0.999)    0.759 / 0.761 (0.998)    1.271 / 1.268 (1.002)    ±25 %
+===============================  =======================  =======================  =======================  =========
+
+===============================  =======================  =======================  =======================  =========
+servo_amp                        tt                       slow_cold                fast_hot                 tolerance
+===============================  =======================  =======================  =======================  =========
+DC gain with R3 (dB)             64.17 / 63.95 (+0.22)    63.85 / 63.76 (+0.09)    54.10 / 54.14 (−0.05)    ±3 dB
+UGBW, integrator (MHz)           1.583 / 1.468 (1.078)    1.038 / 0.958 (1.083)    2.299 / 2.168 (1.060)    ±25 %
+phase margin, integrator (°)     81.07 / 82.91 (−1.84)    78.86 / 80.10 (−1.24)    80.35 / 83.23 (−2.88)    ±8°
+input noise (nV/√Hz)             35.51 / 35.56 (0.999)    35.71 / 35.84 (0.997)    33.61 / 33.61 (1.000)    ±25 %
+===============================  =======================  =======================  =======================  =========
+
+Every prediction holds its tolerance at every corner, and so does every amplifier row.
+Every bandwidth is predicted a few per cent high. A1's UGBW is 3 to 5 % high, its
+gain-bandwidth at 16 kHz 5 % and A2's crossover 6 to 8 %. Much of that is the
+extracted wiring, which the sizer does not see. At tt the bench on the schematic reads A1 at
+4.105 MHz, 72.6° and 2.53 MHz (see the tia_amp hand calculation), within 1 % and 0.7°
+of the predictions. The extraction lowers the UGBW by 3.7 % and the margin by 3.3°,
+which is why A1's margin is predicted 2.0 to 2.6° high. A2 at rest at tt reads
+1.532 MHz and 83.9° on the schematic (see the servo_amp hand checks), so the sizer is
+3 % high there and the extraction adds another 4 %. A2's margin is predicted 1.2 to
+2.9° low.
+
+The narrowest rows are A1's gain-bandwidth at fast_hot and A2's crossover at
+slow_cold. The measured 3.49 MHz stands 7 % above the 3.25 MHz row, where the sizer
+expected 12 %, and the measured 0.958 MHz stands 13 % above the 0.85 MHz row, where the
+sizer expected 22 %. The rows without a prediction check agree as closely. The sizer
+gives 25.08 µA for A1's supply at tt and the bench reads 25.08 µA, for A2 20.30 against
+20.29 µA, and for A2's source current at slow_cold 99.13 against 98.93 µA.
+
+Hand check of the predictions
+-----------------------------
+
+``python3 doc/handcalc/sizer_check.py`` recomputes one prediction of each kind by
+textbook formulas and prints it next to the sizer's figure from
+``build/ambient_tia/sizing.json`` with their ratio. It calls no part of legar. It reads
+the sizes from the sizing file, the loads and the bias from the design file, the
+corners from the specification, and the device figures from the committed tables
+(``gmid/tables/*.csv``) with its own lookup. A device is found on the swept curve of its
+length by its current density, on a log scale of the current between gate steps and
+linearly between the two swept drain voltages around its VDS. The currents follow the
+mirror ratios (Ibias times the finger counts), so channel-length modulation, which the
+sizer carries through VGS, is left out.
+
+The amplifier figures use the textbook two-stage Miller amplifier with its nulling
+resistor, as in the tia_amp hand calculation below. That is the dominant pole
+(g1·g2)/(2π gm6 Cc), the output pole gm6·Cc/(2π (C1 C2 + Cc (C1 + C2))), the zero
+1/(2π Cc (Rz − 1/gm6)), the pole 1/(2π Rz C1), the mirror's pole gm3/(2π Cm) with its
+zero at twice that frequency, and the right-half-plane zeros gm/(2π Cdg) of m2 and m4.
+The noise is v² = Σ Sid/gm1² over the pair and the mirror, and the TIA's input current
+noise is 4kT/R3 + 4kT/R4 + v²·``|Yf + Yin|²``. The TIA loop is A·Yf/(Yf + Yin) with Cf
+in series with the input node added on ``out``. The supply is Ibias times (2 + tail
+fingers + sink fingers). The swing stops at the VDSAT of the sink and of the output
+device. A2's source is the table's current of its output device at VSG = vdd and
+VSD = 0.15 V less the mirrored sink current, and its sink headroom is 0.14 V less the
+sink's VDSAT at its mirrored current.
+
+A hand figure holds when it lies within a factor of 1.4 of the prediction (gain in
+V/V), or within 8° for a margin, so a factor of 2 cannot pass. The script stops with an
+error if a prediction or a table point is missing, and it exits with a failure if any
+kind misses. These figures are from the run on 2026-12-22 after ``make build``.
+
+==================================  ====================  ===========  ===========  ========  ======
+figure                              amplifier, corner     hand         sizer        ratio     result
+==================================  ====================  ===========  ===========  ========  ======
+DC gain                             tia_amp, tt           88.66 dB     88.92 dB     0.970     holds
+UGBW                                tia_amp, tt           4.109 MHz    4.136 MHz    0.993     holds
+phase margin                        tia_amp, tt           71.43°       71.87°       −0.44°    holds
+gain-bandwidth at 16 kHz            tia_amp, tt           2.582 MHz    2.535 MHz    1.018     holds
+input noise at 16 kHz               tia_amp, tt           29.11 nV     29.05 nV     1.002     holds
+TIA loop phase margin               tia_amp, tt           114.3°       114.4°       −0.13°    holds
+TIA loop crossover                  tia_amp, tt           201.2 kHz    193.5 kHz    1.040     holds
+TIA input current noise             tia_amp, tt           1.005 pA     1.004 pA     1.001     holds
+supply current                      tia_amp, tt           25.00 µA     25.08 µA     0.997     holds
+swing, bottom above vss             tia_amp, tt           69.0 mV      69.0 mV      0.999     holds
+swing, top below vdd                tia_amp, tt           108.0 mV     108.1 mV     0.999     holds
+source at vdd − 0.15 V              servo_amp, slow_cold  97.23 µA     99.13 µA     0.981     holds
+sink headroom at 0.14 V             servo_amp, fast_hot   41.84 mV     44.46 mV     0.941     holds
+==================================  ====================  ===========  ===========  ========  ======
+
+No kind misses. The UGBW agrees within 1 %, because the script and the sizer both take
+A1's open-loop figures with the 10 pF of its testbench alone on ``out``. The sink
+headroom differs most, by 6 %, because the hand check takes the sink at its mirrored
+current. At 0.14 V the sink carries a little less than that with the bias diode's VGS,
+which is what the sizer looks up, so its VDSAT is a little lower.
+
+The script also prints servo_amp's Rz against 1/gm6 of the output device at tt, by
+mirror ratios, with ``out`` at the no-light v9 (0.184 V), at 20 µA (0.984 V) and at
+vcm. Rz reads 17.51 kΩ, which is 2.06, 4.56 and 3.58 times 1/gm6 there. These lines
+are not held against anything, because the sizing file does not record the factor the
+sizer chose, but they show that the sized Rz sits on the grid's factor of 2 at rest
+and on none of the factors at vcm.
+
+The check does catch the errors it is meant for. With ``--sizing`` pointing at a copy
+of the sizing file whose predictions are doubled (the gain raised by 6 dB and the
+margins by 9°), every kind misses. With a copy in which A1's tail and A2's output
+device have twice their fingers, the UGBW, the phase margin, the gain-bandwidth, the
+crossover, the supply and the source miss. These runs were made on 2026-12-22 with
+the sizing file of that build.
+
 tia_amp
 =======
 
@@ -96,13 +364,13 @@ mode sits at vrefi (0.155 to 0.239 V over the corners), which leaves the PMOS pa
 in saturation. The PMOS output sources current on demand, which the servo path
 needs at slow_cold (Legar architecture, section Rejection). The sink takes its
 gate from ``ibias`` and not from the mirror node, so there is no state in which the
-sink turns off when the pair saturates. The NMOS mirror is long (16 µm) because its
-noise dominates the input noise.
+sink turns off when the pair saturates. The sizer chose the longest mirror on its grid
+(16 µm), and the mirror still gives more than half of the input noise.
 
-Rz is 3.5 times 1/gm6, so the nulling zero lies in the left half plane near 1 MHz.
-With 10 pF on ``out`` the output pole gm6/(2π CL) sits near 1.9 MHz, below the
-unity-gain frequency. The phase margin therefore comes from the zero and not from
-pole splitting alone, and it holds only while Rz stays well above 1/gm6.
+The sizer set Rz to four times 1/gm6, so the nulling zero lies in the left half plane
+near 0.7 MHz. With 10 pF on ``out`` the output pole sits near 1.6 MHz, below the
+unity-gain frequency of about 4 MHz. The phase margin therefore comes from the zero and
+not from pole splitting alone, and it holds only while Rz stays well above 1/gm6.
 
 Ports
 -----
@@ -121,34 +389,36 @@ vss     ground and substrate
 Sizes
 -----
 
-The sizes are a first cut from the hand calculation below, and the gm/ID sizer will
-replace them. W and L are per finger. The pair and the mirror are each drawn as A,
-B, B, A with a dummy at each end, and the finger counts of their halves are given
-once for each half.
+``legar size`` chose these sizes from the targets and the grid of
+``designs/ambient_tia.toml`` and the gm/ID tables in ``gmid/tables``, and wrote them to
+``build/ambient_tia/sizing.json`` (``make build`` on 2026-12-22). W and L are per
+finger. The pair and the mirror are each drawn as A, B, B, A with a dummy at each end,
+and the finger counts of their halves are given once for each half.
 
 ============  =========================  ========  ========  ============
 device        role                       W (µm)    L (µm)    fingers
 ============  =========================  ========  ========  ============
-mb            bias diode (nfet)          2         4         1
-mbn           NMOS-to-PMOS turn          2         4         1
-mbp           PMOS bias diode            3         4         1
-mt            tail (pfet)                3         4         14
-m1a, m1b      input pair, inn side       20        2         4 each
-m2a, m2b      input pair, inp side       20        2         4 each
-md0, md1      pair end dummies           20        2         1 each
-m3a, m3b      mirror diode (nfet)        4         16        1 each
-m4a, m4b      mirror output (nfet)       4         16        1 each
-md2, md3      mirror end dummies         4         16        1 each
-m6            output (pfet)              5         0.7       2
-m7            output sink (nfet)         2         4         10
-rz            res_xhigh_po_1p41          1.41      20        1
-cc            cap_mim_m3_1               60        60        1
+mb            bias diode (nfet)          10        4         1
+mbn           NMOS-to-PMOS turn          10        4         1
+mbp           PMOS bias diode            10        4         1
+mt            tail (pfet)                10        4         16
+m1a, m1b      input pair, inn side       10        2         4 each
+m2a, m2b      input pair, inp side       10        2         4 each
+md0, md1      pair end dummies           10        2         1 each
+m3a, m3b      mirror diode (nfet)        10        16        1 each
+m4a, m4b      mirror output (nfet)       10        16        1 each
+md2, md3      mirror end dummies         10        16        1 each
+m6            output (pfet)              10        0.5       1
+m7            output sink (nfet)         10        4         7
+rz            res_xhigh_po_1p41          1.41      26.945    1
+cc            cap_mim_m3_1               62.5      62.5      1
 ============  =========================  ========  ========  ============
 
-The pair dummies have every terminal on ``tail``. A mirror half of one finger starts
-and ends in different nets, so the outer halves are drawn drain first and the
-dummies share the drain of m3 (n1) with their gates and sources on vss, where they
-stay off.
+The tail carries 16 µA and the sink 7 µA at the nominal bias. With four fingers in
+each half, the pair dummies have every terminal on ``tail``. A mirror half of one
+finger starts and ends in different nets, so the outer halves are drawn drain first
+and the mirror dummies share the drain of m3 (n1) with their gates and sources on vss,
+where they stay off.
 
 Layout
 ------
@@ -165,7 +435,8 @@ in a p-tap ring, the mirror in its own p-tap ring, the input pair in its own
 n-well, and the PMOS row in an n-well with an n-tap ring. The pair's n-tap ring
 inside the well is tied to ``tail`` and a p-tap guard ring runs outside the well.
 Rz stands upright above the rows, with Cc to its right. The cell measures
-17,144 µm² (``signoff run signoff/ambient_tia.toml`` on 2026-12-22).
+18,492 µm² (``signoff run signoff/ambient_tia.toml --only drc,lvs,pex -v -j 3`` on
+2026-12-22, which passes DRC and LVS with 53 devices).
 
 Hand calculation at tt
 ----------------------
@@ -174,11 +445,11 @@ The figures in this section come from ``python3 doc/handcalc/amp_tt.py``, run fr
 the repository root after ``make build`` on 2026-12-22. The script reads the built
 netlist ``build/spice/tia_amp.spice`` and groups its devices by their connections
 (the pair by its gates on ``inn`` and ``inp``, the mirror by its gate on the drain
-of the inn side, and so on), so it follows whatever instance names ``legar build``
-writes. It fails if a device has no role or if ngspice reports an error. It runs
-the circuit of ``benches/tia_amp.sp`` at tt on the schematic netlist, with the bias
-from ``build/spice/params.spice`` and 10 pF on ``out``, and works in
-``build/handcalc/amp_tt``.
+of the inn side, and so on), so it follows whatever instance names and finger counts
+``legar build`` writes. It fails if a device has no role or if ngspice reports an
+error. It runs the circuit of ``benches/tia_amp.sp`` at tt on the schematic netlist,
+with the bias from ``build/spice/params.spice`` and 10 pF on ``out``, and works in
+``build/handcalc/amp_tt`` unless ``--folder`` names another folder.
 
 Operating point
 ~~~~~~~~~~~~~~~
@@ -188,37 +459,37 @@ Each row is a whole device with all its fingers. Voltages are magnitudes.
 ===================  ========  ========  ========  ========  ========  ==========  ========
 device               ID (µA)   gm (µS)   gds (nS)  VGS (V)   VDS (V)   VDSAT (mV)  Cgg (fF)
 ===================  ========  ========  ========  ========  ========  ==========  ========
-pair, inn side (m1)  6.95      119.6     270       1.021     0.346     66          1272
-pair, inp side (m2)  6.92      119.2     174       1.020     0.532     66          1268
-mirror diode (m3)    6.95      38.5      112       0.874     0.874     298         734
-mirror output (m4)   6.92      38.4      128       0.874     0.688     298         736
-output (m6)          9.96      119.2     397       1.111     1.200     142         36
-sink (m7)            9.96      138.6     526       0.672     0.599     127         431
-tail (mt)            13.87     128.7     204       1.201     0.580     181         852
+pair, inn side (m1)  8.03      127.7     199       1.068     0.515     85          696
+pair, inp side (m2)  8.03      127.7     200       1.068     0.512     85          697
+mirror diode (m3)    8.03      68.3      189       0.753     0.753     205         1774
+mirror output (m4)   8.03      68.3      189       0.753     0.756     205         1774
+output (m6)          7.02      100.4     634       1.044     1.200     108         25
+sink (m7)            7.02      145.7     545       0.568     0.600     69          1389
+tail (mt)            16.05     223.3     219       1.122     0.532     108         2920
 ===================  ========  ========  ========  ========  ========  ==========  ========
 
-The pair runs at 0.043 µA/µm with a gm/ID of 17 per volt, and the mirror at a gm/ID
-of 5.5 per volt. The same run reads Cc = 7.236 pF and Rz = 29.6 kΩ (at the DC level
-of n2), against 1/gm6 = 8.39 kΩ.
+The pair runs at 0.100 µA/µm with a gm/ID of 15.9 per volt, and the mirror at a gm/ID
+of 8.5 per volt. The same run reads Cc = 7.850 pF and Rz = 39.83 kΩ (at the DC level
+of n2), against 1/gm6 = 9.96 kΩ.
 
 Gain, poles and zeros
 ~~~~~~~~~~~~~~~~~~~~~
 
-The DC gain is gm1/(gds2 + gds4) · gm6/(gds6 + gds7) = 394.9 · 129.1, which is
-51,000 or 94.15 dB. The singularities below are each taken from the operating
-point. C1 = 80 fF is the capacitance at n2 (the gate of m6 and the drains of m2 and
-m4), C2 = 10.01 pF that at ``out``, and Cm = 1.26 pF that at the mirror node.
+The DC gain is gm1/(gds2 + gds4) · gm6/(gds6 + gds7) = 328.5 · 85.1, which is
+27,960 or 88.93 dB. The singularities below are each taken from the operating
+point. C1 = 53 fF is the capacitance at n2 (the gate of m6 and the drains of m2 and
+m4), C2 = 10.03 pF that at ``out``, and Cm = 2.97 pF that at the mirror node.
 
 ==================  ======================================  ===========
 singularity         expression                              value
 ==================  ======================================  ===========
-dominant pole       (gds2 + gds4)(gds6 + gds7)/(2π gm6 Cc)  51.4 Hz
-nulling zero (LHP)  1/(2π Cc (Rz − 1/gm6))                  1.04 MHz
-output pole         gm6 Cc/(2π (C1 C2 + Cc (C1 + C2)))      1.86 MHz
-mirror pole         gm3/(2π Cm), with its zero at twice it  4.85 MHz
-Cdg zero of m4      gm4/(2π Cdg4), right half plane         24.1 MHz
-Cdg zero of m2      gm2/(2π Cdg2), right half plane         50.3 MHz
-pole of Rz          1/(2π Rz C1)                            67.6 MHz
+dominant pole       (gds2 + gds4)(gds6 + gds7)/(2π gm6 Cc)  92.6 Hz
+nulling zero (LHP)  1/(2π Cc (Rz − 1/gm6))                  0.679 MHz
+output pole         gm6 Cc/(2π (C1 C2 + Cc (C1 + C2)))      1.57 MHz
+mirror pole         gm3/(2π Cm), with its zero at twice it  3.66 MHz
+Cdg zero of m4      gm4/(2π Cdg4), right half plane         17.9 MHz
+Cdg zero of m2      gm2/(2π Cdg2), right half plane         93.7 MHz
+pole of Rz          1/(2π Rz C1)                            75.2 MHz
 ==================  ======================================  ===========
 
 We compare three models of the open-loop gain. The first has the dominant pole
@@ -229,11 +500,11 @@ transcapacitance Cdg of the long pair and mirror devices, and the pole of Rz.
 Only half of the signal passes the mirror, so the mirror adds a pole at gm3/(2π Cm)
 and a zero at twice that frequency. The kit's BSIM4 model gives the long devices a
 drain charge that follows the gate, which makes the drain current lag the gate by
-atan(2πf·Cdg/gm). At 3.6 MHz that is 4° on the pair and 9° on m4. Because m3 is a
+atan(2πf·Cdg/gm). At 4.1 MHz that is 2.5° on the pair and 13° on m4. Because m3 is a
 diode, its own Cdg (negative) comes off the mirror node.
 
 At 16 kHz every singularity but the dominant pole is far away, so all three models
-give a gain-bandwidth there of gm1/(2π Cc) = 2.62 MHz.
+give a gain-bandwidth there of gm1/(2π Cc) = 2.59 MHz.
 
 Noise at 16 kHz
 ~~~~~~~~~~~~~~~
@@ -248,21 +519,21 @@ bench's gain at 16 kHz. The rows below sum the fingers of each device.
 device                     thermal   flicker   share of  hand,     hand,
                            (nV/√Hz)  (nV/√Hz)  power     thermal   flicker
 =========================  ========  ========  ========  ========  ========
-mirror diode (m3)          9.56      10.46     29.8 %    9.63      10.53
-mirror output (m4)         9.64      10.35     29.7 %    9.60      10.30
-pair, inp side (m2)        9.44      6.84      20.2 %    9.43      6.84
-pair, inn side (m1)        9.37      6.79      19.9 %    9.40      6.81
-bias diode (mb)            0.73      1.46      0.4 %
-NMOS-to-PMOS turn (mbn)    0.39      0.76      0.1 %
-output and sink (m6, m7)   0.15      0.35      0.02 %    0.14      0.32
-mt, mbp and Rz             0.22      0.19      0.01 %
-all devices                19.02     17.67     100 %     19.03     17.61
+mirror output (m4)         12.34     9.69      29.1 %    12.30     9.66
+mirror diode (m3)          12.27     9.63      28.7 %    12.30     9.65
+pair, inp side (m2)        9.95      8.87      21.0 %    9.94      8.87
+pair, inn side (m1)        9.95      8.87      21.0 %    9.94      8.87
+bias diode (mb)            0.75      0.90      0.2 %
+NMOS-to-PMOS turn (mbn)    0.38      0.46      0.04 %
+output and sink (m6, m7)   0.17      0.32      0.02 %    0.15      0.28
+mt, mbp and Rz             0.22      0.12      0.01 %
+all devices                22.40     18.58     100 %     22.37     18.54
 =========================  ========  ========  ========  ========  ========
 
-The simulated parts add up to 25.96 nV/√Hz, which is what the bench reads on the
-schematic. The mirror gives 60 % of the noise power and the pair 40 %, and thermal
-and flicker noise carry 54 and 46 % of it. The second stage, the tail and the bias
-stay near 0.5 % together.
+The simulated parts add up to 29.11 nV/√Hz, which is what the bench reads on the
+schematic. The mirror gives 58 % of the noise power and the pair 42 %, and thermal
+and flicker noise carry 59 and 41 % of it. The second stage, the tail and the bias
+stay near 0.2 % together.
 
 The hand estimate takes the drain-current noise of one finger of each device at its
 own operating point, from a separate one-finger ngspice run that splits thermal from
@@ -275,53 +546,56 @@ because the noise current of the inn side and of m3 reaches n2 through the mirro
 with a gain of 1. The tail is common mode and cancels. Cc holds ``out`` close to n2
 at 16 kHz, so the noise of m6 and m7 appears at ``out`` as Sid/gm6 and is divided by
 the gain of the whole amplifier. The bias branch is left out. The hand total is
-25.93 nV/√Hz, 19.03 thermal and 17.61 flicker.
+29.06 nV/√Hz, 22.37 thermal and 18.54 flicker.
 
-Note that the mirror's thermal noise is three times what the long-channel γ of 2/3
-would give. One 16 µm long finger of m3 reads γ = 2.07 at this bias in the kit's
-thermal noise model (tnoimod = 1), against 0.64 for a pair finger. The kit's
+Note that the mirror's thermal noise is more than three times what the long-channel γ
+of 2/3 would give. One 16 µm long finger of m3 reads γ = 2.18 at this bias in the kit's
+thermal noise model (tnoimod = 1), against 0.76 for a pair finger. The kit's
 res_xhigh_po body is a behavioural resistor, which ngspice treats as noiseless, so
 the row of Rz holds only its contact heads.
 
 Comparison with simulation
 --------------------------
 
-The simulated figures come from
-``signoff sim signoff/ambient_tia.toml tia_amp amp_tia -j 3`` on 2026-12-22 at tt,
-on the extracted netlist. The hand figures come from ``doc/handcalc/amp_tt.py`` and
-``doc/handcalc/tia_position.py`` on the same day and the same build (see A1 in the
-TIA position for the second script). We hold a hand figure within 0.7 to 1.4 times
-the simulated one, and a phase margin within ±8° of it (the tolerance of Legar
-architecture, section Predictions against ngspice), so that a factor of 2 cannot
-pass. The gain is compared in V/V.
+The simulated figures come from ``signoff sim signoff/ambient_tia.toml tia_amp amp_tia
+servo_amp -j 3`` on 2026-12-22 at tt, on the extracted netlist. The hand figures come
+from ``doc/handcalc/amp_tt.py`` and ``doc/handcalc/tia_position.py`` on the same day
+and the same build (see A1 in the TIA position for the second script), and the supply
+is Ibias times the mirror ratios (1 + 1 + 16 + 7). We hold a hand figure within 0.7
+to 1.4 times the simulated one, and a phase margin within ±8° of it, so that a factor
+of 2 cannot pass. The gain is compared in V/V.
 
 =============================  ====================  ==========  ==============  ======
 figure                         hand                  simulation  ratio           result
 =============================  ====================  ==========  ==============  ======
-gain                           94.15 dB              94.12 dB    1.004           holds
-UGBW, one pole                 2.62 MHz              3.48 MHz    0.75            holds
-UGBW, output pole and zero     4.45 MHz              3.48 MHz    1.28            holds
-UGBW, with mirror and Cdg      3.64 MHz              3.48 MHz    1.04            holds
-phase margin, one pole         90.0°                 71.7°       +18.3°          miss
-phase margin, pole and zero    99.6°                 71.7°       +27.9°          miss
-phase margin, mirror and Cdg   73.7°                 71.7°       +2.1°           holds
-gain-bandwidth at 16 kHz       2.62 MHz              2.47 MHz    1.06            holds
-input noise at 16 kHz          25.93 nV/√Hz          25.97 nV    1.00            holds
-supply                         26 µA                 25.83 µA    1.01            holds
+gain                           88.93 dB              88.91 dB    1.003           holds
+UGBW, one pole                 2.59 MHz              3.95 MHz    0.66            miss
+UGBW, output pole and zero     5.84 MHz              3.95 MHz    1.48            miss
+UGBW, with mirror and Cdg      4.13 MHz              3.95 MHz    1.05            holds
+phase margin, one pole         90.0°                 69.3°       +20.7°          miss
+phase margin, pole and zero    98.5°                 69.3°       +29.2°          miss
+phase margin, mirror and Cdg   71.6°                 69.3°       +2.3°           holds
+gain-bandwidth at 16 kHz       2.59 MHz              2.42 MHz    1.07            holds
+input noise at 16 kHz          29.06 nV/√Hz          29.11 nV    1.00            holds
+supply                         25.0 µA               25.08 µA    1.00            holds
 =============================  ====================  ==========  ==============  ======
 
-The output pole and the zero alone explain why the unity-gain frequency lies above
-gm1/(2π Cc), since the zero lifts the gain before the pole pulls it down again. They
-do not explain the phase margin, which they put 28° too high. The mirror doublet
-takes 16° at the crossover, the two Cdg lags about 8° and the pole of Rz 3°. We
-added the mirror and Cdg terms after comparing the second model with the bench, so
-the third model is an explanation as much as a prediction. It has no fitted factor.
-The two misses stay in the table because the sizer's amplifier model must carry the
-mirror and Cdg terms to hold its phase margin prediction.
+The nulling zero (0.68 MHz) now lies at a sixth of the crossover and the output pole
+(1.57 MHz) well below it. The zero lifts the gain far above the one-pole line, which
+is why the first model puts the unity-gain frequency a third too low. The second model
+lets the zero act until the output pole at 1.57 MHz and nothing after it, so it puts
+the unity-gain frequency 48 % too high and the margin 29° too high. The mirror doublet
+takes 19° at the crossover, the two Cdg lags about 8° and the pole of Rz 3°, and with
+them the third model holds. We added the mirror and Cdg terms after comparing the
+second model with the bench, so the third model is an explanation as much as a
+prediction. It has no fitted factor. The four misses stay in the table because the
+sizer's amplifier model must carry the mirror and Cdg terms to hold its predictions.
+With the provisional sizes only the two margins missed, and the two UGBW rows are new
+misses of the sized design.
 
-On the schematic netlist the bench reads 3.64 MHz, 74.4°, 2.58 MHz and 25.96 nV/√Hz
-(``amp_tt.py`` runs it too). The extracted netlist reads the unity-gain frequency and
-the gain-bandwidth 4 % lower and the margin 2.8° lower.
+On the schematic netlist the bench reads 4.105 MHz, 72.6°, 2.53 MHz and 29.11 nV/√Hz
+(``amp_tt.py`` runs it too). The extracted netlist reads the unity-gain frequency
+3.7 % lower, the gain-bandwidth 4.1 % lower and the margin 3.3° lower.
 
 A1 in the TIA position
 ----------------------
@@ -355,7 +629,7 @@ temperature coefficients and the noise in the same way.
 
 The control script places v9 so that ``out`` rests at vcm with no light. R4 feeds
 (vcm − vrefi)/R4 into ``inn``, so v9 = vrefi − R3·(vcm − vrefi)/R4, which is
-0.183 V at tt. The script reads R3, sets v9 from vrefi, and then sets it once more
+0.184 V at tt. The script reads R3, sets v9 from vrefi, and then sets it once more
 from the settled ``inn`` to take out A1's offset. A run in which ``out`` ends more
 than 1 mV from vcm stops with an error.
 
@@ -367,18 +641,18 @@ where ``|T|`` falls through 1, and the margin is 180° plus the phase of T there
 ``|Z|`` is ``|v(out)|`` for 1 A from the diode source, and the input current noise
 is ngspice's input-referred noise with the diode source as input.
 
-These are from ``signoff sim signoff/ambient_tia.toml tia_amp amp_tia -j 3`` on
-2026-12-22, on the extracted netlist.
+These are from ``signoff sim signoff/ambient_tia.toml tia_amp amp_tia servo_amp -j 3``
+on 2026-12-22, on the extracted netlist.
 
 =============================  ========  ==========  ==========  ===========
 figure                         tt        slow_cold   fast_hot    limit
 =============================  ========  ==========  ==========  ===========
 R3 (kΩ)                        40.0      54.6        29.7
-v9 (V)                         0.183     0.137       0.224
-loop phase margin (°)          111.7     106.1       113.9       at least 50
-crossover (kHz)                179.7     118.5       276.7
-input current noise (pA/√Hz)   0.946     0.732       1.186       at most 3
-``|Z|`` at 16 kHz (MΩ)         0.935     0.934       0.935
+v9 (V)                         0.184     0.138       0.226
+loop phase margin (°)          115.9     109.4       119.4       at least 50
+crossover (kHz)                181.4     122.4       267.5
+input current noise (pA/√Hz)   1.005     0.761       1.268       at most 3
+``|Z|`` at 16 kHz (MΩ)         0.932     0.933       0.928
 =============================  ========  ==========  ==========  ===========
 
 The margin is far above the row because R3 to the fixed v9 keeps the feedback factor
@@ -399,11 +673,11 @@ The input noise is 4kT/R3 + 4kT/R4 + v²·``|Yf + Yin|²`` with the hand v above
 =============================  ========  ==========  ===========  ======
 figure at tt                   hand      simulation  ratio        result
 =============================  ========  ==========  ===========  ======
-crossover                      198 kHz   180 kHz     1.10         holds
-loop phase margin              110.4°    111.7°      −1.3°        holds
-loss of ``|Z|`` to A1's gain   3.38 %    3.73 %      0.91         holds
-``|Z|`` at 16 kHz              0.938 MΩ  0.935 MΩ    1.003        holds
-input current noise            0.944 pA  0.946 pA    1.00         holds
+crossover                      202 kHz   181 kHz     1.11         holds
+loop phase margin              114.3°    115.9°      −1.5°        holds
+loss of ``|Z|`` to A1's gain   3.58 %    4.01 %      0.89         holds
+``|Z|`` at 16 kHz              0.936 MΩ  0.932 MΩ    1.004        holds
+input current noise            1.004 pA  1.005 pA    1.00         holds
 =============================  ========  ==========  ===========  ======
 
 The loss is ``|Z|`` of an ideal amplifier (0.970 MΩ) over the figure, less one. We
@@ -419,9 +693,9 @@ At 16 kHz A1 acts as an integrator, A ≈ GBW16/(jf), where GBW16 is ``|A|·f`` 
 
 An ideal amplifier gives ``|1/Yf|`` = 0.970 MΩ, and a finite one divides that by
 ``|1 + (Yf + Yin)/(A·Yf)|``. The imaginary part of this term dominates. It is about
-(R4/R3)·f/GBW16, which is 25 × 0.0065 = 0.16 at tt. GBW16 follows the PTAT bias and
-1/R3 follows the resistor corner, so the loss hardly changes between corners. The
-bench reads 3.7 % at tt, 3.8 % at slow_cold and 3.7 % at fast_hot.
+(R4/R3)·f/GBW16, which is 25 × 0.0066 = 0.165 at tt. GBW16 follows the PTAT bias and
+1/R3 follows the resistor corner, so the loss changes little between corners. The
+bench reads 4.0 % at tt, 4.0 % at slow_cold and 4.5 % at fast_hot.
 
 The trim absorbs the loss by raising R4. We take the ladder of the plan, 0.700 MΩ
 and 63 steps of 12.5 kΩ with two steps kept spare at each end (Legar architecture,
@@ -429,33 +703,34 @@ section Trim range), and let R4 follow the same resistor factor as R3. The table
 gives the code at which ``|Z|`` is 1 MΩ in hold mode, first with an ideal A1 and
 then with GBW16 from the bench, and the least GBW16 that keeps the code at 61. It
 comes from ``python3 doc/handcalc/tia_position.py --gbw
-tt=2.468,slow_cold=1.6068,fast_hot=3.7354`` on 2026-12-22.
+tt=2.4233,slow_cold=1.6182,fast_hot=3.4858`` on 2026-12-22.
 
 ===========  ========  ===========  ==============  ===========  ===============
 corner       factor    code, ideal  code, with A1   cost         least GBW16
 ===========  ========  ===========  ==============  ===========  ===============
-tt           1.000     26.7         30.4            3.8 steps    0.78 MHz
-slow_cold    1.366     4.5          7.4             2.9 steps    0.45 MHz
-fast_hot     0.743     55.2         59.9            4.7 steps    3.22 MHz
+tt           1.000     26.7         30.5            3.9 steps    0.78 MHz
+slow_cold    1.366     4.5          7.3             2.8 steps    0.45 MHz
+fast_hot     0.743     55.2         60.4            5.2 steps    3.22 MHz
 ===========  ========  ===========  ==============  ===========  ===============
 
-A1's finite gain therefore costs 3 to 5 steps of the ladder, 36 to 59 kΩ of drawn
-resistance. It pushes the code away from the bottom at slow_cold and toward
-the top at fast_hot, where code 59.9 leaves 1.1 steps above the two spare ones. The
-ladder of the plan holds, but narrowly. In run mode the servo admittance lowers the
-code (Legar architecture, section Benches), so hold mode is the harder case here,
-and mismatch takes its share out of the two spare steps.
+A1's finite gain therefore costs 3 to 5 steps of the ladder, 35 to 65 kΩ of drawn
+resistance. It pushes the code away from the bottom at slow_cold and toward the top at
+fast_hot, where code 60.4 leaves 0.6 steps above the two spare ones. The ladder of the
+plan holds, but only just. In run mode the servo admittance lowers the code (Legar
+architecture, section Benches), so hold mode is the harder case here, and mismatch
+takes its share out of the two spare steps.
 
 We hold GBW16 at 3.25 MHz or more at fast_hot (row amp_gbw_16k), which is the
 3.22 MHz at which the code would reach 61, rounded up. At tt and slow_cold the
 ladder holds down to 0.78 and 0.45 MHz, far below what the row amp_ugbw already
 asks, so no GBW16 row is held there. If the ladder is widened, the bound follows.
-The bench reads 2.47, 1.61 and 3.74 MHz at tt, slow_cold and fast_hot.
+The bench reads 2.42, 1.62 and 3.49 MHz at tt, slow_cold and fast_hot, so fast_hot
+stands 7 % above its row.
 
 Figures after extraction
 ------------------------
 
-These are from ``signoff run signoff/ambient_tia.toml --only spec -j 3`` on
+These are from ``signoff run signoff/ambient_tia.toml --only spec -v -j 3`` on
 2026-12-22, on the netlist that signoff extracts from the layout, with the bias at
 0.58, 1 and 1.63 of nominal. Figures in parentheses are from the ``signoff sim``
 run above, at corners where their row is not held.
@@ -463,19 +738,19 @@ run above, at corners where their row is not held.
 =============================  ========  ==========  ==========  ==============
 row                            tt        slow_cold   fast_hot    limit
 =============================  ========  ==========  ==========  ==============
-amp_gain (dB)                  94.12     94.44       85.97       at least 70
-amp_ugbw (MHz)                 3.48      2.35        4.81        at least 2
-amp_phase_margin (°)           71.7      77.7        66.9        at least 60
-amp_noise (nV/√Hz)             25.97     27.41       24.31       at most 35
-amp_supply (µA)                25.83     (14.69)     (42.47)     at most 35
-amp_gbw_16k (MHz)              (2.47)    (1.61)      3.74        at least 3.25
-amp_tia_phase_margin (°)       111.7     106.1       113.9       at least 50
-amp_tia_noise (pA/√Hz)         0.946     0.732       1.186       at most 3
+amp_gain (dB)                  88.91     89.83       76.50       at least 70
+amp_ugbw (MHz)                 3.95      2.68        5.39        at least 2
+amp_phase_margin (°)           69.3      73.4        66.3        at least 60
+amp_noise (nV/√Hz)             29.11     29.43       27.87       at most 35
+amp_supply (µA)                25.08     (14.13)     (41.41)     at most 35
+amp_gbw_16k (MHz)              (2.42)    (1.62)      3.49        at least 3.25
+amp_tia_phase_margin (°)       115.9     109.4       119.4       at least 50
+amp_tia_noise (pA/√Hz)         1.005     0.761       1.268       at most 3
 =============================  ========  ==========  ==========  ==============
 
 The supply row is held at tt only, because the PTAT bias scales it with the
-corner. ``signoff run signoff/ambient_tia.toml --only lvs,pex`` on the same build
-reads 1022 fF of extracted wiring and a cell of 17,144 µm².
+corner. ``signoff run signoff/ambient_tia.toml --only drc,lvs,pex -v -j 3`` on the
+same build reads 1063 fF of extracted wiring and a cell of 18,492 µm².
 
 Not run
 -------
@@ -484,3 +759,317 @@ The hand calculation covers tt only. The TIA-position bench has no A2, no
 references of its own and an ideal R4 and Cf, so its noise holds A1, R3 and R4
 alone. The run-mode transimpedance and the servo admittance are left to the trim
 bench.
+
+servo_amp
+=========
+
+``servo_amp`` is A2 of the block, the amplifier of the switched-capacitor servo
+integrator. It has the topology and ports of tia_amp and is drawn by the same
+generator, and ``legar size`` sizes it in the integrator (see Sizing).
+
+In the block the + input sits at vrefi and C6 (46 pF) runs from the output v9 back to
+``inn``. In every φ2, C5 (35 fF, clocked at 500 kHz) dumps its charge into ``inn``. v9
+feeds the summing node ``in`` through R3, and A1 holds ``in`` at vrefi. With no light
+v9 rests near 0.184 V at tt, and A2 sinks the 0.4 µA that R3 draws. At 20 µA v9 rests
+near 0.984 V, and A2 sources 19.6 µA. At the v9 ceiling of 1.47 V at slow_cold it must
+source 24.7 µA, and with no light its sink must stay saturated at v9 = 0.14 V (Legar
+architecture, section Rejection, and Design review of the plan, finding R1).
+
+Ports
+-----
+
+======  ====================================================
+port    use
+======  ====================================================
+inp     non-inverting input, vrefi in the block
+inn     inverting input, the integrating node of C6 and C5
+out     output, v9
+ibias   bias current in, 1 µA nominal (PTAT)
+vdd     supply
+vss     ground and substrate
+======  ====================================================
+
+Sizes
+-----
+
+``legar size`` chose these sizes from the targets and the grid of
+``designs/ambient_tia.toml`` and the gm/ID tables in ``gmid/tables``, and wrote them to
+``build/ambient_tia/sizing.json`` (``make build`` on 2026-12-22). W and L are per
+finger, and the pair and the mirror give their counts once for each half, as for
+tia_amp.
+
+============  =========================  ========  ========  ============
+device        role                       W (µm)    L (µm)    fingers
+============  =========================  ========  ========  ============
+mb            bias diode (nfet)          10        4         1
+mbn           NMOS-to-PMOS turn          10        4         1
+mbp           PMOS bias diode            10        4         1
+mt            tail (pfet)                10        4         10
+m1a, m1b      input pair, inn side       10        4         5 each
+m2a, m2b      input pair, inp side       10        4         5 each
+md0, md1      pair end dummies           10        4         1 each
+m3a, m3b      mirror diode (nfet)        10        16        1 each
+m4a, m4b      mirror output (nfet)       10        16        1 each
+md2, md3      mirror end dummies         10        16        1 each
+m6            output (pfet)              10        0.5       1
+m7            output sink (nfet)         10        4         9
+rz            res_xhigh_po_1p41          1.41      11.82     1
+cc            cap_mim_m3_1               55        55        1
+============  =========================  ========  ========  ============
+
+The tail carries 10 µA and the sink 9 µA at the nominal bias. A pair half of five
+fingers starts and ends in different nets, so the outer halves of the pair are drawn
+drain first, and the pair dummies share the drain of the inn side (n1) with their
+gates and sources on ``tail``, where they stay off. The mirror is drawn as in tia_amp.
+Rz is twice 1/gm6 with v9 at rest (see Sizing). ``signoff run signoff/ambient_tia.toml
+--only drc,lvs,pex -v -j 3`` on 2026-12-22 passes DRC and LVS for servo_amp (53
+devices), with a cell of 17,613 µm² and 1070 fF of extracted wiring.
+
+Testbench
+---------
+
+``benches/servo_amp.sp`` holds seven copies of servo_amp, each with its own copy of the
+PTAT bias of ``benches/tia_amp.sp``. It reads no device inside the cell, so it works
+for whatever sizes the sizer writes.
+
+=================  ==============================================================
+copies             use
+=================  ==============================================================
+open loop, 2       DC gain and input noise, at no light and at 20 µA
+integrator, 2      loop crossover and phase margin, at no light and at 20 µA
+source, 1          current into v9 = vdd − 0.15 V, ``inn`` 0.3 V below ``inp``
+sink, 3            current at v9 = 0.14 V, vdd/2 − 0.3 V and vdd/2, ``inn`` 0.3 V
+                   above ``inp``
+=================  ==============================================================
+
+The sizer's model uses the conditions below. v9 follows
+v9 = vrefi + R3·(Iph − (vcm − vrefi)/R4) with R4 trimmed to 1 MΩ, and the bench
+computes it from its own R3. R3 is the plain resistor of ``benches/amp_tia.sp``, with
+the kit's sheet resistance and tc1 and tc2, for the reason given there. Its noise
+belongs to the block's budget, so it is noiseless here. R3 returns to vrefi, where A1
+holds ``in``.
+
+===========================  ========  ==========  ==========
+condition                    tt        slow_cold   fast_hot
+===========================  ========  ==========  ==========
+vrefi (V)                    0.200     0.155       0.239
+R3 (kΩ)                      40.0      54.6        29.7
+v9 at no light (V)           0.184     0.138       0.224
+v9 at 20 µA (V)              0.984     1.231       0.819
+v9 for the source row (V)    1.65      1.47        1.83
+v9 for the sink row (V)      0.14      0.14        0.14
+===========================  ========  ==========  ==========
+
+Every copy that runs at a v9 point carries R3 and 2.2 pF on v9. C6's bottom plate
+(met3) goes on v9 and its top plate on ``inn``, so that the large parasitic lands on the
+low-impedance node. C6 sits over A2, the ladder and the bias, whose met2 wiring runs
+below it. With met2 under the whole plate, 23,000 µm² at the 86 aF/µm² that the kit's
+extraction rules give for met3 over met2 make 2.0 pF, and we add 0.2 pF for the v9
+wiring, the hold switch and the anti-windup comparator. Over bare field the same plate
+would give 0.3 pF, so 2.2 pF is the upper end. The integrator copies add C6 as an
+ideal 46 pF and 0.1 pF on ``inn`` for C5, its switches and the wiring.
+
+C6 closes A2's own loop with a feedback factor of C6/(C6 + Cinn), where Cinn is the
+0.1 pF plus A2's input (0.84 pF at tt). That is 0.980, so the integrator runs A2 at
+unity gain at every frequency that matters for its stability, with Cinn in series with
+C6 as a further load on v9. In hold mode C6 is shorted and the loop is the same with a
+factor of exactly 1. We therefore measure the margin in the integrator, with the double
+injection of ``benches/amp_tia.sp`` at A2's output, and the UGBW of the rows is the
+crossover of that loop. The block's servo loop, which crosses near 1.5 kHz through A1,
+is a different loop. The integrator has no DC operating point, so a slow servo sets it
+through 1 TΩ into ``inn``, which is open above a few millihertz. The open-loop copies
+are held at their v9 as in ``benches/tia_amp.sp``. A run in which any output ends more
+than 1 mV from its v9 stops with an error.
+
+The source copy pulls ``inn`` 0.3 V below ``inp``, as the integrator does when it winds
+up against the ceiling, so the mirror pulls the gate of the output device to ground.
+The sink copies push ``inn`` 0.3 V above ``inp``, which turns the output device off.
+The sink figure is the shortfall of the current at 0.14 V below the line through the
+currents at vdd/2 − 0.3 V and vdd/2, in per cent. The line takes out channel-length
+modulation, which depends on the sink's length, and leaves the loss of saturation.
+
+Each pair of copies prints its figures at no light and at 20 µA apart (``gain_rest_db``,
+``phase_margin_full_deg`` and so on), and the row takes the worse of the two. The bench
+also prints ``input_shift_mv``, the change of A2's input error between the two points,
+and ``sink_drop_pct``, the current at 0.14 V against mid rail.
+
+Bounds
+------
+
+The DC gain follows from the dc_shift row. In the plan's bottom-plate integrator C5
+samples ``out`` − vcm against vrefi, so A2's input error enters the charge balance
+exactly as ``out`` − vcm does. The change of that error from no light to 20 µA
+therefore shows at ``out`` one to one, and it adds to dc_shift (20 mV). We give A2 a
+quarter of the row, 5 mV. v9 swings most at slow_cold, by 1.093 V, so the gain must be
+at least 219 (46.8 dB) along the whole swing, and the row asks 47 dB at both ends.
+
+The UGBW follows from the run-mode transimpedance. The trim bench adds the admittance
+of an ideal servo, 1/(jω·Req·C6·R3), to the measured hold-mode admittance, and the tran
+bench must agree with its run-mode figure within 1 % (Legar architecture, section
+Benches). A loop crossover fc turns the integrator's transfer by 1/(1 + jf/fc), which
+at 16 kHz adds a real part of ``|Ys|``·16 kHz/fc to an input admittance of about
+1 µS. ``|Ys|`` is 95 nS at tt and largest at fast_hot, 127 nS, where R3 is lowest. We
+give A2 a quarter of the 1 %, which needs fc of 0.82 MHz at fast_hot, and the row asks
+0.85 MHz at every corner. The servo loop itself needs far less, since a crossover of
+87 kHz would take only 1° from its margin at 1.5 kHz. Settling of the φ2 transfers needs
+little too, because what is unsettled at the end of φ2 stays on the integrating node,
+and only the share on C5 (C5/C6 = 1/1310) is lost.
+
+The phase margin row is 60°, the floor used for A1. It keeps the overshoot of each φ2
+transfer and clock edge below 10 %, and it leaves room for the v9 load of the drawn
+block, which is only estimated here.
+
+The noise row is 40 nV/√Hz. At 16 kHz A2's input noise reaches v9 with a gain of
+1/0.980 and ``in`` through R3. At 40 nV/√Hz that adds 1.0 pA/√Hz at tt and
+1.35 pA/√Hz at fast_hot, where R3 is lowest. With the other sources of the noise
+budget (Legar architecture, section Noise at 16 kHz, tt) the block then comes to about
+2.2 pA/√Hz at fast_hot, against the 3 pA/√Hz of the input_noise row. The budget gave
+A2 35 nV/√Hz, but the sizer cannot meet that together with the 12 µA below in fingers
+of the tables' width. The row is held at every corner.
+
+The supply row is 24 µA at tt. The supply budget gave A2 12 µA at rest (Legar
+architecture, section Supply current at 20 µA rejected), and with fingers of 10 µm
+the sizer gets no lower than 13.6 µA even with the 36 nV/√Hz noise target (see
+Sizing). At 24 µA the block's budget at tt comes to about 84 µA, against the 150 µA of
+the supply_current row. The row is read at no light with the bias current included.
+The 0.4 µA that R3 draws comes from vrefi, so the figure is the quiescent current less
+0.4 µA. Like amp_supply it is held at tt only, because the PTAT bias scales it with
+the corner.
+
+The source row is 24.7 µA at slow_cold, the review's figure for what R3 draws at the
+ceiling there plus the R4 current. With this bench's R3 of 54.6 kΩ the same sum is
+24.4 µA, so the row is slightly stricter. It is held at slow_cold only, where vdd, the
+bias and the PMOS are weakest and R3 is highest. The other corners print the current at
+their own ceiling.
+
+The sink row is a shortfall of at most 5 % at 0.14 V. Single-finger runs of the sink
+(below) put the shortfall at VDS = VDSAT at 10.9, 14.4 and 8.7 % at tt, slow_cold and
+fast_hot, so 5 % or less means the sink sits above VDSAT at every corner. 0.14 V is the
+review's point and the no-light v9 of slow_cold (0.138 V). At tt and fast_hot v9 rests
+higher with no light (0.184 and 0.224 V), so there the row is stricter than the block
+needs.
+
+Figures after extraction
+------------------------
+
+These are from ``signoff run signoff/ambient_tia.toml --only spec -v -j 3`` on
+2026-12-22, on the extracted netlist of the sized cell. Figures in parentheses are at
+corners where their row is not held.
+
+==========================  ========  ==========  ==========  ==============
+row                         tt        slow_cold   fast_hot    limit
+==========================  ========  ==========  ==========  ==============
+servo_amp_gain (dB)         63.95     63.76       54.14       at least 47
+servo_amp_ugbw (MHz)        1.468     0.958       2.168       at least 0.85
+servo_amp_phase_margin (°)  82.9      80.1        83.2        at least 60
+servo_amp_noise (nV/√Hz)    35.56     35.84       33.61       at most 40
+servo_amp_supply (µA)       20.29     (11.34)     (33.71)     at most 24
+servo_amp_source (µA)       (132.1)   98.9        (150.1)     at least 24.7
+servo_amp_sink (%)          1.85      1.27        2.97        at most 5
+==========================  ========  ==========  ==========  ==============
+
+The same run gives the two points apart.
+
+==============================  ===============  ===============  ===============
+figure, no light / 20 µA        tt               slow_cold        fast_hot
+==============================  ===============  ===============  ===============
+DC gain (dB)                    63.95 / 71.17    63.76 / 71.52    54.14 / 65.44
+loop crossover (MHz)            1.468 / 2.257    0.958 / 1.546    2.168 / 3.049
+loop phase margin (°)           82.9 / 103.2     80.1 / 106.4     83.2 / 97.8
+input noise (nV/√Hz)            35.56 / 35.51    35.84 / 35.71    33.61 / 33.51
+input_shift_mv                  0.30             0.36             0.55
+sink_drop_pct                   7.3              8.1              7.5
+==============================  ===============  ===============  ===============
+
+Every row is met. The three rows that the provisional hand sizes missed (the gain and
+the sink at fast_hot, the noise at every corner) now hold, and the input error moves by
+at most 0.55 mV between the two points, a ninth of the 5 mV that A2 has of dc_shift.
+The narrowest row is the crossover at slow_cold, 13 % above its 0.85 MHz. The source
+current is four times its row. The sizer takes the output device of least area, one
+finger of 10/0.5 µm, and a weaker one would gain nothing.
+
+Hand checks
+-----------
+
+``python3 doc/handcalc/servo_amp_checks.py``, run from the repository root after
+``make build`` on 2026-12-22, checks the bench in three ways. It finds the devices by
+their connections as ``doc/handcalc/amp_tt.py`` does, and it fails if ngspice reports
+an error or a figure is missing. Its comparisons are with the bench on the schematic,
+which it runs too. We use the tolerances of the tia_amp hand calculation, 0.7 to 1.4
+times the simulated figure and ±8° for a margin.
+
+First it runs the bench with a linear stand-in for servo_amp (1 mS into 10 MΩ and
+63.66 pF behind 2 kΩ, 100 kΩ of noisy resistance in series with ``inp``, 180 kΩ from
+vdd to vss) and solves the same network by hand. Every figure agrees to four digits,
+so a swapped injection, sign or unit would show.
+
+==================  ===========  ===========
+stand-in at tt      hand         bench
+==================  ===========  ===========
+DC gain             79.58 dB     79.58 dB
+loop crossover      2.371 MHz    2.371 MHz
+loop phase margin   86.27°       86.27°
+input noise         40.71 nV     40.71 nV
+supply              11.00 µA     11.00 µA
+source              1.499 A      1.499 A
+==================  ===========  ===========
+
+Second it works out A2 at rest at tt from the operating point of the open-loop copy.
+With R3 on v9 the second stage has a gain of only 4.2 (gm6 = 114 µS against
+1/R3 + gds6 + gds7 = 27.4 µS), and the first stage 379. The gain is the product. The
+loop is 0.980 times the open-loop gain, first from the tia_amp model (output pole,
+nulling zero, mirror doublet and Cdg) and then from the two stages solved node by node
+with the same mirror and Cdg terms. The noise is the drain noise of single fingers at
+their own bias, referred to the input as in the tia_amp hand calculation, and the
+supply is the bias current scaled by the mirror ratios (1, 10 and 9) less the 0.4 µA
+from R3.
+
+===============================  ============  ============  ========  ======
+figure at tt, no light           hand          bench         ratio     result
+===============================  ============  ============  ========  ======
+DC gain                          63.98 dB      63.95 dB      1.001     holds
+loop crossover, tia_amp model    1.986 MHz     1.532 MHz     1.30      holds
+loop margin, tia_amp model       79.4°         83.9°         −4.5°     holds
+loop crossover, nodal            1.633 MHz     1.532 MHz     1.07      holds
+loop margin, nodal               84.7°         83.9°         +0.7°     holds
+input noise at 16 kHz            35.49 nV/√Hz  35.56 nV/√Hz  1.00      holds
+supply                           20.6 µA       20.29 µA      1.02      holds
+===============================  ============  ============  ========  ======
+
+The tia_amp model puts the margin 4.5° low and the crossover 30 % high, because its
+pole-splitting approximations assume a large second-stage gain. With the provisional
+sizes, whose second stage had a gain of 2.2, the margin missed by 13°. With the gain of
+4.2 of the sized cell it holds, but the nodal solution, which has no fitted factor,
+stays the one to trust, and the sizer's amplifier model solves the two stages in the
+same way. In the hand noise the mirror gives 17.6 nV/√Hz thermal and 11.4 nV/√Hz
+flicker on each side and the pair 12.5 and 6.0, so the mirror carries 70 % of the
+power. On the extracted netlist the bench reads the crossover 4 % lower and the margin
+1.0° lower than on the schematic.
+
+Third it checks the source and sink figures with single fingers of the output device
+and the sink, biased at the gate voltages that the bench's operating point gives. At
+slow_cold one output finger at 1.47 V less nine sink fingers gives 99.00 µA, as the
+bench does, and twice the overdrive (0.6 V) changes the bench's figure by 0.03 %, so
+the output device is fully on. A sweep of one sink finger gives the shortfall at
+0.14 V and the shortfall where VDS = VDSAT, which sets the bound above.
+
+==========  ===========  ==================  =================  ==================
+corner      VDSAT (mV)   shortfall, finger   shortfall, bench   shortfall at VDSAT
+==========  ===========  ==================  =================  ==================
+tt          69.0         1.85 %              1.85 %             10.85 %
+slow_cold   46.4         1.27 %              1.27 %             14.42 %
+fast_hot    95.5         2.96 %              2.97 %             8.68 %
+==========  ===========  ==================  =================  ==================
+
+The script also prints the voltage across the inp side of the pair in the open-loop
+copies and the input error there. At fast_hot at rest they are 244 mV and 1.1 mV,
+where the provisional sizes left the pair 30 mV and needed 60 mV of input error.
+
+Not run
+-------
+
+The bench is a continuous-time model of the integrator. The clocked C5, its switches
+and their charge injection, the hold switch and the anti-windup are left to the block's
+benches, as are hold mode on its own and the drawn C6 with its extracted parasitic.
+Mismatch, the crossings and supply rejection were not run for A2. The hand checks cover
+tt, and slow_cold for the source row.

@@ -21,7 +21,7 @@ The first review found eight faults, and the plan was fixed for all of them with
      - A2 with an NMOS common-source output sources no more than its PMOS load, about 7 µA at slow_cold, so the rejection limit falls to about 6 µA against the 20 µA row.
      - high
      - ``tia_amp`` and ``servo_amp`` use a PMOS common-source output with an NMOS sink. ``servo_amp`` must source 24.7 µA at v9 = 1.47 V at slow_cold, and the sizer predicts the lesser of the headroom and source-current limits.
-     - Not built yet: the reject bench, the prediction check and the ``servo_amp`` bench at slow_cold. ``tia_amp`` already has this output stage, and its testbench runs it at slow_cold and fast_hot with 0.58 and 1.63 times its bias current.
+     - The row ``servo_amp_source`` (at least 24.7 µA at v9 = vdd − 0.15 V at slow_cold) and the sizer's ``source_ua`` target for servo_amp. The row ``servo_amp_sink`` holds the sink in saturation at v9 = 0.14 V. Not built yet: the reject bench and the block-level prediction of the rejection limit.
    * - R2
      - In hold mode A2 follows an unfiltered vhold tap, which R3 turns into about 4 pA/√Hz at ``in``, above the 3 pA/√Hz row.
      - high
@@ -51,7 +51,7 @@ The first review found eight faults, and the plan was fixed for all of them with
      - gm/ID tables at 27 °C only. gm/ID is 29 % higher at −40 °C, beyond the ±25 % UGBW tolerance, and A1's tail would be credited 0.33 V of headroom where 0.235 V exists.
      - medium
      - Tables at tt, ss and ff, each at −40, 27 and 85 °C. A lookup is keyed by process and temperature, and a missing pair is an error that names it.
-     - The 18 gm/ID tables and the reader tests ``missing_pair_is_named`` and ``table_of_another_corner_is_refused``. Not built yet: the prediction check at slow_cold and fast_hot.
+     - The 18 gm/ID tables and the reader tests ``missing_pair_is_named`` and ``table_of_another_corner_is_refused``. The sizer looks each corner up in its own tables (test ``missing_table_pair_is_named`` of the sizer), and the rows ``predict_tia_amp_*`` and ``predict_servo_amp_*`` hold its predictions against ngspice at tt, slow_cold and fast_hot. The fault ``pfet_table_for_nfet`` is caught by them.
    * - R8
      - Mismatch at tt alone never stresses the trim range (codes near 7 at slow_cold and 59 at fast_hot). Samples at every corner with 0.25 ms settling runs came to about 73 minutes on 2 cores.
      - medium
@@ -66,3 +66,33 @@ A second review of the plan raised one more case (Cases from a second review of 
 The servo admittance was recomputed in Python from the plan's component values (C5 = 35 fF, C6 = 46 pF, 500 kHz, R3 = 40 kOhm, a half-cycle delay of 1 µs). It gives −0.0095 − j0.094 µS and 1.043 MOhm at tt, which agrees with the case within rounding. No circuit was simulated.
 
 The fix belongs to the trim bench (the plan, section Benches). The code choice must include the servo admittance, the bench must report the run-mode transimpedance for the transimpedance row, and that figure must be checked against the tran bench at each corner. The trim bench does not exist yet, so this is not built yet and stands as a row of the pending list until the bench is written.
+
+Third review: amplifier budgets
+-------------------------------
+
+The sized amplifiers changed two of the plan's budgets. A2 could not meet 12 µA at rest and 35 nV/√Hz together with fingers of the tables' width, so its rows became at most 24 µA at tt and at most 40 nV/√Hz. One fresh reviewer read the requirements, the plan, its first review and the change, and worked the block's budgets through it by hand and with single-device ngspice probes. Every budget held: the supply at 20 µA rejected comes to about 111 µA at fast_hot against the 150 µA row, the input noise to about 1.7 pA/√Hz at fast_hot against 3 pA/√Hz, the rejection limit from A2's headroom to 24.4 µA at slow_cold, and the dc_shift from A2's finite gain to below 5 mV. Three faults came back.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - F1
+     - ngspice applies neither temperature coefficients nor thermal noise to the kit's res_xhigh_po body. Replacing only R3 and R4 by plain resistors leaves the PTAT bias resistor temperature-flat, so the block would be simulated at 0.68 of its nominal bias at slow_cold and 1.40 at fast_hot, where the kit's coefficients give 0.57 and 1.61, and the supply row would read about 11 µA low at fast_hot. The reference string and the vrefi filter would be noiseless.
+     - medium
+     - Define the kit's res_xhigh_po base subcircuit once in a model file of the project, with a plain body that keeps the kit's sheet, heads, tc1, tc2 and mismatch terms, and include it ahead of signoff's header in every block bench. Each block bench prints one unit's resistance, its noise and ibias against hand values.
+     - Not built yet: the block benches. The pending row ``legar:kit:res_xhigh_po_ngspice`` holds it. The amplifier benches model R3 as a plain resistor with the kit's corner sheet and coefficients already.
+   * - F2
+     - The trim bench fits the sheet factor and Cf to one hold-mode point and extrapolates about 28 codes. A1's finite gain is folded into the fitted Cf, so at slow_cold with 1.4 to 1.75 MHz of gain-bandwidth at 16 kHz the chosen code lands 1.2 to 1.4 % low, and with the step size a sample can reach −2.1 % against the 3 % bound.
+     - low
+     - After the second measurement, refit at the chosen code and pick again, and measure the final code with the third AC point. Hold A1's gain-bandwidth at 16 kHz at slow_cold by a row as well.
+     - Not built yet: the calibration and the trim bench (pending rows ``legar:calibration`` and ``legar:bench:trim``).
+   * - F3
+     - After trim at slow_cold, R4 is about 1.05 MΩ and R3 54.6 kΩ, so v9 at no light is 0.139 V, and an A1 offset of −3 mV puts it at 0.136 V, below the 0.14 V at which A2's sink is checked.
+     - low
+     - Check A2's sink with v9 held at 0.13 V at slow_cold, as a DC gain of at least 47 dB while sinking the current of R3.
+     - Not built yet (pending row ``legar:review:sink_below_0p14``). The sized A2's sink stands 94 mV above its VDSAT at 0.14 V at slow_cold in the sizer's prediction.

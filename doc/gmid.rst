@@ -9,18 +9,22 @@ looked up in its own table. ss at -40 °C is the table of slow_cold and ff at 85
 table of fast_hot, and a pair that has no table is an error that names it.
 
 ``make -j8 gmid`` runs ``gmid/sweep.sp`` once for every table, each in its own folder
-under ``build/gmid`` with one ngspice thread, copies the tables into ``gmid/tables`` and
-draws the plots below. On this machine (8 cores) the 18 sweeps took 40 s. CI sweeps
+under ``build/gmid`` with one ngspice thread, joins each sweep's files into its table
+with ``gmid/table.awk``, copies the tables into ``gmid/tables`` and draws the plots
+below. It also runs ``gmid/passives.sp`` once at each corner (see Passives). On this
+machine (8 cores) the 21 runs took 97 s (``make -j8 gmid`` on 2026-12-22). CI sweeps
 again and signoff holds the new tables equal to the committed ones.
 
 Sweep
 -----
 
 Each sweep holds one finger 10 µm wide at each of the lengths 0.15, 0.25, 0.5, 1, 1.5,
-2, 3 and 4 µm, with the body on the source. VGS runs from 0 to 1.8 V in 10 mV steps at
-VDS of 0.2, 0.5, 0.9 and 1.4 V. For a pfet every voltage and current is a magnitude.
-Each bias point is one ngspice noise run at 16 kHz and 1 MHz, after which the
-operating point of every length is read.
+2, 3, 4, 8 and 16 µm, with the body on the source. VGS runs from 0 to 1.8 V in 10 mV
+steps at VDS of 0.1, 0.2, 0.3, 0.45, 0.65, 0.9, 1.2, 1.5 and 1.9 V. The drains are
+closer together below 0.65 V, where a long device leaves triode and gds changes
+fastest. For a pfet every voltage and current is a magnitude. At each VDS one DC
+sweep of VGS gives the operating points of every length, and one ngspice noise run
+at 16 kHz and 1 MHz at each VGS step gives the noise.
 
 ===================  =========  ====================================================
 column               unit       meaning
@@ -31,6 +35,8 @@ gm_id                1/V        gm/ID
 gds_id               1/V        gds/ID
 vth, vdsat           V          from the model
 cgg_w, cgd_w         F/µm       gate and gate-drain capacitance, overlaps included
+cdg_w                F/µm       intrinsic drain transcapacitance −dQd/dVg
+cdb_w                F/µm       drain junction, with no drain area drawn
 ft                   Hz         gm/(2π Cgg)
 sid_thermal_16k      A²/Hz/µm   drain current noise that is not flicker, at 16 kHz
 sid_flicker_16k      A²/Hz/µm   flicker part of the drain current noise, at 16 kHz
@@ -50,11 +56,14 @@ Reading a table
 ``legar::gmid::Tables::get`` reads one table and checks its header, its kit, device,
 process and temperature, and its sweep order (VDS rising, then VGS rising, then the
 same lengths in the same order at every step). A lookup takes L, VDS and one of gm/ID,
-ID/W or VGS, and returns every column at that point. Between swept lengths it
-interpolates on a log scale of L, and between swept drains linearly in VDS. Currents,
-capacitances, fT and noise are interpolated on a log scale, the other columns linearly.
-A lookup outside the swept L, VDS or value range is an error and is never
-extrapolated.
+ID/W or VGS, and returns every column at that point. Between swept drains each VGS
+step is interpolated on its own. The drain current follows a cubic through the two
+currents and their slopes gds (with Fritsch and Carlson's limit, so that gds stays
+positive), which keeps gds right where a long device bends out of triode, where a
+straight line between two drains would put it well above the curve. Between swept
+lengths the lookup interpolates on a log scale of L, with currents, capacitances, fT
+and noise on a log scale and the other columns linearly. A lookup outside the swept
+L, VDS or value range is an error and is never extrapolated.
 
 The width dependence matters. The sky130 pfet has a strong narrow-width effect, so the
 tables hold only for fingers 10 µm wide, and the sizer draws every device that it sizes
@@ -90,15 +99,18 @@ the table's. The figures come from ``cargo test --release gmid -- --nocapture`` 
 ==========  ===========  ==================  =====================  ============  ============
 device      L            table ID/W          ngspice ID/W           ID/W ratio    gm/ID ratio
 ==========  ===========  ==================  =====================  ============  ============
-nfet_01v8   1 µm         1.6450 µA/µm        1.6458 µA/µm           1.0005        1.0002
-pfet_01v8   1 µm         0.27334 µA/µm       0.27358 µA/µm          1.0009        1.0002
-nfet_01v8   0.75 µm      2.1339 µA/µm        2.1410 µA/µm           1.0033        1.0010
-pfet_01v8   0.75 µm      0.35932 µA/µm       0.36118 µA/µm          1.0052        1.0009
+nfet_01v8   1 µm         1.6421 µA/µm        1.6458 µA/µm           1.0023        1.0007
+pfet_01v8   1 µm         0.27283 µA/µm       0.27358 µA/µm          1.0027        1.0005
+nfet_01v8   0.75 µm      2.1287 µA/µm        2.1410 µA/µm           1.0058        1.0018
+pfet_01v8   0.75 µm      0.35847 µA/µm       0.36118 µA/µm          1.0076        1.0013
 ==========  ===========  ==================  =====================  ============  ============
+
+VDS = 0.5 V lies between the swept drains 0.45 and 0.65 V, so these rows also test the
+interpolation in VDS.
 
 The tests hold the ratios within 2 % at a swept length and 5 % at 0.75 µm. Note that
 VGS interpolated between lengths is less exact than the currents. At 0.75 µm the pfet
-meets a gm/ID of 15 at 1.0569 V, where the table gives 1.0525 V, so a headroom budget
+meets a gm/ID of 15 at 1.0567 V, where the table gives 1.0523 V, so a headroom budget
 that takes VGS between swept lengths should allow about 5 mV.
 
 Bin edges
@@ -119,6 +131,27 @@ gm/ID (pfet, L = 0.18 µm) and 1.1 % in ID (pfet, L = 0.18 µm). These figures c
 test ``bin_jumps_are_exactly_the_listed_misses`` (same run as above), which fails
 where a jump is found that ``signoff/pending`` does not list, or a listed one is no
 longer found.
+
+Passives
+--------
+
+``gmid/passives.sp`` measures res_xhigh_po and cap_mim_m3_1 at each corner of the
+specification in ngspice, with the corner's resistor and capacitor sets included as
+signoff includes them. Two resistors of the extracted width (1.41 µm) and different
+lengths give the body per µm and the two heads, and two square MIMs give the
+capacitance per area and per edge. ngspice applies no temperature coefficient to the
+kit's res_xhigh_po body, which is a behavioural resistor, so the file also carries the
+body model's tc1 and tc2 for benches that model R3 as a plain resistor. The sizer
+reads ``passives_CORNER.csv`` for Rz, Cc and R3. From ``make -j8 gmid`` on
+2026-12-22:
+
+===========  ============  ==========  =========  ==========  ==========
+corner       body (Ω/µm)   heads (Ω)   tc1 (1/K)  MIM (fF/µm²)  edge (fF/µm)
+===========  ============  ==========  =========  ==========  ==========
+tt           1477.1        48.6        −2.47e-3   2.000       0.151
+slow_cold    1698.7        48.5        −2.62e-3   2.230       0.277
+fast_hot     1255.5        36.2        −2.32e-3   1.780       0.049
+===========  ============  ==========  =========  ==========  ==========
 
 Plots
 -----

@@ -14,7 +14,7 @@ import matplotlib.pyplot as plt
 
 DEVICES = ["nfet_01v8", "pfet_01v8"]
 CORNERS = [("tt", "27", "-"), ("ss", "m40", "--"), ("ff", "85", ":")]
-LENGTHS = [0.15, 0.5, 1.0, 4.0]
+LENGTHS = [0.15, 0.5, 2.0, 16.0]
 VDS = 0.9
 COLOURS = ["tab:blue", "tab:orange", "tab:green", "tab:red"]
 

@@ -26,7 +26,7 @@ impl Complex {
     }
 
     pub fn abs(self) -> f64 {
-        self.re.hypot(self.im)
+        (self.re * self.re + self.im * self.im).sqrt()
     }
 
     /// Phase in degrees, from -180 to 180.

@@ -1,218 +1,322 @@
 use serde::Deserialize;
+use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
-/// A transistor's finger and how many of them. For a common-centroid pair or
-/// mirror the count is per half of the ABBA pattern.
-#[derive(Clone, Copy, Debug, Deserialize, PartialEq)]
-#[serde(deny_unknown_fields)]
-pub struct Finger {
-    pub w: f64,
-    pub l: f64,
-    #[serde(default = "one")]
-    pub fingers: u32,
-}
-
-fn one() -> u32 {
-    1
-}
-
-/// Sizes of a two-stage Miller amplifier, in um.
+/// The PTAT bias and the references, as the benches set them.
 #[derive(Clone, Debug, Deserialize, PartialEq)]
 #[serde(deny_unknown_fields)]
-pub struct AmpSizes {
+pub struct Bias {
+    /// nominal current into each amplifier's ibias
     pub ibias_ua: f64,
-    pub bias_n: Finger,
-    pub bias_p: Finger,
-    pub tail_fingers: u32,
-    pub sink_fingers: u32,
-    pub pair: Finger,
-    pub mirror: Finger,
-    pub output: Finger,
-    pub rz_length: f64,
-    pub cc_side: f64,
+    /// the bias current at each corner against its nominal value
+    pub factors: BTreeMap<String, f64>,
+    /// at 27 C, proportional to absolute temperature
+    pub vrefi_v: f64,
+    pub vcm_v: f64,
+}
+
+/// The block around A1 and A2, with values at tt.
+#[derive(Clone, Debug, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct Network {
+    pub diode_pf: f64,
+    pub r4_mohm: f64,
+    pub cf_pf: f64,
+    pub r3_kohm: f64,
+    pub c6_pf: f64,
+    /// C5, its switches and wiring on A2's inverting input
+    pub inn_pf: f64,
+    /// C6's bottom plate and wiring on v9
+    pub v9_pf: f64,
+    /// the photocurrent at which A2 is judged besides no light
+    pub full_ua: f64,
+}
+
+/// A bound on one prediction, at every corner unless corners are named.
+#[derive(Clone, Debug, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct Target {
+    pub min: Option<f64>,
+    pub max: Option<f64>,
+    pub corners: Option<Vec<String>>,
+}
+
+impl Target {
+    pub fn holds_at(&self, corner: &str) -> bool {
+        self.corners.as_ref().is_none_or(|corners| corners.iter().any(|name| name == corner))
+    }
+
+    /// How far value lies outside the bound, as a share of the bound; zero inside.
+    pub fn shortfall(&self, value: f64) -> f64 {
+        let below = self.min.map_or(0.0, |min| if value < min { (min - value) / min.abs().max(1e-12) } else { 0.0 });
+        let above = self.max.map_or(0.0, |max| if value > max { (value - max) / max.abs().max(1e-12) } else { 0.0 });
+        if value.is_nan() { f64::INFINITY } else { below.max(above) }
+    }
+
+    pub fn describe(&self) -> String {
+        match (self.min, self.max) {
+            (Some(min), Some(max)) => format!("{min} to {max}"),
+            (Some(min), None) => format!("at least {min}"),
+            (None, Some(max)) => format!("at most {max}"),
+            (None, None) => "no bound".into(),
+        }
+    }
+}
+
+/// What the sizer may choose from. Lengths in um; finger counts are per half for
+/// the pair and the mirror.
+#[derive(Clone, Debug, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct Choices {
+    pub bias_length_um: f64,
+    pub pair_lengths_um: Vec<f64>,
+    pub mirror_lengths_um: Vec<f64>,
+    pub output_lengths_um: Vec<f64>,
+    pub tail_fingers: [u32; 2],
+    pub sink_fingers: [u32; 2],
+    pub pair_fingers: u32,
+    pub mirror_fingers: u32,
+    pub output_fingers: u32,
+    /// Rz as multiples of 1/gm6 at tt
+    pub rz_factors: Vec<f64>,
+    /// the side of the square Cc, from, to and step
+    pub cc_sides_um: [f64; 3],
+}
+
+/// One amplifier position: its load, targets and choices.
+#[derive(Clone, Debug, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct Amp {
+    #[serde(default)]
+    pub load_pf: Option<f64>,
+    pub targets: BTreeMap<String, Target>,
+    pub choices: Choices,
 }
 
 #[derive(Debug, Deserialize)]
 #[serde(deny_unknown_fields)]
 struct DesignFile {
-    tia_amp: AmpSizes,
+    bias: Bias,
+    network: Network,
+    tia_amp: Amp,
+    servo_amp: Amp,
 }
 
 /// The design file as read and checked.
 #[derive(Clone, Debug)]
 pub struct Design {
     pub path: PathBuf,
-    pub tia_amp: AmpSizes,
+    pub bias: Bias,
+    pub network: Network,
+    pub tia_amp: Amp,
+    pub servo_amp: Amp,
 }
 
-/// Limits of the design reader, in um where they are lengths.
-pub const MAX_LENGTH: f64 = 100.0;
-pub const MAX_FINGERS: u32 = 64;
-pub const MAX_IBIAS_UA: f64 = 20.0;
-pub const RZ_LENGTH: (f64, f64) = (2.0, 200.0);
-pub const CC_SIDE: (f64, f64) = (2.0, 100.0);
+/// Predictions that a target may bound, for each position.
+pub const TIA_PREDICTIONS: [&str; 11] = [
+    "gain_db",
+    "ugbw_mhz",
+    "phase_margin_deg",
+    "gbw_16k_mhz",
+    "noise_nv",
+    "supply_ua",
+    "swing_low_v",
+    "swing_high_v",
+    "loop_phase_margin_deg",
+    "crossover_khz",
+    "input_noise_pa",
+];
+pub const SERVO_PREDICTIONS: [&str; 8] =
+    ["gain_db", "ugbw_mhz", "phase_margin_deg", "noise_nv", "supply_ua", "source_ua", "sink_headroom_mv", "swing_high_v"];
 
-pub fn read(path: &Path) -> Result<Design, String> {
+fn positive(key: &str, value: f64) -> Result<(), String> {
+    if !(value > 0.0 && value.is_finite()) {
+        return Err(format!("{key} = {value} must be positive"));
+    }
+    Ok(())
+}
+
+fn check_amp(name: &str, amp: &Amp, predictions: &[&str], corners: &[String], lengths: (f64, f64)) -> Result<(), String> {
+    if let Some(load) = amp.load_pf {
+        positive(&format!("{name}.load_pf"), load)?;
+    }
+    for (key, target) in &amp.targets {
+        if !predictions.contains(&key.as_str()) {
+            return Err(format!("{name}.targets.{key} is not a prediction of {name} (known: {})", predictions.join(", ")));
+        }
+        if target.min.is_none() && target.max.is_none() {
+            return Err(format!("{name}.targets.{key} has neither min nor max"));
+        }
+        if let (Some(min), Some(max)) = (target.min, target.max) {
+            if min > max {
+                return Err(format!("{name}.targets.{key} has min {min} above max {max}"));
+            }
+        }
+        for corner in target.corners.iter().flatten() {
+            if !corners.contains(corner) {
+                return Err(format!("{name}.targets.{key} names corner {corner}, which the specification does not have"));
+            }
+        }
+    }
+    let choices = &amp.choices;
+    let prefix = format!("{name}.choices");
+    let mut all = vec![("bias_length_um", choices.bias_length_um)];
+    for (key, list) in [("pair_lengths_um", &choices.pair_lengths_um), ("mirror_lengths_um", &choices.mirror_lengths_um), ("output_lengths_um", &choices.output_lengths_um)] {
+        if list.is_empty() {
+            return Err(format!("{prefix}.{key} is empty"));
+        }
+        all.extend(list.iter().map(|value| (key, *value)));
+    }
+    for (key, value) in all {
+        if !(value >= lengths.0 && value <= lengths.1) {
+            return Err(format!("{prefix}.{key} holds {value} um, outside the tables' {} to {} um", lengths.0, lengths.1));
+        }
+        crate::sizing::on_grid(&format!("{prefix}.{key}"), value)?;
+    }
+    for (key, [low, high]) in [("tail_fingers", choices.tail_fingers), ("sink_fingers", choices.sink_fingers)] {
+        if low == 0 || low > high || high > crate::sizing::MAX_FINGERS {
+            return Err(format!("{prefix}.{key} = [{low}, {high}] must rise from 1 to at most {}", crate::sizing::MAX_FINGERS));
+        }
+    }
+    for (key, count) in [("pair_fingers", choices.pair_fingers), ("mirror_fingers", choices.mirror_fingers), ("output_fingers", choices.output_fingers)] {
+        if count == 0 || count > crate::sizing::MAX_FINGERS {
+            return Err(format!("{prefix}.{key} = {count} is outside 1 to {}", crate::sizing::MAX_FINGERS));
+        }
+    }
+    if choices.rz_factors.is_empty() || choices.rz_factors.iter().any(|factor| !(*factor > 1.0)) {
+        return Err(format!("{prefix}.rz_factors must hold factors above 1, so that the zero lies in the left half plane"));
+    }
+    let [from, to, step] = choices.cc_sides_um;
+    if !(from >= crate::sizing::CC_SIDE.0 && to <= crate::sizing::CC_SIDE.1 && from <= to && step > 0.0) {
+        return Err(format!("{prefix}.cc_sides_um = [{from}, {to}, {step}] must rise within {} to {} um", crate::sizing::CC_SIDE.0, crate::sizing::CC_SIDE.1));
+    }
+    for (key, value) in [("cc_sides_um", from), ("cc_sides_um", to), ("cc_sides_um", step)] {
+        crate::sizing::on_grid(&format!("{prefix}.{key}"), value)?;
+    }
+    Ok(())
+}
+
+/// Reads the design file and checks it against the specification's corners and the
+/// range of lengths that the tables hold.
+pub fn read(path: &Path, corners: &[String], lengths: (f64, f64)) -> Result<Design, String> {
     let text = std::fs::read_to_string(path).map_err(|error| format!("{}: {error}", path.display()))?;
     let file: DesignFile = toml::from_str(&text).map_err(|error| format!("{}: {error}", path.display()))?;
-    check_amp(&file.tia_amp).map_err(|error| format!("{}: tia_amp.{error}", path.display()))?;
-    Ok(Design { path: path.to_path_buf(), tia_amp: file.tia_amp })
-}
-
-/// Lengths come to the layout in nm, so a length off the 5 nm grid is refused here
-/// rather than left for DRC.
-pub fn on_grid(key: &str, value: f64) -> Result<(), String> {
-    let steps = value * 1000.0 / crate::tech::GRID as f64;
-    if (steps - steps.round()).abs() > 1e-6 {
-        return Err(format!("{key} = {value} um is not on the {} nm grid", crate::tech::GRID));
+    let fail = |error: String| format!("{}: {error}", path.display());
+    let bias = &file.bias;
+    positive("bias.ibias_ua", bias.ibias_ua).map_err(fail)?;
+    if !(bias.ibias_ua <= crate::sizing::MAX_IBIAS_UA) {
+        return Err(fail(format!("bias.ibias_ua = {} is above {} uA", bias.ibias_ua, crate::sizing::MAX_IBIAS_UA)));
     }
-    Ok(())
-}
-
-fn within(key: &str, value: f64, low: f64, high: f64, unit: &str) -> Result<(), String> {
-    if !(value >= low && value <= high) {
-        return Err(format!("{key} = {value} is outside {low} to {high}{unit}"));
+    for corner in corners {
+        let factor = bias.factors.get(corner).ok_or_else(|| fail(format!("bias.factors has no factor for corner {corner}")))?;
+        positive(&format!("bias.factors.{corner}"), *factor).map_err(fail)?;
     }
-    Ok(())
-}
-
-fn count(key: &str, value: u32) -> Result<(), String> {
-    if value == 0 || value > MAX_FINGERS {
-        return Err(format!("{key} = {value} is outside 1 to {MAX_FINGERS}"));
+    if let Some(extra) = bias.factors.keys().find(|name| !corners.contains(name)) {
+        return Err(fail(format!("bias.factors names corner {extra}, which the specification does not have")));
     }
-    Ok(())
-}
-
-fn check_finger(name: &str, finger: &Finger) -> Result<(), String> {
-    let min_w = crate::geom::um(crate::tech::MOS_MIN_W);
-    let min_l = crate::geom::um(crate::tech::MOS_MIN_L);
-    within(&format!("{name}.w"), finger.w, min_w, MAX_LENGTH, " um")?;
-    on_grid(&format!("{name}.w"), finger.w)?;
-    within(&format!("{name}.l"), finger.l, min_l, MAX_LENGTH, " um")?;
-    on_grid(&format!("{name}.l"), finger.l)?;
-    count(&format!("{name}.fingers"), finger.fingers)
-}
-
-pub fn check_amp(sizes: &AmpSizes) -> Result<(), String> {
-    within("ibias_ua", sizes.ibias_ua, f64::MIN_POSITIVE, MAX_IBIAS_UA, " uA")?;
-    check_finger("bias_n", &sizes.bias_n)?;
-    check_finger("bias_p", &sizes.bias_p)?;
-    count("tail_fingers", sizes.tail_fingers)?;
-    count("sink_fingers", sizes.sink_fingers)?;
-    check_finger("pair", &sizes.pair)?;
-    check_finger("mirror", &sizes.mirror)?;
-    check_finger("output", &sizes.output)?;
-    within("rz_length", sizes.rz_length, RZ_LENGTH.0, RZ_LENGTH.1, " um")?;
-    on_grid("rz_length", sizes.rz_length)?;
-    within("cc_side", sizes.cc_side, CC_SIDE.0, CC_SIDE.1, " um")?;
-    on_grid("cc_side", sizes.cc_side)
+    positive("bias.vrefi_v", bias.vrefi_v).map_err(fail)?;
+    positive("bias.vcm_v", bias.vcm_v).map_err(fail)?;
+    let network = &file.network;
+    for (key, value) in [
+        ("diode_pf", network.diode_pf),
+        ("r4_mohm", network.r4_mohm),
+        ("cf_pf", network.cf_pf),
+        ("r3_kohm", network.r3_kohm),
+        ("c6_pf", network.c6_pf),
+        ("inn_pf", network.inn_pf),
+        ("v9_pf", network.v9_pf),
+        ("full_ua", network.full_ua),
+    ] {
+        positive(&format!("network.{key}"), value).map_err(fail)?;
+    }
+    check_amp("tia_amp", &file.tia_amp, &TIA_PREDICTIONS, corners, lengths).map_err(fail)?;
+    if file.tia_amp.load_pf.is_none() {
+        return Err(fail("tia_amp.load_pf is missing".into()));
+    }
+    check_amp("servo_amp", &file.servo_amp, &SERVO_PREDICTIONS, corners, lengths).map_err(fail)?;
+    Ok(Design { path: path.to_path_buf(), bias: file.bias, network: file.network, tia_amp: file.tia_amp, servo_amp: file.servo_amp })
 }
 
 #[cfg(test)]
 mod tests {
     use super::*;
 
-    fn case(name: &str) -> PathBuf {
-        Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases").join(name)
+    fn corners() -> Vec<String> {
+        ["tt", "slow_cold", "fast_hot"].map(String::from).to_vec()
     }
 
-    /// A design file with every key at a plain value, and one line replaced.
-    fn text(key: &str, line: &str) -> String {
-        let lines = [
-            ("ibias_ua", "ibias_ua = 1.0"),
-            ("bias_n", "bias_n = { w = 2.0, l = 4.0 }"),
-            ("bias_p", "bias_p = { w = 3.0, l = 4.0 }"),
-            ("tail_fingers", "tail_fingers = 14"),
-            ("sink_fingers", "sink_fingers = 10"),
-            ("pair", "pair = { w = 20.0, l = 2.0, fingers = 4 }"),
-            ("mirror", "mirror = { w = 4.0, l = 16.0, fingers = 1 }"),
-            ("output", "output = { w = 5.0, l = 0.7, fingers = 2 }"),
-            ("rz_length", "rz_length = 20.0"),
-            ("cc_side", "cc_side = 60.0"),
-        ];
-        let mut text = String::from("[tia_amp]\n");
-        for (name, default) in lines {
-            text.push_str(if name == key { line } else { default });
-            text.push('\n');
-        }
-        text
+    fn project_text() -> String {
+        std::fs::read_to_string(Path::new(env!("CARGO_MANIFEST_DIR")).join("designs/ambient_tia.toml")).unwrap()
     }
 
-    fn check_text(text: &str) -> Result<(), String> {
-        let file: DesignFile = toml::from_str(text).map_err(|error| error.to_string())?;
-        check_amp(&file.tia_amp)
+    /// Reads design text through a file of its own.
+    fn read_text(name: &str, text: &str) -> Result<Design, String> {
+        let folder = Path::new(env!("CARGO_MANIFEST_DIR")).join("build/tests/design");
+        std::fs::create_dir_all(&folder).unwrap();
+        let path = folder.join(format!("{name}.toml"));
+        std::fs::write(&path, text).unwrap();
+        read(&path, &corners(), (0.15, 16.0))
+    }
+
+    fn edited(name: &str, from: &str, to: &str) -> Result<Design, String> {
+        let text = project_text();
+        assert!(text.contains(from), "the design file has no '{from}'");
+        read_text(name, &text.replacen(from, to, 1))
     }
 
     #[test]
     fn project_design_reads() {
-        let design = read(&Path::new(env!("CARGO_MANIFEST_DIR")).join("designs/ambient_tia.toml")).unwrap();
-        assert!(design.path.ends_with("designs/ambient_tia.toml"));
-        assert!(check_text(&text("", "")).is_ok());
+        let design = read_text("project", &project_text()).unwrap();
+        assert_eq!(design.bias.factors["slow_cold"], 0.58);
+        assert!(design.tia_amp.targets.contains_key("loop_phase_margin_deg"));
     }
 
     #[test]
     fn missing_design_fails_with_its_path() {
-        let error = read(&case("no_such_design.toml")).unwrap_err();
+        let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/no_such_design.toml");
+        let error = read(&path, &corners(), (0.15, 16.0)).unwrap_err();
         assert!(error.contains("no_such_design.toml") && error.contains("No such file"), "{error}");
     }
 
     #[test]
     fn garbled_design_fails_on_the_garbled_key() {
-        let path = case("garbled_design.toml");
+        let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/garbled_design.toml");
         assert!(path.is_file(), "the case file is missing");
-        let error = read(&path).unwrap_err();
-        assert!(error.contains("garbled_design.toml") && error.contains("cc_side") && error.contains("invalid type"), "{error}");
+        let error = read(&path, &corners(), (0.15, 16.0)).unwrap_err();
+        assert!(error.contains("garbled_design.toml") && error.contains("r3_kohm") && error.contains("invalid type"), "{error}");
     }
 
     #[test]
-    fn unknown_key_fails() {
-        let error = check_text(&text("rz_length", "rz_lenght = 20.0")).unwrap_err();
-        assert!(error.contains("rz_lenght"), "{error}");
+    fn unknown_prediction_and_corner_fail() {
+        let error = edited("unknown_prediction", "[tia_amp.targets]\n", "[tia_amp.targets]\nspeed = { min = 1.0 }\n").unwrap_err();
+        assert!(error.contains("tia_amp.targets.speed is not a prediction"), "{error}");
+        let error = edited("unknown_corner", "corners = [\"tt\"]", "corners = [\"nokit_corner\"]").unwrap_err();
+        assert!(error.contains("names corner nokit_corner"), "{error}");
+        let error = edited("missing_factor", "slow_cold = 0.58, ", "").unwrap_err();
+        assert!(error.contains("no factor for corner slow_cold"), "{error}");
     }
 
     #[test]
-    fn every_limit_holds_just_inside_and_fails_just_outside() {
-        // key, the line just inside, the line just outside, the words of the error
-        let cases = [
-            ("ibias_ua", "ibias_ua = 20.0", "ibias_ua = 20.001", "ibias_ua"),
-            ("ibias_ua", "ibias_ua = 0.001", "ibias_ua = 0.0", "ibias_ua"),
-            ("pair", "pair = { w = 0.42, l = 2.0, fingers = 4 }", "pair = { w = 0.415, l = 2.0, fingers = 4 }", "pair.w"),
-            ("pair", "pair = { w = 100.0, l = 2.0, fingers = 4 }", "pair = { w = 100.005, l = 2.0, fingers = 4 }", "pair.w"),
-            ("mirror", "mirror = { w = 2.0, l = 0.15, fingers = 2 }", "mirror = { w = 2.0, l = 0.145, fingers = 2 }", "mirror.l"),
-            ("mirror", "mirror = { w = 2.0, l = 100.0, fingers = 2 }", "mirror = { w = 2.0, l = 100.005, fingers = 2 }", "mirror.l"),
-            ("output", "output = { w = 5.0, l = 0.7, fingers = 1 }", "output = { w = 5.0, l = 0.7, fingers = 0 }", "output.fingers"),
-            ("output", "output = { w = 5.0, l = 0.7, fingers = 64 }", "output = { w = 5.0, l = 0.7, fingers = 65 }", "output.fingers"),
-            ("bias_n", "bias_n = { w = 0.42, l = 4.0 }", "bias_n = { w = 0.415, l = 4.0 }", "bias_n.w"),
-            ("bias_p", "bias_p = { w = 3.0, l = 100.0 }", "bias_p = { w = 3.0, l = 100.005 }", "bias_p.l"),
-            ("tail_fingers", "tail_fingers = 1", "tail_fingers = 0", "tail_fingers"),
-            ("tail_fingers", "tail_fingers = 64", "tail_fingers = 65", "tail_fingers"),
-            ("sink_fingers", "sink_fingers = 1", "sink_fingers = 0", "sink_fingers"),
-            ("sink_fingers", "sink_fingers = 64", "sink_fingers = 65", "sink_fingers"),
-            ("rz_length", "rz_length = 2.0", "rz_length = 1.995", "rz_length"),
-            ("rz_length", "rz_length = 200.0", "rz_length = 200.005", "rz_length"),
-            ("cc_side", "cc_side = 2.0", "cc_side = 1.995", "cc_side"),
-            ("cc_side", "cc_side = 100.0", "cc_side = 100.005", "cc_side"),
-            ("pair", "pair = { w = 20.0, l = 2.0, fingers = 1 }", "pair = { w = 20.0, l = 2.0, fingers = 0 }", "pair.fingers"),
-            ("mirror", "mirror = { w = 2.0, l = 16.0, fingers = 64 }", "mirror = { w = 2.0, l = 16.0, fingers = 65 }", "mirror.fingers"),
-        ];
-        for (key, inside, outside, words) in cases {
-            assert!(check_text(&text(key, inside)).is_ok(), "{inside}: {:?}", check_text(&text(key, inside)));
-            let error = check_text(&text(key, outside)).unwrap_err();
-            assert!(error.contains(words), "{outside}: {error}");
-        }
+    fn choices_outside_the_tables_or_off_the_grid_fail() {
+        let error = edited("long", "bias_length_um = 4.0", "bias_length_um = 16.005").unwrap_err();
+        assert!(error.contains("bias_length_um holds 16.005 um, outside"), "{error}");
+        let error = edited("short", "bias_length_um = 4.0", "bias_length_um = 0.145").unwrap_err();
+        assert!(error.contains("outside the tables"), "{error}");
+        let error = edited("grid", "bias_length_um = 4.0", "bias_length_um = 4.002").unwrap_err();
+        assert!(error.contains("not on the 5 nm grid"), "{error}");
+        assert!(edited("edge", "bias_length_um = 4.0", "bias_length_um = 16.0").is_ok());
+        let error = edited("zero_rz", "rz_factors = [", "rz_factors = [1.0, ").unwrap_err();
+        assert!(error.contains("rz_factors"), "{error}");
     }
 
     #[test]
-    fn lengths_off_the_grid_are_refused_by_key() {
-        for (key, line, words) in [
-            ("pair", "pair = { w = 8.003, l = 2.0, fingers = 4 }", "pair.w = 8.003 um is not on the 5 nm grid"),
-            ("output", "output = { w = 5.0, l = 0.702, fingers = 2 }", "output.l = 0.702"),
-            ("rz_length", "rz_length = 20.001", "rz_length = 20.001"),
-            ("cc_side", "cc_side = 59.999", "cc_side = 59.999"),
-        ] {
-            let error = check_text(&text(key, line)).unwrap_err();
-            assert!(error.contains(words), "{line}: {error}");
-        }
-        assert!(check_text(&text("pair", "pair = { w = 8.005, l = 2.0, fingers = 4 }")).is_ok());
+    fn shortfall_is_zero_inside_and_grows_outside() {
+        let target = Target { min: Some(60.0), max: None, corners: None };
+        assert_eq!(target.shortfall(60.0), 0.0);
+        assert!(target.shortfall(59.4) > 0.0 && (target.shortfall(54.0) - 0.1).abs() < 1e-12);
+        let target = Target { min: None, max: Some(35.0), corners: Some(vec!["tt".into()]) };
+        assert!(target.shortfall(35.35) > 0.0 && target.shortfall(34.0) == 0.0);
+        assert!(target.holds_at("tt") && !target.holds_at("fast_hot"));
+        assert_eq!(target.shortfall(f64::NAN), f64::INFINITY);
     }
 }

@@ -3,7 +3,7 @@ pub mod bins;
 use std::path::{Path, PathBuf};
 
 /// Columns of a table in the order that gmid/sweep.sp writes them.
-pub const COLUMNS: [&str; 15] = [
+pub const COLUMNS: [&str; 17] = [
     "l",
     "vds",
     "vgs",
@@ -14,6 +14,8 @@ pub const COLUMNS: [&str; 15] = [
     "vdsat",
     "cgg_w",
     "cgd_w",
+    "cdg_w",
+    "cdb_w",
     "ft",
     "sid_thermal_16k",
     "sid_flicker_16k",
@@ -45,6 +47,10 @@ pub struct Point {
     pub cgg_w: f64,
     /// F/um, with the overlap capacitance
     pub cgd_w: f64,
+    /// F/um, intrinsic drain transcapacitance -dQd/dVg
+    pub cdg_w: f64,
+    /// F/um, drain junction with no drain area
+    pub cdb_w: f64,
     /// Hz
     pub ft: f64,
     /// drain current noise in A^2/Hz/um
@@ -70,15 +76,17 @@ impl Point {
             vdsat: values[5],
             cgg_w: values[6],
             cgd_w: values[7],
-            ft: values[8],
-            sid_thermal_16k: values[9],
-            sid_flicker_16k: values[10],
-            sid_thermal_1m: values[11],
-            sid_flicker_1m: values[12],
+            cdg_w: values[8],
+            cdb_w: values[9],
+            ft: values[10],
+            sid_thermal_16k: values[11],
+            sid_flicker_16k: values[12],
+            sid_thermal_1m: values[13],
+            sid_flicker_1m: values[14],
         }
     }
 
-    fn values(&self) -> [f64; 13] {
+    fn values(&self) -> [f64; 15] {
         [
             self.vgs,
             self.id_w,
@@ -88,6 +96,8 @@ impl Point {
             self.vdsat,
             self.cgg_w,
             self.cgd_w,
+            self.cdg_w,
+            self.cdb_w,
             self.ft,
             self.sid_thermal_16k,
             self.sid_flicker_16k,
@@ -99,12 +109,22 @@ impl Point {
 
 /// Values that follow a power law of L and VGS (currents, capacitances, fT, noise)
 /// are interpolated on a log scale, the rest linearly.
-const LOGARITHMIC: [bool; 13] = [false, true, false, true, false, false, true, true, true, true, true, true, true];
+const LOGARITHMIC: [bool; 15] = [false, true, false, true, false, false, true, true, true, true, true, true, true, true, true];
+
+/// Linear in every value, for the short steps between swept drains.
+fn blend_linear(a: &Point, b: &Point, t: f64) -> Point {
+    let (a, b) = (a.values(), b.values());
+    let mut out = [0.0; 15];
+    for index in 0..15 {
+        out[index] = a[index] + t * (b[index] - a[index]);
+    }
+    Point::from_values(&out)
+}
 
 fn blend(a: &Point, b: &Point, t: f64) -> Point {
     let (a, b) = (a.values(), b.values());
-    let mut out = [0.0; 13];
-    for index in 0..13 {
+    let mut out = [0.0; 15];
+    for index in 0..15 {
         out[index] = if LOGARITHMIC[index] && a[index] > 0.0 && b[index] > 0.0 {
             (a[index].ln() + t * (b[index].ln() - a[index].ln())).exp()
         } else {
@@ -199,7 +219,7 @@ impl Table {
         }
 
         // rows
-        let mut rows: Vec<(usize, [f64; 15])> = Vec::new();
+        let mut rows: Vec<(usize, [f64; 17])> = Vec::new();
         for (number, line) in lines {
             if line.trim().is_empty() {
                 continue;
@@ -208,7 +228,7 @@ impl Table {
             if cells.len() != COLUMNS.len() {
                 return Err(fail(number, format!("{} cells where the header has {}", cells.len(), COLUMNS.len())));
             }
-            let mut values = [0.0; 15];
+            let mut values = [0.0; 17];
             for (index, cell) in cells.iter().enumerate() {
                 let value: f64 = cell.parse().map_err(|_| fail(number, format!("{} = '{cell}' is not a number", COLUMNS[index])))?;
                 if !value.is_finite() {
@@ -295,40 +315,69 @@ impl Table {
     /// The kit's pfet_01v8 has a second hump of gm/ID in moderate inversion, so a
     /// gm/ID can be met more than once; the crossing at the highest VGS is taken,
     /// which is the smallest device for that gm/ID.
-    fn on_curve(&self, drain: usize, length: usize, given: Given) -> Result<Point, String> {
-        let curve: Vec<&Point> = (0..self.gates.len()).map(|gate| self.point(drain, gate, length)).collect();
-        let (what, key, target): (&str, fn(&Point) -> f64, f64) = match given {
-            Given::Vgs(vgs) => ("VGS", |point| point.vgs, vgs),
-            Given::IdW(id_w) => ("ID/W", |point| point.id_w, id_w),
-            Given::GmId(gm_id) => ("gm/ID", |point| point.gm_id, gm_id),
+    fn on_curve(&self, at: impl Fn(usize) -> Point, keys: impl Fn(usize) -> (f64, f64), where_: (f64, f64), given: Given) -> Result<Point, String> {
+        let count = self.gates.len();
+        let fail = |what: &str, target: f64, key: fn(&Point) -> f64| {
+            let values: Vec<f64> = (0..count).map(|gate| key(&at(gate))).collect();
+            let low = values.iter().copied().fold(f64::INFINITY, f64::min);
+            let high = values.iter().copied().fold(f64::NEG_INFINITY, f64::max);
+            format!("{what} = {target:.4} is outside the swept {low:.4} to {high:.4} of {} at L = {} um, VDS = {} V", self.name(), where_.0, where_.1)
         };
-        let low = curve.iter().map(|point| key(point)).fold(f64::INFINITY, f64::min);
-        let high = curve.iter().map(|point| key(point)).fold(f64::NEG_INFINITY, f64::max);
-        if !(target >= low && target <= high) {
-            return Err(format!(
-                "{what} = {target:.4} is outside the swept {low:.4} to {high:.4} of {} at L = {} um, VDS = {} V",
-                self.name(),
-                self.lengths[length],
-                self.drains[drain]
-            ));
+        let between = |index: usize, target: f64, key: fn(&Point) -> f64, logarithmic: bool| -> Option<Point> {
+            let (a, b) = (at(index), at(index + 1));
+            let (ka, kb) = (key(&a), key(&b));
+            if same(target, kb) {
+                return Some(b);
+            }
+            if same(target, ka) {
+                return Some(a);
+            }
+            if (target - ka) * (target - kb) < 0.0 {
+                let t = if logarithmic && ka > 0.0 && kb > 0.0 { (target.ln() - ka.ln()) / (kb.ln() - ka.ln()) } else { (target - ka) / (kb - ka) };
+                return Some(blend(&a, &b, t));
+            }
+            None
+        };
+        match given {
+            Given::Vgs(vgs) => {
+                let (first, last) = (self.gates[0], self.gates[count - 1]);
+                if !(vgs >= first - 1e-12 && vgs <= last + 1e-12) {
+                    return Err(format!("VGS = {vgs:.4} is outside the swept {first:.4} to {last:.4} of {} at L = {} um, VDS = {} V", self.name(), where_.0, where_.1));
+                }
+                let upper = self.gates.iter().position(|gate| *gate >= vgs - 1e-12).unwrap();
+                if near(self.gates[upper], vgs) {
+                    return Ok(at(upper));
+                }
+                let t = (vgs - self.gates[upper - 1]) / (self.gates[upper] - self.gates[upper - 1]);
+                Ok(blend(&at(upper - 1), &at(upper), t))
+            }
+            Given::IdW(id_w) => {
+                // the current rises with VGS, so the crossing is found by halving
+                let key: fn(&Point) -> f64 = |point| point.id_w;
+                let (mut low, mut high) = (0usize, count - 1);
+                if !(id_w >= keys(low).0 && id_w <= keys(high).0) {
+                    return Err(fail("ID/W", id_w, key));
+                }
+                while high - low > 1 {
+                    let middle = (low + high) / 2;
+                    if keys(middle).0 < id_w {
+                        low = middle;
+                    } else {
+                        high = middle;
+                    }
+                }
+                between(low, id_w, key, true).ok_or_else(|| fail("ID/W", id_w, key))
+            }
+            Given::GmId(gm_id) => {
+                // from the top down, so that the crossing at the highest VGS is taken
+                let key: fn(&Point) -> f64 = |point| point.gm_id;
+                (0..count - 1)
+                    .rev()
+                    .find(|index| (gm_id - keys(*index).1) * (gm_id - keys(index + 1).1) <= 0.0)
+                    .and_then(|index| between(index, gm_id, key, false))
+                    .ok_or_else(|| fail("gm/ID", gm_id, key))
+            }
         }
-        for index in (0..curve.len() - 1).rev() {
-            let (a, b) = (key(curve[index]), key(curve[index + 1]));
-            if same(target, b) {
-                return Ok(*curve[index + 1]);
-            }
-            if same(target, a) {
-                return Ok(*curve[index]);
-            }
-            if (target - a) * (target - b) < 0.0 {
-                let t = match given {
-                    Given::IdW(_) if a > 0.0 && b > 0.0 => (target.ln() - a.ln()) / (b.ln() - a.ln()),
-                    _ => (target - a) / (b - a),
-                };
-                return Ok(blend(curve[index], curve[index + 1], t));
-            }
-        }
-        unreachable!("a value between the least and the greatest is met on the curve")
     }
 
     /// The two swept values around value and the weight of the upper one, on a log
@@ -349,23 +398,76 @@ impl Table {
         Ok((upper - 1, upper, t))
     }
 
+    /// One VGS step of the curve at one length and at vds. Between swept drains
+    /// each step is interpolated on its own: the drain current by a cubic through
+    /// the two currents and their slopes gds, so that gds follows the curve's bend
+    /// where the channel leaves triode, and gm linearly.
+    fn curve_point(&self, length: usize, d0: usize, d1: usize, vds: f64, gate: usize) -> Point {
+        let a = self.point(d0, gate, length);
+        if d0 == d1 {
+            return *a;
+        }
+        let b = self.point(d1, gate, length);
+        let t = (vds - self.drains[d0]) / (self.drains[d1] - self.drains[d0]);
+        let mut point = blend_linear(a, b, t);
+        let (id_w, gds, gm) = self.across_drains(a, b, d0, d1, t);
+        if id_w > 0.0 {
+            point.id_w = id_w;
+            point.gds_id = gds / id_w;
+            point.gm_id = gm / id_w;
+        }
+        point
+    }
+
+    /// Drain current, gds and gm per width between two swept drains at weight t:
+    /// the current on a cubic through both currents and their slopes gds, gm
+    /// linearly. Fritsch and Carlson's limit keeps the cubic rising, so gds stays
+    /// positive.
+    fn across_drains(&self, a: &Point, b: &Point, d0: usize, d1: usize, t: f64) -> (f64, f64, f64) {
+        let h = self.drains[d1] - self.drains[d0];
+        let (t2, t3) = (t * t, t * t * t);
+        let (mut slope_a, mut slope_b) = (a.gds_id * a.id_w, b.gds_id * b.id_w);
+        let secant = (b.id_w - a.id_w) / h;
+        if secant > 0.0 {
+            let (alpha, beta) = (slope_a / secant, slope_b / secant);
+            let size = alpha * alpha + beta * beta;
+            if size > 9.0 {
+                let scale = 3.0 / size.sqrt();
+                slope_a *= scale;
+                slope_b *= scale;
+            }
+        }
+        let id_w = (2.0 * t3 - 3.0 * t2 + 1.0) * a.id_w + (t3 - 2.0 * t2 + t) * h * slope_a + (-2.0 * t3 + 3.0 * t2) * b.id_w + (t3 - t2) * h * slope_b;
+        let gds = ((6.0 * t2 - 6.0 * t) * a.id_w + (3.0 * t2 - 4.0 * t + 1.0) * h * slope_a + (-6.0 * t2 + 6.0 * t) * b.id_w + (3.0 * t2 - 2.0 * t) * h * slope_b) / h;
+        let gm = a.gm_id * a.id_w + t * (b.gm_id * b.id_w - a.gm_id * a.id_w);
+        (id_w, gds, gm)
+    }
+
+    /// ID/W and gm/ID alone at one VGS step, for searching the curve.
+    fn curve_key(&self, length: usize, d0: usize, d1: usize, vds: f64, gate: usize) -> (f64, f64) {
+        let a = self.point(d0, gate, length);
+        if d0 == d1 {
+            return (a.id_w, a.gm_id);
+        }
+        let b = self.point(d1, gate, length);
+        let t = (vds - self.drains[d0]) / (self.drains[d1] - self.drains[d0]);
+        let (id_w, _, gm) = self.across_drains(a, b, d0, d1, t);
+        if id_w > 0.0 { (id_w, gm / id_w) } else { (a.id_w + t * (b.id_w - a.id_w), a.gm_id + t * (b.gm_id - a.gm_id)) }
+    }
+
     /// Interpolates the table at length (um), vds (V) and one given value. L is
-    /// interpolated on a log scale and VDS linearly; nothing is extrapolated.
+    /// interpolated on a log scale; nothing is extrapolated.
     pub fn lookup(&self, length: f64, vds: f64, given: Given) -> Result<Point, String> {
         let (l0, l1, tl) = Self::bracket(&self.lengths, length, "L", true).map_err(|error| format!("{}: {error} um", self.name()))?;
-        let (d0, d1, td) = Self::bracket(&self.drains, vds, "VDS", false).map_err(|error| format!("{}: {error} V", self.name()))?;
-        let at = |drain: usize| -> Result<Point, String> {
-            let low = self.on_curve(drain, l0, given)?;
-            if l1 == l0 {
-                return Ok(low);
-            }
-            Ok(blend(&low, &self.on_curve(drain, l1, given)?, tl))
+        let (d0, d1, _) = Self::bracket(&self.drains, vds, "VDS", false).map_err(|error| format!("{}: {error} V", self.name()))?;
+        let at = |index: usize| {
+            self.on_curve(|gate| self.curve_point(index, d0, d1, vds, gate), |gate| self.curve_key(index, d0, d1, vds, gate), (self.lengths[index], vds), given)
         };
-        let low = at(d0)?;
-        if d1 == d0 {
+        let low = at(l0)?;
+        if l1 == l0 {
             return Ok(low);
         }
-        Ok(blend(&low, &at(d1)?, td))
+        Ok(blend(&low, &at(l1)?, tl))
     }
 }
 
@@ -432,8 +534,8 @@ mod tests {
             for process in PROCESSES {
                 for celsius in TEMPERATURES {
                     let table = tables.get(device, process, celsius).unwrap();
-                    assert_eq!(table.lengths, [0.15, 0.25, 0.5, 1.0, 1.5, 2.0, 3.0, 4.0]);
-                    assert_eq!(table.drains.len(), 4);
+                    assert_eq!(table.lengths, [0.15, 0.25, 0.5, 1.0, 1.5, 2.0, 3.0, 4.0, 8.0, 16.0]);
+                    assert_eq!(table.drains, [0.1, 0.2, 0.3, 0.45, 0.65, 0.9, 1.2, 1.5, 1.9]);
                     assert_eq!(table.gates.len(), 181);
                 }
             }

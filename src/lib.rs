@@ -1,6 +1,8 @@
+pub mod amp;
 pub mod build;
 pub mod cells;
 pub mod complex;
+pub mod corner;
 pub mod design;
 pub mod device;
 pub mod gds;
@@ -9,5 +11,8 @@ pub mod gmid;
 pub mod layout;
 pub mod netlist;
 pub mod ngspice;
+pub mod predict;
 pub mod servo;
+pub mod size;
+pub mod sizing;
 pub mod tech;

@@ -2,7 +2,7 @@ use std::path::PathBuf;
 use std::process::ExitCode;
 
 fn usage() -> ExitCode {
-    eprintln!("usage: legar build DESIGN OUTDIR\n       legar thesis OUT.csv");
+    eprintln!("usage: legar size DESIGN SIZING.json\n       legar build SIZING.json OUTDIR\n       legar predict-check CELL [--rows]\n       legar thesis OUT.csv");
     ExitCode::from(2)
 }
 
@@ -23,7 +23,11 @@ fn main() -> ExitCode {
     let args: Vec<String> = std::env::args().skip(1).collect();
     let result = match args.first().map(String::as_str) {
         Some("build") if args.len() == 3 => legar::build::build(&PathBuf::from(&args[1]), &PathBuf::from(&args[2])),
+        Some("predict-check") if args.len() == 2 || (args.len() == 3 && args[2] == "--rows") => {
+            legar::predict::run(std::path::Path::new("."), &args[1], args.len() == 3)
+        }
         Some("thesis") if args.len() == 2 => thesis(&PathBuf::from(&args[1])),
+        Some("size") if args.len() == 3 => legar::size::run(std::path::Path::new("."), &PathBuf::from(&args[1]), &PathBuf::from(&args[2])).map(|report| println!("{report}")),
         _ => return usage(),
     };
     match result {

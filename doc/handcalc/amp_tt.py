@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Hand calculation of tia_amp at tt, and its input noise split by device in ngspice."""
 
+import argparse
 import cmath
 import math
 import os
@@ -377,6 +378,11 @@ def calculate():
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--folder", default="build/handcalc/amp_tt", help="where the ngspice runs go")
+    global FOLDER
+    FOLDER = ROOT / parser.parse_args().folder
+
     roles, values, bench, fingers, model = calculate()
     print(f"netlist {NETLIST.relative_to(ROOT)}: " + ", ".join(f"{role} {len(devices)}" for role, devices in roles.items()))
 

@@ -213,8 +213,10 @@ def least_gbw(factor, code):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--gbw", default="", help="bench gain-bandwidth at 16 kHz in MHz, as tt=2.47,slow_cold=1.61,fast_hot=3.73")
+    parser.add_argument("--gbw", default="", help="bench gain-bandwidth at 16 kHz in MHz, as tt=2.42,slow_cold=1.62,fast_hot=3.49")
+    parser.add_argument("--folder", default="build/handcalc/tia_position", help="where the ngspice runs go")
     arguments = parser.parse_args()
+    amp_tt.FOLDER = amp_tt.ROOT / arguments.folder
 
     print("benches/amp_tia.sp with a linear stand-in against the exact solution")
     simulated = amp_tt.run("stand_in.sp", stand_in_deck())

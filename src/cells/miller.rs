@@ -1,4 +1,4 @@
-use crate::design::{AmpSizes, Finger};
+use crate::sizing::{AmpSizes, Finger};
 use crate::device::{Device, Kind};
 
 /// Ports of a two-stage Miller amplifier in netlist order.
@@ -59,7 +59,7 @@ mod tests {
     use crate::device::find;
 
     fn sizes() -> AmpSizes {
-        crate::design::read(&std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("designs/ambient_tia.toml")).unwrap().tia_amp
+        crate::sizing::read(&std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/sizing_first_cut.json")).unwrap().tia_amp.sizes
     }
 
     fn width_of(devices: &[Device], names: &[&str]) -> f64 {

@@ -1,2 +1,3 @@
 pub mod miller;
 pub mod tia_amp;
+pub mod servo_amp;

@@ -89,7 +89,7 @@ mod tests {
     use std::path::Path;
 
     fn devices() -> Vec<Device> {
-        tia_amp::devices(&crate::design::read(Path::new("designs/ambient_tia.toml")).unwrap())
+        tia_amp::devices(&crate::sizing::read(Path::new("tests/cases/sizing_first_cut.json")).unwrap())
     }
 
     fn drawn() -> Cell {

@@ -1,0 +1,524 @@
+//! The two-stage Miller amplifier's operating point and small-signal model, from the
+//! gm/ID tables of one corner. Each device's VGS comes from its current density and
+//! VDS, and the node voltages are iterated until they settle. The open-loop gain has
+//! the dominant and output poles, the nulling zero, the pole of Rz, the mirror's
+//! pole-zero pair and the lag of the pair's and mirror's drain transcapacitance.
+
+use crate::complex::Complex;
+use crate::corner::{Corner, Passives};
+use crate::sizing::AmpSizes;
+use crate::gmid::{Given, Point, Table};
+use std::collections::BTreeMap;
+use std::f64::consts::PI;
+
+const BOLTZMANN: f64 = 1.380649e-23;
+pub const SIGNAL_HZ: f64 = 16e3;
+/// Node voltages are iterated until they move by less than this, in V.
+const SETTLED: f64 = 1e-4;
+
+/// The two tables of a corner, looked up at its own process and temperature.
+#[derive(Clone, Copy)]
+pub struct Devices<'a> {
+    pub nfet: &'a Table,
+    pub pfet: &'a Table,
+}
+
+/// Where the amplifier works and what loads it.
+#[derive(Clone, Debug, PartialEq)]
+pub enum Position {
+    /// A1: `inp` at vrefi, `out` at vcm and the TIA network on `inn` (values at tt).
+    Tia { load: f64, diode: f64, cf: f64, r4: f64, r3: f64 },
+    /// A2: `inp` at vrefi, `out` at v9 on R3 to the summing node (held at vrefi) and
+    /// on load, with C6 from `out` to `inn` and cinn on `inn`. It is judged at v9 with
+    /// no light and with full photocurrent (R4 trimmed to r4).
+    Integrator { load: f64, r3: f64, c6: f64, cinn: f64, r4: f64, full: f64 },
+}
+
+/// The conditions of one corner.
+#[derive(Clone, Copy)]
+pub struct Conditions<'a> {
+    pub corner: &'a Corner,
+    pub passives: &'a Passives,
+    pub passives_tt: &'a Passives,
+    pub devices: Devices<'a>,
+    /// bias current into `ibias`, in A, with the corner's factor
+    pub bias: f64,
+    pub vrefi: f64,
+    pub vcm: f64,
+    /// the output's DC level
+    pub out: f64,
+}
+
+/// Operating point of one transistor, whole device.
+#[derive(Clone, Copy, Debug)]
+pub struct Operating {
+    pub point: Point,
+    pub id: f64,
+    pub vds: f64,
+    /// total width in um
+    pub width: f64,
+}
+
+impl Operating {
+    pub fn gm(&self) -> f64 {
+        self.point.gm_id * self.id
+    }
+
+    pub fn gds(&self) -> f64 {
+        self.point.gds_id * self.id
+    }
+
+    pub fn gate(&self) -> f64 {
+        self.point.cgg_w * self.width
+    }
+
+    pub fn drain(&self) -> f64 {
+        (self.point.cgd_w + self.point.cdb_w) * self.width
+    }
+
+    pub fn cdg(&self) -> f64 {
+        self.point.cdg_w * self.width
+    }
+
+    /// Drain current noise at 16 kHz in A^2/Hz, thermal and flicker.
+    pub fn noise(&self) -> (f64, f64) {
+        (self.point.sid_thermal_16k * self.width, self.point.sid_flicker_16k * self.width)
+    }
+}
+
+fn width(finger: &crate::sizing::Finger, fingers: u32) -> f64 {
+    finger.w * fingers as f64
+}
+
+/// Looks up a device carrying id at vds; a diode takes vds = vgs.
+fn at_current(table: &Table, l: f64, width: f64, id: f64, vds: Option<f64>) -> Result<Operating, String> {
+    let density = id / width;
+    let mut drain = vds.unwrap_or(0.6);
+    let mut point = table.lookup(l, drain, Given::IdW(density))?;
+    if vds.is_none() {
+        for _ in 0..20 {
+            if (point.vgs - drain).abs() < SETTLED {
+                break;
+            }
+            drain = point.vgs;
+            point = table.lookup(l, drain, Given::IdW(density))?;
+        }
+    }
+    Ok(Operating { point, id, vds: drain, width })
+}
+
+/// Looks up a device at vgs and vds; its current follows.
+fn at_voltage(table: &Table, l: f64, width: f64, vgs: f64, vds: f64) -> Result<Operating, String> {
+    let point = table.lookup(l, vds, Given::Vgs(vgs))?;
+    Ok(Operating { point, id: point.id_w * width, vds, width })
+}
+
+/// The operating point of every device and the node voltages.
+#[derive(Clone, Debug)]
+pub struct Bias {
+    pub mb: Operating,
+    pub mbn: Operating,
+    pub mbp: Operating,
+    pub mt: Operating,
+    pub pair_inn: Operating,
+    pub pair_inp: Operating,
+    pub mirror_in: Operating,
+    pub mirror_out: Operating,
+    pub output: Operating,
+    pub sink: Operating,
+    pub tail: f64,
+    pub n1: f64,
+    pub n2: f64,
+    pub pb: f64,
+    /// current that `out` delivers into its DC load
+    pub load_current: f64,
+}
+
+fn named(what: &str, result: Result<Operating, String>) -> Result<Operating, String> {
+    result.map_err(|error| format!("{what}: {error}"))
+}
+
+pub fn bias(sizes: &AmpSizes, position: &Position, at: &Conditions) -> Result<Bias, String> {
+    let (n, p) = (&at.devices.nfet, &at.devices.pfet);
+    let vdd = at.corner.vdd;
+    let load_current = match position {
+        Position::Tia { .. } => 0.0,
+        Position::Integrator { r3, .. } => (at.out - at.vrefi) / at.passives.scaled(*r3, at.passives_tt, at.corner.temp as f64),
+    };
+
+    // bias branch
+    let mb = named("mb", at_current(n, sizes.bias_n.l, width(&sizes.bias_n, 1), at.bias, None))?;
+    let mut pb = vdd - 1.0;
+    let mut mbn = named("mbn", at_voltage(n, sizes.bias_n.l, width(&sizes.bias_n, 1), mb.point.vgs, pb))?;
+    let mut mbp = named("mbp", at_current(p, sizes.bias_p.l, width(&sizes.bias_p, 1), mbn.id, None))?;
+    for _ in 0..10 {
+        let settled = (vdd - mbp.point.vgs - pb).abs() < SETTLED;
+        pb = vdd - mbp.point.vgs;
+        if settled {
+            break;
+        }
+        mbn = named("mbn", at_voltage(n, sizes.bias_n.l, width(&sizes.bias_n, 1), mb.point.vgs, pb))?;
+        mbp = named("mbp", at_current(p, sizes.bias_p.l, width(&sizes.bias_p, 1), mbn.id, None))?;
+    }
+
+    // output stage: the sink sets the current, m6 takes it and the load's
+    let sink = named("m7", at_voltage(n, sizes.bias_n.l, width(&sizes.bias_n, sizes.sink_fingers), mb.point.vgs, at.out))?;
+    let output_current = sink.id + load_current;
+    if !(output_current > 0.0) {
+        return Err(format!("m6: the load takes {:.3} uA where the sink gives {:.3} uA", -load_current * 1e6, sink.id * 1e6));
+    }
+    let output = named("m6", at_current(p, sizes.output.l, width(&sizes.output, sizes.output.fingers), output_current, Some(vdd - at.out)))?;
+    let n2 = vdd - output.point.vgs;
+
+    // first stage, iterated with the tail's VSD
+    let pair_width = width(&sizes.pair, 2 * sizes.pair.fingers);
+    let mirror_width = width(&sizes.mirror, 2 * sizes.mirror.fingers);
+    let mut tail = at.vrefi + 1.0;
+    let mut result = None;
+    for _ in 0..12 {
+        let mt = named("mt", at_voltage(p, sizes.bias_p.l, width(&sizes.bias_p, sizes.tail_fingers), mbp.point.vgs, vdd - tail))?;
+        let half = mt.id / 2.0;
+        let mirror_in = named("m3", at_current(n, sizes.mirror.l, mirror_width, half, None))?;
+        let n1 = mirror_in.point.vgs;
+        let mirror_out = named("m4", at_voltage(n, sizes.mirror.l, mirror_width, n1, n2))?;
+        let pair_inn = named("m1", at_current(p, sizes.pair.l, pair_width, half, Some(tail - n1)))?;
+        let pair_inp = named("m2", at_current(p, sizes.pair.l, pair_width, half, Some(tail - n2)))?;
+        let settled = (at.vrefi + pair_inn.point.vgs - tail).abs() < SETTLED;
+        tail = at.vrefi + pair_inn.point.vgs;
+        // m4 carries the pair's current; its own density at n2 only sets its gds
+        let mirror_out = Operating { id: half, ..mirror_out };
+        result = Some((mt, mirror_in, mirror_out, pair_inn, pair_inp, n1));
+        if settled {
+            break;
+        }
+    }
+    let (mt, mirror_in, mirror_out, pair_inn, pair_inp, n1) = result.unwrap();
+    Ok(Bias { mb, mbn, mbp, mt, pair_inn, pair_inp, mirror_in, mirror_out, output, sink, tail, n1, n2, pb, load_current })
+}
+
+/// Small-signal values of the two stages, in S, F and Ohm.
+#[derive(Clone, Debug)]
+pub struct Model {
+    pub gm1: f64,
+    pub gm3: f64,
+    pub gm4: f64,
+    pub gm6: f64,
+    pub g1: f64,
+    pub g2: f64,
+    pub cc: f64,
+    pub rz: f64,
+    /// gate-drain capacitance of the output device, from n2 to out
+    pub cgd6: f64,
+    pub c1: f64,
+    pub c2: f64,
+    pub cm: f64,
+    pub cdg_pair: f64,
+    pub cdg_mirror: f64,
+    pub pair_gate: f64,
+}
+
+impl Model {
+    /// The amplifier as its own bench loads it; placed adds what the block hangs on
+    /// `out` besides (Cf in series with the diode in the TIA).
+    pub fn new(bias: &Bias, sizes: &AmpSizes, position: &Position, at: &Conditions, placed: bool) -> Model {
+        let (load, conductance, network) = match position {
+            Position::Tia { load, diode, cf, .. } => (*load, 0.0, if placed { cf * diode / (cf + diode) } else { 0.0 }),
+            Position::Integrator { load, r3, c6, cinn, .. } => {
+                (*load, 1.0 / at.passives.scaled(*r3, at.passives_tt, at.corner.temp as f64), c6 * (cinn + bias.pair_inn.gate()) / (c6 + cinn + bias.pair_inn.gate()))
+            }
+        };
+        Model {
+            gm1: bias.pair_inp.gm(),
+            gm3: bias.mirror_in.gm(),
+            gm4: bias.mirror_out.gm(),
+            gm6: bias.output.gm(),
+            g1: bias.pair_inp.gds() + bias.mirror_out.gds(),
+            g2: bias.output.gds() + bias.sink.gds() + conductance,
+            cc: at.passives.mim(sizes.cc_side, sizes.cc_side),
+            rz: at.passives.xhigh(sizes.rz_length),
+            cgd6: bias.output.point.cgd_w * bias.output.width,
+            c1: bias.output.gate() - bias.output.point.cgd_w * bias.output.width + bias.pair_inp.drain() + bias.mirror_out.drain(),
+            c2: load + network + bias.output.drain() + bias.sink.drain(),
+            // the diode's own drain charge follows its gate and comes off the node
+            cm: bias.mirror_in.gate() - bias.mirror_in.cdg() + bias.mirror_out.gate() + bias.mirror_in.drain() + bias.pair_inn.drain(),
+            cdg_pair: bias.pair_inp.cdg(),
+            cdg_mirror: bias.mirror_out.cdg(),
+            pair_gate: bias.pair_inn.gate(),
+        }
+    }
+
+    pub fn dc_gain(&self) -> f64 {
+        self.gm1 / self.g1 * self.gm6 / self.g2
+    }
+
+    /// Open-loop gain at f, from the nodal equations of n2, the node between Rz and
+    /// Cc, and out. The first stage drives n2 with gm1 through the mirror's pole-zero
+    /// pair and the lag of the pair's and mirror's drain transcapacitance.
+    pub fn gain(&self, f: f64) -> Complex {
+        let s = Complex::new(0.0, 2.0 * PI * f);
+        let one = Complex::real(1.0);
+        let mirror = self.gm3 / (2.0 * PI * self.cm);
+        let pair_lag = one - s * (self.cdg_pair / self.gm1);
+        let mirror_lag = one - s * (self.cdg_mirror / self.gm4);
+        let halves = (pair_lag + pair_lag * mirror_lag / (one + s * (1.0 / (2.0 * PI * mirror)))) * 0.5;
+        let drive = halves * self.gm1;
+
+        // rows: n2, the Rz-Cc node, out
+        let gz = 1.0 / self.rz;
+        let (scc, sgd) = (s * self.cc, s * self.cgd6);
+        let matrix = [
+            [s * self.c1 + (self.g1 + gz) + sgd, Complex::real(-gz), -sgd],
+            [Complex::real(-gz), scc + gz, -scc],
+            [Complex::real(self.gm6) - sgd, -scc, s * self.c2 + self.g2 + scc + sgd],
+        ];
+        let out = solve(matrix, [drive, Complex::real(0.0), Complex::real(0.0)])[2];
+        // both stages invert, so the gain as the bench reads it is -out
+        -out
+    }
+}
+
+/// Solves a 3 by 3 complex system by elimination with partial pivoting.
+fn solve(mut matrix: [[Complex; 3]; 3], mut right: [Complex; 3]) -> [Complex; 3] {
+    for column in 0..3 {
+        let pivot = (column..3).max_by(|a, b| matrix[*a][column].abs().total_cmp(&matrix[*b][column].abs())).unwrap();
+        matrix.swap(column, pivot);
+        right.swap(column, pivot);
+        for row in column + 1..3 {
+            let factor = matrix[row][column] / matrix[column][column];
+            for k in column..3 {
+                matrix[row][k] = matrix[row][k] - factor * matrix[column][k];
+            }
+            right[row] = right[row] - factor * right[column];
+        }
+    }
+    let mut x = [Complex::real(0.0); 3];
+    for row in (0..3).rev() {
+        let mut sum = right[row];
+        for k in row + 1..3 {
+            sum = sum - matrix[row][k] * x[k];
+        }
+        x[row] = sum / matrix[row][row];
+    }
+    x
+}
+
+/// The frequency where |function| falls through 1, on a log scale between low and high.
+pub fn unity(function: impl Fn(f64) -> Complex, low: f64, high: f64) -> Result<f64, String> {
+    if !(function(low).abs() > 1.0 && function(high).abs() < 1.0) {
+        return Err(format!("no unity crossing between {low:.3e} and {high:.3e} Hz"));
+    }
+    let (mut low, mut high) = (low, high);
+    for _ in 0..48 {
+        let middle = (low * high).sqrt();
+        if function(middle).abs() > 1.0 {
+            low = middle;
+        } else {
+            high = middle;
+        }
+    }
+    Ok((low * high).sqrt())
+}
+
+/// Every prediction of one amplifier at one corner, by name.
+pub type Predictions = BTreeMap<String, f64>;
+
+/// Input current noise of the TIA in A/rtHz: R3, R4 and A1's voltage noise
+/// across the admittance at `inn`.
+fn input_current_noise(voltage: f64, admittance: Complex, r3: f64, r4: f64, at: &Conditions) -> f64 {
+    let kt4 = 4.0 * BOLTZMANN * at.corner.kelvin();
+    (kt4 / r3 + kt4 / r4 + voltage * admittance.abs().powi(2)).sqrt()
+}
+
+/// The input voltage noise power at 16 kHz (V^2/Hz) of the first stage alone, for
+/// screening pairs and mirrors before the output stage is chosen. The tail is
+/// taken at tail_fingers times the bias current and the pair's VSD from n1.
+pub fn first_stage_noise(sizes: &AmpSizes, at: &Conditions) -> Result<f64, String> {
+    let (n, p) = (&at.devices.nfet, &at.devices.pfet);
+    let half = at.bias * sizes.tail_fingers as f64 / 2.0;
+    let mirror_width = width(&sizes.mirror, 2 * sizes.mirror.fingers);
+    let pair_width = width(&sizes.pair, 2 * sizes.pair.fingers);
+    let mirror = named("m3", at_current(n, sizes.mirror.l, mirror_width, half, None))?;
+    let mut tail = at.vrefi + 1.0;
+    let mut pair = named("m1", at_current(p, sizes.pair.l, pair_width, half, Some(tail - mirror.point.vgs)))?;
+    for _ in 0..4 {
+        tail = at.vrefi + pair.point.vgs;
+        pair = named("m1", at_current(p, sizes.pair.l, pair_width, half, Some(tail - mirror.point.vgs)))?;
+    }
+    let (pair_thermal, pair_flicker) = pair.noise();
+    let (mirror_thermal, mirror_flicker) = mirror.noise();
+    let gm1 = pair.gm();
+    Ok(2.0 * (pair_thermal + pair_flicker + mirror_thermal + mirror_flicker) / (gm1 * gm1))
+}
+
+/// The TIA's input current noise at 16 kHz for a given input voltage noise power.
+pub fn tia_current_noise(voltage: f64, position: &Position, at: &Conditions) -> Option<f64> {
+    let Position::Tia { diode, cf, r4, r3, .. } = position else { return None };
+    let r3 = at.passives.scaled(*r3, at.passives_tt, at.corner.temp as f64);
+    let s = Complex::new(0.0, 2.0 * PI * SIGNAL_HZ);
+    let admittance = s * (*cf + *diode) + 1.0 / r4 + 1.0 / r3;
+    Some(input_current_noise(voltage, admittance, r3, *r4, at))
+}
+
+/// Every prediction at one operating point, with `out` at at.out.
+pub fn predict_at(sizes: &AmpSizes, position: &Position, at: &Conditions) -> Result<Predictions, String> {
+    let bias = bias(sizes, position, at)?;
+    let model = Model::new(&bias, sizes, position, at, false);
+    let placed = Model::new(&bias, sizes, position, at, true);
+    let mut out = Predictions::new();
+    let gain = |f: f64| model.gain(f);
+
+    out.insert("gain_db".into(), 20.0 * model.dc_gain().log10());
+    let ugbw = unity(gain, 1.0, 1e10)?;
+    out.insert("ugbw_mhz".into(), ugbw / 1e6);
+    out.insert("phase_margin_deg".into(), 180.0 + model.gain(ugbw).degrees());
+    out.insert("gbw_16k_mhz".into(), model.gain(SIGNAL_HZ).abs() * SIGNAL_HZ / 1e6);
+
+    // input noise: the pair and mirror reach n2 alike, the second stage is left out
+    let devices = [&bias.pair_inn, &bias.pair_inp, &bias.mirror_in, &bias.mirror_out];
+    let (thermal, flicker) = devices.iter().map(|device| device.noise()).fold((0.0, 0.0), |sum, (t, f)| (sum.0 + t, sum.1 + f));
+    let noise = (thermal + flicker) / (model.gm1 * model.gm1);
+    out.insert("noise_nv".into(), noise.sqrt() * 1e9);
+    out.insert("noise_thermal_nv".into(), (thermal / (model.gm1 * model.gm1)).sqrt() * 1e9);
+    out.insert("noise_flicker_nv".into(), (flicker / (model.gm1 * model.gm1)).sqrt() * 1e9);
+
+    let supply = at.bias + bias.mbn.id + bias.mt.id + bias.output.id;
+    out.insert("supply_ua".into(), supply * 1e6);
+    out.insert("swing_low_v".into(), bias.sink.point.vdsat);
+    out.insert("swing_high_v".into(), at.corner.vdd - bias.output.point.vdsat);
+    out.insert("sink_headroom_mv".into(), (at.out - bias.sink.point.vdsat) * 1e3);
+
+    match position {
+        Position::Tia { diode, cf, r4, r3, .. } => {
+            let r3 = at.passives.scaled(*r3, at.passives_tt, at.corner.temp as f64);
+            let admittances = |f: f64| {
+                let s = Complex::new(0.0, 2.0 * PI * f);
+                let feedback = s * *cf + 1.0 / r4;
+                let input = s * (*diode + placed.pair_gate) + 1.0 / r3;
+                (feedback, input)
+            };
+            let loop_gain = |f: f64| {
+                let (feedback, input) = admittances(f);
+                placed.gain(f) * feedback / (feedback + input)
+            };
+            let crossover = unity(loop_gain, 1.0, 1e10)?;
+            out.insert("crossover_khz".into(), crossover / 1e3);
+            out.insert("loop_phase_margin_deg".into(), 180.0 + loop_gain(crossover).degrees());
+            let (feedback, input) = admittances(SIGNAL_HZ);
+            let z = (feedback + (feedback + input) / placed.gain(SIGNAL_HZ)).inverse();
+            out.insert("z_mohm".into(), z.abs() / 1e6);
+            out.insert("input_noise_pa".into(), input_current_noise(noise, feedback + input, r3, *r4, at) * 1e12);
+        }
+        Position::Integrator { c6, cinn, .. } => {
+            // in the integrator A2 works at a feedback factor of C6/(C6 + Cinn)
+            let factor = c6 / (c6 + cinn + model.pair_gate);
+            let loop_gain = |f: f64| model.gain(f) * factor;
+            let crossover = unity(loop_gain, 1.0, 1e10)?;
+            out.insert("ugbw_mhz".into(), crossover / 1e6);
+            out.insert("phase_margin_deg".into(), 180.0 + loop_gain(crossover).degrees());
+        }
+    }
+    Ok(out)
+}
+
+/// Names whose worse value is the greater one; the rest are held from below.
+const WORSE_IS_GREATER: [&str; 4] = ["noise_nv", "noise_thermal_nv", "noise_flicker_nv", "swing_low_v"];
+
+/// The worse of two sets of predictions, name by name.
+pub fn worse(first: &Predictions, second: &Predictions) -> Predictions {
+    first
+        .iter()
+        .filter_map(|(name, a)| {
+            let b = second.get(name)?;
+            let value = if WORSE_IS_GREATER.contains(&name.as_str()) { a.max(*b) } else { a.min(*b) };
+            Some((name.clone(), value))
+        })
+        .collect()
+}
+
+/// Every prediction of one amplifier at one corner. A1 is judged with `out` at vcm.
+/// A2 is judged at v9 with no light and at full photocurrent, and takes the worse of
+/// the two, with its supply at no light, the current it sources at vdd - 0.15 V and
+/// the headroom of its sink at v9 = 0.14 V.
+pub fn predict(sizes: &AmpSizes, position: &Position, at: &Conditions) -> Result<Predictions, String> {
+    match position {
+        Position::Tia { .. } => predict_at(sizes, position, &Conditions { out: at.vcm, ..*at }),
+        Position::Integrator { r3, r4, full, .. } => {
+            let r3 = at.passives.scaled(*r3, at.passives_tt, at.corner.temp as f64);
+            let v9 = |photocurrent: f64| at.vrefi + r3 * (photocurrent - (at.vcm - at.vrefi) / r4);
+            let rest = predict_at(sizes, position, &Conditions { out: v9(0.0), ..*at }).map_err(|error| format!("at no light: {error}"))?;
+            let loaded = predict_at(sizes, position, &Conditions { out: v9(*full), ..*at }).map_err(|error| format!("at full light: {error}"))?;
+            let mut out = worse(&rest, &loaded);
+            out.insert("supply_ua".into(), rest["supply_ua"]);
+            out.insert("v9_rest_v".into(), v9(0.0));
+            out.insert("v9_full_v".into(), v9(*full));
+            out.insert("source_ua".into(), source_current(sizes, at, at.corner.vdd - 0.15)? * 1e6);
+            out.insert("sink_headroom_mv".into(), sink_headroom(sizes, at, 0.14)? * 1e3);
+            Ok(out)
+        }
+    }
+}
+
+/// How far the sink stands above its VDSAT with `out` at v9, in V.
+pub fn sink_headroom(sizes: &AmpSizes, at: &Conditions, v9: f64) -> Result<f64, String> {
+    let n = &at.devices.nfet;
+    let mb = named("mb", at_current(n, sizes.bias_n.l, width(&sizes.bias_n, 1), at.bias, None))?;
+    let sink = named("m7", at_voltage(n, sizes.bias_n.l, width(&sizes.bias_n, sizes.sink_fingers), mb.point.vgs, v9))?;
+    Ok(v9 - sink.point.vdsat)
+}
+
+/// The current that the output stage can source at v9 with m6 fully on (its gate
+/// pulled to vss), less what the sink takes, in A.
+pub fn source_current(sizes: &AmpSizes, at: &Conditions, v9: f64) -> Result<f64, String> {
+    let (n, p) = (&at.devices.nfet, &at.devices.pfet);
+    let vdd = at.corner.vdd;
+    let mb = named("mb", at_current(n, sizes.bias_n.l, width(&sizes.bias_n, 1), at.bias, None))?;
+    let sink = named("m7", at_voltage(n, sizes.bias_n.l, width(&sizes.bias_n, sizes.sink_fingers), mb.point.vgs, v9))?;
+    // The tables stop at 1.8 V of gate drive, so at fast_hot the current is read
+    // there and comes out low, which errs on the safe side.
+    let gate_drive = vdd.min(p.gates[p.gates.len() - 1]);
+    let output = named("m6", at_voltage(p, sizes.output.l, width(&sizes.output, sizes.output.fingers), gate_drive, vdd - v9))?;
+    Ok(output.id - sink.id)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use std::path::Path;
+
+    #[test]
+    fn first_cut_tia_amp_at_every_corner() {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let design = crate::sizing::read(&root.join("tests/cases/sizing_first_cut.json")).unwrap();
+        let corners = crate::corner::read(&root.join("signoff/ambient_tia.limits.toml")).unwrap();
+        let tables = crate::gmid::project_tables();
+        let folder = root.join("gmid/tables");
+        let tt = Passives::read(&folder, &corners[0]).unwrap();
+        for (corner, factor) in corners.iter().zip([1.0, 0.58, 1.63]) {
+            let nfet = tables.get("nfet_01v8", &corner.process, corner.temp).unwrap();
+            let pfet = tables.get("pfet_01v8", &corner.process, corner.temp).unwrap();
+            let passives = Passives::read(&folder, corner).unwrap();
+            let at = Conditions {
+                corner,
+                passives: &passives,
+                passives_tt: &tt,
+                devices: Devices { nfet: &nfet, pfet: &pfet },
+                bias: 1e-6 * factor,
+                vrefi: corner.ptat(0.2),
+                vcm: corner.ptat(0.6),
+                out: corner.ptat(0.6),
+            };
+            let servo = Position::Integrator { load: 2.2e-12, r3: 40e3, c6: 46e-12, cinn: 0.1e-12, r4: 1e6, full: 20e-6 };
+            match predict(&design.servo_amp.sizes, &servo, &at) {
+                Ok(out) => println!("servo {}: {:?}", corner.name, out),
+                Err(error) => println!("servo {}: {error}", corner.name),
+            }
+            let position = Position::Tia { load: 10e-12, diode: 25e-12, cf: 2.5e-12, r4: 1e6, r3: 40e3 };
+            let out = predict(&design.tia_amp.sizes, &position, &at).unwrap();
+            let b = bias(&design.tia_amp.sizes, &position, &at).unwrap();
+            for (name, d) in [("m1", &b.pair_inn), ("m2", &b.pair_inp), ("m3", &b.mirror_in), ("m4", &b.mirror_out), ("m6", &b.output), ("m7", &b.sink), ("mt", &b.mt)] {
+                println!("{name}: id {:.3} gm {:.2} gds {:.1} nS vgs {:.3} vds {:.3}", d.id * 1e6, d.gm() * 1e6, d.gds() * 1e9, d.point.vgs, d.vds);
+            }
+            println!("{}: {:?}", corner.name, out);
+        }
+    }
+}

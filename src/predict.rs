@@ -1,0 +1,245 @@
+//! legar predict-check: the sizer's predictions against ngspice on the extracted
+//! netlist. signoff runs it as a command bench once for each corner. It runs the
+//! cell's own benches with signoff's header and netlist, and prints one difference
+//! or ratio for each prediction.
+
+use crate::ngspice::{self, Figures};
+use crate::sizing;
+use std::collections::BTreeMap;
+use std::path::Path;
+
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub enum Tolerance {
+    /// predicted less simulated, within plus or minus this
+    Difference(f64),
+    /// predicted over simulated, within one plus or minus this
+    Ratio(f64),
+}
+
+impl Tolerance {
+    pub fn measure(self, predicted: f64, simulated: f64) -> f64 {
+        match self {
+            Tolerance::Difference(_) => predicted - simulated,
+            Tolerance::Ratio(_) => predicted / simulated,
+        }
+    }
+
+    pub fn holds(self, value: f64) -> bool {
+        match self {
+            Tolerance::Difference(limit) => value.abs() <= limit,
+            Tolerance::Ratio(limit) => value >= 1.0 - limit && value <= 1.0 + limit,
+        }
+    }
+
+    /// The bounds that a row of the specification table holds the figure to.
+    pub fn bounds(self) -> (f64, f64) {
+        match self {
+            Tolerance::Difference(limit) => (-limit, limit),
+            Tolerance::Ratio(limit) => (1.0 - limit, 1.0 + limit),
+        }
+    }
+}
+
+/// One compared prediction: its name in the sizing file, the bench and figure that
+/// simulate it, its tolerance and the name of the printed result.
+#[derive(Clone, Copy, Debug)]
+pub struct Check {
+    pub prediction: &'static str,
+    pub bench: &'static str,
+    pub figure: &'static str,
+    pub tolerance: Tolerance,
+    pub output: &'static str,
+}
+
+const GAIN: Tolerance = Tolerance::Difference(3.0);
+const BANDWIDTH: Tolerance = Tolerance::Ratio(0.25);
+const MARGIN: Tolerance = Tolerance::Difference(8.0);
+const NOISE: Tolerance = Tolerance::Ratio(0.25);
+
+const fn check(prediction: &'static str, bench: &'static str, figure: &'static str, tolerance: Tolerance, output: &'static str) -> Check {
+    Check { prediction, bench, figure, tolerance, output }
+}
+
+pub const TIA_AMP: [Check; 8] = [
+    check("gain_db", "tia_amp", "gain_db", GAIN, "gain_error_db"),
+    check("ugbw_mhz", "tia_amp", "ugbw_mhz", BANDWIDTH, "ugbw_ratio"),
+    check("phase_margin_deg", "tia_amp", "phase_margin_deg", MARGIN, "phase_margin_error_deg"),
+    check("gbw_16k_mhz", "tia_amp", "gbw_16k_mhz", BANDWIDTH, "gbw_16k_ratio"),
+    check("noise_nv", "tia_amp", "noise_nv", NOISE, "noise_ratio"),
+    check("loop_phase_margin_deg", "amp_tia", "phase_margin_deg", MARGIN, "loop_phase_margin_error_deg"),
+    check("crossover_khz", "amp_tia", "crossover_khz", BANDWIDTH, "crossover_ratio"),
+    check("input_noise_pa", "amp_tia", "input_noise_pa", NOISE, "input_noise_ratio"),
+];
+
+pub const SERVO_AMP: [Check; 4] = [
+    check("gain_db", "servo_amp", "gain_db", GAIN, "gain_error_db"),
+    check("ugbw_mhz", "servo_amp", "ugbw_mhz", BANDWIDTH, "ugbw_ratio"),
+    check("phase_margin_deg", "servo_amp", "phase_margin_deg", MARGIN, "phase_margin_error_deg"),
+    check("noise_nv", "servo_amp", "noise_nv", NOISE, "noise_ratio"),
+];
+
+pub fn checks(cell: &str) -> Result<&'static [Check], String> {
+    match cell {
+        "tia_amp" => Ok(&TIA_AMP),
+        "servo_amp" => Ok(&SERVO_AMP),
+        _ => Err(format!("no predictions are checked for cell {cell}")),
+    }
+}
+
+/// One printed result.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Outcome {
+    pub output: &'static str,
+    pub value: f64,
+    pub holds: bool,
+}
+
+/// Compares every check of one corner. A missing prediction or figure is an error.
+pub fn compare(checks: &[Check], predicted: &BTreeMap<String, f64>, simulated: &BTreeMap<String, Figures>) -> Result<Vec<Outcome>, String> {
+    checks
+        .iter()
+        .map(|check| {
+            let prediction = predicted.get(check.prediction).copied().ok_or_else(|| format!("the sizing file has no prediction {}", check.prediction))?;
+            let figures = simulated.get(check.bench).ok_or_else(|| format!("bench {} did not run", check.bench))?;
+            let simulation = ngspice::figure(figures, check.figure).map_err(|error| format!("bench {}: {error}", check.bench))?;
+            if !prediction.is_finite() || !simulation.is_finite() || simulation == 0.0 {
+                return Err(format!("{}: predicted {prediction} against simulated {simulation}", check.prediction));
+            }
+            let value = check.tolerance.measure(prediction, simulation);
+            Ok(Outcome { output: check.output, value, holds: check.tolerance.holds(value) })
+        })
+        .collect()
+}
+
+/// The predictions of one cell at one corner from the sizing file.
+pub fn predictions(sizing: &sizing::Sizing, cell: &str, corner: &str) -> Result<BTreeMap<String, f64>, String> {
+    let amp = match cell {
+        "tia_amp" => &sizing.tia_amp,
+        "servo_amp" => &sizing.servo_amp,
+        _ => return Err(format!("the sizing file has no cell {cell}")),
+    };
+    amp.predictions.get(corner).cloned().ok_or_else(|| format!("the sizing file has no predictions of {cell} at corner {corner}"))
+}
+
+fn environment(name: &str) -> Result<String, String> {
+    std::env::var(name).map_err(|_| format!("{name} is not set; predict-check runs as a signoff command bench"))
+}
+
+/// The bench deck with signoff's header and netlist in place of its title.
+fn deck(root: &Path, bench: &str, header: &str, netlist: &str) -> Result<String, String> {
+    let path = root.join("benches").join(format!("{bench}.sp"));
+    let text = std::fs::read_to_string(&path).map_err(|error| format!("{}: {error}", path.display()))?;
+    let body = text.split_once('\n').map(|(_, rest)| rest).unwrap_or("");
+    Ok(format!("* predict-check: {bench}\n.include \"{header}\"\n.include \"{netlist}\"\n{body}"))
+}
+
+/// Runs the check of one cell at signoff's corner and prints its results. With
+/// rows set, a result outside its tolerance is left to the rows that hold it;
+/// without, it fails the command.
+pub fn run(root: &Path, cell: &str, rows: bool) -> Result<(), String> {
+    let checks = checks(cell)?;
+    let sizing = sizing::read(&root.join("build/ambient_tia/sizing.json"))?;
+    let corner = environment("SIGNOFF_CORNER")?;
+    let predicted = predictions(&sizing, cell, &corner)?;
+    let (header, netlist, folder) = (environment("SIGNOFF_HEADER")?, environment("SIGNOFF_NETLIST")?, environment("SIGNOFF_DIR")?);
+    let mut simulated = BTreeMap::new();
+    for check in checks {
+        if !simulated.contains_key(check.bench) {
+            let text = deck(root, check.bench, &header, &netlist)?;
+            let figures = ngspice::run(&Path::new(&folder).join(check.bench), &text)?;
+            simulated.insert(check.bench.to_string(), figures);
+        }
+    }
+    let outcomes = compare(checks, &predicted, &simulated)?;
+    let mut outside = Vec::new();
+    for outcome in &outcomes {
+        println!("{} = {:.6}", outcome.output, outcome.value);
+        if !outcome.holds {
+            outside.push(outcome.output);
+        }
+    }
+    if !outside.is_empty() {
+        eprintln!("predict-check: {cell} at {corner}: outside tolerance: {}", outside.join(", "));
+        if !rows {
+            return Err(format!("{} predictions outside tolerance", outside.len()));
+        }
+    }
+    Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn figures(values: &[(&str, f64)]) -> Figures {
+        values.iter().map(|(name, value)| (name.to_string(), *value)).collect()
+    }
+
+    fn servo_case(gain: f64, ugbw: f64, margin: f64, noise: f64) -> (BTreeMap<String, f64>, BTreeMap<String, Figures>) {
+        let predicted = figures(&[("gain_db", gain), ("ugbw_mhz", ugbw), ("phase_margin_deg", margin), ("noise_nv", noise)]);
+        let simulated = BTreeMap::from([("servo_amp".to_string(), figures(&[("gain_db", 60.0), ("ugbw_mhz", 1.0), ("phase_margin_deg", 70.0), ("noise_nv", 30.0)]))]);
+        (predicted, simulated)
+    }
+
+    fn held(gain: f64, ugbw: f64, margin: f64, noise: f64) -> Vec<bool> {
+        let (predicted, simulated) = servo_case(gain, ugbw, margin, noise);
+        compare(&SERVO_AMP, &predicted, &simulated).unwrap().iter().map(|outcome| outcome.holds).collect()
+    }
+
+    #[test]
+    fn each_tolerance_holds_just_inside_and_fails_just_outside_on_both_sides() {
+        assert_eq!(held(62.99, 1.249, 77.99, 37.49), [true; 4]);
+        assert_eq!(held(57.01, 0.751, 62.01, 22.51), [true; 4]);
+        assert_eq!(held(63.01, 1.0, 70.0, 30.0), [false, true, true, true]);
+        assert_eq!(held(56.99, 1.0, 70.0, 30.0), [false, true, true, true]);
+        assert_eq!(held(60.0, 1.251, 70.0, 30.0), [true, false, true, true]);
+        assert_eq!(held(60.0, 0.749, 70.0, 30.0), [true, false, true, true]);
+        assert_eq!(held(60.0, 1.0, 78.01, 30.0), [true, true, false, true]);
+        assert_eq!(held(60.0, 1.0, 61.99, 30.0), [true, true, false, true]);
+        assert_eq!(held(60.0, 1.0, 70.0, 37.51), [true, true, true, false]);
+        assert_eq!(held(60.0, 1.0, 70.0, 22.49), [true, true, true, false]);
+        // a factor of 2 breaks the ratio either way
+        assert_eq!(held(60.0, 2.0, 70.0, 15.0), [true, false, true, false]);
+    }
+
+    #[test]
+    fn missing_prediction_or_figure_fails() {
+        let (mut predicted, simulated) = servo_case(60.0, 1.0, 70.0, 30.0);
+        predicted.remove("noise_nv");
+        assert!(compare(&SERVO_AMP, &predicted, &simulated).unwrap_err().contains("no prediction noise_nv"));
+        let (predicted, mut simulated) = servo_case(60.0, 1.0, 70.0, 30.0);
+        simulated.get_mut("servo_amp").unwrap().remove("ugbw_mhz");
+        assert!(compare(&SERVO_AMP, &predicted, &simulated).unwrap_err().contains("printed no ugbw_mhz"));
+        assert!(compare(&TIA_AMP, &predicted, &simulated).is_err());
+    }
+
+    #[test]
+    fn missing_corner_or_cell_fails() {
+        let sizing = sizing::read(&Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/sizing_first_cut.json")).unwrap();
+        assert!(predictions(&sizing, "tia_amp", "slow_cold").unwrap_err().contains("no predictions of tia_amp at corner slow_cold"));
+        assert!(predictions(&sizing, "nocell", "tt").is_err());
+        assert!(checks("nocell").is_err());
+    }
+
+    #[test]
+    fn garbled_sizing_file_fails() {
+        assert!(sizing::read(&Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/garbled_sizing.json")).is_err());
+    }
+
+    /// The rows that signoff holds the printed results to carry exactly these
+    /// tolerances.
+    #[test]
+    fn rows_carry_the_tolerances() {
+        let text = std::fs::read_to_string(Path::new(env!("CARGO_MANIFEST_DIR")).join("signoff/ambient_tia.toml")).unwrap();
+        let config: toml::Value = toml::from_str(&text).unwrap();
+        let rows = config["spec"].as_array().unwrap();
+        for (cell, list) in [("tia_amp", &TIA_AMP[..]), ("servo_amp", &SERVO_AMP[..])] {
+            for check in list {
+                let figure = format!("predict_{cell}.{}", check.output);
+                let row = rows.iter().find(|row| row["figure"].as_str() == Some(figure.as_str())).unwrap_or_else(|| panic!("no row holds {figure}"));
+                let (low, high) = check.tolerance.bounds();
+                assert_eq!((row["min"].as_float(), row["max"].as_float()), (Some(low), Some(high)), "{figure}");
+            }
+        }
+    }
+}

@@ -1,0 +1,597 @@
+//! legar size: picks every size of A1 and A2 from the gm/ID tables. Each position
+//! is sized in three steps. First stages (tail current, pair and mirror) are screened
+//! by their noise, output stages (sink current and output device) by their headroom
+//! and source current, and the survivors are joined with Rz and the largest Cc that
+//! still meets the bandwidth targets. Among the joined candidates that meet every
+//! target at every corner, the one with the least supply current is taken, and among
+//! equal currents the one with the least area.
+
+use crate::amp::{self, Conditions, Devices, Position};
+use crate::corner::{self, Corner, Passives};
+use crate::design::{Amp, Choices, Design, Target};
+use crate::gmid::{Table, Tables};
+use crate::sizing::{AmpSizes, Finger, Predictions, SizedAmp, Sizing};
+use std::collections::BTreeMap;
+use std::path::Path;
+
+/// One corner of the specification with everything the model needs there.
+pub struct CornerData {
+    pub corner: Corner,
+    pub passives: Passives,
+    pub nfet: Table,
+    pub pfet: Table,
+    pub factor: f64,
+}
+
+/// The corners, tables and passives that sizing reads.
+pub struct Environment {
+    pub corners: Vec<CornerData>,
+    pub width: f64,
+}
+
+/// The device that the tables hold for each kind of transistor. A sizer that took
+/// one for the other would predict the wrong corner, which the prediction check
+/// must catch.
+pub fn table_of(kind: crate::device::Kind) -> &'static str {
+    match kind {
+        crate::device::Kind::Nfet => "nfet_01v8",
+        _ => "pfet_01v8",
+    }
+}
+
+impl Environment {
+    pub fn load(root: &Path, design: &Design) -> Result<Environment, String> {
+        let corners = corner::read(&root.join("signoff/ambient_tia.limits.toml"))?;
+        let tables = Tables::new(&root.join("gmid/tables"), "sky130A");
+        let mut data = Vec::new();
+        for corner in corners {
+            let nfet = tables.get(table_of(crate::device::Kind::Nfet), &corner.process, corner.temp)?;
+            let pfet = tables.get(table_of(crate::device::Kind::Pfet), &corner.process, corner.temp)?;
+            let passives = Passives::read(&root.join("gmid/tables"), &corner)?;
+            let factor = *design.bias.factors.get(&corner.name).ok_or_else(|| format!("no bias factor for corner {}", corner.name))?;
+            data.push(CornerData { corner, passives, nfet, pfet, factor });
+        }
+        let width = data[0].nfet.width_um;
+        if data.iter().any(|item| item.nfet.width_um != width || item.pfet.width_um != width) {
+            return Err("the gm/ID tables are swept at different widths".into());
+        }
+        if data[0].corner.name != "tt" {
+            return Err("the specification's first corner must be tt, which scales the resistors".into());
+        }
+        Ok(Environment { corners: data, width })
+    }
+
+    pub fn names(&self) -> Vec<String> {
+        self.corners.iter().map(|item| item.corner.name.clone()).collect()
+    }
+
+    pub fn conditions<'a>(&'a self, index: usize, design: &Design) -> Conditions<'a> {
+        let item = &self.corners[index];
+        Conditions {
+            corner: &item.corner,
+            passives: &item.passives,
+            passives_tt: &self.corners[0].passives,
+            devices: Devices { nfet: &item.nfet, pfet: &item.pfet },
+            bias: design.bias.ibias_ua * 1e-6 * item.factor,
+            vrefi: item.corner.ptat(design.bias.vrefi_v),
+            vcm: item.corner.ptat(design.bias.vcm_v),
+            out: item.corner.ptat(design.bias.vcm_v),
+        }
+    }
+}
+
+/// Which amplifier is sized.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub enum Which {
+    Tia,
+    Servo,
+}
+
+pub fn position(which: Which, design: &Design) -> Position {
+    let network = &design.network;
+    match which {
+        Which::Tia => Position::Tia {
+            load: design.tia_amp.load_pf.unwrap_or(0.0) * 1e-12,
+            diode: network.diode_pf * 1e-12,
+            cf: network.cf_pf * 1e-12,
+            r4: network.r4_mohm * 1e6,
+            r3: network.r3_kohm * 1e3,
+        },
+        Which::Servo => Position::Integrator {
+            load: network.v9_pf * 1e-12,
+            r3: network.r3_kohm * 1e3,
+            c6: network.c6_pf * 1e-12,
+            cinn: network.inn_pf * 1e-12,
+            r4: network.r4_mohm * 1e6,
+            full: network.full_ua * 1e-6,
+        },
+    }
+}
+
+/// A candidate judged at every corner.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Candidate {
+    pub sizes: AmpSizes,
+    pub predictions: Predictions,
+    /// supply at tt, in uA
+    pub supply: f64,
+    /// drawn area of gates, Rz and Cc, in um^2
+    pub area: f64,
+}
+
+/// The least supply current, then the least area. Ties keep the first.
+pub fn pick(candidates: &[Candidate]) -> Option<&Candidate> {
+    candidates.iter().reduce(|best, next| if (next.supply, next.area) < (best.supply, best.area) { next } else { best })
+}
+
+pub fn area(sizes: &AmpSizes) -> f64 {
+    let gate = |finger: &Finger, count: u32| finger.w * finger.l * count as f64;
+    gate(&sizes.bias_n, 2 + sizes.sink_fingers)
+        + gate(&sizes.bias_p, 1 + sizes.tail_fingers)
+        + gate(&sizes.pair, 4 * sizes.pair.fingers + 2)
+        + gate(&sizes.mirror, 4 * sizes.mirror.fingers + 2)
+        + gate(&sizes.output, sizes.output.fingers)
+        + sizes.cc_side * sizes.cc_side
+        + crate::geom::um(crate::tech::XHIGH_PO_WIDTH) * sizes.rz_length
+}
+
+/// The best value that any judged candidate reached for each target, as its
+/// shortfall, to name what no size could meet.
+#[derive(Default)]
+struct Record {
+    best: BTreeMap<String, (f64, f64, String)>,
+    /// the judged candidate that missed by the least, and what it missed
+    nearest: Option<(f64, Vec<String>)>,
+}
+
+impl Record {
+    fn note(&mut self, name: &str, shortfall: f64, value: f64, corner: &str) {
+        let entry = self.best.entry(name.to_string()).or_insert((f64::INFINITY, value, corner.to_string()));
+        if shortfall < entry.0 {
+            *entry = (shortfall, value, corner.to_string());
+        }
+    }
+}
+
+/// Judges predictions against the targets; returns the worst shortfall and notes
+/// every target's worst corner in the record.
+fn judge(targets: &BTreeMap<String, Target>, predictions: &Predictions, record: &mut Record) -> f64 {
+    let mut worst_all: f64 = 0.0;
+    let mut misses = Vec::new();
+    for (name, target) in targets {
+        let mut worst = (0.0f64, f64::NAN, String::new());
+        for (corner, values) in predictions {
+            if !target.holds_at(corner) {
+                continue;
+            }
+            let value = values.get(name).copied().unwrap_or(f64::NAN);
+            let shortfall = target.shortfall(value);
+            if shortfall > worst.0 || worst.1.is_nan() {
+                worst = (shortfall, value, corner.clone());
+            }
+        }
+        record.note(name, worst.0, worst.1, &worst.2);
+        if worst.0 > 0.0 {
+            misses.push(format!("{name} {} ({:.4} at {})", target.describe(), worst.1, worst.2));
+        }
+        worst_all = worst_all.max(worst.0);
+    }
+    if worst_all > 0.0 && record.nearest.as_ref().is_none_or(|(least, _)| worst_all < *least) {
+        record.nearest = Some((worst_all, misses));
+    }
+    worst_all
+}
+
+fn snap(value: f64) -> f64 {
+    (value * 200.0).round() / 200.0
+}
+
+struct Sizer<'a> {
+    which: Which,
+    design: &'a Design,
+    amp: &'a Amp,
+    environment: &'a Environment,
+    position: Position,
+    record: Record,
+    evaluated: usize,
+}
+
+impl Sizer<'_> {
+    fn base(&self, choices: &Choices) -> AmpSizes {
+        let unit = |l: f64, fingers: u32| Finger { w: self.environment.width, l, fingers };
+        AmpSizes {
+            ibias_ua: self.design.bias.ibias_ua,
+            bias_n: unit(choices.bias_length_um, 1),
+            bias_p: unit(choices.bias_length_um, 1),
+            tail_fingers: choices.tail_fingers[0],
+            sink_fingers: choices.sink_fingers[0],
+            pair: unit(choices.pair_lengths_um[0], 1),
+            mirror: unit(choices.mirror_lengths_um[0], 1),
+            output: unit(choices.output_lengths_um[0], 1),
+            rz_length: 20.0,
+            cc_side: choices.cc_sides_um[1],
+        }
+    }
+
+    /// Predictions at every corner, or the first error.
+    fn predict(&mut self, sizes: &AmpSizes) -> Result<Predictions, String> {
+        self.evaluated += 1;
+        let mut out = Predictions::new();
+        for index in 0..self.environment.corners.len() {
+            let at = self.environment.conditions(index, self.design);
+            let values = amp::predict(sizes, &self.position, &at).map_err(|error| format!("{}: {error}", at.corner.name))?;
+            out.insert(at.corner.name.clone(), values);
+        }
+        Ok(out)
+    }
+
+    /// First stages that meet the noise targets at every corner, smallest first.
+    fn first_stages(&mut self, tail: u32) -> Vec<AmpSizes> {
+        let choices = &self.amp.choices;
+        let mut found = Vec::new();
+        for &pair_l in &choices.pair_lengths_um {
+            for pair_fingers in 1..=choices.pair_fingers {
+                for &mirror_l in &choices.mirror_lengths_um {
+                    for mirror_fingers in 1..=choices.mirror_fingers {
+                        let mut sizes = self.base(choices);
+                        sizes.tail_fingers = tail;
+                        sizes.pair = Finger { l: pair_l, fingers: pair_fingers, ..sizes.pair };
+                        sizes.mirror = Finger { l: mirror_l, fingers: mirror_fingers, ..sizes.mirror };
+                        if self.noise_holds(&sizes) {
+                            found.push(sizes);
+                        }
+                    }
+                }
+            }
+        }
+        found.sort_by(|a, b| area(a).total_cmp(&area(b)));
+        found
+    }
+
+    fn noise_holds(&mut self, sizes: &AmpSizes) -> bool {
+        for index in 0..self.environment.corners.len() {
+            let at = self.environment.conditions(index, self.design);
+            let Ok(voltage) = amp::first_stage_noise(sizes, &at) else { return false };
+            let mut values = BTreeMap::new();
+            values.insert("noise_nv".to_string(), voltage.sqrt() * 1e9);
+            if let Some(current) = amp::tia_current_noise(voltage, &self.position, &at) {
+                values.insert("input_noise_pa".to_string(), current * 1e12);
+            }
+            for (name, value) in values {
+                if let Some(target) = self.amp.targets.get(&name) {
+                    if target.holds_at(&at.corner.name) {
+                        let shortfall = target.shortfall(value);
+                        self.record.note(&name, shortfall, value, &at.corner.name);
+                        if shortfall > 0.0 {
+                            return false;
+                        }
+                    }
+                }
+            }
+        }
+        true
+    }
+
+    /// Output stages whose headroom, sink and source targets hold on their own.
+    fn output_stages(&mut self, sink: u32) -> Vec<(f64, u32)> {
+        let choices = self.amp.choices.clone();
+        let mut found = Vec::new();
+        for &l in &choices.output_lengths_um {
+            for fingers in 1..=choices.output_fingers {
+                let mut sizes = self.base(&choices);
+                sizes.sink_fingers = sink;
+                sizes.output = Finger { l, fingers, ..sizes.output };
+                if self.output_holds(&sizes) {
+                    found.push((l, fingers));
+                }
+            }
+        }
+        found
+    }
+
+    fn output_holds(&mut self, sizes: &AmpSizes) -> bool {
+        for index in 0..self.environment.corners.len() {
+            let at = self.environment.conditions(index, self.design);
+            let corner = at.corner.name.clone();
+            let mut values = BTreeMap::new();
+            if self.which == Which::Servo {
+                match (amp::source_current(sizes, &at, at.corner.vdd - 0.15), amp::sink_headroom(sizes, &at, 0.14)) {
+                    (Ok(source), Ok(headroom)) => {
+                        values.insert("source_ua".to_string(), source * 1e6);
+                        values.insert("sink_headroom_mv".to_string(), headroom * 1e3);
+                    }
+                    _ => return false,
+                }
+            }
+            for (name, value) in values {
+                if let Some(target) = self.amp.targets.get(&name) {
+                    if target.holds_at(&corner) {
+                        let shortfall = target.shortfall(value);
+                        self.record.note(&name, shortfall, value, &corner);
+                        if shortfall > 0.0 {
+                            return false;
+                        }
+                    }
+                }
+            }
+        }
+        true
+    }
+
+    /// gm6 at tt with the output at rest (vcm for A1, v9 at no light for A2), for Rz.
+    fn gm6(&self, sizes: &AmpSizes) -> Option<f64> {
+        let mut at = self.environment.conditions(0, self.design);
+        if let Position::Integrator { r3, r4, .. } = self.position {
+            at.out = at.vrefi - at.passives.scaled(r3, at.passives_tt, at.corner.temp as f64) * (at.vcm - at.vrefi) / r4;
+        }
+        let bias = amp::bias(sizes, &self.position, &at).ok()?;
+        Some(bias.output.gm())
+    }
+
+    /// Joins one first stage and one output stage: for each Rz, the largest Cc on the
+    /// grid that keeps the bandwidth targets, judged at every corner.
+    fn join(&mut self, first: &AmpSizes, output: (f64, u32), sink: u32, found: &mut Vec<Candidate>) {
+        let choices = self.amp.choices.clone();
+        let mut sizes = first.clone();
+        sizes.sink_fingers = sink;
+        sizes.output = Finger { l: output.0, fingers: output.1, ..sizes.output };
+        let Some(gm6) = self.gm6(&sizes) else { return };
+        let tt = &self.environment.corners[0].passives;
+
+        // the targets that Cc and Rz do not move are judged once, with a middle Cc and Rz
+        let steady: BTreeMap<String, Target> = self
+            .amp
+            .targets
+            .iter()
+            .filter(|(name, _)| !["ugbw_mhz", "gbw_16k_mhz", "phase_margin_deg", "loop_phase_margin_deg", "crossover_khz"].contains(&name.as_str()))
+            .map(|(name, target)| (name.clone(), target.clone()))
+            .collect();
+        sizes.rz_length = snap(((3.0 / gm6 - tt.xhigh_heads_ohm) / tt.xhigh_ohm_per_um).clamp(crate::sizing::RZ_LENGTH.0, crate::sizing::RZ_LENGTH.1));
+        sizes.cc_side = snap((choices.cc_sides_um[0] + choices.cc_sides_um[1]) / 2.0);
+        match self.predict(&sizes) {
+            Ok(predictions) if judge(&steady, &predictions, &mut self.record) == 0.0 => {}
+            _ => return,
+        }
+        let [from, to, step] = choices.cc_sides_um;
+        let sides: Vec<f64> = (0..).map(|index| snap(from + step * index as f64)).take_while(|side| *side <= to + 1e-9).collect();
+        let bandwidth: Vec<(String, Target)> =
+            ["ugbw_mhz", "gbw_16k_mhz"].iter().filter_map(|name| self.amp.targets.get(*name).map(|target| (name.to_string(), target.clone()))).collect();
+        for &factor in &choices.rz_factors {
+            let length = snap((factor / gm6 - tt.xhigh_heads_ohm) / tt.xhigh_ohm_per_um);
+            if !(length >= crate::sizing::RZ_LENGTH.0 && length <= crate::sizing::RZ_LENGTH.1) {
+                continue;
+            }
+            sizes.rz_length = length;
+
+            // bandwidth falls as Cc grows, so halve the grid for the largest Cc that holds
+            let fits = |sizer: &mut Self, sizes: &AmpSizes| -> Option<Predictions> {
+                let predictions = sizer.predict(sizes).ok()?;
+                let holds = bandwidth.iter().all(|(name, target)| {
+                    predictions.iter().filter(|(corner, _)| target.holds_at(corner)).all(|(_, values)| values.get(name).is_some_and(|value| target.shortfall(*value) == 0.0))
+                });
+                holds.then_some(predictions)
+            };
+            let (mut low, mut high) = (0usize, sides.len());
+            let mut best: Option<(f64, Predictions)> = None;
+            while low < high {
+                let middle = (low + high) / 2;
+                sizes.cc_side = sides[middle];
+                match fits(self, &sizes) {
+                    Some(predictions) => {
+                        best = Some((sides[middle], predictions));
+                        low = middle + 1;
+                    }
+                    None => high = middle,
+                }
+            }
+            let Some((side, predictions)) = best else { continue };
+            sizes.cc_side = side;
+            if judge(&self.amp.targets, &predictions, &mut self.record) == 0.0 {
+                let supply = predictions.get("tt").and_then(|values| values.get("supply_ua")).copied().unwrap_or(f64::INFINITY);
+                found.push(Candidate { sizes: sizes.clone(), area: area(&sizes), supply, predictions });
+            }
+        }
+    }
+
+    fn run(&mut self) -> Result<Candidate, String> {
+        let choices = self.amp.choices.clone();
+        let mut firsts: BTreeMap<u32, Vec<AmpSizes>> = BTreeMap::new();
+        for tail in choices.tail_fingers[0]..=choices.tail_fingers[1] {
+            let found = self.first_stages(tail);
+            if !found.is_empty() {
+                firsts.insert(tail, found);
+            }
+        }
+        let mut outputs: BTreeMap<u32, Vec<(f64, u32)>> = BTreeMap::new();
+        for sink in choices.sink_fingers[0]..=choices.sink_fingers[1] {
+            let found = self.output_stages(sink);
+            if !found.is_empty() {
+                outputs.insert(sink, found);
+            }
+        }
+        if firsts.is_empty() || outputs.is_empty() {
+            return Err(self.miss());
+        }
+
+        // levels of the summed finger counts, which set the supply current
+        let lowest = firsts.keys().next().unwrap() + outputs.keys().next().unwrap();
+        let highest = firsts.keys().last().unwrap() + outputs.keys().last().unwrap();
+        for level in lowest..=highest {
+            let mut found = Vec::new();
+            for (&tail, first_list) in &firsts {
+                let Some(output_list) = level.checked_sub(tail).and_then(|sink| outputs.get(&sink)) else { continue };
+                let sink = level - tail;
+                // the smallest few of each, with distinct lengths
+                let mut seen = Vec::new();
+                let chosen: Vec<&AmpSizes> = first_list
+                    .iter()
+                    .filter(|sizes| {
+                        let key = (sizes.pair.l.to_bits(), sizes.mirror.l.to_bits());
+                        let fresh = !seen.contains(&key);
+                        seen.push(key);
+                        fresh
+                    })
+                    .take(4)
+                    .collect();
+                for first in chosen {
+                    for &output in output_list.iter().take(4) {
+                        self.join(first, output, sink, &mut found);
+                    }
+                }
+            }
+            if let Some(best) = pick(&found) {
+                return Ok(best.clone());
+            }
+        }
+        Err(self.miss())
+    }
+
+    /// The targets that no judged size met, with the best value reached, and what the
+    /// size that came nearest missed.
+    fn miss(&self) -> String {
+        let missed: Vec<String> = self
+            .record
+            .best
+            .iter()
+            .filter(|(_, (shortfall, _, _))| *shortfall > 0.0)
+            .map(|(name, (_, value, corner))| format!("{name} {} (best {value:.4} at {corner})", self.amp.targets[name].describe()))
+            .collect();
+        let nearest = self.record.nearest.as_ref().map_or("nothing was judged".to_string(), |(_, misses)| misses.join(", "));
+        if missed.is_empty() {
+            return format!("no size meets every target together; the nearest misses {nearest}");
+        }
+        format!("no size meets {}; the nearest misses {nearest}", missed.join(", "))
+    }
+}
+
+/// Sizes one amplifier position.
+pub fn size(which: Which, design: &Design, environment: &Environment) -> Result<(Candidate, usize), String> {
+    let amp = match which {
+        Which::Tia => &design.tia_amp,
+        Which::Servo => &design.servo_amp,
+    };
+    let mut sizer = Sizer { which, design, amp, environment, position: position(which, design), record: Record::default(), evaluated: 0 };
+    let best = sizer.run();
+    let name = match which {
+        Which::Tia => "tia_amp",
+        Which::Servo => "servo_amp",
+    };
+    best.map(|best| (best, sizer.evaluated)).map_err(|error| format!("{name}: {error}"))
+}
+
+/// legar size: both amplifiers, written to out.
+pub fn run(root: &Path, design_path: &Path, out: &Path) -> Result<String, String> {
+    let start = std::time::Instant::now();
+    let lengths = Tables::new(&root.join("gmid/tables"), "sky130A").get("nfet_01v8", "tt", 27).map(|table| (table.lengths[0], table.lengths[table.lengths.len() - 1]))?;
+    let corners = corner::read(&root.join("signoff/ambient_tia.limits.toml"))?;
+    let names: Vec<String> = corners.iter().map(|corner| corner.name.clone()).collect();
+    let design = crate::design::read(design_path, &names, lengths)?;
+    let environment = Environment::load(root, &design)?;
+    let (tia, tia_count) = size(Which::Tia, &design, &environment)?;
+    let (servo, servo_count) = size(Which::Servo, &design, &environment)?;
+    let sizing = Sizing {
+        design: design_path.display().to_string(),
+        tia_amp: SizedAmp { sizes: tia.sizes, predictions: tia.predictions },
+        servo_amp: SizedAmp { sizes: servo.sizes, predictions: servo.predictions },
+    };
+    crate::sizing::write(&sizing, out)?;
+    let seconds = start.elapsed().as_secs_f64();
+    Ok(format!("legar size: tia_amp {tia_count} and servo_amp {servo_count} candidates judged in {seconds:.3} s"))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use std::path::PathBuf;
+
+    fn root() -> PathBuf {
+        PathBuf::from(env!("CARGO_MANIFEST_DIR"))
+    }
+
+    fn design_from(text: &str, name: &str) -> Design {
+        let folder = root().join("build/tests/size");
+        std::fs::create_dir_all(&folder).unwrap();
+        let path = folder.join(format!("{name}.toml"));
+        std::fs::write(&path, text).unwrap();
+        crate::design::read(&path, &["tt", "slow_cold", "fast_hot"].map(String::from), (0.15, 16.0)).unwrap()
+    }
+
+    /// The project's design through a file of the test's own, so that tests running
+    /// side by side never read each other's half-written copy.
+    fn project(test: &str) -> Design {
+        design_from(&std::fs::read_to_string(root().join("designs/ambient_tia.toml")).unwrap(), test)
+    }
+
+    fn candidate(supply: f64, area: f64) -> Candidate {
+        let sizes = crate::sizing::read(&root().join("tests/cases/sizing_first_cut.json")).unwrap().tia_amp.sizes;
+        Candidate { sizes, predictions: Predictions::new(), supply, area }
+    }
+
+    #[test]
+    fn least_current_wins_then_least_area_in_either_order() {
+        let (low_current, low_area) = (candidate(20.0, 900.0), candidate(21.0, 500.0));
+        for list in [[low_current.clone(), low_area.clone()], [low_area.clone(), low_current.clone()]] {
+            assert_eq!(pick(&list).unwrap().supply, 20.0);
+        }
+        let (small, large) = (candidate(20.0, 800.0), candidate(20.0, 900.0));
+        for list in [[small.clone(), large.clone()], [large.clone(), small.clone()]] {
+            assert_eq!(pick(&list).unwrap().area, 800.0);
+        }
+        assert!(pick(&[]).is_none());
+    }
+
+    #[test]
+    fn sized_amplifiers_meet_their_targets_on_the_grid() {
+        let design = project("sized");
+        let environment = Environment::load(&root(), &design).unwrap();
+        for which in [Which::Tia, Which::Servo] {
+            let (best, _) = size(which, &design, &environment).unwrap();
+            crate::sizing::check_amp(&best.sizes).unwrap();
+            assert_eq!(best.sizes.pair.w, environment.width);
+            let amp = if which == Which::Tia { &design.tia_amp } else { &design.servo_amp };
+            assert_eq!(judge(&amp.targets, &best.predictions, &mut Record::default()), 0.0);
+        }
+    }
+
+    /// The sizer takes the least supply current it can find, so a supply target just
+    /// under it is out of reach and one just over it is met by the same sizes.
+    #[test]
+    fn target_just_out_of_reach_fails_and_names_it() {
+        let design = project("reach");
+        let environment = Environment::load(&root(), &design).unwrap();
+        let (best, _) = size(Which::Tia, &design, &environment).unwrap();
+        let supply = best.predictions["tt"]["supply_ua"];
+        let text = std::fs::read_to_string(root().join("designs/ambient_tia.toml")).unwrap();
+        let line = "supply_ua = { max = 32.0, corners = [\"tt\"] }";
+        assert!(text.contains(line));
+        let under = design_from(&text.replacen(line, &format!("supply_ua = {{ max = {:.4}, corners = [\"tt\"] }}", supply - 0.01), 1), "under");
+        let error = size(Which::Tia, &under, &environment).unwrap_err();
+        assert!(error.contains("tia_amp: no size meets") && error.contains("supply_ua"), "{error}");
+        let over = design_from(&text.replacen(line, &format!("supply_ua = {{ max = {:.4}, corners = [\"tt\"] }}", supply + 0.01), 1), "over");
+        assert_eq!(size(Which::Tia, &over, &environment).unwrap().0.sizes, best.sizes);
+    }
+
+    #[test]
+    fn missing_table_pair_is_named() {
+        // a root whose tables lack the pfet at ff and 85 C
+        let fake = root().join("build/tests/size_missing_table");
+        let _ = std::fs::remove_dir_all(&fake);
+        std::fs::create_dir_all(fake.join("gmid/tables")).unwrap();
+        std::fs::create_dir_all(fake.join("signoff")).unwrap();
+        std::os::unix::fs::symlink(root().join("signoff/ambient_tia.limits.toml"), fake.join("signoff/ambient_tia.limits.toml")).unwrap();
+        for entry in std::fs::read_dir(root().join("gmid/tables")).unwrap() {
+            let path = entry.unwrap().path();
+            if path.file_name().unwrap() != "pfet_01v8_ff_85.csv" {
+                std::os::unix::fs::symlink(&path, fake.join("gmid/tables").join(path.file_name().unwrap())).unwrap();
+            }
+        }
+        let error = Environment::load(&fake, &project("missing_table")).err().unwrap();
+        assert!(error.contains("pfet_01v8 at process ff and 85 C"), "{error}");
+    }
+
+    #[test]
+    fn device_kinds_look_up_their_own_tables() {
+        assert_eq!(table_of(crate::device::Kind::Nfet), "nfet_01v8");
+        assert_eq!(table_of(crate::device::Kind::Pfet), "pfet_01v8");
+    }
+}
