@@ -1000,7 +1000,7 @@ times the simulated figure and ±8° for a margin.
 
 First it runs the bench with a linear stand-in for servo_amp (1 mS into 10 MΩ and
 63.66 pF behind 2 kΩ, 100 kΩ of noisy resistance in series with ``inp``, 180 kΩ from
-vdd to vss) and solves the same network by hand. Every figure agrees to four digits,
+vdd to vss) and solves the same network in closed form. Every figure agrees to four digits,
 so a swapped injection, sign or unit would show.
 
 ==================  ===========  ===========

@@ -70,7 +70,7 @@ The fix belongs to the trim bench (the plan, section Benches). The code choice m
 Third review: amplifier budgets
 -------------------------------
 
-The sized amplifiers changed two of the plan's budgets. A2 could not meet 12 µA at rest and 35 nV/√Hz together with fingers of the tables' width, so its rows became at most 24 µA at tt and at most 40 nV/√Hz. One fresh reviewer read the requirements, the plan, its first review and the change, and worked the block's budgets through it by hand and with single-device ngspice probes. Every budget held: the supply at 20 µA rejected comes to about 111 µA at fast_hot against the 150 µA row, the input noise to about 1.7 pA/√Hz at fast_hot against 3 pA/√Hz, the rejection limit from A2's headroom to 24.4 µA at slow_cold, and the dc_shift from A2's finite gain to below 5 mV. Three faults came back.
+The sized amplifiers changed two of the plan's budgets. A2 could not meet 12 µA at rest and 35 nV/√Hz together with fingers of the tables' width, so its rows became at most 24 µA at tt and at most 40 nV/√Hz. One fresh reviewer read the requirements, the plan, its first review and the change, and worked the block's budgets through it with written calculations and single-device ngspice probes. Every budget held: the supply at 20 µA rejected comes to about 111 µA at fast_hot against the 150 µA row, the input noise to about 1.7 pA/√Hz at fast_hot against 3 pA/√Hz, the rejection limit from A2's headroom to 24.4 µA at slow_cold, and the dc_shift from A2's finite gain to below 5 mV. Three faults came back.
 
 .. list-table::
    :header-rows: 1

@@ -54,7 +54,7 @@ def fail(message):
     sys.exit(f"amp_tt: {message}")
 
 
-def read_netlist(path):
+def read_netlist(path, cell="tia_amp"):
     if not path.exists():
         fail(f"{path} is missing; run make build first")
     lines = []
@@ -69,7 +69,7 @@ def read_netlist(path):
     for line in lines:
         words = line.split()
         if words[0].lower() == ".subckt":
-            inside = words[1] == "tia_amp"
+            inside = words[1] == cell
             continue
         if words[0].lower() == ".ends":
             inside = False
@@ -79,7 +79,7 @@ def read_netlist(path):
             params = dict(word.split("=", 1) for word in words if "=" in word)
             instances.append(Instance(positional[0], positional[1:-1], positional[-1], params))
     if not instances:
-        fail(f"no tia_amp subcircuit in {path}")
+        fail(f"no {cell} subcircuit in {path}")
     return instances
 
 

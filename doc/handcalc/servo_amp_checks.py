@@ -66,35 +66,6 @@ def header(corner, netlist=NETLIST):
     return "\n".join(lines)
 
 
-def read_cell(path):
-    if not path.exists():
-        fail(f"{path} is missing; run make build first")
-    lines = []
-    for raw in path.read_text().splitlines():
-        line = raw.split("$")[0].rstrip()
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif line and not line.startswith("*"):
-            lines.append(line)
-    instances = []
-    inside = False
-    for line in lines:
-        words = line.split()
-        if words[0].lower() == ".subckt":
-            inside = words[1] == "servo_amp"
-            continue
-        if words[0].lower() == ".ends":
-            inside = False
-            continue
-        if inside and words[0].lower().startswith("x"):
-            positional = [word for word in words if "=" not in word]
-            params = dict(word.split("=", 1) for word in words if "=" in word)
-            instances.append(amp_tt.Instance(positional[0], positional[1:-1], positional[-1], params))
-    if not instances:
-        fail(f"no servo_amp subcircuit in {path}")
-    return instances
-
-
 def bench_lines(body_only):
     lines = BENCH.read_text().splitlines()[1:]
     if not body_only:
@@ -145,7 +116,7 @@ def stand_in_deck():
 
 
 def stand_in_exact(r3):
-    """The stand-in's figures solved by hand, at tt with R3 = r3."""
+    """The stand-in's figures in closed form, at tt with R3 = r3."""
     part = STAND_IN
     stage_dc = part["gm"] * part["r"]
 
@@ -243,7 +214,7 @@ def solve3(matrix, vector):
 
 
 def hand_tt(roles, values, fingers):
-    """Gain, loop, noise and supply of A2 at rest in the integrator, by hand."""
+    """Gain, loop, noise and supply of A2 at rest in the integrator, from the hand formulas."""
     amp_tt.LOAD = CV9
     model = amp_tt.amplifier_model(values, roles, values["rz_ohm"], values["cc_farad"])
     r3 = values["r3"]
@@ -368,13 +339,13 @@ def main():
     args = parser.parse_args()
     amp_tt.FOLDER = ROOT / args.folder
 
-    print("stand-in at tt: the bench against the same network solved by hand")
+    print("stand-in at tt: the bench against the same network in closed form")
     stand_in = amp_tt.run("stand_in.sp", stand_in_deck())
     exact = stand_in_exact(figure(stand_in, "r3_kohm", "the stand-in run") * 1e3)
     compare([(name, exact[name], figure(stand_in, name, "the stand-in run"), "deg" if name.endswith("deg") else "")
              for name in exact])
 
-    instances = read_cell(NETLIST)
+    instances = amp_tt.read_netlist(NETLIST, "servo_amp")
     roles, rz, cc, nets = amp_tt.find_roles(instances)
     values = amp_tt.run("operating.sp", operating_deck(instances, roles, nets, rz, cc))
     fingers = amp_tt.run("fingers.sp", amp_tt.finger_deck(roles, values))
