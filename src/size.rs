@@ -248,6 +248,23 @@ impl Sizer<'_> {
         found
     }
 
+    /// Notes screened figures of one corner against their targets; false at the first
+    /// that misses.
+    fn screen(&mut self, corner: &str, values: &BTreeMap<String, f64>) -> bool {
+        for (name, value) in values {
+            if let Some(target) = self.amp.targets.get(name) {
+                if target.holds_at(corner) {
+                    let shortfall = target.shortfall(*value);
+                    self.record.note(name, shortfall, *value, corner);
+                    if shortfall > 0.0 {
+                        return false;
+                    }
+                }
+            }
+        }
+        true
+    }
+
     fn noise_holds(&mut self, sizes: &AmpSizes) -> bool {
         for index in 0..self.environment.corners.len() {
             let at = self.environment.conditions(index, self.design);
@@ -257,16 +274,8 @@ impl Sizer<'_> {
             if let Some(current) = amp::tia_current_noise(voltage, &self.position, &at) {
                 values.insert("input_noise_pa".to_string(), current * 1e12);
             }
-            for (name, value) in values {
-                if let Some(target) = self.amp.targets.get(&name) {
-                    if target.holds_at(&at.corner.name) {
-                        let shortfall = target.shortfall(value);
-                        self.record.note(&name, shortfall, value, &at.corner.name);
-                        if shortfall > 0.0 {
-                            return false;
-                        }
-                    }
-                }
+            if !self.screen(&at.corner.name, &values) {
+                return false;
             }
         }
         true
@@ -303,16 +312,8 @@ impl Sizer<'_> {
                     _ => return false,
                 }
             }
-            for (name, value) in values {
-                if let Some(target) = self.amp.targets.get(&name) {
-                    if target.holds_at(&corner) {
-                        let shortfall = target.shortfall(value);
-                        self.record.note(&name, shortfall, value, &corner);
-                        if shortfall > 0.0 {
-                            return false;
-                        }
-                    }
-                }
+            if !self.screen(&corner, &values) {
+                return false;
             }
         }
         true
