@@ -6,13 +6,14 @@ DESIGN := designs/ambient_tia.toml
 CONFIG := signoff/ambient_tia.toml
 LEGAR := target/release/legar
 SIZING := build/ambient_tia/sizing.json
+STANDIN := models/res_xhigh_po.spice
 
 PDK_ROOT ?= /opt/pdk
 KIT := sky130A
 
-.PHONY: all size build views signoff test clean gmid gmid-tables thesis-plot
+.PHONY: all size build views tables signoff test clean gmid gmid-tables thesis-plot
 
-all: build signoff
+all: signoff
 
 $(LEGAR): Cargo.toml Cargo.lock $(wildcard src/*.rs src/*/*.rs)
 	cargo build --release --locked -q
@@ -29,7 +30,11 @@ views: build
 	mkdir -p views
 	cp build/spice/tia_amp.spice build/spice/servo_amp.spice views/
 
-signoff: build
+# the gm/ID tables swept again, which the rebuilt check holds equal to the committed ones
+tables:
+	$(MAKE) --no-print-directory -j$$(nproc) gmid-tables
+
+signoff: build tables
 	signoff run $(CONFIG)
 
 # Each step prints its time, and the pending list is printed whatever signoff says.
@@ -37,7 +42,7 @@ test:
 	@start=$$(date +%s); \
 	$(MAKE) --no-print-directory build; \
 	now=$$(date +%s); echo "time: build $$((now - start)) s"; start=$$now; \
-	$(MAKE) --no-print-directory -j$$(nproc) gmid-tables; \
+	$(MAKE) --no-print-directory tables; \
 	now=$$(date +%s); echo "time: gm/ID tables $$((now - start)) s"; start=$$now; \
 	cargo test --release --locked -q; \
 	now=$$(date +%s); echo "time: cargo test $$((now - start)) s"; start=$$now; \
@@ -63,10 +68,11 @@ passives_fast_hot := low low res_low__cap_low 85
 
 gmid-tables: $(GMID_TABLES:%=$(GMID_BUILD)/tables/%.csv) $(PASSIVE_CORNERS:%=$(GMID_BUILD)/tables/passives_%.csv)
 
-$(GMID_BUILD)/tables/passives_%.csv: gmid/passives.sp
+$(GMID_BUILD)/tables/passives_%.csv: gmid/passives.sp $(STANDIN)
 	@rm -rf $(GMID_BUILD)/passives_$* && mkdir -p $(GMID_BUILD)/passives_$* $(GMID_BUILD)/tables
 	@set -- $(passives_$*); cd $(GMID_BUILD)/passives_$* && OMP_NUM_THREADS=1 ngspice -b -D pdk_root=$(PDK_ROOT) -D kit=$(KIT) \
-	    -D corner=$* -D res=$$1 -D cap=$$2 -D rescap=$$3 -D celsius=$$4 $(CURDIR)/gmid/passives.sp > passives.log 2>&1 || \
+	    -D corner=$* -D res=$$1 -D cap=$$2 -D rescap=$$3 -D celsius=$$4 -D standin=$(CURDIR)/$(STANDIN) \
+	    $(CURDIR)/gmid/passives.sp > passives.log 2>&1 || \
 	    { grep -m3 -iE 'error|not found' passives.log >&2; echo "gmid: ngspice failed for the passives at $* with kit $(KIT)" >&2; exit 1; }
 	@if grep -E '^(Error|ERROR)|Warning from checkvalid|[Ee]rror:' $(GMID_BUILD)/passives_$*/passives.log; then \
 	    echo "gmid: ngspice reported an error for the passives at $*" >&2; exit 1; fi

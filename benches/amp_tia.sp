@@ -16,13 +16,7 @@ cf out inn 2.5p
 cload out 0 10p
 
 * R3 to a fixed v9
-* The kit's res_xhigh_po body is a behavioural resistor, for which ngspice applies
-* neither the temperature coefficients nor thermal noise. R3 is therefore a plain
-* resistor with the kit's sheet resistance at this corner and the kit's tc1 and tc2,
-* referred to 27 C so that it reads 40 kOhm at tt.
-.param r3_nominal = {40e3*sw_sky130_fd_pr__res_xhigh_po_rs/2000}
-.model r3_xhigh_po r tc1={-1.47e-3-5e-7*sw_sky130_fd_pr__res_xhigh_po_rs} tc2=2.7e-6 tnom=27
-r3 inn r3s r3_xhigh_po r={r3_nominal}
+xr3 inn r3s 0 r3
 vr3 r3s v9 0
 vv9 v9 0 0.184
 
@@ -82,6 +76,13 @@ alter @iph[acmag] = 1
 ac lin 1 16e3 16e3
 let z_mohm = mag(v(out))/1e6
 echo "z_mohm = $&z_mohm"
+
+* A1's DC gain with R4 and R3 on out, driven from the diode with the loop closed
+* The probe's voltage injection would not do: the loop then holds out still, so A1
+* drives its load through the probe and the load draws no signal current.
+ac lin 1 0.1 0.1
+let gain_db = db(v(out)/v(inn))
+echo "gain_db = $&gain_db"
 
 * input current noise at 16 kHz
 noise v(out) iph lin 1 16e3 16e3

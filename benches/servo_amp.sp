@@ -14,20 +14,11 @@ vdd_rest vdd_rest 0 {vdd}
 bvrefi vrefi 0 v = 0.2*(temper+273.15)/300.15
 bvcm vcm 0 v = 0.6*(temper+273.15)/300.15
 
-* R3 as in benches/amp_tia.sp
-* The kit's res_xhigh_po body is a behavioural resistor, for which ngspice applies
-* neither the temperature coefficients nor thermal noise. R3 is therefore a plain
-* resistor with the kit's sheet resistance at this corner and the kit's tc1 and tc2,
-* referred to 27 C so that it reads 40 kOhm at tt. Its noise belongs to the block's
-* budget and not to A2, so every copy here is noiseless.
-.param r3_nominal = {40e3*sw_sky130_fd_pr__res_xhigh_po_rs/2000}
-.model r3_xhigh_po r tc1={-1.47e-3-5e-7*sw_sky130_fd_pr__res_xhigh_po_rs} tc2=2.7e-6 tnom=27
-
 * v9 at no light and at 20 uA, with R4 trimmed to 1 MOhm
 * R4 feeds (vcm - vrefi)/R4 into in, so v9 = vrefi + R3*(Iph - (vcm - vrefi)/R4).
 * A copy of R3 carries 1 uA, so v(r3_ratio) is R3/R4 at this corner.
 ir3_copy 0 r3_ratio 1u
-rr3_copy r3_ratio 0 r3_xhigh_po r={r3_nominal} noisy=0
+xr3_copy r3_ratio 0 0 r3
 bv9_rest v9_rest 0 v = v(vrefi) - (v(vcm) - v(vrefi))*v(r3_ratio)
 bv9_full v9_full 0 v = v(vrefi) + (20e-6*1e6 - (v(vcm) - v(vrefi)))*v(r3_ratio)
 
@@ -42,7 +33,7 @@ eservo_rest open_rest_error 0 open_rest_out v9_rest 100
 rservo_rest open_rest_error open_rest_filtered 1g
 cservo_rest open_rest_filtered 0 1
 einn_rest open_rest_inn 0 vol = 'v(vrefi) + 0.5*tanh(2*v(open_rest_filtered))'
-r3_open_rest open_rest_out vrefi r3_xhigh_po r={r3_nominal} noisy=0
+xr3_open_rest open_rest_out vrefi 0 r3
 cv9_open_rest open_rest_out 0 2.2p
 xopen_rest open_rest_inp open_rest_inn open_rest_out vdd_rest biased
 
@@ -51,7 +42,7 @@ eservo_full open_full_error 0 open_full_out v9_full 100
 rservo_full open_full_error open_full_filtered 1g
 cservo_full open_full_filtered 0 1
 einn_full open_full_inn 0 vol = 'v(vrefi) + 0.5*tanh(2*v(open_full_filtered))'
-r3_open_full open_full_out vrefi r3_xhigh_po r={r3_nominal} noisy=0
+xr3_open_full open_full_out vrefi 0 r3
 cv9_open_full open_full_out 0 2.2p
 xopen_full open_full_inp open_full_inn open_full_out vdd biased
 
@@ -66,7 +57,7 @@ edrive_rest loop_rest_drive 0 vol = 'v(vrefi) + 0.5*tanh(2*v(loop_rest_filtered)
 rdrive_rest loop_rest_drive loop_rest_inn 1t noisy=0
 c6_rest loop_rest_v9 loop_rest_inn 46p
 cinn_rest loop_rest_inn 0 0.1p
-r3_loop_rest loop_rest_v9 vrefi r3_xhigh_po r={r3_nominal} noisy=0
+xr3_loop_rest loop_rest_v9 vrefi 0 r3
 cv9_loop_rest loop_rest_v9 0 2.2p
 vprobe_rest loop_rest_v9 loop_rest_amp 0 ac 0
 iprobe_rest 0 loop_rest_v9 0 ac 0
@@ -79,7 +70,7 @@ edrive_full loop_full_drive 0 vol = 'v(vrefi) + 0.5*tanh(2*v(loop_full_filtered)
 rdrive_full loop_full_drive loop_full_inn 1t noisy=0
 c6_full loop_full_v9 loop_full_inn 46p
 cinn_full loop_full_inn 0 0.1p
-r3_loop_full loop_full_v9 vrefi r3_xhigh_po r={r3_nominal} noisy=0
+xr3_loop_full loop_full_v9 vrefi 0 r3
 cv9_full loop_full_v9 0 2.2p
 vprobe_full loop_full_v9 loop_full_amp 0 ac 0
 iprobe_full 0 loop_full_v9 0 ac 0

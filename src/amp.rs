@@ -26,12 +26,21 @@ pub struct Devices<'a> {
 /// Where the amplifier works and what loads it.
 #[derive(Clone, Debug, PartialEq)]
 pub enum Position {
-    /// A1: `inp` at vrefi, `out` at vcm and the TIA network on `inn` (values at tt).
-    Tia { load: f64, diode: f64, cf: f64, r4: f64, r3: f64 },
+    /// A1: `inp` at vrefi, `out` at vcm and the TIA network on `inn` (values at tt,
+    /// R3 drawn as r3_units equal units).
+    Tia { load: f64, diode: f64, cf: f64, r4: f64, r3: f64, r3_units: u32 },
     /// A2: `inp` at vrefi, `out` at v9 on R3 to the summing node (held at vrefi) and
     /// on load, with C6 from `out` to `inn` and cinn on `inn`. It is judged at v9 with
     /// no light and with full photocurrent (R4 trimmed to r4).
-    Integrator { load: f64, r3: f64, c6: f64, cinn: f64, r4: f64, full: f64 },
+    Integrator { load: f64, r3: f64, r3_units: u32, c6: f64, cinn: f64, r4: f64, full: f64 },
+}
+
+impl Position {
+    /// R3 at the corner of at.
+    pub fn r3(&self, at: &Conditions) -> f64 {
+        let (Position::Tia { r3, r3_units, .. } | Position::Integrator { r3, r3_units, .. }) = self;
+        at.passives.drawn(*r3, *r3_units, at.passives_tt)
+    }
 }
 
 /// The conditions of one corner.
@@ -143,7 +152,7 @@ pub fn bias(sizes: &AmpSizes, position: &Position, at: &Conditions) -> Result<Bi
     let vdd = at.corner.vdd;
     let load_current = match position {
         Position::Tia { .. } => 0.0,
-        Position::Integrator { r3, .. } => (at.out - at.vrefi) / at.passives.scaled(*r3, at.passives_tt, at.corner.temp as f64),
+        Position::Integrator { .. } => (at.out - at.vrefi) / position.r3(at),
     };
 
     // bias branch
@@ -222,10 +231,10 @@ impl Model {
     /// `out` besides (Cf in series with the diode in the TIA).
     pub fn new(bias: &Bias, sizes: &AmpSizes, position: &Position, at: &Conditions, placed: bool) -> Model {
         let (load, conductance, network) = match position {
-            Position::Tia { load, diode, cf, .. } => (*load, 0.0, if placed { cf * diode / (cf + diode) } else { 0.0 }),
-            Position::Integrator { load, r3, c6, cinn, .. } => {
-                (*load, 1.0 / at.passives.scaled(*r3, at.passives_tt, at.corner.temp as f64), c6 * (cinn + bias.pair_inn.gate()) / (c6 + cinn + bias.pair_inn.gate()))
-            }
+            // placed, out carries R4 and R3 in series to v9 and Cf in series with the diode
+            Position::Tia { load, diode, cf, r4, .. } if placed => (*load, 1.0 / (r4 + position.r3(at)), cf * diode / (cf + diode)),
+            Position::Tia { load, .. } => (*load, 0.0, 0.0),
+            Position::Integrator { load, c6, cinn, .. } => (*load, 1.0 / position.r3(at), c6 * (cinn + bias.pair_inn.gate()) / (c6 + cinn + bias.pair_inn.gate())),
         };
         Model {
             gm1: bias.pair_inp.gm(),
@@ -352,11 +361,22 @@ pub fn first_stage_noise(sizes: &AmpSizes, at: &Conditions) -> Result<f64, Strin
 
 /// The TIA's input current noise at 16 kHz for a given input voltage noise power.
 pub fn tia_current_noise(voltage: f64, position: &Position, at: &Conditions) -> Option<f64> {
-    let Position::Tia { diode, cf, r4, r3, .. } = position else { return None };
-    let r3 = at.passives.scaled(*r3, at.passives_tt, at.corner.temp as f64);
-    let s = Complex::new(0.0, 2.0 * PI * SIGNAL_HZ);
-    let admittance = s * (*cf + *diode) + 1.0 / r4 + 1.0 / r3;
-    Some(input_current_noise(voltage, admittance, r3, *r4, at))
+    let Position::Tia { diode, cf, r4, .. } = position else { return None };
+    let r3 = position.r3(at);
+    let (feedback, input) = tia_admittances(SIGNAL_HZ, *cf, *r4, *diode, r3);
+    Some(input_current_noise(voltage, feedback + input, r3, *r4, at))
+}
+
+/// The TIA's feedback admittance (R4 with Cf) and the admittance from `inn` to AC
+/// ground (R3 and cin), at f.
+pub fn tia_admittances(f: f64, cf: f64, r4: f64, cin: f64, r3: f64) -> (Complex, Complex) {
+    let s = Complex::new(0.0, 2.0 * PI * f);
+    (s * cf + 1.0 / r4, s * cin + 1.0 / r3)
+}
+
+/// The TIA loop broken at A1's output.
+pub fn tia_loop_gain(amplifier: Complex, (feedback, input): (Complex, Complex)) -> Complex {
+    amplifier * feedback / (feedback + input)
 }
 
 /// Every prediction at one operating point, with `out` at at.out.
@@ -388,18 +408,11 @@ pub fn predict_at(sizes: &AmpSizes, position: &Position, at: &Conditions) -> Res
     out.insert("sink_headroom_mv".into(), (at.out - bias.sink.point.vdsat) * 1e3);
 
     match position {
-        Position::Tia { diode, cf, r4, r3, .. } => {
-            let r3 = at.passives.scaled(*r3, at.passives_tt, at.corner.temp as f64);
-            let admittances = |f: f64| {
-                let s = Complex::new(0.0, 2.0 * PI * f);
-                let feedback = s * *cf + 1.0 / r4;
-                let input = s * (*diode + placed.pair_gate) + 1.0 / r3;
-                (feedback, input)
-            };
-            let loop_gain = |f: f64| {
-                let (feedback, input) = admittances(f);
-                placed.gain(f) * feedback / (feedback + input)
-            };
+        Position::Tia { diode, cf, r4, .. } => {
+            out.insert("loaded_gain_db".into(), 20.0 * placed.dc_gain().log10());
+            let r3 = position.r3(at);
+            let admittances = |f: f64| tia_admittances(f, *cf, *r4, diode + placed.pair_gate, r3);
+            let loop_gain = |f: f64| tia_loop_gain(placed.gain(f), admittances(f));
             let crossover = unity(loop_gain, 1.0, 1e10)?;
             out.insert("crossover_khz".into(), crossover / 1e3);
             out.insert("loop_phase_margin_deg".into(), 180.0 + loop_gain(crossover).degrees());
@@ -442,8 +455,8 @@ pub fn worse(first: &Predictions, second: &Predictions) -> Predictions {
 pub fn predict(sizes: &AmpSizes, position: &Position, at: &Conditions) -> Result<Predictions, String> {
     match position {
         Position::Tia { .. } => predict_at(sizes, position, &Conditions { out: at.vcm, ..*at }),
-        Position::Integrator { r3, r4, full, .. } => {
-            let r3 = at.passives.scaled(*r3, at.passives_tt, at.corner.temp as f64);
+        Position::Integrator { r4, full, .. } => {
+            let r3 = position.r3(at);
             let v9 = |photocurrent: f64| at.vrefi + r3 * (photocurrent - (at.vcm - at.vrefi) / r4);
             let rest = predict_at(sizes, position, &Conditions { out: v9(0.0), ..*at }).map_err(|error| format!("at no light: {error}"))?;
             let loaded = predict_at(sizes, position, &Conditions { out: v9(*full), ..*at }).map_err(|error| format!("at full light: {error}"))?;
@@ -483,42 +496,129 @@ pub fn source_current(sizes: &AmpSizes, at: &Conditions, v9: f64) -> Result<f64,
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::corner::Corner;
+    use crate::gmid::Table;
     use std::path::Path;
 
-    #[test]
-    fn first_cut_tia_amp_at_every_corner() {
-        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
-        let design = crate::sizing::read(&root.join("tests/cases/sizing_first_cut.json")).unwrap();
-        let corners = crate::corner::read(&root.join("signoff/ambient_tia.limits.toml")).unwrap();
+    fn root() -> &'static Path {
+        Path::new(env!("CARGO_MANIFEST_DIR"))
+    }
+
+    /// The tables and passives of every corner of the specification.
+    struct Corners {
+        corners: Vec<Corner>,
+        tables: Vec<(Table, Table)>,
+        passives: Vec<Passives>,
+    }
+
+    fn corners() -> Corners {
+        let corners = crate::corner::read(&root().join("signoff/ambient_tia.limits.toml")).unwrap();
         let tables = crate::gmid::project_tables();
-        let folder = root.join("gmid/tables");
-        let tt = Passives::read(&folder, &corners[0]).unwrap();
-        for (corner, factor) in corners.iter().zip([1.0, 0.58, 1.63]) {
-            let nfet = tables.get("nfet_01v8", &corner.process, corner.temp).unwrap();
-            let pfet = tables.get("pfet_01v8", &corner.process, corner.temp).unwrap();
-            let passives = Passives::read(&folder, corner).unwrap();
-            let at = Conditions {
+        let folder = root().join("gmid/tables");
+        let pairs = corners
+            .iter()
+            .map(|corner| (tables.get("nfet_01v8", &corner.process, corner.temp).unwrap(), tables.get("pfet_01v8", &corner.process, corner.temp).unwrap()))
+            .collect();
+        let passives = corners.iter().map(|corner| Passives::read(&folder, corner).unwrap()).collect();
+        Corners { corners, tables: pairs, passives }
+    }
+
+    impl Corners {
+        fn at(&self, index: usize) -> Conditions<'_> {
+            let corner = &self.corners[index];
+            let factor = [1.0, 0.58, 1.63][index];
+            Conditions {
                 corner,
-                passives: &passives,
-                passives_tt: &tt,
-                devices: Devices { nfet: &nfet, pfet: &pfet },
+                passives: &self.passives[index],
+                passives_tt: &self.passives[0],
+                devices: Devices { nfet: &self.tables[index].0, pfet: &self.tables[index].1 },
                 bias: 1e-6 * factor,
                 vrefi: corner.ptat(0.2),
                 vcm: corner.ptat(0.6),
                 out: corner.ptat(0.6),
-            };
-            let servo = Position::Integrator { load: 2.2e-12, r3: 40e3, c6: 46e-12, cinn: 0.1e-12, r4: 1e6, full: 20e-6 };
-            match predict(&design.servo_amp.sizes, &servo, &at) {
-                Ok(out) => println!("servo {}: {:?}", corner.name, out),
-                Err(error) => println!("servo {}: {error}", corner.name),
             }
-            let position = Position::Tia { load: 10e-12, diode: 25e-12, cf: 2.5e-12, r4: 1e6, r3: 40e3 };
-            let out = predict(&design.tia_amp.sizes, &position, &at).unwrap();
-            let b = bias(&design.tia_amp.sizes, &position, &at).unwrap();
-            for (name, d) in [("m1", &b.pair_inn), ("m2", &b.pair_inp), ("m3", &b.mirror_in), ("m4", &b.mirror_out), ("m6", &b.output), ("m7", &b.sink), ("mt", &b.mt)] {
-                println!("{name}: id {:.3} gm {:.2} gds {:.1} nS vgs {:.3} vds {:.3}", d.id * 1e6, d.gm() * 1e6, d.gds() * 1e9, d.point.vgs, d.vds);
-            }
-            println!("{}: {:?}", corner.name, out);
         }
+    }
+
+    fn first_cut() -> crate::sizing::Sizing {
+        crate::sizing::read(&root().join("tests/cases/sizing_first_cut.json")).unwrap()
+    }
+
+    const TIA: Position = Position::Tia { load: 10e-12, diode: 25e-12, cf: 2.5e-12, r4: 1e6, r3: 40e3, r3_units: 4 };
+    const SERVO: Position = Position::Integrator { load: 2.2e-12, r3: 40e3, r3_units: 4, c6: 46e-12, cinn: 0.1e-12, r4: 1e6, full: 20e-6 };
+
+    /// The first cut's A1 predicts at every corner, and its supply is the bias
+    /// current times the mirror ratios (bias diode, turn, tail and sink fingers)
+    /// within the few per cent that channel-length modulation adds.
+    #[test]
+    fn first_cut_tia_amp_predicts_at_every_corner() {
+        let data = corners();
+        let sizes = first_cut().tia_amp.sizes;
+        for index in 0..3 {
+            let at = data.at(index);
+            let out = predict(&sizes, &TIA, &at).unwrap_or_else(|error| panic!("{}: {error}", at.corner.name));
+            assert!(out.values().all(|value| value.is_finite()), "{}: {out:?}", at.corner.name);
+            let hand = at.bias * 1e6 * (2 + sizes.tail_fingers + sizes.sink_fingers) as f64;
+            assert!((out["supply_ua"] / hand - 1.0).abs() < 0.1, "{}: supply {} uA against {hand} uA", at.corner.name, out["supply_ua"]);
+        }
+    }
+
+    /// The first cut's A2 left its pair about 40 mV across at fast_hot with no light,
+    /// below the tables' lowest VDS, which is why it was sized again.
+    #[test]
+    fn first_cut_servo_amp_leaves_the_tables_at_fast_hot() {
+        let data = corners();
+        let sizes = first_cut().servo_amp.sizes;
+        for index in 0..2 {
+            assert!(predict(&sizes, &SERVO, &data.at(index)).is_ok(), "{}", data.corners[index].name);
+        }
+        let error = predict(&sizes, &SERVO, &data.at(2)).unwrap_err();
+        assert!(error.contains("at no light: m2") && error.contains("VDS = 0.04") && error.contains("outside the swept 0.1 to 1.9 V"), "{error}");
+    }
+
+    /// At tt and fast_hot the output device is read at the tables' top gate drive,
+    /// 1.8 V, which at fast_hot is below vdd.
+    #[test]
+    fn source_current_is_read_at_the_top_gate_drive() {
+        let data = corners();
+        let sizes = first_cut().servo_amp.sizes;
+        for index in [0, 2] {
+            let at = data.at(index);
+            let p = at.devices.pfet;
+            assert_eq!(p.gates[p.gates.len() - 1], 1.8);
+            let v9 = at.corner.vdd - 0.15;
+            let output = at_voltage(p, sizes.output.l, width(&sizes.output, sizes.output.fingers), 1.8, at.corner.vdd - v9).unwrap();
+            let mb = at_current(at.devices.nfet, sizes.bias_n.l, width(&sizes.bias_n, 1), at.bias, None).unwrap();
+            let sink = at_voltage(at.devices.nfet, sizes.bias_n.l, width(&sizes.bias_n, sizes.sink_fingers), mb.point.vgs, v9).unwrap();
+            let source = source_current(&sizes, &at, v9).unwrap();
+            assert!((source / (output.id - sink.id) - 1.0).abs() < 1e-9, "{}: {source} against {}", at.corner.name, output.id - sink.id);
+        }
+    }
+
+    /// R3 and R4 alone at 300.15 K: the square root of 4kT(1/40k + 1/1M).
+    #[test]
+    fn input_noise_of_the_resistors_alone() {
+        let data = corners();
+        let at = data.at(0);
+        assert_eq!(at.corner.kelvin(), 300.15);
+        let noise = input_current_noise(0.0, Complex::real(1.0), 40e3, 1e6, &at);
+        assert!((noise * 1e12 / 0.6563 - 1.0).abs() < 1e-3, "{} pA/rtHz", noise * 1e12);
+    }
+
+    /// A flat amplifier gain of a0 with R4 in feedback and only the input
+    /// capacitance to ground: the loop has one pole at 1/(2 pi R4 Cin), so it
+    /// crosses over at that pole times sqrt(a0^2 - 1), with a margin of
+    /// 180 degrees less the pole's lag there.
+    #[test]
+    fn tia_loop_of_a_flat_amplifier_in_closed_form() {
+        let (a0, r4, cin) = (30.0, 1e6, 27.5e-12);
+        let pole = 1.0 / (2.0 * PI * r4 * cin);
+        let loop_gain = |f: f64| tia_loop_gain(Complex::real(a0), tia_admittances(f, 0.0, r4, cin, 1e30));
+        let crossover = unity(loop_gain, 1.0, 1e10).unwrap();
+        let hand = pole * (a0 * a0 - 1.0).sqrt();
+        assert!((crossover / hand - 1.0).abs() < 1e-6, "{crossover} Hz against {hand} Hz");
+        let margin = 180.0 + loop_gain(crossover).degrees();
+        let lag = (hand / pole).atan().to_degrees();
+        assert!((margin - (180.0 - lag)).abs() < 1e-4, "{margin} against {}", 180.0 - lag);
     }
 }

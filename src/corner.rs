@@ -51,14 +51,11 @@ pub fn read(path: &Path) -> Result<Vec<Corner>, String> {
 pub struct Passives {
     pub xhigh_ohm_per_um: f64,
     pub xhigh_heads_ohm: f64,
-    pub xhigh_tc1: f64,
-    pub xhigh_tc2: f64,
     pub mim_ff_per_um2: f64,
     pub mim_ff_per_um: f64,
 }
 
-const PASSIVE_COLUMNS: [&str; 10] =
-    ["corner", "celsius", "res", "cap", "xhigh_ohm_per_um", "xhigh_heads_ohm", "xhigh_tc1", "xhigh_tc2", "mim_ff_per_um2", "mim_ff_per_um"];
+const PASSIVE_COLUMNS: [&str; 8] = ["corner", "celsius", "res", "cap", "xhigh_ohm_per_um", "xhigh_heads_ohm", "mim_ff_per_um2", "mim_ff_per_um"];
 
 impl Passives {
     /// Reads passives_CORNER.csv from folder and checks that it was swept at this
@@ -78,30 +75,38 @@ impl Passives {
         if swept != (corner.name.as_str(), Some(corner.temp), corner.res.as_str(), corner.cap.as_str()) {
             return Err(format!("{}: swept at {swept:?}, not at corner {} ({} C, res {}, cap {})", path.display(), corner.name, corner.temp, corner.res, corner.cap));
         }
-        let mut values = [0.0; 6];
+        let mut values = [0.0; 4];
         for (slot, (cell, name)) in values.iter_mut().zip(cells[4..].iter().zip(&PASSIVE_COLUMNS[4..])) {
             *slot = cell.parse().ok().filter(|value: &f64| value.is_finite()).ok_or_else(|| format!("{}: {name} = '{cell}' is not a number", path.display()))?;
         }
         Ok(Passives {
             xhigh_ohm_per_um: values[0],
             xhigh_heads_ohm: values[1],
-            xhigh_tc1: values[2],
-            xhigh_tc2: values[3],
-            mim_ff_per_um2: values[4],
-            mim_ff_per_um: values[5],
+            mim_ff_per_um2: values[2],
+            mim_ff_per_um: values[3],
         })
     }
 
-    /// A res_xhigh_po of length l (um) at the extracted width, as ngspice gives it.
+    /// A res_xhigh_po of length l (um) at the extracted width.
     pub fn xhigh(&self, l: f64) -> f64 {
         self.xhigh_ohm_per_um * l + self.xhigh_heads_ohm
     }
 
-    /// A resistor of value at tt made with the kit's sheet and temperature
-    /// coefficients at this corner, referred to 27 C, as the benches model R3.
-    pub fn scaled(&self, value_at_tt: f64, tt: &Passives, celsius: f64) -> f64 {
-        let delta = celsius - 27.0;
-        value_at_tt * self.xhigh_ohm_per_um / tt.xhigh_ohm_per_um * (1.0 + self.xhigh_tc1 * delta + self.xhigh_tc2 * delta * delta)
+    /// The length of one unit that reads value here.
+    pub fn xhigh_length(&self, value: f64) -> f64 {
+        (value - self.xhigh_heads_ohm) / self.xhigh_ohm_per_um
+    }
+
+    /// The length of each of units res_xhigh_po in series that read value at tt, on
+    /// the layout grid.
+    pub fn unit_length(&self, value: f64, units: u32) -> f64 {
+        let steps = self.xhigh_length(value / units as f64) * 1000.0 / crate::tech::GRID as f64;
+        steps.round() * crate::tech::GRID as f64 / 1000.0
+    }
+
+    /// Such a resistor, drawn at tt, as it reads at this corner.
+    pub fn drawn(&self, value_at_tt: f64, units: u32, tt: &Passives) -> f64 {
+        units as f64 * self.xhigh(tt.unit_length(value_at_tt, units))
     }
 
     /// A cap_mim_m3_1 of w by l (um) in farads.
@@ -134,7 +139,10 @@ mod tests {
         // 2 kOhm/sq over 1.354 um, and 2 fF/um2
         assert!((passives.xhigh_ohm_per_um * 1.354 / 2000.0 - 1.0).abs() < 0.01);
         assert!((passives.mim(60.0, 60.0) / 7.236e-12 - 1.0).abs() < 0.01);
-        assert_eq!(passives.scaled(40e3, &passives, 27.0), 40e3);
+        // four units of 10 kOhm land within one 5 nm step of 40 kOhm
+        let step = 4.0 * passives.xhigh_ohm_per_um * 0.005;
+        assert!((passives.drawn(40e3, 4, &passives) - 40e3).abs() <= step / 2.0);
+        assert_eq!(passives.unit_length(40e3, 4) * 1000.0 % 5.0, 0.0);
     }
 
     #[test]

@@ -23,6 +23,8 @@ pub struct Network {
     pub r4_mohm: f64,
     pub cf_pf: f64,
     pub r3_kohm: f64,
+    /// equal res_xhigh_po units in series
+    pub r3_units: u32,
     pub c6_pf: f64,
     /// C5, its switches and wiring on A2's inverting input
     pub inn_pf: f64,
@@ -113,8 +115,9 @@ pub struct Design {
 }
 
 /// Predictions that a target may bound, for each position.
-pub const TIA_PREDICTIONS: [&str; 11] = [
+pub const TIA_PREDICTIONS: [&str; 12] = [
     "gain_db",
+    "loaded_gain_db",
     "ugbw_mhz",
     "phase_margin_deg",
     "gbw_16k_mhz",
@@ -228,6 +231,9 @@ pub fn read(path: &Path, corners: &[String], lengths: (f64, f64)) -> Result<Desi
         ("full_ua", network.full_ua),
     ] {
         positive(&format!("network.{key}"), value).map_err(fail)?;
+    }
+    if network.r3_units == 0 {
+        return Err(fail("network.r3_units must be at least 1".into()));
     }
     check_amp("tia_amp", &file.tia_amp, &TIA_PREDICTIONS, corners, lengths).map_err(fail)?;
     if file.tia_amp.load_pf.is_none() {

@@ -1,4 +1,5 @@
 pub mod amp;
+pub mod bench;
 pub mod build;
 pub mod cells;
 pub mod complex;

@@ -2,7 +2,7 @@ use std::path::PathBuf;
 use std::process::ExitCode;
 
 fn usage() -> ExitCode {
-    eprintln!("usage: legar size DESIGN SIZING.json\n       legar build SIZING.json OUTDIR\n       legar predict-check CELL [--rows]\n       legar thesis OUT.csv");
+    eprintln!("usage: legar size DESIGN SIZING.json\n       legar build SIZING.json OUTDIR\n       legar predict-check CELL [--rows]\n       legar bench NAME\n       legar thesis OUT.csv");
     ExitCode::from(2)
 }
 
@@ -26,6 +26,7 @@ fn main() -> ExitCode {
         Some("predict-check") if args.len() == 2 || (args.len() == 3 && args[2] == "--rows") => {
             legar::predict::run(std::path::Path::new("."), &args[1], args.len() == 3)
         }
+        Some("bench") if args.len() == 2 => legar::bench::run(std::path::Path::new("."), &args[1]),
         Some("thesis") if args.len() == 2 => thesis(&PathBuf::from(&args[1])),
         Some("size") if args.len() == 3 => legar::size::run(std::path::Path::new("."), &PathBuf::from(&args[1]), &PathBuf::from(&args[2])).map(|report| println!("{report}")),
         _ => return usage(),

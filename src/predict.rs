@@ -60,8 +60,9 @@ const fn check(prediction: &'static str, bench: &'static str, figure: &'static s
     Check { prediction, bench, figure, tolerance, output }
 }
 
-pub const TIA_AMP: [Check; 8] = [
+pub const TIA_AMP: [Check; 9] = [
     check("gain_db", "tia_amp", "gain_db", GAIN, "gain_error_db"),
+    check("loaded_gain_db", "amp_tia", "gain_db", GAIN, "loaded_gain_error_db"),
     check("ugbw_mhz", "tia_amp", "ugbw_mhz", BANDWIDTH, "ugbw_ratio"),
     check("phase_margin_deg", "tia_amp", "phase_margin_deg", MARGIN, "phase_margin_error_deg"),
     check("gbw_16k_mhz", "tia_amp", "gbw_16k_mhz", BANDWIDTH, "gbw_16k_ratio"),
@@ -121,33 +122,18 @@ pub fn predictions(sizing: &sizing::Sizing, cell: &str, corner: &str) -> Result<
     amp.predictions.get(corner).cloned().ok_or_else(|| format!("the sizing file has no predictions of {cell} at corner {corner}"))
 }
 
-fn environment(name: &str) -> Result<String, String> {
-    std::env::var(name).map_err(|_| format!("{name} is not set; predict-check runs as a signoff command bench"))
-}
-
-/// The bench deck with signoff's header and netlist in place of its title.
-fn deck(root: &Path, bench: &str, header: &str, netlist: &str) -> Result<String, String> {
-    let path = root.join("benches").join(format!("{bench}.sp"));
-    let text = std::fs::read_to_string(&path).map_err(|error| format!("{}: {error}", path.display()))?;
-    let body = text.split_once('\n').map(|(_, rest)| rest).unwrap_or("");
-    Ok(format!("* predict-check: {bench}\n.include \"{header}\"\n.include \"{netlist}\"\n{body}"))
-}
-
 /// Runs the check of one cell at signoff's corner and prints its results. With
 /// rows set, a result outside its tolerance is left to the rows that hold it;
 /// without, it fails the command.
 pub fn run(root: &Path, cell: &str, rows: bool) -> Result<(), String> {
     let checks = checks(cell)?;
     let sizing = sizing::read(&root.join("build/ambient_tia/sizing.json"))?;
-    let corner = environment("SIGNOFF_CORNER")?;
+    let corner = crate::bench::environment("SIGNOFF_CORNER")?;
     let predicted = predictions(&sizing, cell, &corner)?;
-    let (header, netlist, folder) = (environment("SIGNOFF_HEADER")?, environment("SIGNOFF_NETLIST")?, environment("SIGNOFF_DIR")?);
     let mut simulated = BTreeMap::new();
     for check in checks {
         if !simulated.contains_key(check.bench) {
-            let text = deck(root, check.bench, &header, &netlist)?;
-            let figures = ngspice::run(&Path::new(&folder).join(check.bench), &text)?;
-            simulated.insert(check.bench.to_string(), figures);
+            simulated.insert(check.bench.to_string(), crate::bench::simulate(root, check.bench)?);
         }
     }
     let outcomes = compare(checks, &predicted, &simulated)?;

@@ -10,7 +10,7 @@ use crate::amp::{self, Conditions, Devices, Position};
 use crate::corner::{self, Corner, Passives};
 use crate::design::{Amp, Choices, Design, Target};
 use crate::gmid::{Table, Tables};
-use crate::sizing::{AmpSizes, Finger, Predictions, SizedAmp, Sizing};
+use crate::sizing::{AmpSizes, Finger, Predictions, Resistor, SizedAmp, Sizing};
 use std::collections::BTreeMap;
 use std::path::Path;
 
@@ -30,7 +30,7 @@ pub struct Environment {
 }
 
 /// The device that the tables hold for each kind of transistor. A sizer that took
-/// one for the other would predict the wrong corner, which the prediction check
+/// one for the other would predict the wrong device, which the prediction check
 /// must catch.
 pub fn table_of(kind: crate::device::Kind) -> &'static str {
     match kind {
@@ -96,10 +96,12 @@ pub fn position(which: Which, design: &Design) -> Position {
             cf: network.cf_pf * 1e-12,
             r4: network.r4_mohm * 1e6,
             r3: network.r3_kohm * 1e3,
+            r3_units: network.r3_units,
         },
         Which::Servo => Position::Integrator {
             load: network.v9_pf * 1e-12,
             r3: network.r3_kohm * 1e3,
+            r3_units: network.r3_units,
             c6: network.c6_pf * 1e-12,
             cinn: network.inn_pf * 1e-12,
             r4: network.r4_mohm * 1e6,
@@ -322,8 +324,8 @@ impl Sizer<'_> {
     /// gm6 at tt with the output at rest (vcm for A1, v9 at no light for A2), for Rz.
     fn gm6(&self, sizes: &AmpSizes) -> Option<f64> {
         let mut at = self.environment.conditions(0, self.design);
-        if let Position::Integrator { r3, r4, .. } = self.position {
-            at.out = at.vrefi - at.passives.scaled(r3, at.passives_tt, at.corner.temp as f64) * (at.vcm - at.vrefi) / r4;
+        if let Position::Integrator { r4, .. } = self.position {
+            at.out = at.vrefi - self.position.r3(&at) * (at.vcm - at.vrefi) / r4;
         }
         let bias = amp::bias(sizes, &self.position, &at).ok()?;
         Some(bias.output.gm())
@@ -490,8 +492,12 @@ pub fn run(root: &Path, design_path: &Path, out: &Path) -> Result<String, String
     let environment = Environment::load(root, &design)?;
     let (tia, tia_count) = size(Which::Tia, &design, &environment)?;
     let (servo, servo_count) = size(Which::Servo, &design, &environment)?;
+    let network = &design.network;
+    let r3 = Resistor { units: network.r3_units, length_um: environment.corners[0].passives.unit_length(network.r3_kohm * 1e3, network.r3_units) };
+    crate::sizing::check_resistor(&r3).map_err(|error| format!("r3: {error}"))?;
     let sizing = Sizing {
         design: design_path.display().to_string(),
+        r3,
         tia_amp: SizedAmp { sizes: tia.sizes, predictions: tia.predictions },
         servo_amp: SizedAmp { sizes: servo.sizes, predictions: servo.predictions },
     };

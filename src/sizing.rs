@@ -44,12 +44,22 @@ pub struct SizedAmp {
     pub predictions: Predictions,
 }
 
+/// Equal res_xhigh_po units in series, each length_um long.
+#[derive(Clone, Copy, Debug, Deserialize, Serialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct Resistor {
+    pub units: u32,
+    pub length_um: f64,
+}
+
 /// What legar size writes and legar build draws from.
 #[derive(Clone, Debug, Deserialize, Serialize, PartialEq)]
 #[serde(deny_unknown_fields)]
 pub struct Sizing {
     /// the design file it was sized from
     pub design: String,
+    /// R3, which the amplifier benches hold until the block is drawn
+    pub r3: Resistor,
     pub tia_amp: SizedAmp,
     pub servo_amp: SizedAmp,
 }
@@ -59,6 +69,7 @@ pub const MAX_LENGTH: f64 = 100.0;
 pub const MAX_FINGERS: u32 = 64;
 pub const MAX_IBIAS_UA: f64 = 20.0;
 pub const RZ_LENGTH: (f64, f64) = (2.0, 200.0);
+pub const RESISTOR_LENGTH: (f64, f64) = (2.0, 200.0);
 pub const CC_SIDE: (f64, f64) = (2.0, 100.0);
 
 pub fn read(path: &Path) -> Result<Sizing, String> {
@@ -67,6 +78,7 @@ pub fn read(path: &Path) -> Result<Sizing, String> {
     for (name, amp) in [("tia_amp", &sizing.tia_amp), ("servo_amp", &sizing.servo_amp)] {
         check_amp(&amp.sizes).map_err(|error| format!("{}: {name}.sizes.{error}", path.display()))?;
     }
+    check_resistor(&sizing.r3).map_err(|error| format!("{}: r3.{error}", path.display()))?;
     Ok(sizing)
 }
 
@@ -110,6 +122,12 @@ fn check_finger(name: &str, finger: &Finger) -> Result<(), String> {
     within(&format!("{name}.l"), finger.l, min_l, MAX_LENGTH, " um")?;
     on_grid(&format!("{name}.l"), finger.l)?;
     count(&format!("{name}.fingers"), finger.fingers)
+}
+
+pub fn check_resistor(resistor: &Resistor) -> Result<(), String> {
+    count("units", resistor.units)?;
+    within("length_um", resistor.length_um, RESISTOR_LENGTH.0, RESISTOR_LENGTH.1, " um")?;
+    on_grid("length_um", resistor.length_um)
 }
 
 pub fn check_amp(sizes: &AmpSizes) -> Result<(), String> {
@@ -157,7 +175,7 @@ mod tests {
 
     fn sizing() -> Sizing {
         let amp = SizedAmp { sizes: sizes(|_| {}), predictions: Predictions::new() };
-        Sizing { design: "designs/ambient_tia.toml".into(), tia_amp: amp.clone(), servo_amp: amp }
+        Sizing { design: "designs/ambient_tia.toml".into(), r3: Resistor { units: 4, length_um: 6.77 }, tia_amp: amp.clone(), servo_amp: amp }
     }
 
     #[test]
@@ -217,6 +235,17 @@ mod tests {
             let error = check_amp(&sizes(outside)).unwrap_err();
             assert!(error.contains(words), "{words} outside: {error}");
         }
+    }
+
+    #[test]
+    fn resistor_limits_hold_just_inside_and_fail_just_outside() {
+        let resistor = |units, length_um| check_resistor(&Resistor { units, length_um });
+        assert!(resistor(1, 2.0).is_ok() && resistor(64, 200.0).is_ok());
+        assert!(resistor(0, 6.77).unwrap_err().contains("units = 0"));
+        assert!(resistor(65, 6.77).unwrap_err().contains("units = 65"));
+        assert!(resistor(4, 1.995).unwrap_err().contains("length_um = 1.995"));
+        assert!(resistor(4, 200.005).unwrap_err().contains("length_um = 200.005"));
+        assert!(resistor(4, 6.771).unwrap_err().contains("not on the 5 nm grid"));
     }
 
     #[test]

@@ -1,0 +1,108 @@
+use crate::ngspice::{self, Figures};
+use std::path::Path;
+
+/// The project's res_xhigh_po, which every deck loads ahead of the kit's models.
+pub const STANDIN: &str = "models/res_xhigh_po.spice";
+
+pub fn environment(name: &str) -> Result<String, String> {
+    std::env::var(name).map_err(|_| format!("{name} is not set; legar runs its benches as signoff command benches"))
+}
+
+/// benches/BENCH.sp on signoff's header and netlist, with the resistor stand-in first.
+/// ngspice keeps the first definition of a subcircuit, so the stand-in must come
+/// ahead of the header, and signoff's own [spice] includes come after it.
+pub fn deck(root: &Path, bench: &str, header: &str, netlist: &str) -> Result<String, String> {
+    let path = root.join("benches").join(format!("{bench}.sp"));
+    let text = std::fs::read_to_string(&path).map_err(|error| format!("{}: {error}", path.display()))?;
+    let (title, body) = text.split_once('\n').ok_or_else(|| format!("{}: no line after the title", path.display()))?;
+    let standin = root.join(STANDIN);
+    if !standin.is_file() {
+        return Err(format!("the resistor stand-in {} is missing", standin.display()));
+    }
+    let standin = std::fs::canonicalize(&standin).map_err(|error| format!("{}: {error}", standin.display()))?;
+    Ok(format!("{title}\n.include \"{}\"\n.include \"{header}\"\n.include \"{netlist}\"\n{body}", standin.display()))
+}
+
+/// Runs one bench at signoff's corner in a folder of its own under SIGNOFF_DIR.
+pub fn simulate(root: &Path, bench: &str) -> Result<Figures, String> {
+    let (header, netlist, folder) = (environment("SIGNOFF_HEADER")?, environment("SIGNOFF_NETLIST")?, environment("SIGNOFF_DIR")?);
+    let text = deck(root, bench, &header, &netlist)?;
+    ngspice::run(&Path::new(&folder).join(bench), &text)
+}
+
+/// legar bench NAME: prints every figure of the bench.
+pub fn run(root: &Path, bench: &str) -> Result<(), String> {
+    for (name, value) in simulate(root, bench)? {
+        println!("{name} = {value}");
+    }
+    Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn root() -> &'static Path {
+        Path::new(env!("CARGO_MANIFEST_DIR"))
+    }
+
+    #[test]
+    fn standin_comes_ahead_of_the_header() {
+        let text = deck(root(), "tia_amp", "/h/header.spice", "/n/cells.spice").unwrap();
+        let lines: Vec<&str> = text.lines().collect();
+        assert!(lines[0].starts_with("* tia_amp"), "{}", lines[0]);
+        assert!(lines[1].starts_with(".include \"/") && lines[1].ends_with("models/res_xhigh_po.spice\""), "{}", lines[1]);
+        assert_eq!(lines[2..4], [".include \"/h/header.spice\"", ".include \"/n/cells.spice\""]);
+    }
+
+    /// One 1.41 by 20 um unit at tt fed by 1 uA: its resistance and its noise
+    /// voltage at 16 kHz, with or without the stand-in ahead of the kit.
+    fn unit(standin: bool, celsius: f64) -> (f64, f64) {
+        let library = crate::ngspice::model_library("sky130A").unwrap();
+        let include = if standin { format!(".include {}\n", root().join(STANDIN).display()) } else { String::new() };
+        let deck = format!(
+            "* one res_xhigh_po unit\n{include}.lib {library} tt\n.temp {celsius}\ni1 0 a dc 1u ac 1\n\
+             x1 a 0 0 sky130_fd_pr__res_xhigh_po_1p41 l=20\n.control\nop\nlet r = v(a)/1u\necho \"r = $&r\"\n\
+             noise v(a) i1 lin 1 16e3 16e3\nlet noise = onoise_spectrum\necho \"noise = $&noise\"\n.endc\n.end\n"
+        );
+        let folder = root().join("build/tests").join(format!("standin_{standin}_{celsius}"));
+        let figures = crate::ngspice::run(&folder, &deck).unwrap();
+        (figures["r"], figures["noise"])
+    }
+
+    #[test]
+    fn standin_reads_as_the_kit_at_27_c() {
+        let (kit, kit_noise) = unit(false, 27.0);
+        let (standin, _) = unit(true, 27.0);
+        assert!((standin / kit - 1.0).abs() < 0.01, "stand-in {standin} against the kit's {kit}");
+        // the kit's body is noiseless, so only its heads are heard
+        assert!(kit_noise < 0.1 * (4.0 * 1.380649e-23 * 300.15 * kit).sqrt(), "{kit_noise}");
+    }
+
+    #[test]
+    fn standin_has_the_thermal_noise_of_its_resistance() {
+        let (resistance, noise) = unit(true, 27.0);
+        let thermal = (4.0 * 1.380649e-23 * 300.15 * resistance).sqrt();
+        assert!((noise / thermal - 1.0).abs() < 0.01, "{noise} against 4kTR {thermal}");
+    }
+
+    /// The body's tc1 and tc2 at the nominal sheet, from 27 to -40 C, by hand. The
+    /// heads take under 1 % of the unit and have their own smaller coefficients.
+    #[test]
+    fn standin_follows_the_kit_coefficients_to_minus_40_c() {
+        let (warm, _) = unit(true, 27.0);
+        let (cold, _) = unit(true, -40.0);
+        let (tc1, tc2) = (-1.47e-3 - 5e-7 * 2000.0, 2.7e-6);
+        let body = |celsius: f64| 1.0 + tc1 * (celsius - 25.0) + tc2 * (celsius - 25.0).powi(2);
+        let hand = body(-40.0) / body(27.0);
+        assert!((cold / warm / hand - 1.0).abs() < 0.005, "{} against {hand}", cold / warm);
+    }
+
+    #[test]
+    fn missing_bench_or_standin_fails() {
+        let error = deck(root(), "no_such_bench", "h", "n").unwrap_err();
+        assert!(error.contains("benches/no_such_bench.sp") && error.contains("No such file"), "{error}");
+        let error = deck(&root().join("tests/cases"), "tia_amp", "h", "n").unwrap_err();
+        assert!(error.contains("tests/cases/benches/tia_amp.sp"), "{error}");
+    }
+}
