@@ -43,7 +43,19 @@ mod tests {
     fn bad_sizing_builds_nothing() {
         let folder = Path::new(env!("CARGO_MANIFEST_DIR")).join("build/tests/build_garbled");
         let _ = std::fs::remove_dir_all(&folder);
-        assert!(build(Path::new("tests/cases/garbled_sizing.json"), &folder).is_err());
+        let path = Path::new("tests/cases/garbled_sizing.json");
+        assert!(path.is_file(), "the case file is missing");
+        let error = build(path, &folder).unwrap_err();
+        assert!(error.contains("garbled_sizing.json") && error.contains("invalid type"), "{error}");
         assert!(!folder.join("spice/tia_amp.spice").exists());
+    }
+
+    #[test]
+    fn missing_sizing_builds_nothing() {
+        let folder = Path::new(env!("CARGO_MANIFEST_DIR")).join("build/tests/build_missing");
+        let _ = std::fs::remove_dir_all(&folder);
+        let error = build(Path::new("tests/cases/no_such_sizing.json"), &folder).unwrap_err();
+        assert!(error.contains("tests/cases/no_such_sizing.json") && error.contains("No such file"), "{error}");
+        assert!(!folder.exists());
     }
 }

@@ -310,6 +310,31 @@ mod tests {
     }
 
     #[test]
+    fn empty_tia_amp_list_fails() {
+        let error = edited("tia_empty_pair", "pair_lengths_um = [1.0, 2.0, 4.0]\n", "pair_lengths_um = []\n").unwrap_err();
+        assert!(error.contains("tia_amp.choices.pair_lengths_um is empty"), "{error}");
+    }
+
+    #[test]
+    fn empty_servo_amp_list_fails() {
+        let error = edited("servo_empty_pair", "pair_lengths_um = [1.0, 2.0, 4.0, 8.0]\n", "pair_lengths_um = []\n").unwrap_err();
+        assert!(error.contains("servo_amp.choices.pair_lengths_um is empty"), "{error}");
+    }
+
+    #[test]
+    fn servo_amp_unknown_prediction_fails() {
+        // a prediction of tia_amp only
+        let error = edited("servo_unknown_prediction", "[servo_amp.targets]\n", "[servo_amp.targets]\ncrossover_khz = { max = 20.0 }\n").unwrap_err();
+        assert!(error.contains("servo_amp.targets.crossover_khz is not a prediction of servo_amp"), "{error}");
+    }
+
+    #[test]
+    fn servo_amp_choice_outside_the_tables_fails() {
+        let error = edited("servo_long_output", "output_lengths_um = [0.5, 1.0, 2.0, 4.0]\n", "output_lengths_um = [0.5, 1.0, 2.0, 32.0]\n").unwrap_err();
+        assert!(error.contains("servo_amp.choices.output_lengths_um holds 32 um, outside the tables' 0.15 to 16 um"), "{error}");
+    }
+
+    #[test]
     fn shortfall_is_zero_inside_and_grows_outside() {
         let target = Target { min: Some(60.0), max: None, corners: None };
         assert_eq!(target.shortfall(60.0), 0.0);

@@ -45,14 +45,18 @@ pub fn figure(figures: &Figures, name: &str) -> Result<f64, String> {
 /// Runs deck with one thread in folder, which it creates, and keeps the output
 /// there as deck.log.
 pub fn run(folder: &Path, deck: &str) -> Result<Figures, String> {
+    run_program("ngspice", folder, deck)
+}
+
+fn run_program(program: &str, folder: &Path, deck: &str) -> Result<Figures, String> {
     std::fs::create_dir_all(folder).map_err(|error| format!("{}: {error}", folder.display()))?;
     std::fs::write(folder.join("deck.sp"), deck).map_err(|error| format!("{}: {error}", folder.display()))?;
-    let output = Command::new("ngspice")
+    let output = Command::new(program)
         .args(["-b", "deck.sp"])
         .current_dir(folder)
         .env("OMP_NUM_THREADS", "1")
         .output()
-        .map_err(|error| format!("ngspice: {error}"))?;
+        .map_err(|error| format!("{program}: {error}"))?;
     let stdout = String::from_utf8_lossy(&output.stdout);
     let stderr = String::from_utf8_lossy(&output.stderr);
     let log = folder.join("deck.log");
@@ -91,7 +95,8 @@ mod tests {
     #[test]
     fn garbled_value_fails() {
         assert!(parse("gain_db = 9x4\n").unwrap_err().contains("line 1"));
-        assert!(parse("gain_db = nan\n").is_err());
+        let error = parse("gain_db = nan\n").unwrap_err();
+        assert!(error.contains("line 1: gain_db = NaN is not finite"), "{error}");
     }
 
     #[test]
@@ -116,11 +121,31 @@ mod tests {
         assert!(model_library("nokit").unwrap_err().contains("nokit"));
     }
 
+    const BROKEN_DECK: &str = "* broken deck\n.control\nlet x = nosuchvector\necho \"x = $&x\"\n.endc\n.end\n";
+
+    fn test_folder(name: &str) -> std::path::PathBuf {
+        let folder = Path::new(env!("CARGO_MANIFEST_DIR")).join("build/tests").join(name);
+        let _ = std::fs::remove_dir_all(&folder);
+        folder
+    }
+
+    /// A missing binary fails as well, so the error must be the one ngspice gives
+    /// after it has read the deck, with its own complaint in the log.
     #[test]
     fn failed_run_fails() {
-        let folder = std::env::temp_dir().join(format!("legar-ngspice-{}", std::process::id()));
-        let deck = "* broken deck\n.control\nlet x = nosuchvector\necho \"x = $&x\"\n.endc\n.end\n";
-        assert!(run(&folder, deck).is_err());
-        let _ = std::fs::remove_dir_all(&folder);
+        let folder = test_folder("ngspice_failed_run");
+        let error = run(&folder, BROKEN_DECK).unwrap_err();
+        let log = folder.join("deck.log");
+        assert!(error.contains("ngspice failed") && error.contains(&log.display().to_string()), "{error}");
+        let text = std::fs::read_to_string(&log).unwrap();
+        assert!(text.contains("vector nosuchvector is not available"), "{text}");
+    }
+
+    #[test]
+    fn missing_program_fails() {
+        let folder = test_folder("ngspice_missing_program");
+        let error = run_program("nosuch_ngspice", &folder, BROKEN_DECK).unwrap_err();
+        assert!(error.contains("nosuch_ngspice") && error.contains("No such file"), "{error}");
+        assert!(!folder.join("deck.log").exists());
     }
 }

@@ -210,20 +210,33 @@ mod tests {
         let (predicted, mut simulated) = servo_case(60.0, 1.0, 70.0, 30.0);
         simulated.get_mut("servo_amp").unwrap().remove("ugbw_mhz");
         assert!(compare(&SERVO_AMP, &predicted, &simulated).unwrap_err().contains("printed no ugbw_mhz"));
-        assert!(compare(&TIA_AMP, &predicted, &simulated).is_err());
+        let error = compare(&TIA_AMP, &predicted, &simulated).unwrap_err();
+        assert!(error.contains("bench tia_amp did not run"), "{error}");
     }
 
     #[test]
     fn missing_corner_or_cell_fails() {
         let sizing = sizing::read(&Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/sizing_first_cut.json")).unwrap();
         assert!(predictions(&sizing, "tia_amp", "slow_cold").unwrap_err().contains("no predictions of tia_amp at corner slow_cold"));
-        assert!(predictions(&sizing, "nocell", "tt").is_err());
-        assert!(checks("nocell").is_err());
+        let error = predictions(&sizing, "nocell", "tt").unwrap_err();
+        assert!(error.contains("the sizing file has no cell nocell"), "{error}");
+        let error = checks("nocell").unwrap_err();
+        assert!(error.contains("no predictions are checked for cell nocell"), "{error}");
     }
 
     #[test]
     fn garbled_sizing_file_fails() {
-        assert!(sizing::read(&Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/garbled_sizing.json")).is_err());
+        let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/garbled_sizing.json");
+        assert!(path.is_file(), "the case file is missing");
+        let error = sizing::read(&path).unwrap_err();
+        assert!(error.contains("garbled_sizing.json") && error.contains("invalid type: string \"sixty\""), "{error}");
+    }
+
+    #[test]
+    fn missing_sizing_file_fails() {
+        let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/no_such_sizing.json");
+        let error = sizing::read(&path).unwrap_err();
+        assert!(error.contains("no_such_sizing.json") && error.contains("No such file"), "{error}");
     }
 
     /// The rows that signoff holds the printed results to carry exactly these
