@@ -55,15 +55,23 @@ Reading a table
 
 ``legar::gmid::Tables::get`` reads one table and checks its header, its kit, device,
 process and temperature, and its sweep order (VDS rising, then VGS rising, then the
-same lengths in the same order at every step). A lookup takes L, VDS and one of gm/ID,
-ID/W or VGS, and returns every column at that point. Between swept drains each VGS
-step is interpolated on its own. The drain current follows a cubic through the two
-currents and their slopes gds (with Fritsch and Carlson's limit, so that gds stays
-positive), which keeps gds right where a long device bends out of triode, where a
-straight line between two drains would put it well above the curve. Between swept
-lengths the lookup interpolates on a log scale of L, with currents, capacitances, fT
-and noise on a log scale and the other columns linearly. A lookup outside the swept
-L, VDS or value range is an error and is never extrapolated.
+same lengths in the same order at every step). The header also declares the swept
+grid in one line that ``gmid/sweep.sp`` writes from its own variables, for example
+``# grid lengths 0.15 0.25 0.5 ... drains 0.1 0.2 ... vgs 0 1.8 0.01``. The table must
+hold exactly that grid, so a table that lacks a length, a drain or a VGS step fails
+and the message names the missing value. Any other comment lines above the column
+header are free text.
+
+A lookup takes L, VDS and one of gm/ID, ID/W or VGS, and returns every column at that
+point. Between swept drains each VGS step is interpolated on its own. The drain
+current follows a cubic through the two currents and their slopes gds (with Fritsch
+and Carlson's limit, so that gds stays positive), which keeps gds right where a long
+device bends out of triode, where a straight line between two drains would put it well
+above the curve. Between swept lengths the lookup interpolates on a log scale of L,
+with currents, capacitances, fT and noise on a log scale and the other columns
+linearly. A lookup outside the swept L, VDS or value range is never extrapolated but
+fails as ``LookupError::Outside``. An asked value that is not finite, or a point
+without current or with a value that is not finite, fails as ``LookupError::Broken``.
 
 The width dependence matters. The sky130 pfet has a strong narrow-width effect, so the
 tables hold only for fingers 10 µm wide, and the sizer draws every device that it sizes
