@@ -7,7 +7,7 @@
 use crate::complex::Complex;
 use crate::corner::{Corner, Passives};
 use crate::sizing::AmpSizes;
-use crate::gmid::{Given, Point, Table};
+use crate::gmid::{Given, LookupError, Point, Table};
 use std::collections::BTreeMap;
 use std::f64::consts::PI;
 
@@ -15,6 +15,43 @@ const BOLTZMANN: f64 = 1.380649e-23;
 pub const SIGNAL_HZ: f64 = 16e3;
 /// Node voltages are iterated until they move by less than this, in V.
 const SETTLED: f64 = 1e-4;
+
+/// Why one candidate has no prediction.
+#[derive(Clone, Debug, PartialEq)]
+pub enum Miss {
+    /// its operating point leaves the tables' sweep, or it cannot work there
+    Candidate(String),
+    /// a table cannot answer inside its sweep, which no other size mends
+    Table(String),
+}
+
+impl Miss {
+    pub fn within(self, what: &str) -> Miss {
+        match self {
+            Miss::Candidate(message) => Miss::Candidate(format!("{what}: {message}")),
+            Miss::Table(message) => Miss::Table(format!("{what}: {message}")),
+        }
+    }
+}
+
+impl std::fmt::Display for Miss {
+    fn fmt(&self, formatter: &mut std::fmt::Formatter) -> std::fmt::Result {
+        let (Miss::Candidate(message) | Miss::Table(message)) = self;
+        formatter.write_str(message)
+    }
+}
+
+impl From<LookupError> for Miss {
+    fn from(error: LookupError) -> Miss {
+        if error.is_outside() { Miss::Candidate(error.to_string()) } else { Miss::Table(error.to_string()) }
+    }
+}
+
+impl From<Miss> for String {
+    fn from(miss: Miss) -> String {
+        miss.to_string()
+    }
+}
 
 /// The two tables of a corner, looked up at its own process and temperature.
 #[derive(Clone, Copy)]
@@ -100,7 +137,7 @@ fn width(finger: &crate::sizing::Finger, fingers: u32) -> f64 {
 }
 
 /// Looks up a device carrying id at vds; a diode takes vds = vgs.
-fn at_current(table: &Table, l: f64, width: f64, id: f64, vds: Option<f64>) -> Result<Operating, String> {
+fn at_current(table: &Table, l: f64, width: f64, id: f64, vds: Option<f64>) -> Result<Operating, LookupError> {
     let density = id / width;
     let mut drain = vds.unwrap_or(0.6);
     let mut point = table.lookup(l, drain, Given::IdW(density))?;
@@ -117,7 +154,7 @@ fn at_current(table: &Table, l: f64, width: f64, id: f64, vds: Option<f64>) -> R
 }
 
 /// Looks up a device at vgs and vds; its current follows.
-fn at_voltage(table: &Table, l: f64, width: f64, vgs: f64, vds: f64) -> Result<Operating, String> {
+fn at_voltage(table: &Table, l: f64, width: f64, vgs: f64, vds: f64) -> Result<Operating, LookupError> {
     let point = table.lookup(l, vds, Given::Vgs(vgs))?;
     Ok(Operating { point, id: point.id_w * width, vds, width })
 }
@@ -143,11 +180,11 @@ pub struct Bias {
     pub load_current: f64,
 }
 
-fn named(what: &str, result: Result<Operating, String>) -> Result<Operating, String> {
-    result.map_err(|error| format!("{what}: {error}"))
+fn named(what: &str, result: Result<Operating, LookupError>) -> Result<Operating, Miss> {
+    result.map_err(|error| Miss::from(error).within(what))
 }
 
-pub fn bias(sizes: &AmpSizes, position: &Position, at: &Conditions) -> Result<Bias, String> {
+pub fn bias(sizes: &AmpSizes, position: &Position, at: &Conditions) -> Result<Bias, Miss> {
     let (n, p) = (&at.devices.nfet, &at.devices.pfet);
     let vdd = at.corner.vdd;
     let load_current = match position {
@@ -174,7 +211,7 @@ pub fn bias(sizes: &AmpSizes, position: &Position, at: &Conditions) -> Result<Bi
     let sink = named("m7", at_voltage(n, sizes.bias_n.l, width(&sizes.bias_n, sizes.sink_fingers), mb.point.vgs, at.out))?;
     let output_current = sink.id + load_current;
     if !(output_current > 0.0) {
-        return Err(format!("m6: the load takes {:.3} uA where the sink gives {:.3} uA", -load_current * 1e6, sink.id * 1e6));
+        return Err(Miss::Candidate(format!("m6: the load takes {:.3} uA where the sink gives {:.3} uA", -load_current * 1e6, sink.id * 1e6)));
     }
     let output = named("m6", at_current(p, sizes.output.l, width(&sizes.output, sizes.output.fingers), output_current, Some(vdd - at.out)))?;
     let n2 = vdd - output.point.vgs;
@@ -341,7 +378,7 @@ fn input_current_noise(voltage: f64, admittance: Complex, r3: f64, r4: f64, at: 
 /// The input voltage noise power at 16 kHz (V^2/Hz) of the first stage alone, for
 /// screening pairs and mirrors before the output stage is chosen. The tail is
 /// taken at tail_fingers times the bias current and the pair's VSD from n1.
-pub fn first_stage_noise(sizes: &AmpSizes, at: &Conditions) -> Result<f64, String> {
+pub fn first_stage_noise(sizes: &AmpSizes, at: &Conditions) -> Result<f64, Miss> {
     let (n, p) = (&at.devices.nfet, &at.devices.pfet);
     let half = at.bias * sizes.tail_fingers as f64 / 2.0;
     let mirror_width = width(&sizes.mirror, 2 * sizes.mirror.fingers);
@@ -380,7 +417,7 @@ pub fn tia_loop_gain(amplifier: Complex, (feedback, input): (Complex, Complex)) 
 }
 
 /// Every prediction at one operating point, with `out` at at.out.
-pub fn predict_at(sizes: &AmpSizes, position: &Position, at: &Conditions) -> Result<Predictions, String> {
+pub fn predict_at(sizes: &AmpSizes, position: &Position, at: &Conditions) -> Result<Predictions, Miss> {
     let bias = bias(sizes, position, at)?;
     let model = Model::new(&bias, sizes, position, at, false);
     let placed = Model::new(&bias, sizes, position, at, true);
@@ -388,7 +425,7 @@ pub fn predict_at(sizes: &AmpSizes, position: &Position, at: &Conditions) -> Res
     let gain = |f: f64| model.gain(f);
 
     out.insert("gain_db".into(), 20.0 * model.dc_gain().log10());
-    let ugbw = unity(gain, 1.0, 1e10)?;
+    let ugbw = unity(gain, 1.0, 1e10).map_err(Miss::Candidate)?;
     out.insert("ugbw_mhz".into(), ugbw / 1e6);
     out.insert("phase_margin_deg".into(), 180.0 + model.gain(ugbw).degrees());
     out.insert("gbw_16k_mhz".into(), model.gain(SIGNAL_HZ).abs() * SIGNAL_HZ / 1e6);
@@ -413,7 +450,7 @@ pub fn predict_at(sizes: &AmpSizes, position: &Position, at: &Conditions) -> Res
             let r3 = position.r3(at);
             let admittances = |f: f64| tia_admittances(f, *cf, *r4, diode + placed.pair_gate, r3);
             let loop_gain = |f: f64| tia_loop_gain(placed.gain(f), admittances(f));
-            let crossover = unity(loop_gain, 1.0, 1e10)?;
+            let crossover = unity(loop_gain, 1.0, 1e10).map_err(Miss::Candidate)?;
             out.insert("crossover_khz".into(), crossover / 1e3);
             out.insert("loop_phase_margin_deg".into(), 180.0 + loop_gain(crossover).degrees());
             let (feedback, input) = admittances(SIGNAL_HZ);
@@ -425,7 +462,7 @@ pub fn predict_at(sizes: &AmpSizes, position: &Position, at: &Conditions) -> Res
             // in the integrator A2 works at a feedback factor of C6/(C6 + Cinn)
             let factor = c6 / (c6 + cinn + model.pair_gate);
             let loop_gain = |f: f64| model.gain(f) * factor;
-            let crossover = unity(loop_gain, 1.0, 1e10)?;
+            let crossover = unity(loop_gain, 1.0, 1e10).map_err(Miss::Candidate)?;
             out.insert("ugbw_mhz".into(), crossover / 1e6);
             out.insert("phase_margin_deg".into(), 180.0 + loop_gain(crossover).degrees());
         }
@@ -452,14 +489,14 @@ pub fn worse(first: &Predictions, second: &Predictions) -> Predictions {
 /// A2 is judged at v9 with no light and at full photocurrent, and takes the worse of
 /// the two, with its supply at no light, the current it sources at vdd - 0.15 V and
 /// the headroom of its sink at v9 = 0.14 V.
-pub fn predict(sizes: &AmpSizes, position: &Position, at: &Conditions) -> Result<Predictions, String> {
+pub fn predict(sizes: &AmpSizes, position: &Position, at: &Conditions) -> Result<Predictions, Miss> {
     match position {
         Position::Tia { .. } => predict_at(sizes, position, &Conditions { out: at.vcm, ..*at }),
         Position::Integrator { r4, full, .. } => {
             let r3 = position.r3(at);
             let v9 = |photocurrent: f64| at.vrefi + r3 * (photocurrent - (at.vcm - at.vrefi) / r4);
-            let rest = predict_at(sizes, position, &Conditions { out: v9(0.0), ..*at }).map_err(|error| format!("at no light: {error}"))?;
-            let loaded = predict_at(sizes, position, &Conditions { out: v9(*full), ..*at }).map_err(|error| format!("at full light: {error}"))?;
+            let rest = predict_at(sizes, position, &Conditions { out: v9(0.0), ..*at }).map_err(|miss| miss.within("at no light"))?;
+            let loaded = predict_at(sizes, position, &Conditions { out: v9(*full), ..*at }).map_err(|miss| miss.within("at full light"))?;
             let mut out = worse(&rest, &loaded);
             out.insert("supply_ua".into(), rest["supply_ua"]);
             out.insert("v9_rest_v".into(), v9(0.0));
@@ -472,7 +509,7 @@ pub fn predict(sizes: &AmpSizes, position: &Position, at: &Conditions) -> Result
 }
 
 /// How far the sink stands above its VDSAT with `out` at v9, in V.
-pub fn sink_headroom(sizes: &AmpSizes, at: &Conditions, v9: f64) -> Result<f64, String> {
+pub fn sink_headroom(sizes: &AmpSizes, at: &Conditions, v9: f64) -> Result<f64, Miss> {
     let n = &at.devices.nfet;
     let mb = named("mb", at_current(n, sizes.bias_n.l, width(&sizes.bias_n, 1), at.bias, None))?;
     let sink = named("m7", at_voltage(n, sizes.bias_n.l, width(&sizes.bias_n, sizes.sink_fingers), mb.point.vgs, v9))?;
@@ -481,7 +518,7 @@ pub fn sink_headroom(sizes: &AmpSizes, at: &Conditions, v9: f64) -> Result<f64, 
 
 /// The current that the output stage can source at v9 with m6 fully on (its gate
 /// pulled to vss), less what the sink takes, in A.
-pub fn source_current(sizes: &AmpSizes, at: &Conditions, v9: f64) -> Result<f64, String> {
+pub fn source_current(sizes: &AmpSizes, at: &Conditions, v9: f64) -> Result<f64, Miss> {
     let (n, p) = (&at.devices.nfet, &at.devices.pfet);
     let vdd = at.corner.vdd;
     let mb = named("mb", at_current(n, sizes.bias_n.l, width(&sizes.bias_n, 1), at.bias, None))?;
@@ -573,6 +610,8 @@ mod tests {
             assert!(predict(&sizes, &SERVO, &data.at(index)).is_ok(), "{}", data.corners[index].name);
         }
         let error = predict(&sizes, &SERVO, &data.at(2)).unwrap_err();
+        assert!(matches!(error, Miss::Candidate(_)), "{error:?}");
+        let error = error.to_string();
         assert!(error.contains("at no light: m2") && error.contains("VDS = 0.04") && error.contains("outside the swept 0.1 to 1.9 V"), "{error}");
     }
 
@@ -593,6 +632,12 @@ mod tests {
             let source = source_current(&sizes, &at, v9).unwrap();
             assert!((source / (output.id - sink.id) - 1.0).abs() < 1e-9, "{}: {source} against {}", at.corner.name, output.id - sink.id);
         }
+    }
+
+    #[test]
+    fn lookups_outside_the_sweep_pass_a_candidate_over_and_others_stop() {
+        assert_eq!(Miss::from(LookupError::Outside("VDS = 0.04 V is outside".into())).within("m2"), Miss::Candidate("m2: VDS = 0.04 V is outside".into()));
+        assert_eq!(Miss::from(LookupError::Broken("id_w = 0 A/um is not positive".into())).within("m2"), Miss::Table("m2: id_w = 0 A/um is not positive".into()));
     }
 
     /// R3 and R4 alone at 300.15 K: the square root of 4kT(1/40k + 1/1M).

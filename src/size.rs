@@ -6,7 +6,7 @@
 //! target at every corner, the one with the least supply current is taken, and among
 //! equal currents the one with the least area.
 
-use crate::amp::{self, Conditions, Devices, Position};
+use crate::amp::{self, Conditions, Devices, Miss, Position};
 use crate::corner::{self, Corner, Passives};
 use crate::design::{Amp, Choices, Design, Target};
 use crate::gmid::{Table, Tables};
@@ -144,6 +144,9 @@ struct Record {
     best: BTreeMap<String, (f64, f64, String)>,
     /// the judged candidate that missed by the least, and what it missed
     nearest: Option<(f64, Vec<String>)>,
+    /// candidates with no prediction, and the first one's reason
+    rejected: usize,
+    first_rejection: Option<String>,
 }
 
 impl Record {
@@ -215,20 +218,35 @@ impl Sizer<'_> {
         }
     }
 
-    /// Predictions at every corner, or the first error.
-    fn predict(&mut self, sizes: &AmpSizes) -> Result<Predictions, String> {
+    /// A candidate that cannot be predicted is noted and passed over; a table that
+    /// cannot answer stops the sizer.
+    fn excuse<T>(&mut self, result: Result<T, Miss>) -> Result<Option<T>, String> {
+        match result {
+            Ok(value) => Ok(Some(value)),
+            Err(Miss::Candidate(reason)) => {
+                self.record.rejected += 1;
+                self.record.first_rejection.get_or_insert(reason);
+                Ok(None)
+            }
+            Err(Miss::Table(reason)) => Err(reason),
+        }
+    }
+
+    /// Predictions at every corner, or none where the candidate cannot be predicted.
+    fn predict(&mut self, sizes: &AmpSizes) -> Result<Option<Predictions>, String> {
         self.evaluated += 1;
         let mut out = Predictions::new();
         for index in 0..self.environment.corners.len() {
             let at = self.environment.conditions(index, self.design);
-            let values = amp::predict(sizes, &self.position, &at).map_err(|error| format!("{}: {error}", at.corner.name))?;
+            let result = amp::predict(sizes, &self.position, &at).map_err(|miss| miss.within(&at.corner.name));
+            let Some(values) = self.excuse(result)? else { return Ok(None) };
             out.insert(at.corner.name.clone(), values);
         }
-        Ok(out)
+        Ok(Some(out))
     }
 
     /// First stages that meet the noise targets at every corner, smallest first.
-    fn first_stages(&mut self, tail: u32) -> Vec<AmpSizes> {
+    fn first_stages(&mut self, tail: u32) -> Result<Vec<AmpSizes>, String> {
         let choices = &self.amp.choices;
         let mut found = Vec::new();
         for &pair_l in &choices.pair_lengths_um {
@@ -239,7 +257,7 @@ impl Sizer<'_> {
                         sizes.tail_fingers = tail;
                         sizes.pair = Finger { l: pair_l, fingers: pair_fingers, ..sizes.pair };
                         sizes.mirror = Finger { l: mirror_l, fingers: mirror_fingers, ..sizes.mirror };
-                        if self.noise_holds(&sizes) {
+                        if self.noise_holds(&sizes)? {
                             found.push(sizes);
                         }
                     }
@@ -247,7 +265,7 @@ impl Sizer<'_> {
             }
         }
         found.sort_by(|a, b| area(a).total_cmp(&area(b)));
-        found
+        Ok(found)
     }
 
     /// Notes screened figures of one corner against their targets; false at the first
@@ -267,24 +285,25 @@ impl Sizer<'_> {
         true
     }
 
-    fn noise_holds(&mut self, sizes: &AmpSizes) -> bool {
+    fn noise_holds(&mut self, sizes: &AmpSizes) -> Result<bool, String> {
         for index in 0..self.environment.corners.len() {
             let at = self.environment.conditions(index, self.design);
-            let Ok(voltage) = amp::first_stage_noise(sizes, &at) else { return false };
+            let result = amp::first_stage_noise(sizes, &at).map_err(|miss| miss.within(&at.corner.name));
+            let Some(voltage) = self.excuse(result)? else { return Ok(false) };
             let mut values = BTreeMap::new();
             values.insert("noise_nv".to_string(), voltage.sqrt() * 1e9);
             if let Some(current) = amp::tia_current_noise(voltage, &self.position, &at) {
                 values.insert("input_noise_pa".to_string(), current * 1e12);
             }
             if !self.screen(&at.corner.name, &values) {
-                return false;
+                return Ok(false);
             }
         }
-        true
+        Ok(true)
     }
 
     /// Output stages whose headroom, sink and source targets hold on their own.
-    fn output_stages(&mut self, sink: u32) -> Vec<(f64, u32)> {
+    fn output_stages(&mut self, sink: u32) -> Result<Vec<(f64, u32)>, String> {
         let choices = self.amp.choices.clone();
         let mut found = Vec::new();
         for &l in &choices.output_lengths_um {
@@ -292,53 +311,52 @@ impl Sizer<'_> {
                 let mut sizes = self.base(&choices);
                 sizes.sink_fingers = sink;
                 sizes.output = Finger { l, fingers, ..sizes.output };
-                if self.output_holds(&sizes) {
+                if self.output_holds(&sizes)? {
                     found.push((l, fingers));
                 }
             }
         }
-        found
+        Ok(found)
     }
 
-    fn output_holds(&mut self, sizes: &AmpSizes) -> bool {
+    fn output_holds(&mut self, sizes: &AmpSizes) -> Result<bool, String> {
         for index in 0..self.environment.corners.len() {
             let at = self.environment.conditions(index, self.design);
             let corner = at.corner.name.clone();
             let mut values = BTreeMap::new();
             if self.which == Which::Servo {
-                match (amp::source_current(sizes, &at, at.corner.vdd - 0.15), amp::sink_headroom(sizes, &at, 0.14)) {
-                    (Ok(source), Ok(headroom)) => {
-                        values.insert("source_ua".to_string(), source * 1e6);
-                        values.insert("sink_headroom_mv".to_string(), headroom * 1e3);
-                    }
-                    _ => return false,
-                }
+                let source = amp::source_current(sizes, &at, at.corner.vdd - 0.15).map_err(|miss| miss.within(&corner));
+                let Some(source) = self.excuse(source)? else { return Ok(false) };
+                let headroom = amp::sink_headroom(sizes, &at, 0.14).map_err(|miss| miss.within(&corner));
+                let Some(headroom) = self.excuse(headroom)? else { return Ok(false) };
+                values.insert("source_ua".to_string(), source * 1e6);
+                values.insert("sink_headroom_mv".to_string(), headroom * 1e3);
             }
             if !self.screen(&corner, &values) {
-                return false;
+                return Ok(false);
             }
         }
-        true
+        Ok(true)
     }
 
     /// gm6 at tt with the output at rest (vcm for A1, v9 at no light for A2), for Rz.
-    fn gm6(&self, sizes: &AmpSizes) -> Option<f64> {
+    fn gm6(&mut self, sizes: &AmpSizes) -> Result<Option<f64>, String> {
         let mut at = self.environment.conditions(0, self.design);
         if let Position::Integrator { r4, .. } = self.position {
             at.out = at.vrefi - self.position.r3(&at) * (at.vcm - at.vrefi) / r4;
         }
-        let bias = amp::bias(sizes, &self.position, &at).ok()?;
-        Some(bias.output.gm())
+        let result = amp::bias(sizes, &self.position, &at).map_err(|miss| miss.within("tt"));
+        Ok(self.excuse(result)?.map(|bias| bias.output.gm()))
     }
 
     /// Joins one first stage and one output stage: for each Rz, the largest Cc on the
     /// grid that keeps the bandwidth targets, judged at every corner.
-    fn join(&mut self, first: &AmpSizes, output: (f64, u32), sink: u32, found: &mut Vec<Candidate>) {
+    fn join(&mut self, first: &AmpSizes, output: (f64, u32), sink: u32, found: &mut Vec<Candidate>) -> Result<(), String> {
         let choices = self.amp.choices.clone();
         let mut sizes = first.clone();
         sizes.sink_fingers = sink;
         sizes.output = Finger { l: output.0, fingers: output.1, ..sizes.output };
-        let Some(gm6) = self.gm6(&sizes) else { return };
+        let Some(gm6) = self.gm6(&sizes)? else { return Ok(()) };
         let tt = &self.environment.corners[0].passives;
 
         // the targets that Cc and Rz do not move are judged once, with a middle Cc and Rz
@@ -351,9 +369,9 @@ impl Sizer<'_> {
             .collect();
         sizes.rz_length = snap(((3.0 / gm6 - tt.xhigh_heads_ohm) / tt.xhigh_ohm_per_um).clamp(crate::sizing::RZ_LENGTH.0, crate::sizing::RZ_LENGTH.1));
         sizes.cc_side = snap((choices.cc_sides_um[0] + choices.cc_sides_um[1]) / 2.0);
-        match self.predict(&sizes) {
-            Ok(predictions) if judge(&steady, &predictions, &mut self.record) == 0.0 => {}
-            _ => return,
+        match self.predict(&sizes)? {
+            Some(predictions) if judge(&steady, &predictions, &mut self.record) == 0.0 => {}
+            _ => return Ok(()),
         }
         let [from, to, step] = choices.cc_sides_um;
         let sides: Vec<f64> = (0..).map(|index| snap(from + step * index as f64)).take_while(|side| *side <= to + 1e-9).collect();
@@ -367,19 +385,19 @@ impl Sizer<'_> {
             sizes.rz_length = length;
 
             // bandwidth falls as Cc grows, so halve the grid for the largest Cc that holds
-            let fits = |sizer: &mut Self, sizes: &AmpSizes| -> Option<Predictions> {
-                let predictions = sizer.predict(sizes).ok()?;
+            let fits = |sizer: &mut Self, sizes: &AmpSizes| -> Result<Option<Predictions>, String> {
+                let Some(predictions) = sizer.predict(sizes)? else { return Ok(None) };
                 let holds = bandwidth.iter().all(|(name, target)| {
                     predictions.iter().filter(|(corner, _)| target.holds_at(corner)).all(|(_, values)| values.get(name).is_some_and(|value| target.shortfall(*value) == 0.0))
                 });
-                holds.then_some(predictions)
+                Ok(holds.then_some(predictions))
             };
             let (mut low, mut high) = (0usize, sides.len());
             let mut best: Option<(f64, Predictions)> = None;
             while low < high {
                 let middle = (low + high) / 2;
                 sizes.cc_side = sides[middle];
-                match fits(self, &sizes) {
+                match fits(self, &sizes)? {
                     Some(predictions) => {
                         best = Some((sides[middle], predictions));
                         low = middle + 1;
@@ -394,20 +412,21 @@ impl Sizer<'_> {
                 found.push(Candidate { sizes: sizes.clone(), area: area(&sizes), supply, predictions });
             }
         }
+        Ok(())
     }
 
     fn run(&mut self) -> Result<Candidate, String> {
         let choices = self.amp.choices.clone();
         let mut firsts: BTreeMap<u32, Vec<AmpSizes>> = BTreeMap::new();
         for tail in choices.tail_fingers[0]..=choices.tail_fingers[1] {
-            let found = self.first_stages(tail);
+            let found = self.first_stages(tail)?;
             if !found.is_empty() {
                 firsts.insert(tail, found);
             }
         }
         let mut outputs: BTreeMap<u32, Vec<(f64, u32)>> = BTreeMap::new();
         for sink in choices.sink_fingers[0]..=choices.sink_fingers[1] {
-            let found = self.output_stages(sink);
+            let found = self.output_stages(sink)?;
             if !found.is_empty() {
                 outputs.insert(sink, found);
             }
@@ -438,7 +457,7 @@ impl Sizer<'_> {
                     .collect();
                 for first in chosen {
                     for &output in output_list.iter().take(4) {
-                        self.join(first, output, sink, &mut found);
+                        self.join(first, output, sink, &mut found)?;
                     }
                 }
             }
@@ -459,11 +478,15 @@ impl Sizer<'_> {
             .filter(|(_, (shortfall, _, _))| *shortfall > 0.0)
             .map(|(name, (_, value, corner))| format!("{name} {} (best {value:.4} at {corner})", self.amp.targets[name].describe()))
             .collect();
-        let nearest = self.record.nearest.as_ref().map_or("nothing was judged".to_string(), |(_, misses)| misses.join(", "));
+        let nearest = match (&self.record.nearest, &self.record.first_rejection) {
+            (Some((_, misses)), _) => format!("the nearest misses {}", misses.join(", ")),
+            (None, Some(reason)) => format!("no joined size could be predicted ({} candidates left the tables or could not work, the first at {reason})", self.record.rejected),
+            (None, None) => "no joined size was judged".to_string(),
+        };
         if missed.is_empty() {
-            return format!("no size meets every target together; the nearest misses {nearest}");
+            return format!("no size meets every target together; {nearest}");
         }
-        format!("no size meets {}; the nearest misses {nearest}", missed.join(", "))
+        format!("no size meets {}; {nearest}", missed.join(", "))
     }
 }
 
@@ -576,6 +599,54 @@ mod tests {
         assert!(error.contains("tia_amp: no size meets") && error.contains("supply_ua"), "{error}");
         let over = design_from(&text.replacen(line, &format!("supply_ua = {{ max = {:.4}, corners = [\"tt\"] }}", supply + 0.01), 1), "over");
         assert_eq!(size(Which::Tia, &over, &environment).unwrap().0.sizes, best.sizes);
+    }
+
+    /// A bias of 20 uA into 16 um long bias devices starves A1's pair of VDS at
+    /// fast_hot, so no candidate can be predicted, and the error names the table.
+    #[test]
+    fn unpredictable_sizes_name_the_table() {
+        let text = std::fs::read_to_string(root().join("designs/ambient_tia.toml")).unwrap();
+        let edited = text.replace("ibias_ua = 1.0", "ibias_ua = 20.0").replace("bias_length_um = 4.0", "bias_length_um = 16.0");
+        let design = design_from(&edited, "starved");
+        let environment = Environment::load(&root(), &design).unwrap();
+        let error = size(Which::Tia, &design, &environment).unwrap_err();
+        assert!(error.contains("no joined size could be predicted") && error.contains("pfet_01v8 at ff, 85 C: VDS = "), "{error}");
+    }
+
+    #[test]
+    fn a_table_that_cannot_answer_stops_the_sizer() {
+        let design = project("stops");
+        let environment = Environment::load(&root(), &design).unwrap();
+        let mut sizer = Sizer { which: Which::Tia, design: &design, amp: &design.tia_amp, environment: &environment, position: position(Which::Tia, &design), record: Record::default(), evaluated: 0 };
+        let outside = sizer.excuse::<f64>(Err(Miss::Candidate("tt: m1: VDS outside".into())));
+        assert_eq!(outside, Ok(None));
+        assert_eq!((sizer.record.rejected, sizer.record.first_rejection.as_deref()), (1, Some("tt: m1: VDS outside")));
+        let broken = sizer.excuse::<f64>(Err(Miss::Table("tt: m1: pfet_01v8 at tt, 27 C: id_w = 0 A/um is not positive".into())));
+        assert_eq!(broken, Err("tt: m1: pfet_01v8 at tt, 27 C: id_w = 0 A/um is not positive".to_string()));
+        assert_eq!(sizer.excuse(Ok(2.0)), Ok(Some(2.0)));
+    }
+
+    /// The case: a pfet table without its last VDS step.
+    #[test]
+    fn cut_short_table_stops_the_sizer_with_its_name() {
+        let fake = root().join("build/tests/size_cut_table");
+        let _ = std::fs::remove_dir_all(&fake);
+        std::fs::create_dir_all(fake.join("gmid/tables")).unwrap();
+        std::fs::create_dir_all(fake.join("signoff")).unwrap();
+        std::os::unix::fs::symlink(root().join("signoff/ambient_tia.limits.toml"), fake.join("signoff/ambient_tia.limits.toml")).unwrap();
+        for entry in std::fs::read_dir(root().join("gmid/tables")).unwrap() {
+            let path = entry.unwrap().path();
+            let name = path.file_name().unwrap();
+            if name == "pfet_01v8_tt_27.csv" {
+                let text = std::fs::read_to_string(&path).unwrap();
+                let lines: Vec<&str> = text.lines().collect();
+                std::fs::write(fake.join("gmid/tables").join(name), lines[..lines.len() - 1810].join("\n") + "\n").unwrap();
+            } else {
+                std::os::unix::fs::symlink(&path, fake.join("gmid/tables").join(name)).unwrap();
+            }
+        }
+        let error = Environment::load(&fake, &project("cut_table")).err().unwrap();
+        assert!(error.contains("pfet_01v8_tt_27.csv") && error.contains("VDS = 1.9 V missing"), "{error}");
     }
 
     #[test]
