@@ -6,7 +6,7 @@ Design review
 First review
 ------------
 
-The first review found eight faults, and the plan was fixed for all of them with no limit eased (Design review of the plan, findings R1 to R8). Today only the amplifier ``tia_amp`` (A1) and its own testbench exist, so most of the covering tests are not built yet.
+The first review found eight faults, and the plan was fixed for all of them with no limit eased (Design review of the plan, findings R1 to R8). Today only the two amplifiers ``tia_amp`` (A1) and ``servo_amp`` (A2) and their testbenches exist, so most of the covering tests are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -85,7 +85,7 @@ The sized amplifiers changed two of the plan's budgets. A2 could not meet 12 µA
      - ngspice applies neither temperature coefficients nor thermal noise to the kit's res_xhigh_po body. Replacing only R3 and R4 by plain resistors leaves the PTAT bias resistor temperature-flat, so the block would be simulated at 0.68 of its nominal bias at slow_cold and 1.40 at fast_hot, where the kit's coefficients give 0.57 and 1.61, and the supply row would read about 11 µA low at fast_hot. The reference string and the vrefi filter would be noiseless.
      - medium
      - Define the kit's res_xhigh_po base subcircuit once in a model file of the project, with a plain body that keeps the kit's sheet, heads, tc1, tc2 and mismatch terms, and include it ahead of signoff's header in every block bench. Each block bench prints one unit's resistance, its noise and ibias against hand values.
-     - Not built yet: the block benches. The pending row ``legar:kit:res_xhigh_po_ngspice`` holds it. The amplifier benches model R3 as a plain resistor with the kit's corner sheet and coefficients already.
+     - For the amplifiers: ``models/res_xhigh_po.spice`` is loaded ahead of signoff's header by ``legar bench`` in the three amplifier benches and by the passive sweep (see the review of the sizer, K2). Not built yet: the block benches, which the pending row ``legar:kit:res_xhigh_po_ngspice`` holds.
    * - F2
      - The trim bench fits the sheet factor and Cf to one hold-mode point and extrapolates about 28 codes. A1's finite gain is folded into the fitted Cf, so at slow_cold with 1.4 to 1.75 MHz of gain-bandwidth at 16 kHz the chosen code lands 1.2 to 1.4 % low, and with the step size a sample can reach −2.1 % against the 3 % bound.
      - low
@@ -96,3 +96,93 @@ The sized amplifiers changed two of the plan's budgets. A2 could not meet 12 µA
      - low
      - Check A2's sink with v9 held at 0.13 V at slow_cold, as a DC gain of at least 47 dB while sinking the current of R3.
      - Not built yet (pending row ``legar:review:sink_below_0p14``). The sized A2's sink stands 94 mV above its VDSAT at 0.14 V at slow_cold in the sizer's prediction.
+
+Review of the servo steps
+-------------------------
+
+Once both amplifiers were signed off as cells, a fresh review worked the next steps (the switched-capacitor servo, the trim ladder with its calibration, and the bias) through the amplifiers as built, with probes on their netlists at the worst corner (Design review of the plan, section Review of the servo steps against the built amplifiers). The plan was fixed for all four findings. Only S4 touches what exists today.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - C5's reference plate switched against the filtered vrefi moves C5·(out − vcm) through the filter resistor at every transfer. At slow_cold with 10 MΩ into 20 pF a 20 µA step lifts vrefi from 0.155 to 0.473 V and v9 overshoots to 1.517 V.
+     - high
+     - C5's reference plate and every switch that needs vrefi's level go to the decoupled string tap ``vrefi_raw``. The filtered vrefi carries no DC or switched load, and vhold has its own tap and filter.
+     - Not built yet: the sc_servo bench (vrefi moves less than 2 mV during a 20 µA step at slow_cold) and the overload bench.
+   * - S2
+     - Run-mode benches started v9 from the hold-mode point corrected by (out − vcm)·R3/R4. With 20 µA in hold A1 clips, so the correction is 48 to 60 mV where v9 must move 0.8 to 1.1 V, and ``out`` stays clipped for 1.8 to 2.4 ms.
+     - high
+     - Start v9 at vrefi + (Iph − (vcm − vrefi)/R4)·R3 with the sample's fitted R3, and fail the bench if ``out`` is not within 50 mV of vcm 20 µs after the start.
+     - Not built yet: the reject, tran and offset benches.
+   * - S3
+     - A C6 shorted in hold releases with v9 at vrefi, so ``out`` drops by 0.29 to 0.43 V and needs about 0.3 ms to return within 20 mV.
+     - medium
+     - C6 stays charged in hold with its ``inn`` plate on ``vrefi_raw``, and release moves v9 by less than 5 mV.
+     - Not built yet: the sc_servo bench (v9 step at release) and the startup bench.
+   * - S4
+     - The kit's res_xhigh_po has neither temperature coefficients nor thermal noise in ngspice with the models that signoff loads, so Rz of both amplifiers is simulated flat over temperature.
+     - medium
+     - Our own res_xhigh_po, loaded ahead of the kit's models (K2 below).
+     - The amplifier benches and the passive sweep, as for K2. Not built yet: the block benches.
+
+Review of the sizer
+-------------------
+
+A review of the sizer and its amplifiers reproduced signoff's figures with decks of its own and matched the gm/ID tables with a direct ``.op`` of one finger. It then looked for faults by reading, by probes and by a seeded draw of twelve single-line mutations of the code. Every fault below was mended on 2026-12-23. The figures after the fix come from ``signoff run signoff/ambient_tia.toml -v`` on that day.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - K1
+     - ``make`` on a fresh clone ended SIGNOFF FAIL, because the rebuilt check found no ``build/gmid/tables/*.csv``. Only ``make test`` swept the tables.
+     - high
+     - ``make`` sweeps the tables on every core (target ``tables``) before ``signoff run``, as ``make test`` does.
+     - A run of ``make`` on a fresh clone (named in the closing note of the change), and CI, which runs ``make test``.
+   * - K2
+     - ngspice gave the kit's res_xhigh_po body neither tc1 and tc2 nor thermal noise. Rz of both amplifiers read 39.85 kΩ from −40 to 85 °C, and the sizer's passive table had the same omission, so the prediction check could not see it. With the coefficients A1's margin at slow_cold falls from 73.4 to 69.3° and A2's at fast_hot from 83.2 to 77.3° (the old sizes, ``signoff sim`` on 2026-12-23).
+     - high
+     - ``models/res_xhigh_po.spice`` defines the kit's base subcircuit with a linear body that keeps the kit's sheet, offsets, heads, tc1, tc2 and mismatch terms. ``legar bench NAME`` writes each amplifier bench around signoff's header with it first, because ngspice keeps the first definition of a subcircuit. The passive sweep loads it too, and R3 in the benches is four drawn units.
+     - Tests ``standin_reads_as_the_kit_at_27_c`` (within 1 %), ``standin_has_the_thermal_noise_of_its_resistance`` (4kT/R within 1 %) and ``standin_follows_the_kit_coefficients_to_minus_40_c``. Every amplifier row and the ``predict_*`` rows now run on it.
+   * - K3
+     - A pfet table without its last VDS step (1,810 rows) was read without complaint. The sizer dropped every lookup error and said that the nearest size missed "nothing was judged".
+     - high
+     - Each table declares its grid in its header and the reader checks every length, VDS and VGS step against it. Lookups return a typed error. A candidate that leaves the swept range is passed over and counted, and the error names the first one with its table. A table that cannot answer inside its sweep stops the sizer.
+     - Tests ``cut_short_table_stops_the_sizer_with_its_name``, ``unpredictable_sizes_name_the_table``, ``a_table_that_cannot_answer_stops_the_sizer`` and the grid tests of the reader.
+   * - K4
+     - Tests that could not fail: ``first_cut_tia_amp_at_every_corner`` only printed and turned an error into a line of output, two tests of a garbled sizing file asserted only an error, and the test of a failed ngspice run passed with ngspice absent.
+     - medium
+     - Each test asserts its message, a missing file is tested on its own, and the ngspice test asserts ngspice's own error line. The first-cut test now asserts that the first cut's A2 leaves the tables at fast_hot, which the old test had printed and passed over.
+     - Tests ``first_cut_tia_amp_predicts_at_every_corner``, ``first_cut_servo_amp_leaves_the_tables_at_fast_hot``, ``missing_sizing_builds_nothing``, ``missing_sizing_file_fails``, ``failed_run_fails`` and ``missing_program_fails``.
+   * - K5
+     - Six mutants survived the tests: the error on an empty choice list removed, the check of servo_amp's design section skipped, ``celsius < 0`` made ``<=`` in table names, the last gate index of the source current moved by one, 4kT made 8kT in the resistor noise (the input-noise prediction moved by 19 %, inside the 25 % tolerance), and 2π made 4π in the TIA admittances (caught only by signoff).
+     - medium
+     - A test for each.
+     - Tests ``empty_tia_amp_list_fails``, ``servo_amp_unknown_prediction_fails``, ``file_names_carry_the_sign_of_the_temperature`` (0 °C), ``source_current_is_read_at_the_top_gate_drive``, ``input_noise_of_the_resistors_alone`` (0.656 pA/√Hz for 40 kΩ and 1 MΩ at 300.15 K) and ``tia_loop_of_a_flat_amplifier_in_closed_form``. Each failed with its mutant applied to a copy.
+   * - K6
+     - With R4 on ``out``, A1's DC gain was 83.85 dB at tt and 72.93 dB at fast_hot, against 88.91 and 76.50 dB without it. That left 3 dB to 70 dB and sat below the sizer's 75 dB target, which only the unloaded gain had to meet.
+     - medium
+     - The TIA-position bench prints A1's DC gain with R4 and R3 on ``out``, and the sizer predicts it and holds it to 75 dB. The sizer chose a new A1 (sink of 8 fingers, pair 4 µm long), which reads 77.63 dB at fast_hot.
+     - Rows ``amp_tia_gain`` (at least 70 dB) and ``predict_tia_amp_loaded_gain`` (within 3 dB, 0.74 dB at fast_hot).
+   * - K7
+     - The test tables said on line 1 that ``make gmid`` generated them. This table said that only tia_amp existed, the sizer said swapped tables would predict the wrong corner, the design note said hold mode is the harder case for the trim (run mode needs 2.7 codes fewer at slow_cold), and the servo_amp bench repeated a paragraph of the TIA-position bench.
+     - low
+     - Each is reworded. R3 is one generated cell that both benches instantiate.
+     - Reading the files.
+   * - K8
+     - Of 445 comment groups in ``src/`` and ``benches/``, 39 were bare labels.
+     - low
+     - Routine comments rewritten as labels or dropped, and each file opens with one short line at most.
+     - Reading the files.

@@ -86,7 +86,7 @@ mod tests {
         assert!((noise / thermal - 1.0).abs() < 0.01, "{noise} against 4kTR {thermal}");
     }
 
-    /// The body's tc1 and tc2 at the nominal sheet, from 27 to -40 C, by hand. The
+    /// The body's tc1 and tc2 at the nominal sheet, from 27 to -40 C, worked out from the kit's coefficients. The
     /// heads take under 1 % of the unit and have their own smaller coefficients.
     #[test]
     fn standin_follows_the_kit_coefficients_to_minus_40_c() {

@@ -1,6 +1,6 @@
 # Legar
 
-Legar is a Rust sizing tool and layout generator for one analog block, `ambient_tia`, an ambient-light-rejecting photodiode TIA on SKY130 at 1.8 V. The DC part of the photocurrent is cancelled through R3 by a switched-capacitor servo, so a weak 16 kHz signal can be read under full sun. Legar sizes the block's amplifiers from gm/ID tables swept by ngspice, writes the SPICE netlists and the GDS of the cells from the same sizes, and `signoff` judges the result against the locked specification. Today the two amplifiers `tia_amp` (A1) and `servo_amp` (A2) are sized, drawn and signed off as cells. Every part that is not built yet stands in `signoff/pending`.
+Legar is a Rust sizing tool and layout generator for one analog block, `ambient_tia`, an ambient-light-rejecting photodiode TIA on SKY130 at 1.8 V. The DC part of the photocurrent is cancelled through R3 by a switched-capacitor servo, so a weak 16 kHz signal can be read under full sun. Legar sizes the block's amplifiers from gm/ID tables swept by ngspice, writes the SPICE netlists and the GDS of the cells from the same sizes, and `signoff` judges the result against the locked specification. Today the two amplifiers `tia_amp` (A1) and `servo_amp` (A2) are sized and drawn, and they meet their own rows in signoff; the block is not signed off. Every part that is not built yet stands in `signoff/pending`.
 
 ## Tools
 
@@ -13,7 +13,7 @@ Legar is a Rust sizing tool and layout generator for one analog block, `ambient_
 ## Use
 
 ```
-make         # size the amplifiers, build the netlists and layout, then signoff run signoff/ambient_tia.toml
+make         # size the amplifiers, build the netlists and layout, sweep the gm/ID tables again, then signoff run signoff/ambient_tia.toml
 make test    # build everything from source, cargo test, signoff run whole, print signoff/pending and each step's time
 make -j8 gmid   # sweep the 18 gm/ID tables into gmid/tables and draw doc/gmid/*.png
 make thesis-plot   # the thesis's transfer, equations against ngspice, for doc/design.rst
@@ -28,7 +28,8 @@ Only a last line of `SIGNOFF PASS` from `signoff` counts as signed off.
 | designs/ | targets, loads and choices for the block's amplifiers, from which `legar size` picks every size |
 | gmid/ | the gm/ID sweep deck, its tables (generated, committed) and the plot script |
 | src/ | the Rust crate `legar` |
-| benches/ | ngspice testbenches |
+| benches/ | ngspice testbenches, run by signoff through `legar bench NAME`, which puts the resistor model of models/ ahead of the kit's |
+| models/ | our res_xhigh_po with a linear body, because the kit's gives ngspice neither its temperature coefficients nor thermal noise |
 | signoff/ | signoff configuration, the locked limits and the pending list |
 | doc/ | design notes and the design review |
 | views/ | committed netlists of tia_amp and servo_amp, held equal to the built ones by signoff (LEF and symbol not written yet) |
