@@ -1,6 +1,6 @@
-* tia_amp as A1 in the TIA position: loop gain, input current noise and transimpedance
+* tia_amp as A1 in the TIA
 
-* supply, PTAT bias and references as in benches/tia_amp.sp
+* supply, bias and references
 vdd vdd 0 {vdd}
 bibias vdd ibias i = {ibias_nom}*(0.58*(temper-27)*(temper-85)/(67*125) - (temper+40)*(temper-85)/(67*58) + 1.63*(temper+40)*(temper-27)/(125*58))
 bvrefi vrefi 0 v = 0.2*(temper+273.15)/300.15
@@ -20,19 +20,19 @@ xr3 inn r3s 0 r3
 vr3 r3s v9 0
 vv9 v9 0 0.184
 
-* loop-gain probe at the amplifier output
+* loop-gain probe
 vprobe out amp 0 ac 0
 iprobe 0 out 0 ac 0
 
 xdut vrefi inn amp ibias vdd 0 tia_amp
 
 .control
-* v9 for out at vcm with no light
-* The first guess can clip out, so v9 is set from vrefi first and then once more
-* from inn, which takes out A1's offset.
+* v9 for out at vcm
 op
 let r3 = (v(inn) - v(v9))/i(vr3)
 set r3_ohm = $&r3
+* The first guess can clip out, so v9 is set from vrefi first and then once more
+* from inn, which takes out A1's offset.
 let v9_set = v(vrefi) - $r3_ohm*(v(vcm) - v(vrefi))/1e6
 alter vv9 dc = v9_set
 op
@@ -51,7 +51,7 @@ if abs(out_error_mv) > 1
   quit 1
 end
 
-* loop gain, voltage and current injection (Middlebrook)
+* Middlebrook loop gain
 alter @vprobe[acmag] = 1
 ac dec 40 100 100e6
 let tv = -v(amp)/v(out)
@@ -77,14 +77,14 @@ ac lin 1 16e3 16e3
 let z_mohm = mag(v(out))/1e6
 echo "z_mohm = $&z_mohm"
 
-* A1's DC gain with R4 and R3 on out, driven from the diode with the loop closed
+* A1's DC gain, loop closed
 * The probe's voltage injection would not do: the loop then holds out still, so A1
 * drives its load through the probe and the load draws no signal current.
 ac lin 1 0.1 0.1
 let gain_db = db(v(out)/v(inn))
 echo "gain_db = $&gain_db"
 
-* input current noise at 16 kHz
+* input noise at 16 kHz
 noise v(out) iph lin 1 16e3 16e3
 let input_noise_pa = inoise_spectrum*1e12
 echo "input_noise_pa = $&input_noise_pa"

@@ -1,38 +1,37 @@
-* servo_amp as A2 of the servo integrator: gain, loop gain, noise, supply, source and sink current
+* servo_amp as A2 in the integrator
 
-* servo_amp with the PTAT bias of benches/tia_amp.sp
-* Every amplifier below gets its own bias source, so each is a copy of this wrapper.
+* servo_amp with PTAT bias
 .subckt biased inp inn out vdd
+* Every amplifier below gets its own bias source, so each is a copy of this wrapper.
 bibias vdd ibias i = {ibias_nom}*(0.58*(temper-27)*(temper-85)/(67*125) - (temper+40)*(temper-85)/(67*58) + 1.63*(temper+40)*(temper-27)/(125*58))
 xdut inp inn out ibias vdd 0 servo_amp
 .ends biased
 
 * supplies and references
-* The amplifier at rest has a supply of its own, which the supply figure reads.
 vdd vdd 0 {vdd}
+* The amplifier at rest has a supply of its own, which the supply figure reads.
 vdd_rest vdd_rest 0 {vdd}
 bvrefi vrefi 0 v = 0.2*(temper+273.15)/300.15
 bvcm vcm 0 v = 0.6*(temper+273.15)/300.15
 
-* v9 at no light and at 20 uA, with R4 trimmed to 1 MOhm
-* R4 feeds (vcm - vrefi)/R4 into in, so v9 = vrefi + R3*(Iph - (vcm - vrefi)/R4).
-* A copy of R3 carries 1 uA, so v(r3_ratio) is R3/R4 at this corner.
+* v9, 0 and 20 uA
 ir3_copy 0 r3_ratio 1u
 xr3_copy r3_ratio 0 0 r3
+* The copy of R3 carries 1 uA, so v(r3_ratio) is R3/R4 with R4 trimmed to 1 MOhm.
+* R4 feeds (vcm - vrefi)/R4 into in, so v9 = vrefi + R3*(Iph - (vcm - vrefi)/R4).
 bv9_rest v9_rest 0 v = v(vrefi) - (v(vcm) - v(vrefi))*v(r3_ratio)
 bv9_full v9_full 0 v = v(vrefi) + (20e-6*1e6 - (v(vcm) - v(vrefi)))*v(r3_ratio)
 
-* open loop at no light and at 20 uA
-* A slow ideal servo holds each output at its v9 through inn, as in benches/tia_amp.sp.
-* Its gain of 100 puts each output within a millivolt of its v9, and the tanh keeps inn
-* within 0.5 V of vrefi while the operating point is searched, since a larger swing makes
-* the kit's Rz model overflow. The output carries R3 to in (held at vrefi by A1) and the
-* capacitance of v9.
+* open loop
 vac_rest open_rest_inp vrefi dc 0 ac 1
+* A slow ideal servo of gain 100 holds each output within a millivolt of its v9
+* through inn. The tanh keeps inn within 0.5 V of vrefi while the operating point is
+* searched, because a larger swing makes the kit's Rz model overflow.
 eservo_rest open_rest_error 0 open_rest_out v9_rest 100
 rservo_rest open_rest_error open_rest_filtered 1g
 cservo_rest open_rest_filtered 0 1
 einn_rest open_rest_inn 0 vol = 'v(vrefi) + 0.5*tanh(2*v(open_rest_filtered))'
+* R3 and v9 load
 xr3_open_rest open_rest_out vrefi 0 r3
 cv9_open_rest open_rest_out 0 2.2p
 xopen_rest open_rest_inp open_rest_inn open_rest_out vdd_rest biased
@@ -46,14 +45,13 @@ xr3_open_full open_full_out vrefi 0 r3
 cv9_open_full open_full_out 0 2.2p
 xopen_full open_full_inp open_full_inn open_full_out vdd biased
 
-* integrator at no light and at 20 uA
-* C6 from v9 to inn closes the loop, and inn also carries C5, its switches and wiring.
-* The integrator has no DC operating point of its own, so the servo reaches inn through
-* 1 TOhm, which is open above a few millihertz.
+* integrator loop
 eservo_loop_rest loop_rest_error 0 loop_rest_v9 v9_rest 100
 rservo_loop_rest loop_rest_error loop_rest_filtered 1g
 cservo_loop_rest loop_rest_filtered 0 1
 edrive_rest loop_rest_drive 0 vol = 'v(vrefi) + 0.5*tanh(2*v(loop_rest_filtered))'
+* The integrator has no DC operating point of its own, so the servo reaches inn
+* through 1 TOhm, which is open above a few millihertz.
 rdrive_rest loop_rest_drive loop_rest_inn 1t noisy=0
 c6_rest loop_rest_v9 loop_rest_inn 46p
 cinn_rest loop_rest_inn 0 0.1p
@@ -76,18 +74,18 @@ vprobe_full loop_full_v9 loop_full_amp 0 ac 0
 iprobe_full 0 loop_full_v9 0 ac 0
 xloop_full vrefi loop_full_inn loop_full_amp vdd biased
 
-* source current at the v9 ceiling, vdd - 0.15 V
+* source current at the ceiling
 * inn sits 0.3 V below inp, as when the integrator winds up against the ceiling, so
 * the output device is fully on.
 vsource_inn source_inn vrefi -0.3
 vceiling source_out 0 {vdd - 0.15}
 xsource vrefi source_inn source_out vdd biased
 
-* sink current at v9 = 0.14 V, against its saturated line
+* sink current at 0.14 V
 * inn sits 0.3 V above inp, so the output device is off and the sink carries all.
-* The line runs through mid rail and 0.3 V below it, both well in saturation.
 vsink_inn sink_inn vrefi 0.3
 vsink_low sink_low_out 0 0.14
+* saturated line, both points well in saturation
 vsink_below sink_below_out 0 {vdd/2 - 0.3}
 vsink_mid sink_mid_out 0 {vdd/2}
 xsink_low vrefi sink_inn sink_low_out vdd biased
@@ -115,7 +113,7 @@ if v9_error_mv > 1
   quit 1
 end
 
-* supply at rest, source at the ceiling, sink at 0.14 V
+* supply, source and sink
 let supply_ua = -i(vdd_rest)*1e6
 let source_ua = i(vceiling)*1e6
 let sink_ua = -i(vsink_low)*1e6
@@ -135,7 +133,7 @@ echo "sink_shortfall_pct = $&sink_shortfall_pct"
 let input_shift_mv = 1e3*abs((v(open_full_inp) - v(open_full_inn)) - (v(open_rest_inp) - v(open_rest_inn)))
 echo "input_shift_mv = $&input_shift_mv"
 
-* open-loop gain, and the loop gain voltage-injected
+* open-loop gain, voltage injection
 alter @vprobe_rest[acmag] = 1
 alter @vprobe_full[acmag] = 1
 ac dec 40 0.1 1e9
@@ -152,7 +150,7 @@ let tv_rest = -v(loop_rest_amp)/v(loop_rest_v9)
 let tv_full = -v(loop_full_amp)/v(loop_full_v9)
 set injected = $curplot
 
-* loop gain current-injected, then combined (Middlebrook)
+* current injection, Middlebrook
 alter @vprobe_rest[acmag] = 0
 alter @vprobe_full[acmag] = 0
 alter @iprobe_rest[acmag] = 1

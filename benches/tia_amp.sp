@@ -1,22 +1,22 @@
-* tia_amp open-loop gain, phase margin, input noise and supply current
+* tia_amp open loop
 
 * supply and PTAT bias
-* The PTAT core gives 0.58 of its nominal current at slow_cold (-40 C) and 1.63 at
-* fast_hot (85 C). Each locked corner has its own temperature, so the factor is the
-* parabola through those three points. ibias_nom comes from build/spice/params.spice,
-* which legar build writes from the design file and signoff includes.
 vdd vdd 0 {vdd}
+* The PTAT core gives 0.58 of its nominal current at slow_cold (-40 C) and 1.63
+* at fast_hot (85 C). Each locked corner has its own temperature, so the factor is
+* the parabola through those three points. ibias_nom is set in the params.spice
+* that legar build writes.
 bibias vdd ibias i = {ibias_nom}*(0.58*(temper-27)*(temper-85)/(67*125) - (temper+40)*(temper-85)/(67*58) + 1.63*(temper+40)*(temper-27)/(125*58))
 
-* references, PTAT as in the block
+* PTAT references
 bvrefi vrefi 0 v = 0.2*(temper+273.15)/300.15
 bvcm vcm 0 v = 0.6*(temper+273.15)/300.15
 
 * open loop at DC bias
-* A slow ideal servo holds out at vcm through inn. Its filter has no effect above a
-* nanohertz, so the AC and noise runs see the open-loop amplifier.
 einp inp 0 vrefi 0 1
 vac inp_ac inp dc 0 ac 1
+* A slow ideal servo holds out at vcm through inn. Its filter has no effect above a
+* nanohertz, so the AC and noise runs see the open-loop amplifier.
 eservo error 0 out vcm 1
 rservo error filtered 1g
 cservo filtered 0 1
@@ -41,7 +41,7 @@ let phase_margin_deg = 180 + phase_unity
 echo "ugbw_mhz = $&ugbw_mhz"
 echo "phase_margin_deg = $&phase_margin_deg"
 
-* gain-bandwidth at 16 kHz, which sets the TIA's gain error there
+* gain-bandwidth at 16 kHz
 meas ac gain_16k_db find gain at=16e3
 let gbw_16k_mhz = 10^(gain_16k_db/20)*16e3/1e6
 echo "gbw_16k_mhz = $&gbw_16k_mhz"

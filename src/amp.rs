@@ -1,8 +1,4 @@
-//! The two-stage Miller amplifier's operating point and small-signal model, from the
-//! gm/ID tables of one corner. Each device's VGS comes from its current density and
-//! VDS, and the node voltages are iterated until they settle. The open-loop gain has
-//! the dominant and output poles, the nulling zero, the pole of Rz, the mirror's
-//! pole-zero pair and the lag of the pair's and mirror's drain transcapacitance.
+//! Miller amplifier from gm/ID tables
 
 use crate::complex::Complex;
 use crate::corner::{Corner, Passives};
@@ -13,13 +9,13 @@ use std::f64::consts::PI;
 
 const BOLTZMANN: f64 = 1.380649e-23;
 pub const SIGNAL_HZ: f64 = 16e3;
-/// Node voltages are iterated until they move by less than this, in V.
+/// Node voltage settling, in V
 const SETTLED: f64 = 1e-4;
 
-/// Why one candidate has no prediction.
+/// Why no prediction
 #[derive(Clone, Debug, PartialEq)]
 pub enum Miss {
-    /// its operating point leaves the tables' sweep, or it cannot work there
+    /// outside the sweep, or unworkable
     Candidate(String),
     /// a table cannot answer inside its sweep, which no other size mends
     Table(String),
@@ -53,41 +49,37 @@ impl From<Miss> for String {
     }
 }
 
-/// The two tables of a corner, looked up at its own process and temperature.
+/// Tables of one corner
 #[derive(Clone, Copy)]
 pub struct Devices<'a> {
     pub nfet: &'a Table,
     pub pfet: &'a Table,
 }
 
-/// Where the amplifier works and what loads it.
+/// Operating position and load
 #[derive(Clone, Debug, PartialEq)]
 pub enum Position {
-    /// A1: `inp` at vrefi, `out` at vcm and the TIA network on `inn` (values at tt,
-    /// R3 drawn as r3_units equal units).
+    /// A1, values at tt
     Tia { load: f64, diode: f64, cf: f64, r4: f64, r3: f64, r3_units: u32 },
-    /// A2: `inp` at vrefi, `out` at v9 on R3 to the summing node (held at vrefi) and
-    /// on load, with C6 from `out` to `inn` and cinn on `inn`. It is judged at v9 with
-    /// no light and with full photocurrent (R4 trimmed to r4).
+    /// A2 in the integrator
     Integrator { load: f64, r3: f64, r3_units: u32, c6: f64, cinn: f64, r4: f64, full: f64 },
 }
 
 impl Position {
-    /// R3 at the corner of at.
+    /// Drawn R3 at this corner
     pub fn r3(&self, at: &Conditions) -> f64 {
         let (Position::Tia { r3, r3_units, .. } | Position::Integrator { r3, r3_units, .. }) = self;
         at.passives.drawn(*r3, *r3_units, at.passives_tt)
     }
 }
 
-/// The conditions of one corner.
 #[derive(Clone, Copy)]
 pub struct Conditions<'a> {
     pub corner: &'a Corner,
     pub passives: &'a Passives,
     pub passives_tt: &'a Passives,
     pub devices: Devices<'a>,
-    /// bias current into `ibias`, in A, with the corner's factor
+    /// in A, corner factor applied
     pub bias: f64,
     pub vrefi: f64,
     pub vcm: f64,
@@ -95,7 +87,7 @@ pub struct Conditions<'a> {
     pub out: f64,
 }
 
-/// Operating point of one transistor, whole device.
+/// Whole device, not per finger
 #[derive(Clone, Copy, Debug)]
 pub struct Operating {
     pub point: Point,
@@ -126,7 +118,7 @@ impl Operating {
         self.point.cdg_w * self.width
     }
 
-    /// Drain current noise at 16 kHz in A^2/Hz, thermal and flicker.
+    /// (thermal, flicker) in A^2/Hz
     pub fn noise(&self) -> (f64, f64) {
         (self.point.sid_thermal_16k * self.width, self.point.sid_flicker_16k * self.width)
     }
@@ -136,7 +128,7 @@ fn width(finger: &crate::sizing::Finger, fingers: u32) -> f64 {
     finger.w * fingers as f64
 }
 
-/// Looks up a device carrying id at vds; a diode takes vds = vgs.
+/// vds None for a diode
 fn at_current(table: &Table, l: f64, width: f64, id: f64, vds: Option<f64>) -> Result<Operating, LookupError> {
     let density = id / width;
     let mut drain = vds.unwrap_or(0.6);
@@ -153,13 +145,11 @@ fn at_current(table: &Table, l: f64, width: f64, id: f64, vds: Option<f64>) -> R
     Ok(Operating { point, id, vds: drain, width })
 }
 
-/// Looks up a device at vgs and vds; its current follows.
 fn at_voltage(table: &Table, l: f64, width: f64, vgs: f64, vds: f64) -> Result<Operating, LookupError> {
     let point = table.lookup(l, vds, Given::Vgs(vgs))?;
     Ok(Operating { point, id: point.id_w * width, vds, width })
 }
 
-/// The operating point of every device and the node voltages.
 #[derive(Clone, Debug)]
 pub struct Bias {
     pub mb: Operating,
@@ -176,7 +166,7 @@ pub struct Bias {
     pub n1: f64,
     pub n2: f64,
     pub pb: f64,
-    /// current that `out` delivers into its DC load
+    /// out into its DC load
     pub load_current: f64,
 }
 
@@ -207,7 +197,7 @@ pub fn bias(sizes: &AmpSizes, position: &Position, at: &Conditions) -> Result<Bi
         mbp = named("mbp", at_current(p, sizes.bias_p.l, width(&sizes.bias_p, 1), mbn.id, None))?;
     }
 
-    // output stage: the sink sets the current, m6 takes it and the load's
+    // output stage
     let sink = named("m7", at_voltage(n, sizes.bias_n.l, width(&sizes.bias_n, sizes.sink_fingers), mb.point.vgs, at.out))?;
     let output_current = sink.id + load_current;
     if !(output_current > 0.0) {
@@ -216,7 +206,7 @@ pub fn bias(sizes: &AmpSizes, position: &Position, at: &Conditions) -> Result<Bi
     let output = named("m6", at_current(p, sizes.output.l, width(&sizes.output, sizes.output.fingers), output_current, Some(vdd - at.out)))?;
     let n2 = vdd - output.point.vgs;
 
-    // first stage, iterated with the tail's VSD
+    // first stage
     let pair_width = width(&sizes.pair, 2 * sizes.pair.fingers);
     let mirror_width = width(&sizes.mirror, 2 * sizes.mirror.fingers);
     let mut tail = at.vrefi + 1.0;
@@ -242,7 +232,7 @@ pub fn bias(sizes: &AmpSizes, position: &Position, at: &Conditions) -> Result<Bi
     Ok(Bias { mb, mbn, mbp, mt, pair_inn, pair_inp, mirror_in, mirror_out, output, sink, tail, n1, n2, pb, load_current })
 }
 
-/// Small-signal values of the two stages, in S, F and Ohm.
+/// In S, F and Ohm
 #[derive(Clone, Debug)]
 pub struct Model {
     pub gm1: f64,
@@ -253,7 +243,7 @@ pub struct Model {
     pub g2: f64,
     pub cc: f64,
     pub rz: f64,
-    /// gate-drain capacitance of the output device, from n2 to out
+    /// m6 gate-drain, n2 to out
     pub cgd6: f64,
     pub c1: f64,
     pub c2: f64,
@@ -264,8 +254,7 @@ pub struct Model {
 }
 
 impl Model {
-    /// The amplifier as its own bench loads it; placed adds what the block hangs on
-    /// `out` besides (Cf in series with the diode in the TIA).
+    /// placed adds the block's load
     pub fn new(bias: &Bias, sizes: &AmpSizes, position: &Position, at: &Conditions, placed: bool) -> Model {
         let (load, conductance, network) = match position {
             // placed, out carries R4 and R3 in series to v9 and Cf in series with the diode
@@ -297,9 +286,8 @@ impl Model {
         self.gm1 / self.g1 * self.gm6 / self.g2
     }
 
-    /// Open-loop gain at f, from the nodal equations of n2, the node between Rz and
-    /// Cc, and out. The first stage drives n2 with gm1 through the mirror's pole-zero
-    /// pair and the lag of the pair's and mirror's drain transcapacitance.
+    /// The first stage drives n2 through the mirror's pole-zero pair and the lag of
+    /// the pair's and mirror's drain transcapacitance.
     pub fn gain(&self, f: f64) -> Complex {
         let s = Complex::new(0.0, 2.0 * PI * f);
         let one = Complex::real(1.0);
@@ -309,7 +297,7 @@ impl Model {
         let halves = (pair_lag + pair_lag * mirror_lag / (one + s * (1.0 / (2.0 * PI * mirror)))) * 0.5;
         let drive = halves * self.gm1;
 
-        // rows: n2, the Rz-Cc node, out
+        // rows n2, Rz-Cc node, out
         let gz = 1.0 / self.rz;
         let (scc, sgd) = (s * self.cc, s * self.cgd6);
         let matrix = [
@@ -323,7 +311,7 @@ impl Model {
     }
 }
 
-/// Solves a 3 by 3 complex system by elimination with partial pivoting.
+/// Elimination with partial pivoting
 fn solve(mut matrix: [[Complex; 3]; 3], mut right: [Complex; 3]) -> [Complex; 3] {
     for column in 0..3 {
         let pivot = (column..3).max_by(|a, b| matrix[*a][column].abs().total_cmp(&matrix[*b][column].abs())).unwrap();
@@ -348,7 +336,7 @@ fn solve(mut matrix: [[Complex; 3]; 3], mut right: [Complex; 3]) -> [Complex; 3]
     x
 }
 
-/// The frequency where |function| falls through 1, on a log scale between low and high.
+/// Bisected on a log scale
 pub fn unity(function: impl Fn(f64) -> Complex, low: f64, high: f64) -> Result<f64, String> {
     if !(function(low).abs() > 1.0 && function(high).abs() < 1.0) {
         return Err(format!("no unity crossing between {low:.3e} and {high:.3e} Hz"));
@@ -365,19 +353,17 @@ pub fn unity(function: impl Fn(f64) -> Complex, low: f64, high: f64) -> Result<f
     Ok((low * high).sqrt())
 }
 
-/// Every prediction of one amplifier at one corner, by name.
+/// Predictions by name
 pub type Predictions = BTreeMap<String, f64>;
 
-/// Input current noise of the TIA in A/rtHz: R3, R4 and A1's voltage noise
-/// across the admittance at `inn`.
+/// In A/rtHz
 fn input_current_noise(voltage: f64, admittance: Complex, r3: f64, r4: f64, at: &Conditions) -> f64 {
     let kt4 = 4.0 * BOLTZMANN * at.corner.kelvin();
     (kt4 / r3 + kt4 / r4 + voltage * admittance.abs().powi(2)).sqrt()
 }
 
-/// The input voltage noise power at 16 kHz (V^2/Hz) of the first stage alone, for
-/// screening pairs and mirrors before the output stage is chosen. The tail is
-/// taken at tail_fingers times the bias current and the pair's VSD from n1.
+/// In V^2/Hz at 16 kHz. The pair's VSD is taken from n1, since n2 is not known
+/// until the output stage is chosen.
 pub fn first_stage_noise(sizes: &AmpSizes, at: &Conditions) -> Result<f64, Miss> {
     let (n, p) = (&at.devices.nfet, &at.devices.pfet);
     let half = at.bias * sizes.tail_fingers as f64 / 2.0;
@@ -396,7 +382,7 @@ pub fn first_stage_noise(sizes: &AmpSizes, at: &Conditions) -> Result<f64, Miss>
     Ok(2.0 * (pair_thermal + pair_flicker + mirror_thermal + mirror_flicker) / (gm1 * gm1))
 }
 
-/// The TIA's input current noise at 16 kHz for a given input voltage noise power.
+/// voltage in V^2/Hz
 pub fn tia_current_noise(voltage: f64, position: &Position, at: &Conditions) -> Option<f64> {
     let Position::Tia { diode, cf, r4, .. } = position else { return None };
     let r3 = position.r3(at);
@@ -404,19 +390,18 @@ pub fn tia_current_noise(voltage: f64, position: &Position, at: &Conditions) -> 
     Some(input_current_noise(voltage, feedback + input, r3, *r4, at))
 }
 
-/// The TIA's feedback admittance (R4 with Cf) and the admittance from `inn` to AC
-/// ground (R3 and cin), at f.
+/// Feedback and ground admittances
 pub fn tia_admittances(f: f64, cf: f64, r4: f64, cin: f64, r3: f64) -> (Complex, Complex) {
     let s = Complex::new(0.0, 2.0 * PI * f);
     (s * cf + 1.0 / r4, s * cin + 1.0 / r3)
 }
 
-/// The TIA loop broken at A1's output.
+/// Broken at A1's output
 pub fn tia_loop_gain(amplifier: Complex, (feedback, input): (Complex, Complex)) -> Complex {
     amplifier * feedback / (feedback + input)
 }
 
-/// Every prediction at one operating point, with `out` at at.out.
+/// With `out` at at.out
 pub fn predict_at(sizes: &AmpSizes, position: &Position, at: &Conditions) -> Result<Predictions, Miss> {
     let bias = bias(sizes, position, at)?;
     let model = Model::new(&bias, sizes, position, at, false);
@@ -430,7 +415,7 @@ pub fn predict_at(sizes: &AmpSizes, position: &Position, at: &Conditions) -> Res
     out.insert("phase_margin_deg".into(), 180.0 + model.gain(ugbw).degrees());
     out.insert("gbw_16k_mhz".into(), model.gain(SIGNAL_HZ).abs() * SIGNAL_HZ / 1e6);
 
-    // input noise: the pair and mirror reach n2 alike, the second stage is left out
+    // input noise, first stage only
     let devices = [&bias.pair_inn, &bias.pair_inp, &bias.mirror_in, &bias.mirror_out];
     let (thermal, flicker) = devices.iter().map(|device| device.noise()).fold((0.0, 0.0), |sum, (t, f)| (sum.0 + t, sum.1 + f));
     let noise = (thermal + flicker) / (model.gm1 * model.gm1);
@@ -459,7 +444,7 @@ pub fn predict_at(sizes: &AmpSizes, position: &Position, at: &Conditions) -> Res
             out.insert("input_noise_pa".into(), input_current_noise(noise, feedback + input, r3, *r4, at) * 1e12);
         }
         Position::Integrator { c6, cinn, .. } => {
-            // in the integrator A2 works at a feedback factor of C6/(C6 + Cinn)
+            // feedback factor C6/(C6 + Cinn)
             let factor = c6 / (c6 + cinn + model.pair_gate);
             let loop_gain = |f: f64| model.gain(f) * factor;
             let crossover = unity(loop_gain, 1.0, 1e10).map_err(Miss::Candidate)?;
@@ -470,10 +455,9 @@ pub fn predict_at(sizes: &AmpSizes, position: &Position, at: &Conditions) -> Res
     Ok(out)
 }
 
-/// Names whose worse value is the greater one; the rest are held from below.
+/// Worse when greater
 const WORSE_IS_GREATER: [&str; 4] = ["noise_nv", "noise_thermal_nv", "noise_flicker_nv", "swing_low_v"];
 
-/// The worse of two sets of predictions, name by name.
 pub fn worse(first: &Predictions, second: &Predictions) -> Predictions {
     first
         .iter()
@@ -485,10 +469,7 @@ pub fn worse(first: &Predictions, second: &Predictions) -> Predictions {
         .collect()
 }
 
-/// Every prediction of one amplifier at one corner. A1 is judged with `out` at vcm.
-/// A2 is judged at v9 with no light and at full photocurrent, and takes the worse of
-/// the two, with its supply at no light, the current it sources at vdd - 0.15 V and
-/// the headroom of its sink at v9 = 0.14 V.
+/// A1 at vcm, A2 at v9
 pub fn predict(sizes: &AmpSizes, position: &Position, at: &Conditions) -> Result<Predictions, Miss> {
     match position {
         Position::Tia { .. } => predict_at(sizes, position, &Conditions { out: at.vcm, ..*at }),
@@ -508,7 +489,7 @@ pub fn predict(sizes: &AmpSizes, position: &Position, at: &Conditions) -> Result
     }
 }
 
-/// How far the sink stands above its VDSAT with `out` at v9, in V.
+/// In V
 pub fn sink_headroom(sizes: &AmpSizes, at: &Conditions, v9: f64) -> Result<f64, Miss> {
     let n = &at.devices.nfet;
     let mb = named("mb", at_current(n, sizes.bias_n.l, width(&sizes.bias_n, 1), at.bias, None))?;
@@ -516,8 +497,7 @@ pub fn sink_headroom(sizes: &AmpSizes, at: &Conditions, v9: f64) -> Result<f64, 
     Ok(v9 - sink.point.vdsat)
 }
 
-/// The current that the output stage can source at v9 with m6 fully on (its gate
-/// pulled to vss), less what the sink takes, in A.
+/// m6 fully on, in A
 pub fn source_current(sizes: &AmpSizes, at: &Conditions, v9: f64) -> Result<f64, Miss> {
     let (n, p) = (&at.devices.nfet, &at.devices.pfet);
     let vdd = at.corner.vdd;
@@ -541,7 +521,6 @@ mod tests {
         Path::new(env!("CARGO_MANIFEST_DIR"))
     }
 
-    /// The tables and passives of every corner of the specification.
     struct Corners {
         corners: Vec<Corner>,
         tables: Vec<(Table, Table)>,
@@ -584,9 +563,8 @@ mod tests {
     const TIA: Position = Position::Tia { load: 10e-12, diode: 25e-12, cf: 2.5e-12, r4: 1e6, r3: 40e3, r3_units: 4 };
     const SERVO: Position = Position::Integrator { load: 2.2e-12, r3: 40e3, r3_units: 4, c6: 46e-12, cinn: 0.1e-12, r4: 1e6, full: 20e-6 };
 
-    /// The first cut's A1 predicts at every corner, and its supply is the bias
-    /// current times the mirror ratios (bias diode, turn, tail and sink fingers)
-    /// within the few per cent that channel-length modulation adds.
+    /// Supply is the bias current times the mirror ratios, within the few per cent
+    /// that channel-length modulation adds.
     #[test]
     fn first_cut_tia_amp_predicts_at_every_corner() {
         let data = corners();
@@ -650,10 +628,9 @@ mod tests {
         assert!((noise * 1e12 / 0.6563 - 1.0).abs() < 1e-3, "{} pA/rtHz", noise * 1e12);
     }
 
-    /// A flat amplifier gain of a0 with R4 in feedback and only the input
-    /// capacitance to ground: the loop has one pole at 1/(2 pi R4 Cin), so it
-    /// crosses over at that pole times sqrt(a0^2 - 1), with a margin of
-    /// 180 degrees less the pole's lag there.
+    /// A flat gain a0 with R4 in feedback and only Cin to ground crosses over at
+    /// 1/(2 pi R4 Cin) times sqrt(a0^2 - 1), with a margin of 180 degrees less the
+    /// pole's lag there.
     #[test]
     fn tia_loop_of_a_flat_amplifier_in_closed_form() {
         let (a0, r4, cin) = (30.0, 1e6, 27.5e-12);

@@ -1,14 +1,13 @@
 use crate::ngspice::{self, Figures};
 use std::path::Path;
 
-/// The project's res_xhigh_po, which every deck loads ahead of the kit's models.
+/// res_xhigh_po stand-in
 pub const STANDIN: &str = "models/res_xhigh_po.spice";
 
 pub fn environment(name: &str) -> Result<String, String> {
     std::env::var(name).map_err(|_| format!("{name} is not set; legar runs its benches as signoff command benches"))
 }
 
-/// benches/BENCH.sp on signoff's header and netlist, with the resistor stand-in first.
 /// ngspice keeps the first definition of a subcircuit, so the stand-in must come
 /// ahead of the header, and signoff's own [spice] includes come after it.
 pub fn deck(root: &Path, bench: &str, header: &str, netlist: &str) -> Result<String, String> {
@@ -23,14 +22,14 @@ pub fn deck(root: &Path, bench: &str, header: &str, netlist: &str) -> Result<Str
     Ok(format!("{title}\n.include \"{}\"\n.include \"{header}\"\n.include \"{netlist}\"\n{body}", standin.display()))
 }
 
-/// Runs one bench at signoff's corner in a folder of its own under SIGNOFF_DIR.
+/// One bench at signoff's corner
 pub fn simulate(root: &Path, bench: &str) -> Result<Figures, String> {
     let (header, netlist, folder) = (environment("SIGNOFF_HEADER")?, environment("SIGNOFF_NETLIST")?, environment("SIGNOFF_DIR")?);
     let text = deck(root, bench, &header, &netlist)?;
     ngspice::run(&Path::new(&folder).join(bench), &text)
 }
 
-/// legar bench NAME: prints every figure of the bench.
+/// legar bench NAME
 pub fn run(root: &Path, bench: &str) -> Result<(), String> {
     for (name, value) in simulate(root, bench)? {
         println!("{name} = {value}");
@@ -55,8 +54,7 @@ mod tests {
         assert_eq!(lines[2..4], [".include \"/h/header.spice\"", ".include \"/n/cells.spice\""]);
     }
 
-    /// One 1.41 by 20 um unit at tt fed by 1 uA: its resistance and its noise
-    /// voltage at 16 kHz, with or without the stand-in ahead of the kit.
+    /// One unit's resistance and noise
     fn unit(standin: bool, celsius: f64) -> (f64, f64) {
         let library = crate::ngspice::model_library("sky130A").unwrap();
         let include = if standin { format!(".include {}\n", root().join(STANDIN).display()) } else { String::new() };
@@ -86,8 +84,8 @@ mod tests {
         assert!((noise / thermal - 1.0).abs() < 0.01, "{noise} against 4kTR {thermal}");
     }
 
-    /// The body's tc1 and tc2 at the nominal sheet, from 27 to -40 C, by hand. The
-    /// heads take under 1 % of the unit and have their own smaller coefficients.
+    /// The body's tc1 and tc2 at the nominal sheet, by hand. The heads take under
+    /// 1 % of the unit and have their own smaller coefficients.
     #[test]
     fn standin_follows_the_kit_coefficients_to_minus_40_c() {
         let (warm, _) = unit(true, 27.0);

@@ -9,8 +9,7 @@ fn write(path: &Path, text: &str) -> Result<(), String> {
     std::fs::write(path, text).map_err(|error| format!("{}: {error}", path.display()))
 }
 
-/// legar build: the netlist and layout of every cell, and the parameters and R3
-/// that the benches include, all from one sizing file.
+/// legar build
 pub fn build(sizing_path: &Path, folder: &Path) -> Result<(), String> {
     let design = sizing::read(sizing_path)?;
     for (name, devices) in [(tia_amp::NAME, tia_amp::devices(&design)), (servo_amp::NAME, servo_amp::devices(&design))] {

@@ -15,7 +15,7 @@ impl Complex {
         Complex { re, im: 0.0 }
     }
 
-    /// j times omega at f in Hz, the Laplace variable on the frequency axis.
+    /// f in Hz
     pub fn s(f: f64) -> Complex {
         Complex::new(0.0, 2.0 * std::f64::consts::PI * f)
     }
@@ -29,7 +29,7 @@ impl Complex {
         (self.re * self.re + self.im * self.im).sqrt()
     }
 
-    /// Phase in degrees, from -180 to 180.
+    /// In degrees, -180 to 180
     pub fn degrees(self) -> f64 {
         self.im.atan2(self.re).to_degrees()
     }

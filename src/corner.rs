@@ -1,7 +1,7 @@
 use serde::Deserialize;
 use std::path::Path;
 
-/// A corner of the specification, as the locked limits file names it.
+/// Specification corner
 #[derive(Clone, Debug, Deserialize, PartialEq)]
 pub struct Corner {
     pub name: String,
@@ -29,13 +29,13 @@ impl Corner {
         self.temp as f64 + 273.15
     }
 
-    /// A voltage set at 27 C that follows absolute temperature, as the references do.
+    /// PTAT, given at 27 C
     pub fn ptat(&self, at_27: f64) -> f64 {
         at_27 * self.kelvin() / 300.15
     }
 }
 
-/// The corners of a limits file, in its order.
+/// Corners in file order
 pub fn read(path: &Path) -> Result<Vec<Corner>, String> {
     let text = std::fs::read_to_string(path).map_err(|error| format!("{}: {error}", path.display()))?;
     let limits: Limits = toml::from_str(&text).map_err(|error| format!("{}: {error}", path.display()))?;
@@ -45,8 +45,7 @@ pub fn read(path: &Path) -> Result<Vec<Corner>, String> {
     Ok(limits.corners)
 }
 
-/// res_xhigh_po and cap_mim_m3_1 at one corner, as gmid/passives.sp measures them in
-/// ngspice.
+/// Passives as ngspice measures them
 #[derive(Clone, Debug, PartialEq)]
 pub struct Passives {
     pub xhigh_ohm_per_um: f64,
@@ -58,8 +57,6 @@ pub struct Passives {
 const PASSIVE_COLUMNS: [&str; 8] = ["corner", "celsius", "res", "cap", "xhigh_ohm_per_um", "xhigh_heads_ohm", "mim_ff_per_um2", "mim_ff_per_um"];
 
 impl Passives {
-    /// Reads passives_CORNER.csv from folder and checks that it was swept at this
-    /// corner's temperature and resistor and capacitor sets.
     pub fn read(folder: &Path, corner: &Corner) -> Result<Passives, String> {
         let path = folder.join(format!("passives_{}.csv", corner.name));
         let text = std::fs::read_to_string(&path).map_err(|error| format!("no passives for corner {} ({}: {error})", corner.name, path.display()))?;
@@ -87,29 +84,28 @@ impl Passives {
         })
     }
 
-    /// A res_xhigh_po of length l (um) at the extracted width.
+    /// l in um, extracted width
     pub fn xhigh(&self, l: f64) -> f64 {
         self.xhigh_ohm_per_um * l + self.xhigh_heads_ohm
     }
 
-    /// The length of one unit that reads value here.
+    /// Unit length in um
     pub fn xhigh_length(&self, value: f64) -> f64 {
         (value - self.xhigh_heads_ohm) / self.xhigh_ohm_per_um
     }
 
-    /// The length of each of units res_xhigh_po in series that read value at tt, on
-    /// the layout grid.
+    /// Per unit, on layout grid
     pub fn unit_length(&self, value: f64, units: u32) -> f64 {
         let steps = self.xhigh_length(value / units as f64) * 1000.0 / crate::tech::GRID as f64;
         steps.round() * crate::tech::GRID as f64 / 1000.0
     }
 
-    /// Such a resistor, drawn at tt, as it reads at this corner.
+    /// Drawn at tt, read here
     pub fn drawn(&self, value_at_tt: f64, units: u32, tt: &Passives) -> f64 {
         units as f64 * self.xhigh(tt.unit_length(value_at_tt, units))
     }
 
-    /// A cap_mim_m3_1 of w by l (um) in farads.
+    /// Sides in um, in farads
     pub fn mim(&self, w: f64, l: f64) -> f64 {
         (self.mim_ff_per_um2 * w * l + 2.0 * self.mim_ff_per_um * (w + l)) * 1e-15
     }

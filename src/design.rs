@@ -2,20 +2,20 @@ use serde::Deserialize;
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
-/// The PTAT bias and the references, as the benches set them.
+/// PTAT bias and references
 #[derive(Clone, Debug, Deserialize, PartialEq)]
 #[serde(deny_unknown_fields)]
 pub struct Bias {
-    /// nominal current into each amplifier's ibias
+    /// into each amplifier's ibias
     pub ibias_ua: f64,
-    /// the bias current at each corner against its nominal value
+    /// corner over nominal current
     pub factors: BTreeMap<String, f64>,
-    /// at 27 C, proportional to absolute temperature
+    /// PTAT, given at 27 C
     pub vrefi_v: f64,
     pub vcm_v: f64,
 }
 
-/// The block around A1 and A2, with values at tt.
+/// Network values at tt
 #[derive(Clone, Debug, Deserialize, PartialEq)]
 #[serde(deny_unknown_fields)]
 pub struct Network {
@@ -26,15 +26,15 @@ pub struct Network {
     /// equal res_xhigh_po units in series
     pub r3_units: u32,
     pub c6_pf: f64,
-    /// C5, its switches and wiring on A2's inverting input
+    /// C5, switches, wiring on inn
     pub inn_pf: f64,
-    /// C6's bottom plate and wiring on v9
+    /// C6 bottom plate on v9
     pub v9_pf: f64,
-    /// the photocurrent at which A2 is judged besides no light
+    /// full photocurrent for A2
     pub full_ua: f64,
 }
 
-/// A bound on one prediction, at every corner unless corners are named.
+/// Bound on one prediction
 #[derive(Clone, Debug, Deserialize, PartialEq)]
 #[serde(deny_unknown_fields)]
 pub struct Target {
@@ -48,7 +48,7 @@ impl Target {
         self.corners.as_ref().is_none_or(|corners| corners.iter().any(|name| name == corner))
     }
 
-    /// How far value lies outside the bound, as a share of the bound; zero inside.
+    /// Relative excess, zero inside
     pub fn shortfall(&self, value: f64) -> f64 {
         let below = self.min.map_or(0.0, |min| if value < min { (min - value) / min.abs().max(1e-12) } else { 0.0 });
         let above = self.max.map_or(0.0, |max| if value > max { (value - max) / max.abs().max(1e-12) } else { 0.0 });
@@ -65,8 +65,7 @@ impl Target {
     }
 }
 
-/// What the sizer may choose from. Lengths in um; finger counts are per half for
-/// the pair and the mirror.
+/// Finger counts of the pair and the mirror are per half.
 #[derive(Clone, Debug, Deserialize, PartialEq)]
 #[serde(deny_unknown_fields)]
 pub struct Choices {
@@ -79,13 +78,13 @@ pub struct Choices {
     pub pair_fingers: u32,
     pub mirror_fingers: u32,
     pub output_fingers: u32,
-    /// Rz as multiples of 1/gm6 at tt
+    /// multiples of 1/gm6 at tt
     pub rz_factors: Vec<f64>,
-    /// the side of the square Cc, from, to and step
+    /// Cc side from, to, step
     pub cc_sides_um: [f64; 3],
 }
 
-/// One amplifier position: its load, targets and choices.
+/// One amplifier position
 #[derive(Clone, Debug, Deserialize, PartialEq)]
 #[serde(deny_unknown_fields)]
 pub struct Amp {
@@ -104,7 +103,6 @@ struct DesignFile {
     servo_amp: Amp,
 }
 
-/// The design file as read and checked.
 #[derive(Clone, Debug)]
 pub struct Design {
     pub path: PathBuf,
@@ -114,7 +112,7 @@ pub struct Design {
     pub servo_amp: Amp,
 }
 
-/// Predictions that a target may bound, for each position.
+/// Predictions a target may bound
 pub const TIA_PREDICTIONS: [&str; 12] = [
     "gain_db",
     "loaded_gain_db",
@@ -199,8 +197,7 @@ fn check_amp(name: &str, amp: &Amp, predictions: &[&str], corners: &[String], le
     Ok(())
 }
 
-/// Reads the design file and checks it against the specification's corners and the
-/// range of lengths that the tables hold.
+/// lengths: tables' range in um
 pub fn read(path: &Path, corners: &[String], lengths: (f64, f64)) -> Result<Design, String> {
     let text = std::fs::read_to_string(path).map_err(|error| format!("{}: {error}", path.display()))?;
     let file: DesignFile = toml::from_str(&text).map_err(|error| format!("{}: {error}", path.display()))?;
@@ -255,7 +252,6 @@ mod tests {
         std::fs::read_to_string(Path::new(env!("CARGO_MANIFEST_DIR")).join("designs/ambient_tia.toml")).unwrap()
     }
 
-    /// Reads design text through a file of its own.
     fn read_text(name: &str, text: &str) -> Result<Design, String> {
         let folder = Path::new(env!("CARGO_MANIFEST_DIR")).join("build/tests/design");
         std::fs::create_dir_all(&folder).unwrap();

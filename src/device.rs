@@ -23,8 +23,7 @@ impl Kind {
     }
 }
 
-/// One drawn device, sizes in um. A transistor of n fingers is n parallel instances
-/// of w and l; a resistor has the kit's width and length l; a MIM is w by l.
+/// Sizes in um, w per finger
 #[derive(Clone, Debug, PartialEq)]
 pub struct Device {
     pub name: String,
@@ -62,7 +61,6 @@ impl Device {
     }
 }
 
-/// The device of that name in a list.
 pub fn find<'a>(devices: &'a [Device], name: &str) -> &'a Device {
     devices.iter().find(|device| device.name == name).unwrap_or_else(|| panic!("no device {name}"))
 }

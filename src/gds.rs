@@ -10,7 +10,7 @@ pub struct Label {
     pub at: Point,
 }
 
-/// A flat cell: rectangles by layer and text labels.
+/// Flat cell
 #[derive(Clone, Debug, Default)]
 pub struct Cell {
     pub name: String,
@@ -80,7 +80,7 @@ fn structure(cell: &Cell) -> Result<GdsStruct, String> {
     Ok(gds)
 }
 
-/// Writes each cell as its own top structure, in nm.
+/// One top structure per cell
 pub fn write(cells: &[Cell], path: &Path) -> Result<(), String> {
     let mut library = GdsLibrary::new("legar");
     library.units = GdsUnits::new(1e-3, 1e-9);

@@ -1,9 +1,9 @@
-/// Database unit is 1 nm.
+/// 1 nm database unit
 pub type Nm = i64;
 
 pub const UM: Nm = 1000;
 
-/// Rounds a length in um to the nearest nm.
+/// um to nearest nm
 pub fn nm(um: f64) -> Nm {
     (um * 1000.0).round() as Nm
 }
@@ -12,12 +12,10 @@ pub fn um(length: Nm) -> f64 {
     length as f64 / 1000.0
 }
 
-/// Rounds up to the next multiple of grid.
 pub fn snap_up(value: Nm, grid: Nm) -> Nm {
     value.div_euclid(grid) * grid + if value.rem_euclid(grid) == 0 { 0 } else { grid }
 }
 
-/// Rounds down to the previous multiple of grid.
 pub fn snap_down(value: Nm, grid: Nm) -> Nm {
     value.div_euclid(grid) * grid
 }
@@ -43,7 +41,7 @@ pub struct Rect {
 }
 
 impl Rect {
-    /// Takes two opposite corners in any order.
+    /// Corners in any order
     pub fn new(x0: Nm, y0: Nm, x1: Nm, y1: Nm) -> Self {
         Rect { x0: x0.min(x1), y0: y0.min(y1), x1: x0.max(x1), y1: y0.max(y1) }
     }
@@ -93,7 +91,7 @@ impl Rect {
         (cut.x0 < cut.x1 && cut.y0 < cut.y1).then_some(cut)
     }
 
-    /// True when the two share area, not only an edge.
+    /// Edge contact does not count
     pub fn overlaps(&self, other: &Rect) -> bool {
         self.intersection(other).is_some()
     }
@@ -106,7 +104,7 @@ impl Rect {
         self.x0 <= point.x && point.x <= self.x1 && self.y0 <= point.y && point.y <= self.y1
     }
 
-    /// Grows every side by amount; a negative amount shrinks.
+    /// Negative amount shrinks
     pub fn grow(&self, amount: Nm) -> Rect {
         self.grow_xy(amount, amount)
     }
@@ -115,21 +113,21 @@ impl Rect {
         Rect { x0: self.x0 - dx, y0: self.y0 - dy, x1: self.x1 + dx, y1: self.y1 + dy }
     }
 
-    /// The smallest rectangle with the same centre that is at least width by height.
+    /// Grown about its centre
     pub fn at_least(&self, width: Nm, height: Nm) -> Rect {
         let dx = (width - self.width()).max(0);
         let dy = (height - self.height()).max(0);
         Rect { x0: self.x0 - dx / 2, y0: self.y0 - dy / 2, x1: self.x1 + dx - dx / 2, y1: self.y1 + dy - dy / 2 }
     }
 
-    /// Distance between the two along x and y; zero where their projections overlap.
+    /// Zero where projections overlap
     pub fn gap(&self, other: &Rect) -> (Nm, Nm) {
         let dx = (other.x0 - self.x1).max(self.x0 - other.x1).max(0);
         let dy = (other.y0 - self.y1).max(self.y0 - other.y1).max(0);
         (dx, dy)
     }
 
-    /// How far self reaches past inner on its left, bottom, right and top.
+    /// Left, bottom, right, top
     pub fn enclosure(&self, inner: &Rect) -> [Nm; 4] {
         [inner.x0 - self.x0, inner.y0 - self.y0, self.x1 - inner.x1, self.y1 - inner.y1]
     }
@@ -139,7 +137,6 @@ impl Rect {
     }
 }
 
-/// Bounding box of several rectangles.
 pub fn bounds<'a>(rects: impl IntoIterator<Item = &'a Rect>) -> Option<Rect> {
     rects.into_iter().fold(None, |acc, rect| Some(acc.map_or(*rect, |seen: Rect| seen.union(rect))))
 }

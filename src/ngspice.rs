@@ -2,7 +2,7 @@ use std::collections::BTreeMap;
 use std::path::Path;
 use std::process::Command;
 
-/// Figures that a deck prints as `name = value`.
+/// Printed as `name = value`
 pub type Figures = BTreeMap<String, f64>;
 
 /// Lines that mean ngspice went wrong even where it exits with 0, as control
@@ -17,8 +17,6 @@ fn is_name(word: &str) -> bool {
     matches!(chars.next(), Some(first) if first.is_ascii_alphabetic() || first == '_') && chars.all(|c| c.is_ascii_alphanumeric() || c == '_')
 }
 
-/// Reads every `name = value` line. A line of that shape whose value is not one
-/// finite number is an error, and so is a name printed twice.
 pub fn parse(text: &str) -> Result<Figures, String> {
     let mut figures = Figures::new();
     for (index, line) in text.lines().enumerate() {
@@ -42,8 +40,7 @@ pub fn figure(figures: &Figures, name: &str) -> Result<f64, String> {
     figures.get(name).copied().ok_or_else(|| format!("ngspice printed no {name}"))
 }
 
-/// Runs deck with one thread in folder, which it creates, and keeps the output
-/// there as deck.log.
+/// Output kept in deck.log
 pub fn run(folder: &Path, deck: &str) -> Result<Figures, String> {
     run_program("ngspice", folder, deck)
 }
@@ -70,7 +67,6 @@ fn run_program(program: &str, folder: &Path, deck: &str) -> Result<Figures, Stri
     parse(&stdout)
 }
 
-/// The kit's model library for ngspice, under PDK_ROOT.
 pub fn model_library(kit: &str) -> Result<String, String> {
     let root = std::env::var("PDK_ROOT").map_err(|_| "PDK_ROOT is not set".to_string())?;
     let path = Path::new(&root).join(kit).join("libs.tech/combined/sky130.lib.spice");

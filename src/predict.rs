@@ -1,7 +1,4 @@
-//! legar predict-check: the sizer's predictions against ngspice on the extracted
-//! netlist. signoff runs it as a command bench once for each corner. It runs the
-//! cell's own benches with signoff's header and netlist, and prints one difference
-//! or ratio for each prediction.
+//! legar predict-check
 
 use crate::ngspice::{self, Figures};
 use crate::sizing;
@@ -10,9 +7,9 @@ use std::path::Path;
 
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub enum Tolerance {
-    /// predicted less simulated, within plus or minus this
+    /// predicted less simulated
     Difference(f64),
-    /// predicted over simulated, within one plus or minus this
+    /// predicted over simulated
     Ratio(f64),
 }
 
@@ -31,7 +28,7 @@ impl Tolerance {
         }
     }
 
-    /// The bounds that a row of the specification table holds the figure to.
+    /// Specification row bounds
     pub fn bounds(self) -> (f64, f64) {
         match self {
             Tolerance::Difference(limit) => (-limit, limit),
@@ -40,8 +37,7 @@ impl Tolerance {
     }
 }
 
-/// One compared prediction: its name in the sizing file, the bench and figure that
-/// simulate it, its tolerance and the name of the printed result.
+/// One compared prediction
 #[derive(Clone, Copy, Debug)]
 pub struct Check {
     pub prediction: &'static str,
@@ -87,7 +83,6 @@ pub fn checks(cell: &str) -> Result<&'static [Check], String> {
     }
 }
 
-/// One printed result.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Outcome {
     pub output: &'static str,
@@ -95,7 +90,6 @@ pub struct Outcome {
     pub holds: bool,
 }
 
-/// Compares every check of one corner. A missing prediction or figure is an error.
 pub fn compare(checks: &[Check], predicted: &BTreeMap<String, f64>, simulated: &BTreeMap<String, Figures>) -> Result<Vec<Outcome>, String> {
     checks
         .iter()
@@ -112,7 +106,6 @@ pub fn compare(checks: &[Check], predicted: &BTreeMap<String, f64>, simulated: &
         .collect()
 }
 
-/// The predictions of one cell at one corner from the sizing file.
 pub fn predictions(sizing: &sizing::Sizing, cell: &str, corner: &str) -> Result<BTreeMap<String, f64>, String> {
     let amp = match cell {
         "tia_amp" => &sizing.tia_amp,
@@ -122,9 +115,8 @@ pub fn predictions(sizing: &sizing::Sizing, cell: &str, corner: &str) -> Result<
     amp.predictions.get(corner).cloned().ok_or_else(|| format!("the sizing file has no predictions of {cell} at corner {corner}"))
 }
 
-/// Runs the check of one cell at signoff's corner and prints its results. With
-/// rows set, a result outside its tolerance is left to the rows that hold it;
-/// without, it fails the command.
+/// With rows set, a result outside its tolerance is left to the signoff rows that
+/// hold it. Without rows it fails the command.
 pub fn run(root: &Path, cell: &str, rows: bool) -> Result<(), String> {
     let checks = checks(cell)?;
     let sizing = sizing::read(&root.join("build/ambient_tia/sizing.json"))?;
@@ -225,8 +217,6 @@ mod tests {
         assert!(error.contains("no_such_sizing.json") && error.contains("No such file"), "{error}");
     }
 
-    /// The rows that signoff holds the printed results to carry exactly these
-    /// tolerances.
     #[test]
     fn rows_carry_the_tolerances() {
         let text = std::fs::read_to_string(Path::new(env!("CARGO_MANIFEST_DIR")).join("signoff/ambient_tia.toml")).unwrap();

@@ -1,14 +1,10 @@
-//! Loop equations of the servoed TIA as A Photodetecting Device That Rejects Ambient
-//! Light derives them (section 2.1, equations 1 to 17), and the switched-capacitor
-//! form of its section 4.3. The thesis's Id is the current injected into the summing
-//! node, so the output at mid band is -Id R4.
+//! Servo equations of A Photodetecting Device That Rejects Ambient Light, section 2.1
 
 use crate::complex::Complex;
 use std::f64::consts::PI;
 
-/// The circuit of the thesis's figure 2.1: the TIA with R4 and the non-inverting
-/// integrator R1, C1 (the low-pass into its + input) and R2, C2 (its feedback), fed
-/// back through R3. Ohms and farads.
+/// Figure 2.1, in ohms and farads. R1 and C1 form the low-pass into the
+/// integrator's + input, and R2 and C2 its feedback.
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct Discrete {
     pub r1: f64,
@@ -19,34 +15,34 @@ pub struct Discrete {
     pub c2: f64,
 }
 
-/// Node voltages per unit of injected current, in V/A.
+/// In V/A. Id is injected into the summing node, so the mid-band output is -Id R4.
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct Nodes {
-    /// the TIA output (node 6 of the thesis)
+    /// node 6, the TIA output
     pub out: Complex,
-    /// the integrator's inputs (nodes 7 and 8)
+    /// nodes 7 and 8
     pub v7: Complex,
     pub v8: Complex,
     /// the integrator output (node 9)
     pub v9: Complex,
-    /// the summing node (node 2), zero with ideal amplifiers
+    /// node 2, summing node
     pub v2: Complex,
 }
 
 impl Discrete {
-    /// The values of the thesis's discrete design with R1 = R2 and C1 = C2.
+    /// Thesis discrete design
     pub fn thesis() -> Discrete {
         Discrete { r1: 1e6, r2: 1e6, r3: 10e3, r4: 10e6, c1: 0.01e-6, c2: 0.01e-6 }
     }
 
-    /// Vout/Id with ideal amplifiers, equation 10.
+    /// Ideal amplifiers, equation 10
     pub fn transfer(&self, f: f64) -> Complex {
         let s = Complex::s(f);
         let ratio = (s * self.c2 + 1.0 / self.r2) / (s * self.c1 + 1.0 / self.r1) * (1.0 / (self.r1 * self.c2)) * (self.r4 / self.r3);
         -(s / (s + ratio)) * self.r4
     }
 
-    /// Every node per unit Id with ideal amplifiers, equations 8, 11 and 12.
+    /// Equations 8, 11 and 12
     pub fn nodes(&self, f: f64) -> Nodes {
         let s = Complex::s(f);
         let out = self.transfer(f);
@@ -55,8 +51,8 @@ impl Discrete {
         Nodes { out, v7: v8, v8, v9, v2: Complex::real(0.0) }
     }
 
-    /// Every node per unit Id with amplifiers of open-loop gain a1 (the TIA) and a2
-    /// (the integrator) at f, equations 1 to 3 with 6 and 7 in place of 4 and 5.
+    /// a1 for the TIA, a2 for the integrator. Equations 1 to 3 are used, with 6 and 7
+    /// in place of 4 and 5.
     pub fn nodes_with_gain(&self, f: f64, a1: Complex, a2: Complex) -> Nodes {
         let s = Complex::s(f);
         let one = Complex::real(1.0);
@@ -71,18 +67,17 @@ impl Discrete {
         Nodes { out, v7: feedback * v9, v8: low_pass * out, v9, v2: -(out / a1) }
     }
 
-    /// V9/Id at DC, the limit of equation 12 as f goes to 0 (equation 17).
+    /// Equation 17
     pub fn dc_v9_per_ampere(&self) -> f64 {
         -self.r3
     }
 
-    /// The largest DC current rejected while V9 can swing to v9_limit, V9/R3.
+    /// Largest rejected DC current, V9/R3
     pub fn rejection_limit(&self, v9_limit: f64) -> f64 {
         v9_limit / self.r3
     }
 
-    /// The frequency where |Vout/Id| falls to R4/sqrt(2), found on the full transfer,
-    /// so it holds for unequal R1, R2, C1 and C2 as well.
+    /// Found on the full transfer, so it holds for unequal R1, R2, C1 and C2 as well.
     pub fn corner_hz(&self) -> f64 {
         let target = self.r4 / 2f64.sqrt();
         let (mut low, mut high) = (1e-3f64, 1e9f64);
@@ -98,31 +93,29 @@ impl Discrete {
     }
 }
 
-/// Vout/Id of the matched integrator, R1 = R2 = r and C1 = C2 = c, equations 13 and 14.
+/// Equations 13 and 14, with R1 = R2 = r and C1 = C2 = c
 pub fn matched_transfer(r4: f64, r3: f64, r: f64, c: f64, f: f64) -> Complex {
     let s = Complex::s(f);
     -(s / (s + r4 / (r3 * r * c))) * r4
 }
 
-/// The servo's high-pass corner in Hz, R4/(R3 2 pi R C), equation 15.
+/// Equation 15
 pub fn corner_hz(r4: f64, r3: f64, r: f64, c: f64) -> f64 {
     r4 / (r3 * 2.0 * PI * r * c)
 }
 
-/// Vout/Id above the corner, -R4, equation 16.
+/// Equation 16
 pub fn mid_band(r4: f64) -> f64 {
     -r4
 }
 
-/// The resistance of a capacitor switched once a clock period, T/C (the thesis's
-/// equation 18).
+/// Section 4.3, equation 18
 pub fn switched_resistance(clock_hz: f64, c: f64) -> f64 {
     1.0 / (clock_hz * c)
 }
 
-/// The servo of our block: A1 holds `in` at vrefi and rests `out` at vcm, and the
-/// switched-capacitor integrator (C5 switched, C6 integrating) drives v9, which
-/// feeds `in` through R3. The photocurrent flows out of `in`.
+/// C5 is switched and C6 integrates. The photocurrent flows out of `in`, the
+/// opposite of the thesis's Id.
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct Block {
     pub r3: f64,
@@ -135,7 +128,7 @@ pub struct Block {
 }
 
 impl Block {
-    /// Req = T/C5 in place of the thesis's R.
+    /// T/C5 in place of R
     pub fn switched_resistance(&self) -> f64 {
         switched_resistance(self.clock_hz, self.c5)
     }
@@ -144,43 +137,40 @@ impl Block {
         corner_hz(self.r4, self.r3, self.switched_resistance(), self.c6)
     }
 
-    /// The current that R4 feeds from `out` into `in`, (vcm - vrefi)/R4.
+    /// R4 from `out` into `in`
     pub fn standing_current(&self) -> f64 {
         (self.vcm - self.vrefi) / self.r4
     }
 
-    /// v9 at DC with photocurrent flowing out of `in`: R3 supplies what R4 does not.
+    /// R3 supplies what R4 does not
     pub fn v9(&self, photocurrent: f64) -> f64 {
         self.vrefi + self.r3 * (photocurrent - self.standing_current())
     }
 
-    /// The largest photocurrent rejected with v9 at v9_limit.
+    /// Largest rejected photocurrent
     pub fn rejection_limit(&self, v9_limit: f64) -> f64 {
         (v9_limit - self.vrefi) / self.r3 + self.standing_current()
     }
 }
 
-/// The thesis regression: the deck tests/cases/thesis_discrete.sp builds the circuit
-/// of figure 2.1 with controlled sources for amplifiers, and each of its cases is held
-/// against the equations above.
+/// Thesis regression against ngspice
 pub mod regression {
     use super::*;
     use crate::ngspice::{figure, Figures};
 
-    /// Largest difference, as a share of the simulated value. A complex difference
-    /// of 2 % bounds the magnitude to 2 % and the phase to 1.15 degrees.
+    /// Relative to the simulated value. A complex difference of 2 % bounds the
+    /// magnitude to 2 % and the phase to 1.15 degrees.
     pub const TOLERANCE: f64 = 0.02;
 
     #[derive(Clone, Copy, Debug)]
     pub struct Case {
         pub name: &'static str,
         pub circuit: Discrete,
-        /// the amplifiers' gain, None for ideal
+        /// None for ideal
         pub gain: Option<f64>,
     }
 
-    /// The deck's cases: the matched design, the built values, and the matched design
-    /// with a flat gain of 2900 (the thesis's LM6361 at low frequency).
+    /// 2900 is the thesis's LM6361 at low frequency.
     pub fn cases() -> [Case; 3] {
         let thesis = Discrete::thesis();
         [
@@ -190,7 +180,6 @@ pub mod regression {
         ]
     }
 
-    /// One compared point: frequency, the two values, and their difference.
     #[derive(Clone, Debug)]
     pub struct Point {
         pub f: f64,
@@ -212,8 +201,6 @@ pub mod regression {
             }
         }
 
-        /// Every point of the case against the deck's figures, or the first point
-        /// outside the tolerance. A missing figure is an error.
         pub fn compare(&self, figures: &Figures) -> Result<Vec<Point>, String> {
             let mut points = Vec::new();
             for k in 0..10 {
@@ -243,7 +230,7 @@ pub mod regression {
         }
     }
 
-    /// A real figure against its simulation; a swapped sign is 200 % apart.
+    /// A swapped sign is 200 % apart.
     pub fn within(what: &str, equations: f64, ngspice: f64) -> Result<(), String> {
         let error = (equations - ngspice).abs() / ngspice.abs();
         if error <= TOLERANCE {
@@ -262,7 +249,7 @@ mod tests {
     use std::path::Path;
     use std::sync::OnceLock;
 
-    /// The deck runs once for all the tests here.
+    /// Run once for all tests
     fn deck_figures() -> &'static Figures {
         static FIGURES: OnceLock<Figures> = OnceLock::new();
         FIGURES.get_or_init(|| {
@@ -306,8 +293,7 @@ mod tests {
         assert!(cases()[1].compare(&figures).unwrap_err().contains("built_im_7"));
     }
 
-    /// The plan's values at tt: R3 of four 10 kOhm units, R4 of 1 MOhm, C5 = 35 fF,
-    /// C6 = 46 pF, 500 kHz, vrefi 0.2 V and vcm 0.6 V.
+    /// Block values at tt
     fn plan() -> Block {
         Block { r3: 40e3, r4: 1e6, c5: 35e-15, c6: 46e-12, clock_hz: 500e3, vrefi: 0.2, vcm: 0.6 }
     }
@@ -366,8 +352,8 @@ mod tests {
         assert!((corner - 1513.0).abs() < 1.0, "{corner}");
     }
 
-    /// An early draft of the plan had the standing current of R4 the wrong way round,
-    /// which put v9 at 0.216 and 1.016 V.
+    /// With the standing current of R4 the wrong way round, v9 would read 0.216 and
+    /// 1.016 V.
     #[test]
     fn v9_at_no_light_and_at_20_ua() {
         let block = plan();

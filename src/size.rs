@@ -1,10 +1,4 @@
-//! legar size: picks every size of A1 and A2 from the gm/ID tables. Each position
-//! is sized in three steps. First stages (tail current, pair and mirror) are screened
-//! by their noise, output stages (sink current and output device) by their headroom
-//! and source current, and the survivors are joined with Rz and the largest Cc that
-//! still meets the bandwidth targets. Among the joined candidates that meet every
-//! target at every corner, the one with the least supply current is taken, and among
-//! equal currents the one with the least area.
+//! legar size
 
 use crate::amp::{self, Conditions, Devices, Miss, Position};
 use crate::corner::{self, Corner, Passives};
@@ -14,7 +8,7 @@ use crate::sizing::{AmpSizes, Finger, Predictions, Resistor, SizedAmp, Sizing};
 use std::collections::BTreeMap;
 use std::path::Path;
 
-/// One corner of the specification with everything the model needs there.
+/// One specification corner
 pub struct CornerData {
     pub corner: Corner,
     pub passives: Passives,
@@ -23,15 +17,14 @@ pub struct CornerData {
     pub factor: f64,
 }
 
-/// The corners, tables and passives that sizing reads.
+/// Sizing inputs
 pub struct Environment {
     pub corners: Vec<CornerData>,
     pub width: f64,
 }
 
-/// The device that the tables hold for each kind of transistor. A sizer that took
-/// one for the other would predict the wrong device, which the prediction check
-/// must catch.
+/// A sizer that took one device for the other would predict the wrong device,
+/// which the prediction check must catch.
 pub fn table_of(kind: crate::device::Kind) -> &'static str {
     match kind {
         crate::device::Kind::Nfet => "nfet_01v8",
@@ -80,7 +73,6 @@ impl Environment {
     }
 }
 
-/// Which amplifier is sized.
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub enum Which {
     Tia,
@@ -110,18 +102,18 @@ pub fn position(which: Which, design: &Design) -> Position {
     }
 }
 
-/// A candidate judged at every corner.
+/// Judged at every corner
 #[derive(Clone, Debug, PartialEq)]
 pub struct Candidate {
     pub sizes: AmpSizes,
     pub predictions: Predictions,
     /// supply at tt, in uA
     pub supply: f64,
-    /// drawn area of gates, Rz and Cc, in um^2
+    /// gates, Rz and Cc, um^2
     pub area: f64,
 }
 
-/// The least supply current, then the least area. Ties keep the first.
+/// Least supply, then least area
 pub fn pick(candidates: &[Candidate]) -> Option<&Candidate> {
     candidates.iter().reduce(|best, next| if (next.supply, next.area) < (best.supply, best.area) { next } else { best })
 }
@@ -137,14 +129,13 @@ pub fn area(sizes: &AmpSizes) -> f64 {
         + crate::geom::um(crate::tech::XHIGH_PO_WIDTH) * sizes.rz_length
 }
 
-/// The best value that any judged candidate reached for each target, as its
-/// shortfall, to name what no size could meet.
+/// Best shortfall per target
 #[derive(Default)]
 struct Record {
     best: BTreeMap<String, (f64, f64, String)>,
-    /// the judged candidate that missed by the least, and what it missed
+    /// nearest miss, with its misses
     nearest: Option<(f64, Vec<String>)>,
-    /// candidates with no prediction, and the first one's reason
+    /// candidates with no prediction
     rejected: usize,
     first_rejection: Option<String>,
 }
@@ -158,8 +149,7 @@ impl Record {
     }
 }
 
-/// Judges predictions against the targets; returns the worst shortfall and notes
-/// every target's worst corner in the record.
+/// Worst shortfall over every target
 fn judge(targets: &BTreeMap<String, Target>, predictions: &Predictions, record: &mut Record) -> f64 {
     let mut worst_all: f64 = 0.0;
     let mut misses = Vec::new();
@@ -218,8 +208,8 @@ impl Sizer<'_> {
         }
     }
 
-    /// A candidate that cannot be predicted is noted and passed over; a table that
-    /// cannot answer stops the sizer.
+    /// A candidate that cannot be predicted is noted and passed over, but a table
+    /// that cannot answer stops the sizer.
     fn excuse<T>(&mut self, result: Result<T, Miss>) -> Result<Option<T>, String> {
         match result {
             Ok(value) => Ok(Some(value)),
@@ -232,7 +222,6 @@ impl Sizer<'_> {
         }
     }
 
-    /// Predictions at every corner, or none where the candidate cannot be predicted.
     fn predict(&mut self, sizes: &AmpSizes) -> Result<Option<Predictions>, String> {
         self.evaluated += 1;
         let mut out = Predictions::new();
@@ -245,7 +234,7 @@ impl Sizer<'_> {
         Ok(Some(out))
     }
 
-    /// First stages that meet the noise targets at every corner, smallest first.
+    /// Noise-screened, smallest first
     fn first_stages(&mut self, tail: u32) -> Result<Vec<AmpSizes>, String> {
         let choices = &self.amp.choices;
         let mut found = Vec::new();
@@ -268,8 +257,7 @@ impl Sizer<'_> {
         Ok(found)
     }
 
-    /// Notes screened figures of one corner against their targets; false at the first
-    /// that misses.
+    /// False at the first miss
     fn screen(&mut self, corner: &str, values: &BTreeMap<String, f64>) -> bool {
         for (name, value) in values {
             if let Some(target) = self.amp.targets.get(name) {
@@ -302,7 +290,7 @@ impl Sizer<'_> {
         Ok(true)
     }
 
-    /// Output stages whose headroom, sink and source targets hold on their own.
+    /// Screened on their own
     fn output_stages(&mut self, sink: u32) -> Result<Vec<(f64, u32)>, String> {
         let choices = self.amp.choices.clone();
         let mut found = Vec::new();
@@ -339,7 +327,7 @@ impl Sizer<'_> {
         Ok(true)
     }
 
-    /// gm6 at tt with the output at rest (vcm for A1, v9 at no light for A2), for Rz.
+    /// At tt, output at rest
     fn gm6(&mut self, sizes: &AmpSizes) -> Result<Option<f64>, String> {
         let mut at = self.environment.conditions(0, self.design);
         if let Position::Integrator { r4, .. } = self.position {
@@ -349,8 +337,7 @@ impl Sizer<'_> {
         Ok(self.excuse(result)?.map(|bias| bias.output.gm()))
     }
 
-    /// Joins one first stage and one output stage: for each Rz, the largest Cc on the
-    /// grid that keeps the bandwidth targets, judged at every corner.
+    /// Largest Cc for each Rz
     fn join(&mut self, first: &AmpSizes, output: (f64, u32), sink: u32, found: &mut Vec<Candidate>) -> Result<(), String> {
         let choices = self.amp.choices.clone();
         let mut sizes = first.clone();
@@ -443,7 +430,7 @@ impl Sizer<'_> {
             for (&tail, first_list) in &firsts {
                 let Some(output_list) = level.checked_sub(tail).and_then(|sink| outputs.get(&sink)) else { continue };
                 let sink = level - tail;
-                // the smallest few of each, with distinct lengths
+                // smallest few of each
                 let mut seen = Vec::new();
                 let chosen: Vec<&AmpSizes> = first_list
                     .iter()
@@ -468,8 +455,7 @@ impl Sizer<'_> {
         Err(self.miss())
     }
 
-    /// The targets that no judged size met, with the best value reached, and what the
-    /// size that came nearest missed.
+    /// What no size met
     fn miss(&self) -> String {
         let missed: Vec<String> = self
             .record
@@ -490,7 +476,6 @@ impl Sizer<'_> {
     }
 }
 
-/// Sizes one amplifier position.
 pub fn size(which: Which, design: &Design, environment: &Environment) -> Result<(Candidate, usize), String> {
     let amp = match which {
         Which::Tia => &design.tia_amp,
@@ -505,7 +490,7 @@ pub fn size(which: Which, design: &Design, environment: &Environment) -> Result<
     best.map(|best| (best, sizer.evaluated)).map_err(|error| format!("{name}: {error}"))
 }
 
-/// legar size: both amplifiers, written to out.
+/// legar size
 pub fn run(root: &Path, design_path: &Path, out: &Path) -> Result<String, String> {
     let start = std::time::Instant::now();
     let lengths = Tables::new(&root.join("gmid/tables"), "sky130A").get("nfet_01v8", "tt", 27).map(|table| (table.lengths[0], table.lengths[table.lengths.len() - 1]))?;
@@ -546,8 +531,8 @@ mod tests {
         crate::design::read(&path, &["tt", "slow_cold", "fast_hot"].map(String::from), (0.15, 16.0)).unwrap()
     }
 
-    /// The project's design through a file of the test's own, so that tests running
-    /// side by side never read each other's half-written copy.
+    /// Each test reads its own copy, because tests running side by side would read
+    /// each other's half-written file.
     fn project(test: &str) -> Design {
         design_from(&std::fs::read_to_string(root().join("designs/ambient_tia.toml")).unwrap(), test)
     }
@@ -626,7 +611,7 @@ mod tests {
         assert_eq!(sizer.excuse(Ok(2.0)), Ok(Some(2.0)));
     }
 
-    /// The case: a pfet table without its last VDS step.
+    /// pfet table cut short
     #[test]
     fn cut_short_table_stops_the_sizer_with_its_name() {
         let fake = root().join("build/tests/size_cut_table");

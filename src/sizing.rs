@@ -2,8 +2,7 @@ use serde::{Deserialize, Serialize};
 use std::collections::BTreeMap;
 use std::path::Path;
 
-/// A transistor's finger and how many of them. For a common-centroid pair or
-/// mirror the count is per half of the ABBA pattern.
+/// For the pair and the mirror the count is per half of the ABBA pattern.
 #[derive(Clone, Copy, Debug, Deserialize, Serialize, PartialEq)]
 #[serde(deny_unknown_fields)]
 pub struct Finger {
@@ -17,7 +16,7 @@ fn one() -> u32 {
     1
 }
 
-/// Sizes of a two-stage Miller amplifier, in um.
+/// Miller amplifier sizes, in um
 #[derive(Clone, Debug, Deserialize, Serialize, PartialEq)]
 #[serde(deny_unknown_fields)]
 pub struct AmpSizes {
@@ -33,10 +32,9 @@ pub struct AmpSizes {
     pub cc_side: f64,
 }
 
-/// Predictions of one amplifier at each corner, by corner and name.
+/// By corner, then name
 pub type Predictions = BTreeMap<String, BTreeMap<String, f64>>;
 
-/// One sized amplifier.
 #[derive(Clone, Debug, Deserialize, Serialize, PartialEq)]
 #[serde(deny_unknown_fields)]
 pub struct SizedAmp {
@@ -44,7 +42,7 @@ pub struct SizedAmp {
     pub predictions: Predictions,
 }
 
-/// Equal res_xhigh_po units in series, each length_um long.
+/// Equal units in series
 #[derive(Clone, Copy, Debug, Deserialize, Serialize, PartialEq)]
 #[serde(deny_unknown_fields)]
 pub struct Resistor {
@@ -52,11 +50,11 @@ pub struct Resistor {
     pub length_um: f64,
 }
 
-/// What legar size writes and legar build draws from.
+/// Written by legar size
 #[derive(Clone, Debug, Deserialize, Serialize, PartialEq)]
 #[serde(deny_unknown_fields)]
 pub struct Sizing {
-    /// the design file it was sized from
+    /// source design file
     pub design: String,
     /// R3, which the amplifier benches hold until the block is drawn
     pub r3: Resistor,
@@ -64,7 +62,7 @@ pub struct Sizing {
     pub servo_amp: SizedAmp,
 }
 
-/// Limits of the design reader, in um where they are lengths.
+/// Reader limits, lengths in um
 pub const MAX_LENGTH: f64 = 100.0;
 pub const MAX_FINGERS: u32 = 64;
 pub const MAX_IBIAS_UA: f64 = 20.0;
@@ -155,7 +153,6 @@ mod tests {
         Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases").join(name)
     }
 
-    /// Plain sizes with one field changed by edit.
     fn sizes(edit: impl Fn(&mut AmpSizes)) -> AmpSizes {
         let mut sizes = AmpSizes {
             ibias_ua: 1.0,

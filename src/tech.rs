@@ -1,6 +1,6 @@
 use crate::geom::Nm;
 
-/// The SKY130 layers we draw, by GDS layer and datatype.
+/// SKY130 layers we draw
 #[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord)]
 pub enum Layer {
     Nwell,
@@ -21,9 +21,9 @@ pub enum Layer {
     Psdm,
     Npc,
     Capm,
-    /// URPM, the 2 kOhm/sq implant of res_xhigh_po.
+    /// 2 kOhm/sq res_xhigh_po implant
     Urpm,
-    /// poly.res, the body of a poly resistor.
+    /// poly.res, resistor body
     PolyRes,
     Li1Label,
     Li1Pin,
@@ -76,15 +76,14 @@ impl Layer {
         }
     }
 
-    /// Routing layers from li1 up, in order.
+    /// From li1 up
     pub const CONDUCTORS: [Layer; 5] = [Layer::Li1, Layer::Met1, Layer::Met2, Layer::Met3, Layer::Met4];
 
-    /// Position in CONDUCTORS.
+    /// Index in CONDUCTORS
     pub fn level(self) -> Option<usize> {
         Self::CONDUCTORS.iter().position(|&layer| layer == self)
     }
 
-    /// Minimum width of a drawn conductor.
     pub fn min_width(self) -> Option<Nm> {
         use Layer::*;
         match self {
@@ -98,7 +97,7 @@ impl Layer {
         }
     }
 
-    /// Minimum area in nm^2.
+    /// In nm^2
     pub fn min_area(self) -> Option<i128> {
         use Layer::*;
         match self {
@@ -112,9 +111,8 @@ impl Layer {
     }
 }
 
-/// One cut level between two conductors: cut size and spacing, and the
-/// enclosure by the conductor below and above. The enclosures are the larger
-/// of each pair of rules (all sides, two opposite sides), applied on all sides.
+/// Each enclosure is the larger of its pair of rules (all sides, two opposite
+/// sides), applied on all sides.
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub struct CutRule {
     pub cut: Layer,
@@ -165,7 +163,7 @@ pub const CUTS: [CutRule; 4] = [
     },
 ];
 
-/// Manufacturing grid (x.1b).
+/// Manufacturing grid, x.1b
 pub const GRID: Nm = 5;
 
 // Device models
@@ -225,7 +223,7 @@ pub const LI_SPACE: Nm = 170; // li.3
 pub const LI_LICON_ENCLOSURE_END: Nm = 80; // li.5
 pub const LI_AREA: i128 = 56_100; // li.6, in nm^2
 
-/// Half width of the met1 strip over a source or drain contact column, and of a gate stub.
+/// Half width of met1 strips
 pub const STRIP_HALF_WIDTH: Nm = 130;
 
 // Metal 1 and mcon
@@ -297,5 +295,5 @@ pub const PSDM_RES_ENCLOSURE: Nm = 110;
 pub const NPC_RES_ENCLOSURE: Nm = 95;
 pub const URPM_WIDTH: Nm = 1270; // urpm.1a
 pub const RES_DIFF_SPACE: Nm = 480; // poly.9
-/// Precision resistor to N+ diffusion, rpm.3 + rpm.6 + nsd.5a.
+/// rpm.3 + rpm.6 + nsd.5a
 pub const RES_NDIFF_SPACE: Nm = 525;

@@ -1,18 +1,14 @@
 use crate::sizing::{AmpSizes, Finger};
 use crate::device::{Device, Kind};
 
-/// Ports of a two-stage Miller amplifier in netlist order.
+/// Ports in netlist order
 pub const PORTS: [&str; 6] = ["inp", "inn", "out", "ibias", "vdd", "vss"];
 
 fn mos(name: &str, kind: Kind, finger: Finger, fingers: u32, nets: [&str; 4]) -> Device {
     Device::mos(name, kind, finger.w, finger.l, fingers, nets)
 }
 
-/// The two-stage Miller amplifier: a PMOS pair into an NMOS mirror, a PMOS
-/// common-source output with an NMOS sink, and Cc with a nulling Rz. The bias
-/// current enters ibias into the diode mb, which sets the sink m7 directly and the
-/// tail mt through mbn and the PMOS diode mbp. The pair and the mirror are each one
-/// ABBA chain with a dummy at either end, listed here in drawing order.
+/// Devices in drawing order
 pub fn devices(sizes: &AmpSizes) -> Vec<Device> {
     let (pair, mirror) = (sizes.pair, sizes.mirror);
     // With an even count each half starts and ends in its source, and the dummies sit
@@ -49,7 +45,7 @@ pub fn devices(sizes: &AmpSizes) -> Vec<Device> {
     ]
 }
 
-/// Names of the chains drawn on one diffusion each.
+/// Chains on one diffusion each
 pub const PAIR_CHAIN: [&str; 6] = ["md0", "m1a", "m2a", "m2b", "m1b", "md1"];
 pub const MIRROR_CHAIN: [&str; 6] = ["md2", "m3a", "m4a", "m4b", "m3b", "md3"];
 

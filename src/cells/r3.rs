@@ -4,8 +4,7 @@ use crate::sizing::Resistor;
 pub const NAME: &str = "r3";
 pub const PORTS: [&str; 3] = ["a", "b", "sub"];
 
-/// R3, the servo's resistor into the summing node: equal res_xhigh_po units in
-/// series from a to b.
+/// Units in series
 pub fn devices(r3: &Resistor) -> Vec<Device> {
     let node = |index: u32| match index {
         0 => "a".to_string(),

@@ -4,7 +4,7 @@ use crate::sizing::Sizing;
 pub const NAME: &str = "tia_amp";
 pub use super::miller::PORTS;
 
-/// A1, the amplifier that holds the summing node at vrefi.
+/// A1, the TIA amplifier
 pub fn devices(sizing: &Sizing) -> Vec<Device> {
     super::miller::devices(&sizing.tia_amp.sizes)
 }

@@ -1,22 +1,20 @@
-//! The kit's MOS models are binned in L and W. A non-physical step at a bin edge
-//! shows as a jump that a smooth curve through the points on either side does not
-//! explain, so each edge is simulated at 1 and 2 nm on both sides.
+//! Kit MOS bin-edge jumps
 
 use crate::ngspice::{self, Figures};
 use std::path::Path;
 
-/// Bin edges of nfet_01v8 and pfet_01v8 in the kit, in um.
+/// Kit bin edges, in um
 pub const LENGTH_EDGES: [f64; 7] = [0.18, 0.25, 0.5, 1.0, 2.0, 4.0, 8.0];
 pub const WIDTH_EDGES: [f64; 5] = [0.55, 1.0, 3.0, 5.0, 7.0];
-/// Steps from the edge, in um.
+/// From the edge, in um
 pub const OFFSETS: [f64; 4] = [-0.002, -0.001, 0.001, 0.002];
 pub const GATES: [f64; 4] = [0.5, 0.7, 1.0, 1.3];
 pub const VDS: f64 = 0.9;
-/// Width while crossing a length edge, and length while crossing a width edge.
+/// Held across the other edge
 pub const WIDTH: f64 = 10.0;
 pub const LENGTH: f64 = 1.0;
 
-/// Largest jump that still counts as smooth, as a share of the value.
+/// Largest smooth jump, relative
 pub const GM_ID_LIMIT: f64 = 0.005;
 pub const ID_LIMIT: f64 = 0.02;
 
@@ -31,7 +29,7 @@ impl Edge {
         LENGTH_EDGES.iter().map(|&l| Edge::Length(l)).chain(WIDTH_EDGES.iter().map(|&w| Edge::Width(w))).collect()
     }
 
-    /// Key of the edge as the pending list names it (l0.18, w3).
+    /// Pending-list key (l0.18, w3)
     pub fn key(&self) -> String {
         match self {
             Edge::Length(l) => format!("l{l}"),
@@ -47,14 +45,14 @@ impl Edge {
     }
 }
 
-/// The greatest jump of gm/ID and of ID at one edge over the gate voltages.
+/// Greatest jump over the gates
 #[derive(Clone, Debug, PartialEq)]
 pub struct Jump {
     pub device: String,
     pub edge: Edge,
     pub gm_id: f64,
     pub id: f64,
-    /// VGS of the greater gm/ID jump
+    /// VGS of the gm/ID jump
     pub vgs: f64,
 }
 
@@ -68,8 +66,9 @@ impl Jump {
     }
 }
 
-/// The step across the edge less the steps beside it, over the value below the edge.
-/// Values are at the four OFFSETS.
+/// A smooth curve explains the steps beside the edge but not a non-physical step
+/// across it, so the jump is the step across less the steps beside, over the value
+/// below the edge.
 pub fn jump(values: [f64; 4]) -> Result<f64, String> {
     if values.iter().any(|value| !value.is_finite() || *value == 0.0) {
         return Err(format!("values {values:?} are not all finite and non-zero"));
@@ -79,8 +78,7 @@ pub fn jump(values: [f64; 4]) -> Result<f64, String> {
     Ok((across - beside) / values[1])
 }
 
-/// A deck that places one finger at every edge and offset and prints gm/ID and ID
-/// at every gate voltage, named by index (gm_id_e3_o1_g2).
+/// Figures named by index (gm_id_e3_o1_g2)
 pub fn deck(kit: &str, device: &str) -> Result<String, String> {
     let library = ngspice::model_library(kit)?;
     let sign = if device.starts_with('p') { -1.0 } else { 1.0 };
@@ -111,7 +109,7 @@ fn value(figures: &Figures, name: &str) -> Result<f64, String> {
     ngspice::figure(figures, name)
 }
 
-/// The greatest jump at each edge, from the figures that deck prints.
+/// Greatest jump at each edge
 pub fn jumps(device: &str, figures: &Figures) -> Result<Vec<Jump>, String> {
     let mut found = Vec::new();
     for (e, edge) in Edge::all().into_iter().enumerate() {
@@ -139,7 +137,6 @@ pub fn jumps(device: &str, figures: &Figures) -> Result<Vec<Jump>, String> {
     Ok(found)
 }
 
-/// Simulates every edge of device in folder and returns the greatest jumps.
 pub fn run(folder: &Path, kit: &str, device: &str) -> Result<Vec<Jump>, String> {
     let figures = ngspice::run(folder, &deck(kit, device)?)?;
     jumps(device, &figures)

@@ -13,26 +13,23 @@ const RING_MARGIN: Nm = 1000;
 const GROUP_GAP: Nm = 2500;
 const WELL_PAST_TAP: Nm = 400;
 
-/// Draws a two-stage Miller amplifier from its device list: the NMOS bias and sink
-/// row, the mirror chain and the pair chain, each in its own ring, the PMOS row, and
-/// Rz and Cc above them.
 pub fn draw(name: &str, devices: &[Device], ports: &[&str]) -> Cell {
     let mut placer = Placer::new(name, devices);
     let x0 = placer.rows_x();
     let chain = |names: &[&str]| -> Vec<&Device> { names.iter().map(|name| find(devices, name)).collect() };
     let mut y = 4000;
 
-    // NMOS bias and sink in a p-tap ring
+    // NMOS bias and sink
     let bias = placer.row(&[chain(&["mb"]), chain(&["mbn"]), chain(&["m7"])], x0, y);
     let outer = placer.ring(TapKind::Ptap, bias.grow(RING_MARGIN), "vss");
     y = outer.y1 + GROUP_GAP + RING_MARGIN + TAP_WIDTH;
 
-    // mirror, ABBA with end dummies, in its own p-tap ring
+    // mirror, own p-tap ring
     let mirror = placer.row(&[chain(&MIRROR_CHAIN)], x0, y);
     let outer = placer.ring(TapKind::Ptap, mirror.grow(RING_MARGIN), "vss");
     y = outer.y1 + GROUP_GAP + 2 * (RING_MARGIN + TAP_WIDTH) + WELL_PAST_TAP;
 
-    // input pair, ABBA with end dummies, in its own well with a p-tap guard ring outside
+    // input pair, own well
     let pair = placer.row(&[chain(&PAIR_CHAIN)], x0, y);
     let taps = placer.ring(TapKind::Ntap, pair.grow(RING_MARGIN), "tail");
     let well = taps.grow(WELL_PAST_TAP);
@@ -40,13 +37,13 @@ pub fn draw(name: &str, devices: &[Device], ports: &[&str]) -> Cell {
     let outer = placer.ring(TapKind::Ptap, well.grow(RING_MARGIN), "vss");
     y = outer.y1 + GROUP_GAP + RING_MARGIN + TAP_WIDTH + WELL_PAST_TAP;
 
-    // PMOS bias, tail and output stage
+    // PMOS bias, tail, output
     let pmos = placer.row(&[chain(&["mbp"]), chain(&["mt"]), chain(&["m6"])], x0, y);
     let taps = placer.ring(TapKind::Ntap, pmos.grow(RING_MARGIN), "vdd");
     placer.cell.rect(Layer::Nwell, taps.grow(WELL_PAST_TAP));
     y = taps.y1 + WELL_PAST_TAP + GROUP_GAP;
 
-    // Rz upright, then Cc to its right
+    // Rz, then Cc
     let rz = find(devices, "rz");
     let resistor = Resistor { w: nm(rz.w), l: nm(rz.l) };
     let drawn = resistor.draw(Point::new(x0, y + 1000));
@@ -64,14 +61,14 @@ pub fn draw(name: &str, devices: &[Device], ports: &[&str]) -> Cell {
     let (top_net, bottom_net) = (&cc.nets[0], &cc.nets[1]);
     let bottom = drawn_mim.bottom;
 
-    // bottom plate: a met3 tab down to its bar
+    // bottom plate, met3 tab
     let tab_x = bottom.x0 + 1500;
     let bottom_bar = bottom.y0 - 1000;
     wire(&mut placer.cell, Layer::Met3, Point::new(tab_x, bottom_bar), Point::new(tab_x, bottom.y0 + 100), 600);
     ViaStack::new(Layer::Met2, Layer::Met3).draw(&mut placer.cell, Point::new(tab_x, bottom_bar));
     placer.bar(bottom_net, bottom_bar - BAR / 2, tab_x + 300, vec![]);
 
-    // top plate: a met4 tab down past the bottom plate to a met3 pad
+    // top plate, met4 tab
     let tab_x = bottom.x1 - 1500;
     let top_bar = bottom.y0 - 2700;
     wire(&mut placer.cell, Layer::Met4, Point::new(tab_x, top_bar), Point::new(tab_x, drawn_mim.capm.y0 + 1000), 600);
@@ -116,8 +113,7 @@ mod tests {
 
     #[test]
     fn pair_and_mirror_each_lie_on_one_diffusion() {
-        // one diffusion for each chain of one or more devices: mb, mbn, m7, the mirror,
-        // the pair, mbp, mt and m6
+        // mb, mbn, m7, mirror, pair, mbp, mt and m6
         let cell = drawn();
         assert_eq!(cell.on(Layer::Diff).count(), 8);
         let list = devices();

@@ -3,12 +3,13 @@ use super::Cell;
 use crate::geom::{Nm, Point, Rect};
 use crate::tech::{self, Layer};
 
-/// Bottom plate past the capm edge.
+/// Bottom plate past capm
 pub const PLATE_MARGIN: Nm = 500;
-/// Top plate contacts sit on a coarse grid; the capm itself carries the current.
+/// Top plate contacts sit on a coarse grid because the capm itself carries the
+/// current.
 pub const CONTACT_PITCH: Nm = 2000;
 
-/// cap_mim_m3_1: capm over a met3 bottom plate, met4 top plate through via3.
+/// cap_mim_m3_1
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct Mim {
     pub w: Nm,
@@ -26,7 +27,7 @@ pub struct MimDrawn {
 }
 
 impl Mim {
-    /// Draws with the capm's lower left corner at origin.
+    /// capm lower left at origin
     pub fn draw(&self, origin: Point) -> MimDrawn {
         let mut cell = Cell::new("mim");
         let capm = Rect::new(origin.x, origin.y, origin.x + self.w, origin.y + self.l);

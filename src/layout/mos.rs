@@ -9,16 +9,14 @@ pub enum MosKind {
     Pfet,
 }
 
-/// Width of a source or drain region between two gates.
+/// Source or drain region width
 pub const SD: Nm = 290;
-/// Poly gate bar height, above the diffusion.
+/// Gate bar height
 pub const GATE_BAR: Nm = 350;
-/// Space from the top of the diffusion to the gate bar.
+/// Diffusion top to gate bar
 pub const GATE_BAR_SPACE: Nm = 350;
 
-/// Fingers of w by l on one diffusion at one poly pitch. The fingers fall into
-/// segments (one per device in a chain such as dummy, A, B, B, A, dummy), and the
-/// gates of each segment are joined by a poly bar of their own above the diffusion.
+/// One gate bar per segment
 #[derive(Clone, Debug, PartialEq)]
 pub struct Mos {
     pub kind: MosKind,
@@ -30,19 +28,18 @@ pub struct Mos {
 #[derive(Clone, Debug)]
 pub struct MosDrawn {
     pub cell: Cell,
-    /// met1 over each source or drain region, left to right
+    /// per region, left to right
     pub strips: Vec<Rect>,
-    /// met1 over the gate contacts of each segment
+    /// met1 per segment
     pub gate_pads: Vec<Rect>,
     pub diff: Rect,
     pub gates: Vec<Rect>,
 }
 
-/// Narrowest gate bar that holds a contact.
+/// Narrowest contacted gate bar
 const BAR_MIN_WIDTH: Nm = 330;
 
 impl Mos {
-    /// One device of n fingers.
     pub fn new(kind: MosKind, w: Nm, l: Nm, fingers: u32) -> Self {
         Mos { kind, w, l, segments: vec![fingers] }
     }
@@ -59,8 +56,7 @@ impl Mos {
         self.fingers() as Nm * (self.l + SD) + SD
     }
 
-    /// Draws with the diffusion's lower left corner at origin and the gate bars at
-    /// bar_above over it, which must leave room for the tallest device in the row.
+    /// Diffusion lower left at origin
     pub fn draw(&self, origin: Point, bar_above: Nm) -> MosDrawn {
         assert!(bar_above >= self.w + GATE_BAR_SPACE, "gate bar too low for w = {}", self.w);
         assert!(self.segments.iter().all(|&fingers| fingers > 0), "a segment has no finger");
@@ -83,8 +79,8 @@ impl Mos {
             cell.rect(Layer::Poly, Rect::new(gx, y0 - tech::POLY_GATE_EXTENSION, gx + self.l, bar_y + GATE_BAR));
         }
 
-        // one bar and contact for each segment; beside other segments a bar must not
-        // grow past its own gates, so it has to be wide enough already
+        // A bar beside other segments must not grow past its own gates, so it has to
+        // be wide enough already.
         let mut gate_pads = Vec::new();
         let mut all_contacts: Option<Rect> = None;
         let mut first = 0usize;
@@ -162,7 +158,7 @@ mod tests {
         assert_eq!(drawn.gate_pads.len(), 4);
         // one pitch everywhere, dummies included
         assert!(drawn.gates.windows(2).all(|pair| pair[1].x0 - pair[0].x0 == 2000 + SD));
-        // the bars of neighbouring segments keep poly spacing
+        // neighbouring bars keep poly spacing
         let bars: Vec<&Rect> = drawn.cell.on(Layer::Poly).filter(|rect| rect.height() == GATE_BAR).collect();
         assert_eq!(bars.len(), 4);
         assert!(bars.windows(2).all(|pair| pair[0].gap(pair[1]).0 >= tech::POLY_SPACE));

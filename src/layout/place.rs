@@ -1,7 +1,4 @@
-//! The row and channel placer shared by the analog cells. Transistors stand in rows,
-//! each row in its own tap ring. Every source, drain and gate net of a row runs on a
-//! met2 bar of its own to the channel on the cell's left, where each net has a met3
-//! track and the ports are labelled.
+//! Row and channel placer
 
 use super::mos::{Mos, MosKind, GATE_BAR, GATE_BAR_SPACE};
 use super::ring::{GuardRing, TapKind, TAP_WIDTH};
@@ -12,16 +9,16 @@ use crate::geom::{nm, Nm, Point, Rect};
 use crate::tech::{self, Layer};
 use std::collections::BTreeMap;
 
-/// Height and pitch of the met2 bars.
+/// met2 bars
 pub const BAR: Nm = 400;
 pub const BAR_PITCH: Nm = 700;
-/// met3 tracks of the channel, one for each net.
+/// met3 channel tracks
 pub const TRACK: Nm = 400;
 pub const TRACK_PITCH: Nm = 1000;
-/// Space between chains in a row.
+/// Between chains in a row
 pub const CHAIN_GAP: Nm = 1000;
 
-/// A met2 bar from the channel to x_end at one height, with via1 drops at some x.
+/// met2 bar with via1 drops
 #[derive(Clone, Debug)]
 struct Bar {
     net: String,
@@ -44,8 +41,7 @@ fn mos_kind(device: &Device) -> MosKind {
     }
 }
 
-/// Nets of a device's source and drain regions, left to right, drawn source first
-/// or, flipped, drain first.
+/// Flipped draws drain first
 fn oriented(device: &Device, flipped: bool) -> Vec<&str> {
     (0..=device.fingers).map(|region| if (region % 2 == 0) != flipped { device.source() } else { device.drain() }).collect()
 }
@@ -61,15 +57,14 @@ fn try_chain(chain: &[&Device], first_flipped: bool) -> Result<Vec<String>, Stri
     Ok(regions)
 }
 
-/// The source or drain net of every region of a chain drawn on one diffusion, left
-/// to right. Where two devices meet they share a region, so each device is drawn
-/// source first or drain first as its neighbour needs.
+/// Where two devices meet they share a region, so each device is drawn source
+/// first or drain first as its neighbour needs.
 pub fn chain_regions(chain: &[&Device]) -> Result<Vec<String>, String> {
     try_chain(chain, false).or_else(|error| try_chain(chain, true).map_err(|_| error))
 }
 
 impl Placer {
-    /// The channel holds a track for every net of devices, in their order.
+    /// One track per net
     pub fn new(name: &str, devices: &[Device]) -> Placer {
         let mut nets: Vec<String> = Vec::new();
         for device in devices {
@@ -87,7 +82,7 @@ impl Placer {
         1000 + index * TRACK_PITCH
     }
 
-    /// Left edge of the rows, clear of the channel.
+    /// Clear of the channel
     pub fn rows_x(&self) -> Nm {
         1000 + self.nets.len() as Nm * TRACK_PITCH + 6000
     }
@@ -96,9 +91,7 @@ impl Placer {
         self.bars.push(Bar { net: net.into(), y, x_end, drops });
     }
 
-    /// Draws a row of chains side by side, each chain on one diffusion, with the bars
-    /// of its sources and drains below and of its gates above. Returns the row's
-    /// bounds without the bars' run to the channel.
+    /// Bounds without the bar runs
     pub fn row(&mut self, chains: &[Vec<&Device>], x0: Nm, y0: Nm) -> Rect {
         let mut sd_nets: Vec<String> = Vec::new();
         let mut gate_nets: Vec<String> = Vec::new();
@@ -159,7 +152,7 @@ impl Placer {
         Rect::new(outline.x0, y0, outline.x1, gate_bar_y(gate_nets.len() - 1) + BAR)
     }
 
-    /// A ring around inner, tied to net by a bar along its bottom side.
+    /// Bottom side tied to net
     pub fn ring(&mut self, kind: TapKind, inner: Rect, net: &str) -> Rect {
         let ring = GuardRing { kind, inner };
         ring.draw(&mut self.cell);
@@ -169,8 +162,7 @@ impl Placer {
         outer
     }
 
-    /// Draws the bars and the channel, labels the ports on their tracks, and returns
-    /// the cell.
+    /// Ports labelled on their tracks
     pub fn finish(mut self, ports: &[&str]) -> Cell {
         let mut reach: BTreeMap<String, (Nm, Nm)> = BTreeMap::new();
         let left = 500;
@@ -220,7 +212,7 @@ mod tests {
 
     #[test]
     fn chain_of_single_fingers_flips_every_other_device() {
-        // dummy, A, B, B, A, dummy with one finger each: the pairs share drains
+        // the pairs share drains
         let left = device("d0", 1, ["x", "t", "t", "t"]);
         let a = device("a", 1, ["x", "g", "t", "t"]);
         let b = device("b", 1, ["y", "h", "t", "t"]);

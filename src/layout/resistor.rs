@@ -3,18 +3,18 @@ use super::Cell;
 use crate::geom::{Nm, Point, Rect};
 use crate::tech::{self, Layer};
 
-/// res_xhigh_po of one width, drawn upright: a contacted head, the body, a contacted head.
+/// res_xhigh_po, drawn upright
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct Resistor {
     pub w: Nm,
-    /// body length, which Magic extracts as l
+    /// body length, extracted as l
     pub l: Nm,
 }
 
 #[derive(Clone, Debug)]
 pub struct ResistorDrawn {
     pub cell: Cell,
-    /// met1 over the lower and the upper head
+    /// met1, lower then upper
     pub heads: [Rect; 2],
     pub body: Rect,
     pub poly: Rect,
@@ -25,7 +25,7 @@ impl Resistor {
         self.l + 2 * tech::XHIGH_PO_HEAD
     }
 
-    /// Draws with the poly's lower left corner at origin.
+    /// Poly lower left at origin
     pub fn draw(&self, origin: Point) -> ResistorDrawn {
         let mut cell = Cell::new("resistor");
         let head = tech::XHIGH_PO_HEAD;

@@ -7,14 +7,14 @@ use crate::tech::{self, Layer};
 pub enum TapKind {
     /// p+ tap to the substrate
     Ptap,
-    /// n+ tap to an n-well, which the caller draws
+    /// n+ tap, caller draws well
     Ntap,
 }
 
-/// Ring and tap width; the tap holds a contact with 0.12 um all round.
+/// Holds a contact with 0.12 um all round
 pub const TAP_WIDTH: Nm = 410;
 
-/// A contacted tap strip: tap, implant, licon, li1, mcon and met1.
+/// Contacted tap strip
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct Tap {
     pub kind: TapKind,
@@ -41,7 +41,7 @@ impl Tap {
     }
 }
 
-/// A closed tap ring around inner, which stays clear.
+/// Closed ring, inner stays clear
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct GuardRing {
     pub kind: TapKind,
@@ -53,7 +53,7 @@ impl GuardRing {
         self.inner.grow(TAP_WIDTH)
     }
 
-    /// Bottom and top run the full width; left and right fit between them.
+    /// Bottom and top full width
     pub fn sides(&self) -> [Rect; 4] {
         let (inner, outer) = (self.inner, self.outer());
         [
@@ -82,7 +82,7 @@ mod tests {
         let covered: i128 = sides.iter().map(Rect::area).sum();
         assert_eq!(covered, ring.outer().area() - ring.inner.area());
         assert!(sides.iter().all(|side| !side.overlaps(&ring.inner)));
-        // each side meets the next one along its length
+        // sides meet along their length
         for (a, b) in [(0, 2), (0, 3), (1, 2), (1, 3)] {
             let (dx, dy) = sides[a].gap(&sides[b]);
             assert_eq!((dx, dy), (0, 0), "sides {a} and {b}");

@@ -2,7 +2,7 @@ use super::Cell;
 use crate::geom::{Nm, Point, Rect};
 use crate::tech::{self, CutRule, Layer};
 
-/// Cuts of size and space, centred in region, as many as fit.
+/// Centred, as many as fit
 pub fn cut_array(region: &Rect, size: Nm, space: Nm) -> Vec<Rect> {
     let fit = |length: Nm| if length < size { 0 } else { (length - size) / (size + space) + 1 };
     let (columns, rows) = (fit(region.width()), fit(region.height()));
@@ -25,7 +25,7 @@ fn snap(value: Nm) -> Nm {
     crate::geom::snap_down(value, tech::GRID)
 }
 
-/// Side of a square landing pad on a conductor that holds the given cut levels.
+/// Square landing pad side
 fn pad_side(layer: Layer, rules: &[&CutRule]) -> Nm {
     let mut side = layer.min_width().unwrap_or(0);
     for rule in rules {
@@ -44,7 +44,7 @@ fn pad_side(layer: Layer, rules: &[&CutRule]) -> Nm {
     crate::geom::snap_up(side, 2 * tech::GRID)
 }
 
-/// A via stack from one conductor up to another, one cut on each level, centred at a point.
+/// One cut per level
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct ViaStack {
     pub from: Layer,
@@ -79,7 +79,7 @@ impl ViaStack {
     }
 }
 
-/// A straight wire between two points on one layer; the ends run half a width past them.
+/// Ends extend half a width
 pub fn wire(cell: &mut Cell, layer: Layer, from: Point, to: Point, width: Nm) {
     let half = width / 2;
     cell.rect(layer, Rect::from_points(from, to).grow(half));
