@@ -611,43 +611,40 @@ mod tests {
         assert_eq!(sizer.excuse(Ok(2.0)), Ok(Some(2.0)));
     }
 
-    /// pfet table cut short
-    #[test]
-    fn cut_short_table_stops_the_sizer_with_its_name() {
-        let fake = root().join("build/tests/size_cut_table");
+    /// A root of the project's tables, with one table replaced by what change makes
+    /// of its text, or left out where change gives none.
+    fn root_with(folder: &str, table: &str, change: impl Fn(&str) -> Option<String>) -> PathBuf {
+        let fake = root().join("build/tests").join(folder);
         let _ = std::fs::remove_dir_all(&fake);
         std::fs::create_dir_all(fake.join("gmid/tables")).unwrap();
         std::fs::create_dir_all(fake.join("signoff")).unwrap();
         std::os::unix::fs::symlink(root().join("signoff/ambient_tia.limits.toml"), fake.join("signoff/ambient_tia.limits.toml")).unwrap();
         for entry in std::fs::read_dir(root().join("gmid/tables")).unwrap() {
             let path = entry.unwrap().path();
-            let name = path.file_name().unwrap();
-            if name == "pfet_01v8_tt_27.csv" {
-                let text = std::fs::read_to_string(&path).unwrap();
-                let lines: Vec<&str> = text.lines().collect();
-                std::fs::write(fake.join("gmid/tables").join(name), lines[..lines.len() - 1810].join("\n") + "\n").unwrap();
-            } else {
-                std::os::unix::fs::symlink(&path, fake.join("gmid/tables").join(name)).unwrap();
+            let copy = fake.join("gmid/tables").join(path.file_name().unwrap());
+            if path.file_name().unwrap() != table {
+                std::os::unix::fs::symlink(&path, copy).unwrap();
+            } else if let Some(text) = change(&std::fs::read_to_string(&path).unwrap()) {
+                std::fs::write(copy, text).unwrap();
             }
         }
+        fake
+    }
+
+    /// pfet table cut short
+    #[test]
+    fn cut_short_table_stops_the_sizer_with_its_name() {
+        let fake = root_with("size_cut_table", "pfet_01v8_tt_27.csv", |text| {
+            let lines: Vec<&str> = text.lines().collect();
+            Some(lines[..lines.len() - 1810].join("\n") + "\n")
+        });
         let error = Environment::load(&fake, &project("cut_table")).err().unwrap();
         assert!(error.contains("pfet_01v8_tt_27.csv") && error.contains("VDS = 1.9 V missing"), "{error}");
     }
 
     #[test]
     fn missing_table_pair_is_named() {
-        // a root whose tables lack the pfet at ff and 85 C
-        let fake = root().join("build/tests/size_missing_table");
-        let _ = std::fs::remove_dir_all(&fake);
-        std::fs::create_dir_all(fake.join("gmid/tables")).unwrap();
-        std::fs::create_dir_all(fake.join("signoff")).unwrap();
-        std::os::unix::fs::symlink(root().join("signoff/ambient_tia.limits.toml"), fake.join("signoff/ambient_tia.limits.toml")).unwrap();
-        for entry in std::fs::read_dir(root().join("gmid/tables")).unwrap() {
-            let path = entry.unwrap().path();
-            if path.file_name().unwrap() != "pfet_01v8_ff_85.csv" {
-                std::os::unix::fs::symlink(&path, fake.join("gmid/tables").join(path.file_name().unwrap())).unwrap();
-            }
-        }
+        let fake = root_with("size_missing_table", "pfet_01v8_ff_85.csv", |_| None);
         let error = Environment::load(&fake, &project("missing_table")).err().unwrap();
         assert!(error.contains("pfet_01v8 at process ff and 85 C"), "{error}");
     }
