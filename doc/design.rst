@@ -81,6 +81,127 @@ reads about 7 MΩ in its own CMOS simulation (section 4.2) for the same reason.
 
 ``make thesis-plot`` draws the figure from the same deck and from ``legar thesis``.
 
+The res_xhigh_po stand-in
+=========================
+
+The block's resistors are res_xhigh_po of the kit: Rz of both amplifiers and R3 now,
+and later R4's ladder, the PTAT bias resistor and the reference string. The kit writes
+the body of ``sky130_fd_pr__res_xhigh_po`` as a resistor whose value is an expression of
+the voltage across it and of the substrate voltage. ngspice treats such a resistor as
+behavioural and applies neither the tc1 and tc2 of its model card nor thermal noise. On
+the kit alone a res_xhigh_po therefore follows its sheet corner but not its temperature,
+and only its two contact heads make noise.
+
+``models/res_xhigh_po.spice`` defines ``sky130_fd_pr__res_xhigh_po`` again with a plain
+body. It keeps the kit's sheet resistance (the parameter
+sw_sky130_fd_pr__res_xhigh_po_rs of the corner's set), the width and length offsets, the
+heads, the tc1 and tc2 of the kit's body and head models, the mismatch terms and the
+parasitic capacitance to the substrate. It drops the kit's voltage and substrate
+coefficients. Both heads sit in one resistor on the r0 side, so that they share one
+mismatch draw as the kit's heads do. ngspice keeps the first definition of a
+subcircuit, so the file must be loaded ahead of the kit's models. ``legar bench NAME``,
+which signoff runs for each amplifier bench, writes the deck as the bench's title line,
+``.include models/res_xhigh_po.spice``, ``.include $SIGNOFF_HEADER``, ``.include
+$SIGNOFF_NETLIST`` and the rest of the bench. ``legar predict-check`` writes its decks
+the same way, ``gmid/passives.sp`` loads the stand-in ahead of the kit, and so do the
+hand calculations in ``doc/handcalc`` that run ngspice. The passives tables therefore carry res_xhigh_po
+at each corner's temperature.
+
+The figures below come from ``python3 doc/handcalc/tia_position.py`` on 2026-12-23.
+Each resistor is fed by 1 µA at the corner's sheet set and temperature, once with the
+kit alone and once with the stand-in ahead of it, and its noise at 16 kHz is given
+against 4kTR.
+
+======================  ==========  ==========  ==========  ===================
+one 1.41 × 20 µm unit   tt          slow_cold   fast_hot    noise at tt
+======================  ==========  ==========  ==========  ===================
+kit alone               29.59 kΩ    34.02 kΩ    25.15 kΩ    1.50 nV/√Hz, 0.068
+stand-in                29.45 kΩ    40.18 kΩ    21.91 kΩ    22.09 nV/√Hz, 1.000
+======================  ==========  ==========  ==========  ===================
+
+At 27 °C the stand-in reads 0.5 % below the kit, which is its tc1 over the 2 K between
+the models' nominal 25 °C and 27 °C. At slow_cold it reads 18 % above the kit alone
+and at fast_hot 13 % below, which is the kit's tc1 and tc2 that ngspice did not apply.
+R3, drawn as four units (see A1 in the TIA position), reads as follows in the same run.
+The tables column is R3 computed from the committed passives tables, which the sizer
+and the hand calculations use.
+
+===========  ==========  ==========  ==========  =======  ===============
+corner       kit alone   stand-in    tables      factor   noise of 4kTR,
+                                                          kit / stand-in
+===========  ==========  ==========  ==========  =======  ===============
+tt           40.19 kΩ    40.00 kΩ    40.00 kΩ    1.000    0.116 / 1.000
+slow_cold    46.19 kΩ    54.48 kΩ    54.48 kΩ    1.362    0.114 / 1.000
+fast_hot     34.14 kΩ    29.78 kΩ    29.78 kΩ    0.745    0.114 / 1.000
+===========  ==========  ==========  ==========  =======  ===============
+
+The tests in ``src/bench.rs`` hold the stand-in. ``standin_reads_as_the_kit_at_27_c``
+holds one unit within 1 % of the kit at tt and 27 °C.
+``standin_has_the_thermal_noise_of_its_resistance`` holds its noise within 1 % of
+4kTR. ``standin_follows_the_kit_coefficients_to_minus_40_c`` holds the ratio of its
+resistance at −40 °C and 27 °C within 0.5 % of the kit's body coefficients worked by
+hand. ``standin_comes_ahead_of_the_header`` holds the order of the includes, and
+``missing_bench_or_standin_fails`` the errors. ``cargo test --release --locked
+standin`` passed all five on 2026-12-23.
+
+The voltage and substrate coefficients are left out, and what they would add to R3 or
+Rz at the block's voltages was not measured. Mismatch of the stand-in was not
+simulated, because signoff runs no mismatch samples for the amplifier rows.
+
+Effect on the amplifier rows
+----------------------------
+
+The table gives every amplifier row three times: the old sizes on the old benches, in
+which R3 was a plain resistor with the kit's corner sheet and tc1 and tc2 and Rz had
+no temperature coefficient (the CI run of 2026-12-22), the old sizes on the benches
+with the stand-in (``signoff sim signoff/ambient_tia.toml tia_amp amp_tia servo_amp``
+on 2026-12-23), and the new sizes on the benches with the stand-in (``signoff run
+signoff/ambient_tia.toml --only drc,lvs,pex,spec -v`` on 2026-12-23). Every figure is on
+the extracted netlist, and each cell gives tt / slow_cold / fast_hot. amp_tia_gain did
+not exist in the first run.
+
+=================================  ======================  ======================  ======================  =============
+row                                old sizes, kit alone    old sizes, stand-in     new sizes, stand-in     limit
+=================================  ======================  ======================  ======================  =============
+amp_gain (dB)                      88.91 / 89.83 / 76.50   88.91 / 89.83 / 76.50   90.52 / 90.64 / 81.01   at least 70
+amp_ugbw (MHz)                     3.951 / 2.677 / 5.386   3.934 / 3.182 / 4.729   3.683 / 3.053 / 4.385   at least 2
+amp_phase_margin (°)               69.30 / 73.38 / 66.35   69.39 / 69.30 / 68.64   67.55 / 67.13 / 65.68   at least 60
+amp_noise (nV/√Hz)                 29.11 / 29.43 / 27.87   29.11 / 29.43 / 27.87   29.64 / 29.81 / 28.40   at most 35
+amp_supply (µA), tt                25.08                   25.08                   26.07                   at most 35
+amp_gbw_16k (MHz), fast_hot        3.486                   3.486                   3.468                   at least 3.25
+amp_tia_gain (dB)                  not measured            83.85 / 83.63 / 72.93   85.88 / 84.93 / 77.63   at least 70
+amp_tia_phase_margin (°)           115.9 / 109.4 / 119.4   115.8 / 112.6 / 116.9   113.3 / 109.8 / 114.9   at least 50
+amp_tia_noise (pA/√Hz)             1.005 / 0.761 / 1.268   1.006 / 0.762 / 1.266   1.017 / 0.769 / 1.284   at most 3
+servo_amp_gain (dB)                63.95 / 63.76 / 54.14   63.95 / 63.74 / 54.15   63.95 / 63.74 / 54.15   at least 47
+servo_amp_ugbw (MHz)               1.468 / 0.958 / 2.168   1.466 / 1.015 / 2.051   1.371 / 0.948 / 1.923   at least 0.85
+servo_amp_phase_margin (°)         82.91 / 80.10 / 83.23   82.71 / 87.33 / 77.34   85.15 / 89.65 / 79.85   at least 60
+servo_amp_noise (nV/√Hz)           35.56 / 35.84 / 33.61   35.56 / 35.84 / 33.61   35.56 / 35.84 / 33.61   at most 40
+servo_amp_supply (µA), tt          20.29                   20.29                   20.29                   at most 24
+servo_amp_source (µA), slow_cold   98.93                   98.93                   98.93                   at least 24.7
+servo_amp_sink (%)                 1.85 / 1.27 / 2.97      1.85 / 1.27 / 2.97      1.85 / 1.27 / 2.97      at most 5
+=================================  ======================  ======================  ======================  =============
+
+The stand-in alone moves the bandwidths and margins, because Rz of both amplifiers now
+follows its temperature. Rz is 18 % higher at slow_cold than on the kit alone, so the
+nulling zero moves down, and 13 % lower at fast_hot, so it moves up. A1's UGBW at
+slow_cold rises from 2.68 to 3.18 MHz and its margin falls from 73.38 to 69.30°, while
+at fast_hot the UGBW falls from 5.39 to 4.73 MHz and the margin rises from 66.35 to
+68.64°. A2's margin rises from 80.10 to 87.33° at slow_cold and falls from 83.23 to
+77.34° at fast_hot. The gains, the noise, the supply and the DC currents move by 0.3 %
+or less. R3 in the old benches already carried the kit's tc1 and tc2 and its thermal
+noise. In ``benches/servo_amp.sp`` R3 was noiseless before and now carries the
+stand-in's noise, and A2's input noise moved by less than 0.002 nV/√Hz at every corner,
+so R3's noise is negligible there.
+
+The new row amp_tia_gain read 72.93 dB at fast_hot with the old sizes, which meets the
+70 dB row but not the sizer's new target of 75 dB for the same gain. With that target
+and the new passives tables ``legar size`` chose new sizes for tia_amp (see tia_amp,
+section Sizes). servo_amp keeps its transistors, and the sizer gave it a new Rz and Cc
+(see servo_amp, section Sizes), so its DC rows are unchanged and its loop rows differ
+from the middle column. Every row holds with the new sizes. The narrowest are A1's
+margin at fast_hot (65.68° against 60°), A1's gain-bandwidth at 16 kHz at fast_hot
+(6.7 % above its row) and A2's crossover at slow_cold (11.5 % above its row).
+
 Sizing
 ======
 
@@ -101,18 +222,21 @@ The amplifier model
 -------------------
 
 The model reads the tables of one corner at a time, at that corner's process and
-temperature. The sink takes the VGS of the bias diode at its own VDS, the output device
-carries the sink's current plus whatever the load takes, and the tail takes the VSG of
-the PMOS diode. Every other device is looked up by its current density and its VDS, and
-the node voltages (n1, n2 and the tail) are iterated until they move by less than
-0.1 mV.
+temperature. Rz, Cc and R3 come from the passives tables of the same corner, which
+carry res_xhigh_po with the stand-in (see The res_xhigh_po stand-in). The sink takes
+the VGS of the bias diode at its own VDS, the output device carries the sink's current
+plus whatever the load takes, and the tail takes the VSG of the PMOS diode. Every
+other device is looked up by its current density and its VDS, and the node voltages
+(n1, n2 and the tail) are iterated until they move by less than 0.1 mV.
 
 The open-loop gain is solved from the nodal equations of n2, of the node between Rz
 and Cc, and of ``out``. The first stage drives n2 through the mirror's pole-zero pair,
 and the drain transcapacitance Cdg of the pair and of the mirror output adds its lag.
-A1's open-loop figures are taken with the 10 pF of its own testbench on ``out``. For
-the TIA loop, Cf in series with the diode is added to that load, and the loop gain is
-A·Yf/(Yf + Yin), with Yf = 1/R4 + jωCf and Yin = 1/R3 + jω(Cdiode + Cgate). In A2's
+A1's open-loop figures are taken with the 10 pF of its own testbench on ``out``. In the
+TIA, Cf in series with the diode is added to that load, and R4 and R3 in series (to
+v9, through the summing node that A1 holds still) are added to the output conductance.
+That gives the DC gain with R4 and R3 on ``out`` (loaded_gain_db), and the loop gain
+is A·Yf/(Yf + Yin), with Yf = 1/R4 + jωCf and Yin = 1/R3 + jω(Cdiode + Cgate). In A2's
 position it is A·C6/(C6 + Cinn + Cgate). The input noise is the drain noise of the pair
 and the mirror at 16 kHz, thermal and flicker from the tables, over gm1². The supply
 current is the bias current plus the currents of the turn, the tail and the output
@@ -158,9 +282,11 @@ the same Rz is a different multiple of 1/gm6 at every v9. The sizer gave A2 an R
 servo_amp hand checks), the least factor on the grid.
 
 If no size meets every target, the sizer stops and names each target that no judged
-size met, with the best value reached and its corner. With a copy of the design file in
-which A2's supply target is 12 µA, ``legar size`` stopped on 2026-12-22 with
-``servo_amp: no size meets supply_ua at most 12 (best 13.5628 at tt)``.
+size met, with the best value reached and its corner, and then the targets that the
+nearest candidates miss. With a copy of the design file in which A2's supply target is
+12 µA, ``legar size`` stopped on 2026-12-23 with ``servo_amp: no size meets supply_ua
+at most 12 (best 13.5628 at tt); the nearest misses gain_db at least 52 (40.4383 at
+fast_hot), supply_ua at most 12 (15.4871 at tt)``.
 
 The grid of the design file:
 
@@ -192,6 +318,7 @@ predict_servo_amp rows) holds each prediction to the tolerance in the last colum
 tia_amp                     target               row                  tolerance
 ==========================  ===================  ===================  =========
 DC gain                     at least 75 dB       at least 70 dB       ±3 dB
+DC gain with R4 and R3      at least 75 dB       at least 70 dB       ±3 dB
 UGBW                        at least 2.4 MHz     at least 2 MHz       ±25 %
 phase margin                at least 66°         at least 60°         ±8°
 gain-bandwidth at 16 kHz    at least 3.6 MHz     at least 3.25 MHz    ±25 %
@@ -216,7 +343,7 @@ sink at 0.14 V              headroom of at       shortfall of at
                             least 20 mV          most 5 %
 ==========================  ===================  ===================  =========
 
-The gap is 5 dB on the gain against a tolerance of 3 dB, and 6° on the amplifier
+The gap is 5 dB on both gains against a tolerance of 3 dB, and 6° on the amplifier
 margins against 8°. On the bandwidths (11 to 20 %) and on the noise (10 to 17 %) it is
 narrower than the 25 % tolerance, so a prediction that errs by its whole tolerance in
 the unlucky direction can still fail a row, and both that row and the prediction check
@@ -226,58 +353,66 @@ headroom of 20 mV above VDSAT stands in for it. A sink exactly at VDSAT falls 8.
 14.4 % short (see the servo_amp hand checks), so the headroom must be kept positive
 with room to spare.
 
-``make build`` prints the time the sizer takes. On 2026-12-22 it printed ``legar size:
-tia_amp 589 and servo_amp 729 candidates judged in 0.577 s``, and the whole ``make
-build`` took 0.6 s with legar already compiled.
+The DC gain with R4 and R3 is read by ``benches/amp_tia.sp`` in the row amp_tia_gain
+(see A1 in the TIA position), and the prediction check holds it as
+predict_tia_amp_loaded_gain.
+
+``make build`` prints the time the sizer takes. On 2026-12-23 it printed ``legar size:
+tia_amp 581 and servo_amp 728 candidates judged in`` 0.77 to 1.66 s over four runs,
+while other jobs shared the machine, and the whole ``make build`` took 0.9 to 1.7 s
+with legar already compiled.
 
 Predictions against the extracted cells
 ---------------------------------------
 
-The predictions come from ``build/ambient_tia/sizing.json`` of that build, and the
-measured figures from ``signoff run signoff/ambient_tia.toml --only spec -v -j 3`` on
-2026-12-22, on the netlists that signoff extracts from the layout. Each cell gives the
-prediction, the measurement, and in parentheses the figure of the predict_* row, which
-is the ratio of the two or, for gains and margins, their difference.
+The predictions come from ``build/ambient_tia/sizing.json`` of ``make build`` on
+2026-12-23, and the measured figures from ``signoff run signoff/ambient_tia.toml --only
+drc,lvs,pex,spec -v`` on 2026-12-23, on the netlists that signoff extracts from the
+layout. Each cell gives the prediction, the measurement, and in parentheses the figure
+of the predict_* row, which is the ratio of the two or, for gains and margins, their
+difference.
 
 ===============================  =======================  =======================  =======================  =========
 tia_amp                          tt                       slow_cold                fast_hot                 tolerance
 ===============================  =======================  =======================  =======================  =========
-DC gain (dB)                     88.92 / 88.91 (+0.01)    90.04 / 89.83 (+0.21)    76.08 / 76.50 (−0.42)    ±3 dB
-UGBW (MHz)                       4.136 / 3.951 (1.047)    2.802 / 2.677 (1.047)    5.534 / 5.386 (1.027)    ±25 %
-phase margin (°)                 71.87 / 69.30 (+2.57)    75.42 / 73.38 (+2.05)    68.51 / 66.35 (+2.16)    ±8°
-gain-bandwidth at 16 kHz (MHz)   2.535 / 2.423 (1.046)    1.691 / 1.618 (1.045)    3.655 / 3.486 (1.049)    ±25 %
-input noise (nV/√Hz)             29.05 / 29.11 (0.998)    29.33 / 29.43 (0.997)    27.76 / 27.87 (0.996)    ±25 %
-TIA loop phase margin (°)        114.44 / 115.88 (−1.43)  108.12 / 109.41 (−1.29)  117.84 / 119.44 (−1.60)  ±8°
-TIA loop crossover (kHz)         193.5 / 181.4 (1.067)    130.1 / 122.4 (1.063)    280.9 / 267.5 (1.050)    ±25 %
-TIA input noise (pA/√Hz)         1.004 / 1.005 (0.999)    0.759 / 0.761 (0.998)    1.271 / 1.268 (1.002)    ±25 %
+DC gain (dB)                     90.55 / 90.52 (+0.03)    90.89 / 90.64 (+0.25)    82.07 / 81.01 (+1.06)    ±3 dB
+DC gain with R4 and R3 (dB)      85.84 / 85.88 (−0.04)    84.99 / 84.93 (+0.06)    78.37 / 77.63 (+0.74)    ±3 dB
+UGBW (MHz)                       3.870 / 3.683 (1.051)    3.219 / 3.053 (1.054)    4.574 / 4.385 (1.043)    ±25 %
+phase margin (°)                 69.24 / 67.55 (+1.69)    69.24 / 67.13 (+2.11)    66.39 / 65.68 (+0.71)    ±8°
+gain-bandwidth at 16 kHz (MHz)   2.533 / 2.423 (1.046)    1.727 / 1.653 (1.045)    3.645 / 3.468 (1.051)    ±25 %
+input noise (nV/√Hz)             29.58 / 29.64 (0.998)    29.71 / 29.81 (0.997)    28.38 / 28.40 (0.999)    ±25 %
+TIA loop phase margin (°)        111.92 / 113.33 (−1.41)  108.39 / 109.78 (−1.39)  113.32 / 114.87 (−1.55)  ±8°
+TIA loop crossover (kHz)         182.1 / 175.5 (1.038)    128.5 / 124.5 (1.032)    259.9 / 250.1 (1.039)    ±25 %
+TIA input noise (pA/√Hz)         1.015 / 1.017 (0.998)    0.767 / 0.769 (0.997)    1.286 / 1.284 (1.001)    ±25 %
 ===============================  =======================  =======================  =======================  =========
 
 ===============================  =======================  =======================  =======================  =========
 servo_amp                        tt                       slow_cold                fast_hot                 tolerance
 ===============================  =======================  =======================  =======================  =========
-DC gain with R3 (dB)             64.17 / 63.95 (+0.22)    63.85 / 63.76 (+0.09)    54.10 / 54.14 (−0.05)    ±3 dB
-UGBW, integrator (MHz)           1.583 / 1.468 (1.078)    1.038 / 0.958 (1.083)    2.299 / 2.168 (1.060)    ±25 %
-phase margin, integrator (°)     81.07 / 82.91 (−1.84)    78.86 / 80.10 (−1.24)    80.35 / 83.23 (−2.88)    ±8°
-input noise (nV/√Hz)             35.51 / 35.56 (0.999)    35.71 / 35.84 (0.997)    33.61 / 33.61 (1.000)    ±25 %
+DC gain with R3 (dB)             64.17 / 63.95 (+0.22)    63.83 / 63.74 (+0.09)    54.11 / 54.15 (−0.05)    ±3 dB
+UGBW, integrator (MHz)           1.479 / 1.371 (1.079)    1.034 / 0.948 (1.091)    2.041 / 1.923 (1.061)    ±25 %
+phase margin, integrator (°)     83.68 / 85.15 (−1.47)    88.87 / 89.65 (−0.78)    77.45 / 79.85 (−2.40)    ±8°
+input noise (nV/√Hz)             35.51 / 35.56 (0.999)    35.71 / 35.84 (0.996)    33.61 / 33.61 (1.000)    ±25 %
 ===============================  =======================  =======================  =======================  =========
 
 Every prediction holds its tolerance at every corner, and so does every amplifier row.
-Every bandwidth is predicted a few per cent high. A1's UGBW is 3 to 5 % high, its
-gain-bandwidth at 16 kHz 5 % and A2's crossover 6 to 8 %. Much of that is the
-extracted wiring, which the sizer does not see. At tt the bench on the schematic reads A1 at
-4.105 MHz, 72.6° and 2.53 MHz (see the tia_amp hand calculation), within 1 % and 0.7°
-of the predictions. The extraction lowers the UGBW by 3.7 % and the margin by 3.3°,
-which is why A1's margin is predicted 2.0 to 2.6° high. A2 at rest at tt reads
-1.532 MHz and 83.9° on the schematic (see the servo_amp hand checks), so the sizer is
-3 % high there and the extraction adds another 4 %. A2's margin is predicted 1.2 to
-2.9° low.
+The two gains of A1 are predicted within 0.25 dB at tt and slow_cold, and 0.7 and 1.1 dB
+high at fast_hot. Every bandwidth is predicted a few per cent high. A1's UGBW is 4 to
+5 % high, its gain-bandwidth at 16 kHz 5 % and A2's crossover 6 to 9 %. Much of that is
+the extracted wiring, which the sizer does not see. At tt the bench on the schematic
+reads A1 at 3.842 MHz, 70.0° and 2.53 MHz (see the tia_amp hand calculation), within
+0.7 % and 0.8° of the predictions. The extraction lowers the UGBW by 4.1 % and the
+margin by 2.5°, which is why A1's margin is predicted 0.7 to 2.1° high. A2 at rest at tt
+reads 1.430 MHz and 86.1° on the schematic (see the servo_amp hand checks), so the sizer
+is 3 % high there and the extraction adds another 4 %. A2's margin is predicted 0.8 to
+2.4° low.
 
 The narrowest rows are A1's gain-bandwidth at fast_hot and A2's crossover at
-slow_cold. The measured 3.49 MHz stands 7 % above the 3.25 MHz row, where the sizer
-expected 12 %, and the measured 0.958 MHz stands 13 % above the 0.85 MHz row, where the
-sizer expected 22 %. The rows without a prediction check agree as closely. The sizer
-gives 25.08 µA for A1's supply at tt and the bench reads 25.08 µA, for A2 20.30 against
-20.29 µA, and for A2's source current at slow_cold 99.13 against 98.93 µA.
+slow_cold. The measured 3.47 MHz stands 6.7 % above the 3.25 MHz row, where the sizer
+expected 12 %, and the measured 0.948 MHz stands 11.5 % above the 0.85 MHz row, where
+the sizer expected 22 %. The rows without a prediction check agree as closely. The
+sizer gives 26.07 µA for A1's supply at tt and the bench reads 26.07 µA, for A2 20.30
+against 20.29 µA, and for A2's source current at slow_cold 99.13 against 98.93 µA.
 
 Hand check of the predictions
 -----------------------------
@@ -295,41 +430,44 @@ sizer carries through VGS, is left out.
 
 The amplifier figures use the textbook two-stage Miller amplifier with its nulling
 resistor, as in the tia_amp hand calculation below. That is the dominant pole
-(g1·g2)/(2π gm6 Cc), the output pole gm6·Cc/(2π (C1 C2 + Cc (C1 + C2))), the zero
-1/(2π Cc (Rz − 1/gm6)), the pole 1/(2π Rz C1), the mirror's pole gm3/(2π Cm) with its
-zero at twice that frequency, and the right-half-plane zeros gm/(2π Cdg) of m2 and m4.
-The noise is v² = Σ Sid/gm1² over the pair and the mirror, and the TIA's input current
-noise is 4kT/R3 + 4kT/R4 + v²·``|Yf + Yin|²``. The TIA loop is A·Yf/(Yf + Yin) with Cf
-in series with the input node added on ``out``. The supply is Ibias times (2 + tail
-fingers + sink fingers). The swing stops at the VDSAT of the sink and of the output
-device. A2's source is the table's current of its output device at VSG = vdd and
-VSD = 0.15 V less the mirrored sink current, and its sink headroom is 0.14 V less the
-sink's VDSAT at its mirrored current.
+(g1·g2)/(2π gm6 Cc), the output pole gm6·Cc/(2π (C1 C2 + Cc (C1 + C2))), the zero 1/(2π
+Cc (Rz − 1/gm6)), the pole 1/(2π Rz C1), the mirror's pole gm3/(2π Cm) with its zero at
+twice that frequency, and the right-half-plane zeros gm/(2π Cdg) of m2 and m4. The noise
+is v² = Σ Sid/gm1² over the pair and the mirror, and the TIA's input current noise is
+4kT/R3 + 4kT/R4 + v²·``|Yf + Yin|²``. The DC gain with R4 and R3 is gm1/g1 · gm6/(g2 +
+1/(R4 + R3)), where g1 and g2 are the output conductances of the two stages. The TIA
+loop is A·Yf/(Yf + Yin) with Cf in series with the input node added on ``out``. The
+supply is Ibias times (2 + tail fingers + sink fingers). The swing stops at the VDSAT of
+the sink and of the output device. A2's source is the table's current of its output
+device at VSG = vdd and VSD = 0.15 V less the mirrored sink current, and its sink
+headroom is 0.14 V less the sink's VDSAT at its mirrored current.
 
 A hand figure holds when it lies within a factor of 1.4 of the prediction (gain in
 V/V), or within 8° for a margin, so a factor of 2 cannot pass. The script stops with an
 error if a prediction or a table point is missing, and it exits with a failure if any
-kind misses. These figures are from the run on 2026-12-22 after ``make build``.
+kind misses. These figures are from the run on 2026-12-23 after ``make build``, with
+PDK_ROOT unset.
 
 ==================================  ====================  ===========  ===========  ========  ======
 figure                              amplifier, corner     hand         sizer        ratio     result
 ==================================  ====================  ===========  ===========  ========  ======
-DC gain                             tia_amp, tt           88.66 dB     88.92 dB     0.970     holds
-UGBW                                tia_amp, tt           4.109 MHz    4.136 MHz    0.993     holds
-phase margin                        tia_amp, tt           71.43°       71.87°       −0.44°    holds
-gain-bandwidth at 16 kHz            tia_amp, tt           2.582 MHz    2.535 MHz    1.018     holds
-input noise at 16 kHz               tia_amp, tt           29.11 nV     29.05 nV     1.002     holds
-TIA loop phase margin               tia_amp, tt           114.3°       114.4°       −0.13°    holds
-TIA loop crossover                  tia_amp, tt           201.2 kHz    193.5 kHz    1.040     holds
-TIA input current noise             tia_amp, tt           1.005 pA     1.004 pA     1.001     holds
-supply current                      tia_amp, tt           25.00 µA     25.08 µA     0.997     holds
+DC gain                             tia_amp, tt           90.22 dB     90.55 dB     0.962     holds
+DC gain with R4 and R3              tia_amp, tt           85.51 dB     85.84 dB     0.963     holds
+UGBW                                tia_amp, tt           3.829 MHz    3.870 MHz    0.989     holds
+phase margin                        tia_amp, tt           68.77°       69.24°       −0.47°    holds
+gain-bandwidth at 16 kHz            tia_amp, tt           2.575 MHz    2.533 MHz    1.017     holds
+input noise at 16 kHz               tia_amp, tt           29.63 nV     29.58 nV     1.002     holds
+TIA loop phase margin               tia_amp, tt           112.0°       111.9°       +0.07°    holds
+TIA loop crossover                  tia_amp, tt           194.1 kHz    182.1 kHz    1.065     holds
+TIA input current noise             tia_amp, tt           1.016 pA     1.015 pA     1.001     holds
+supply current                      tia_amp, tt           26.00 µA     26.07 µA     0.997     holds
 swing, bottom above vss             tia_amp, tt           69.0 mV      69.0 mV      0.999     holds
-swing, top below vdd                tia_amp, tt           108.0 mV     108.1 mV     0.999     holds
+swing, top below vdd                tia_amp, tt           113.6 mV     113.7 mV     0.999     holds
 source at vdd − 0.15 V              servo_amp, slow_cold  97.23 µA     99.13 µA     0.981     holds
 sink headroom at 0.14 V             servo_amp, fast_hot   41.84 mV     44.46 mV     0.941     holds
 ==================================  ====================  ===========  ===========  ========  ======
 
-No kind misses. The UGBW agrees within 1 %, because the script and the sizer both take
+No kind misses. The UGBW agrees within 1.1 %, because the script and the sizer both take
 A1's open-loop figures with the 10 pF of its testbench alone on ``out``. The sink
 headroom differs most, by 6 %, because the hand check takes the sink at its mirrored
 current. At 0.14 V the sink carries a little less than that with the bias diode's VGS,
@@ -337,16 +475,16 @@ which is what the sizer looks up, so its VDSAT is a little lower.
 
 The script also prints servo_amp's Rz against 1/gm6 of the output device at tt, by
 mirror ratios, with ``out`` at the no-light v9 (0.184 V), at 20 µA (0.984 V) and at
-vcm. Rz reads 17.51 kΩ, which is 2.06, 4.56 and 3.58 times 1/gm6 there. These lines
+vcm. Rz reads 17.50 kΩ, which is 2.06, 4.56 and 3.58 times 1/gm6 there. These lines
 are not held against anything, because the sizing file does not record the factor the
 sizer chose, but they show that the sized Rz sits on the grid's factor of 2 at rest
 and on none of the factors at vcm.
 
 The check does catch the errors it is meant for. With ``--sizing`` pointing at a copy
-of the sizing file whose predictions are doubled (the gain raised by 6 dB and the
+of the sizing file whose predictions are doubled (the gains raised by 6 dB and the
 margins by 9°), every kind misses. With a copy in which A1's tail and A2's output
 device have twice their fingers, the UGBW, the phase margin, the gain-bandwidth, the
-crossover, the supply and the source miss. These runs were made on 2026-12-22 with
+crossover, the supply and the source miss. These runs were made on 2026-12-23 with
 the sizing file of that build.
 
 tia_amp
@@ -368,9 +506,9 @@ sink turns off when the pair saturates. The sizer chose the longest mirror on it
 (16 µm), and the mirror still gives more than half of the input noise.
 
 The sizer set Rz to four times 1/gm6, so the nulling zero lies in the left half plane
-near 0.7 MHz. With 10 pF on ``out`` the output pole sits near 1.6 MHz, below the
-unity-gain frequency of about 4 MHz. The phase margin therefore comes from the zero and
-not from pole splitting alone, and it holds only while Rz stays well above 1/gm6.
+near 0.8 MHz. With 10 pF on ``out`` the output pole sits near 1.7 MHz, below the
+unity-gain frequency of about 3.8 MHz. The phase margin therefore comes from the zero
+and not from pole splitting alone, and it holds only while Rz stays well above 1/gm6.
 
 Ports
 -----
@@ -390,10 +528,11 @@ Sizes
 -----
 
 ``legar size`` chose these sizes from the targets and the grid of
-``designs/ambient_tia.toml`` and the gm/ID tables in ``gmid/tables``, and wrote them to
-``build/ambient_tia/sizing.json`` (``make build`` on 2026-12-22). W and L are per
-finger. The pair and the mirror are each drawn as A, B, B, A with a dummy at each end,
-and the finger counts of their halves are given once for each half.
+``designs/ambient_tia.toml``, the gm/ID tables and the passives tables in
+``gmid/tables``, and wrote them to ``build/ambient_tia/sizing.json`` (``make build`` on
+2026-12-23). W and L are per finger. The pair and the mirror are each drawn as A, B, B,
+A with a dummy at each end, and the finger counts of their halves are given once for
+each half.
 
 ============  =========================  ========  ========  ============
 device        role                       W (µm)    L (µm)    fingers
@@ -402,23 +541,30 @@ mb            bias diode (nfet)          10        4         1
 mbn           NMOS-to-PMOS turn          10        4         1
 mbp           PMOS bias diode            10        4         1
 mt            tail (pfet)                10        4         16
-m1a, m1b      input pair, inn side       10        2         4 each
-m2a, m2b      input pair, inp side       10        2         4 each
-md0, md1      pair end dummies           10        2         1 each
+m1a, m1b      input pair, inn side       10        4         5 each
+m2a, m2b      input pair, inp side       10        4         5 each
+md0, md1      pair end dummies           10        4         1 each
 m3a, m3b      mirror diode (nfet)        10        16        1 each
 m4a, m4b      mirror output (nfet)       10        16        1 each
 md2, md3      mirror end dummies         10        16        1 each
 m6            output (pfet)              10        0.5       1
-m7            output sink (nfet)         10        4         7
-rz            res_xhigh_po_1p41          1.41      26.945    1
-cc            cap_mim_m3_1               62.5      62.5      1
+m7            output sink (nfet)         10        4         8
+rz            res_xhigh_po_1p41          1.41      24.395    1
+cc            cap_mim_m3_1               60        60        1
 ============  =========================  ========  ========  ============
 
-The tail carries 16 µA and the sink 7 µA at the nominal bias. With four fingers in
-each half, the pair dummies have every terminal on ``tail``. A mirror half of one
-finger starts and ends in different nets, so the outer halves are drawn drain first
-and the mirror dummies share the drain of m3 (n1) with their gates and sources on vss,
-where they stay off.
+The tail carries 16 µA and the sink 8 µA at the nominal bias. The sizes before the
+stand-in had the pair at 2 µm with four fingers per half, seven sink fingers, Rz of
+26.945 µm and Cc of 62.5 µm. With the target on the DC gain with R4 and R3 (see
+Targets) the sizer took the 4 µm pair with five fingers per half and eight sink
+fingers. The longer pair raises the first stage's gain at tt from 328.5
+(``amp_tt.py`` on 2026-12-22) to 403.4.
+
+A half of five fingers starts and ends in different nets, so the outer halves of the
+pair are drawn drain first, and the pair dummies share the drain of the inn side (n1)
+with their gates and sources on ``tail``, where they stay off. A mirror half of one
+finger does the same, so the mirror dummies share the drain of m3 (n1) with their
+gates and sources on vss.
 
 Layout
 ------
@@ -435,21 +581,24 @@ in a p-tap ring, the mirror in its own p-tap ring, the input pair in its own
 n-well, and the PMOS row in an n-well with an n-tap ring. The pair's n-tap ring
 inside the well is tied to ``tail`` and a p-tap guard ring runs outside the well.
 Rz stands upright above the rows, with Cc to its right. The cell measures
-18,492 µm² (``signoff run signoff/ambient_tia.toml --only drc,lvs,pex -v -j 3`` on
-2026-12-22, which passes DRC and LVS with 53 devices).
+18,199 µm² (``signoff run signoff/ambient_tia.toml --only drc,lvs,pex,spec -v`` on
+2026-12-23, which passes DRC and LVS with 58 devices).
 
 Hand calculation at tt
 ----------------------
 
 The figures in this section come from ``python3 doc/handcalc/amp_tt.py``, run from
-the repository root after ``make build`` on 2026-12-22. The script reads the built
+the repository root after ``make build`` on 2026-12-23 with PDK_ROOT unset (the script
+then takes ``/opt/pdk``, as the Makefile does). The script reads the built
 netlist ``build/spice/tia_amp.spice`` and groups its devices by their connections
 (the pair by its gates on ``inn`` and ``inp``, the mirror by its gate on the drain
 of the inn side, and so on), so it follows whatever instance names and finger counts
 ``legar build`` writes. It fails if a device has no role or if ngspice reports an
 error. It runs the circuit of ``benches/tia_amp.sp`` at tt on the schematic netlist,
 with the bias from ``build/spice/params.spice`` and 10 pF on ``out``, and works in
-``build/handcalc/amp_tt`` unless ``--folder`` names another folder.
+``build/handcalc/amp_tt`` unless ``--folder`` names another folder. Its decks load the
+resistor stand-in ahead of the kit's library and include ``build/spice/r3.spice``, as
+the decks of ``legar bench`` do.
 
 Operating point
 ~~~~~~~~~~~~~~~
@@ -459,37 +608,37 @@ Each row is a whole device with all its fingers. Voltages are magnitudes.
 ===================  ========  ========  ========  ========  ========  ==========  ========
 device               ID (µA)   gm (µS)   gds (nS)  VGS (V)   VDS (V)   VDSAT (mV)  Cgg (fF)
 ===================  ========  ========  ========  ========  ========  ==========  ========
-pair, inn side (m1)  8.03      127.7     199       1.068     0.515     85          696
-pair, inp side (m2)  8.03      127.7     200       1.068     0.512     85          697
-mirror diode (m3)    8.03      68.3      189       0.753     0.753     205         1774
-mirror output (m4)   8.03      68.3      189       0.753     0.756     205         1774
-output (m6)          7.02      100.4     634       1.044     1.200     108         25
-sink (m7)            7.02      145.7     545       0.568     0.600     69          1389
-tail (mt)            16.05     223.3     219       1.122     0.532     108         2920
+pair, inn side (m1)  8.02      117.4     103       1.107     0.553     99          1785
+pair, inp side (m2)  8.02      117.3     102       1.107     0.560     99          1784
+mirror diode (m3)    8.02      68.2      189       0.753     0.753     205         1774
+mirror output (m4)   8.02      68.2      189       0.753     0.746     205         1774
+output (m6)          8.02      111.4     712       1.053     1.200     114         25
+sink (m7)            8.02      166.5     623       0.568     0.600     69          1588
+tail (mt)            16.04     223.2     242       1.122     0.493     108         2921
 ===================  ========  ========  ========  ========  ========  ==========  ========
 
-The pair runs at 0.100 µA/µm with a gm/ID of 15.9 per volt, and the mirror at a gm/ID
-of 8.5 per volt. The same run reads Cc = 7.850 pF and Rz = 39.83 kΩ (at the DC level
-of n2), against 1/gm6 = 9.96 kΩ.
+The pair runs at 0.080 µA/µm with a gm/ID of 14.6 per volt, and the mirror at a gm/ID
+of 8.5 per volt. The same run reads Cc = 7.236 pF and Rz = 35.91 kΩ (at the DC level
+of n2), against 1/gm6 = 8.98 kΩ.
 
 Gain, poles and zeros
 ~~~~~~~~~~~~~~~~~~~~~
 
-The DC gain is gm1/(gds2 + gds4) · gm6/(gds6 + gds7) = 328.5 · 85.1, which is
-27,960 or 88.93 dB. The singularities below are each taken from the operating
-point. C1 = 53 fF is the capacitance at n2 (the gate of m6 and the drains of m2 and
+The DC gain is gm1/(gds2 + gds4) · gm6/(gds6 + gds7) = 403.4 · 83.4, which is
+33,660 or 90.54 dB. The singularities below are each taken from the operating
+point. C1 = 58 fF is the capacitance at n2 (the gate of m6 and the drains of m2 and
 m4), C2 = 10.03 pF that at ``out``, and Cm = 2.97 pF that at the mirror node.
 
 ==================  ======================================  ===========
 singularity         expression                              value
 ==================  ======================================  ===========
-dominant pole       (gds2 + gds4)(gds6 + gds7)/(2π gm6 Cc)  92.6 Hz
-nulling zero (LHP)  1/(2π Cc (Rz − 1/gm6))                  0.679 MHz
-output pole         gm6 Cc/(2π (C1 C2 + Cc (C1 + C2)))      1.57 MHz
-mirror pole         gm3/(2π Cm), with its zero at twice it  3.66 MHz
+dominant pole       (gds2 + gds4)(gds6 + gds7)/(2π gm6 Cc)  76.7 Hz
+nulling zero (LHP)  1/(2π Cc (Rz − 1/gm6))                  0.817 MHz
+output pole         gm6 Cc/(2π (C1 C2 + Cc (C1 + C2)))      1.74 MHz
+mirror pole         gm3/(2π Cm), with its zero at twice it  3.65 MHz
 Cdg zero of m4      gm4/(2π Cdg4), right half plane         17.9 MHz
-Cdg zero of m2      gm2/(2π Cdg2), right half plane         93.7 MHz
-pole of Rz          1/(2π Rz C1)                            75.2 MHz
+Cdg zero of m2      gm2/(2π Cdg2), right half plane         32.4 MHz
+pole of Rz          1/(2π Rz C1)                            76.2 MHz
 ==================  ======================================  ===========
 
 We compare three models of the open-loop gain. The first has the dominant pole
@@ -500,11 +649,11 @@ transcapacitance Cdg of the long pair and mirror devices, and the pole of Rz.
 Only half of the signal passes the mirror, so the mirror adds a pole at gm3/(2π Cm)
 and a zero at twice that frequency. The kit's BSIM4 model gives the long devices a
 drain charge that follows the gate, which makes the drain current lag the gate by
-atan(2πf·Cdg/gm). At 4.1 MHz that is 2.5° on the pair and 13° on m4. Because m3 is a
+atan(2πf·Cdg/gm). At 3.85 MHz that is 6.8° on the pair and 12° on m4. Because m3 is a
 diode, its own Cdg (negative) comes off the mirror node.
 
 At 16 kHz every singularity but the dominant pole is far away, so all three models
-give a gain-bandwidth there of gm1/(2π Cc) = 2.59 MHz.
+give a gain-bandwidth there of gm1/(2π Cc) = 2.58 MHz.
 
 Noise at 16 kHz
 ~~~~~~~~~~~~~~~
@@ -519,21 +668,24 @@ bench's gain at 16 kHz. The rows below sum the fingers of each device.
 device                     thermal   flicker   share of  hand,     hand,
                            (nV/√Hz)  (nV/√Hz)  power     thermal   flicker
 =========================  ========  ========  ========  ========  ========
-mirror output (m4)         12.34     9.69      29.1 %    12.30     9.66
-mirror diode (m3)          12.27     9.63      28.7 %    12.30     9.65
-pair, inp side (m2)        9.95      8.87      21.0 %    9.94      8.87
-pair, inn side (m1)        9.95      8.87      21.0 %    9.94      8.87
-bias diode (mb)            0.75      0.90      0.2 %
-NMOS-to-PMOS turn (mbn)    0.38      0.46      0.04 %
-output and sink (m6, m7)   0.17      0.32      0.02 %    0.15      0.28
-mt, mbp and Rz             0.22      0.12      0.01 %
-all devices                22.40     18.58     100 %     22.37     18.54
+mirror output (m4)         13.42     10.52     33.1 %    13.39     10.50
+mirror diode (m3)          13.36     10.48     32.8 %    13.39     10.50
+pair, inp side (m2)        10.73     5.79      16.9 %    10.73     5.78
+pair, inn side (m1)        10.73     5.78      16.9 %    10.73     5.78
+bias diode (mb)            0.73      0.88      0.15 %
+NMOS-to-PMOS turn (mbn)    0.36      0.43      0.04 %
+output and sink (m6, m7)   0.16      0.31      0.01 %    0.14      0.28
+mt, mbp and Rz             0.26      0.12      0.01 %
+all devices                24.28     16.99     100 %     24.26     16.95
 =========================  ========  ========  ========  ========  ========
 
-The simulated parts add up to 29.11 nV/√Hz, which is what the bench reads on the
-schematic. The mirror gives 58 % of the noise power and the pair 42 %, and thermal
-and flicker noise carry 59 and 41 % of it. The second stage, the tail and the bias
-stay near 0.2 % together.
+The simulated parts add up to 29.64 nV/√Hz, which is what the bench reads on the
+schematic. The mirror gives 66 % of the noise power and the pair 34 %, and thermal
+and flicker noise carry 67 and 33 % of it. The second stage, the tail, the bias and Rz
+stay near 0.2 % together. Against the pair at 2 µm (``amp_tt.py`` on 2026-12-22), the
+pair at 4 µm gives less flicker noise (5.8 against 8.9 nV/√Hz on each side) and more
+thermal noise (10.7 against 9.9 nV/√Hz), because its gm is lower (117 against
+128 µS).
 
 The hand estimate takes the drain-current noise of one finger of each device at its
 own operating point, from a separate one-finger ngspice run that splits thermal from
@@ -546,56 +698,56 @@ because the noise current of the inn side and of m3 reaches n2 through the mirro
 with a gain of 1. The tail is common mode and cancels. Cc holds ``out`` close to n2
 at 16 kHz, so the noise of m6 and m7 appears at ``out`` as Sid/gm6 and is divided by
 the gain of the whole amplifier. The bias branch is left out. The hand total is
-29.06 nV/√Hz, 22.37 thermal and 18.54 flicker.
+29.60 nV/√Hz, 24.26 thermal and 16.95 flicker.
 
 Note that the mirror's thermal noise is more than three times what the long-channel γ
 of 2/3 would give. One 16 µm long finger of m3 reads γ = 2.18 at this bias in the kit's
-thermal noise model (tnoimod = 1), against 0.76 for a pair finger. The kit's
-res_xhigh_po body is a behavioural resistor, which ngspice treats as noiseless, so
-the row of Rz holds only its contact heads.
+thermal noise model (tnoimod = 1), against 0.81 for a pair finger. With the stand-in
+the row of Rz holds the thermal noise of its body as well as its heads, 0.15 nV/√Hz at
+the input.
 
 Comparison with simulation
 --------------------------
 
 The simulated figures come from ``signoff sim signoff/ambient_tia.toml tia_amp amp_tia
-servo_amp -j 3`` on 2026-12-22 at tt, on the extracted netlist. The hand figures come
+servo_amp -j 3`` on 2026-12-23 at tt, on the extracted netlist. The hand figures come
 from ``doc/handcalc/amp_tt.py`` and ``doc/handcalc/tia_position.py`` on the same day
 and the same build (see A1 in the TIA position for the second script), and the supply
-is Ibias times the mirror ratios (1 + 1 + 16 + 7). We hold a hand figure within 0.7
+is Ibias times the mirror ratios (1 + 1 + 16 + 8). We hold a hand figure within 0.7
 to 1.4 times the simulated one, and a phase margin within ±8° of it, so that a factor
 of 2 cannot pass. The gain is compared in V/V.
 
 =============================  ====================  ==========  ==============  ======
 figure                         hand                  simulation  ratio           result
 =============================  ====================  ==========  ==============  ======
-gain                           88.93 dB              88.91 dB    1.003           holds
-UGBW, one pole                 2.59 MHz              3.95 MHz    0.66            miss
-UGBW, output pole and zero     5.84 MHz              3.95 MHz    1.48            miss
-UGBW, with mirror and Cdg      4.13 MHz              3.95 MHz    1.05            holds
-phase margin, one pole         90.0°                 69.3°       +20.7°          miss
-phase margin, pole and zero    98.5°                 69.3°       +29.2°          miss
-phase margin, mirror and Cdg   71.6°                 69.3°       +2.3°           holds
-gain-bandwidth at 16 kHz       2.59 MHz              2.42 MHz    1.07            holds
-input noise at 16 kHz          29.06 nV/√Hz          29.11 nV    1.00            holds
-supply                         25.0 µA               25.08 µA    1.00            holds
+gain                           90.54 dB              90.52 dB    1.003           holds
+UGBW, one pole                 2.58 MHz              3.68 MHz    0.701           holds
+UGBW, output pole and zero     5.29 MHz              3.68 MHz    1.44            miss
+UGBW, with mirror and Cdg      3.85 MHz              3.68 MHz    1.05            holds
+phase margin, one pole         90.0°                 67.5°       +22.5°          miss
+phase margin, pole and zero    99.5°                 67.5°       +31.9°          miss
+phase margin, mirror and Cdg   69.0°                 67.5°       +1.4°           holds
+gain-bandwidth at 16 kHz       2.58 MHz              2.42 MHz    1.07            holds
+input noise at 16 kHz          29.60 nV/√Hz          29.64 nV    1.00            holds
+supply                         26.0 µA               26.07 µA    1.00            holds
 =============================  ====================  ==========  ==============  ======
 
-The nulling zero (0.68 MHz) now lies at a sixth of the crossover and the output pole
-(1.57 MHz) well below it. The zero lifts the gain far above the one-pole line, which
-is why the first model puts the unity-gain frequency a third too low. The second model
-lets the zero act until the output pole at 1.57 MHz and nothing after it, so it puts
-the unity-gain frequency 48 % too high and the margin 29° too high. The mirror doublet
-takes 19° at the crossover, the two Cdg lags about 8° and the pole of Rz 3°, and with
-them the third model holds. We added the mirror and Cdg terms after comparing the
-second model with the bench, so the third model is an explanation as much as a
-prediction. It has no fitted factor. The four misses stay in the table because the
-sizer's amplifier model must carry the mirror and Cdg terms to hold its predictions.
-With the provisional sizes only the two margins missed, and the two UGBW rows are new
-misses of the sized design.
+The nulling zero (0.82 MHz) lies at a fifth of the crossover and the output pole
+(1.74 MHz) well below it. The zero lifts the gain far above the one-pole line, which
+is why the first model puts the unity-gain frequency 30 % too low. It holds by a
+hair at 0.701, and its margin of 90° misses. The second model lets the zero act until
+the output pole at 1.74 MHz and nothing after it, so it puts the unity-gain frequency
+44 % too high and the margin 32° too high. The mirror doublet takes 19° at the
+crossover, the two Cdg lags about 12° and the pole of Rz 3°, and with them the third
+model holds. We added the mirror and Cdg terms after comparing the second model with
+the bench, so the third model is an explanation as much as a prediction. It has no
+fitted factor. The three misses stay in the table because the sizer's amplifier model
+must carry the mirror and Cdg terms to hold its predictions. With the sizes before the
+stand-in the one-pole UGBW missed as well, at 0.66.
 
-On the schematic netlist the bench reads 4.105 MHz, 72.6°, 2.53 MHz and 29.11 nV/√Hz
+On the schematic netlist the bench reads 3.842 MHz, 70.0°, 2.53 MHz and 29.64 nV/√Hz
 (``amp_tt.py`` runs it too). The extracted netlist reads the unity-gain frequency
-3.7 % lower, the gain-bandwidth 4.1 % lower and the margin 3.3° lower.
+4.1 % lower, the gain-bandwidth 4.2 % lower and the margin 2.5° lower.
 
 A1 in the TIA position
 ----------------------
@@ -609,23 +761,19 @@ part             value                                        between
 ===============  ===========================================  =================
 diode            25 pF and a current source (no light)        ``inn`` and vss
 R4 and Cf        1 MΩ in parallel with 2.5 pF, as after trim  ``out`` and ``inn``
-R3               40 kΩ times the corner's resistor factor     ``inn`` and v9
+R3               the r3 cell, four drawn res_xhigh_po units   ``inn`` and v9
 v9               fixed, placed by the control script          v9 and vss
 load             10 pF                                        ``out`` and vss
 inp              vrefi
 ===============  ===========================================  =================
 
-R3 is a plain resistor with the kit's corner values, and not a kit res_xhigh_po.
-The kit's res_xhigh_po body is a behavioural resistor, and ngspice applies neither
-its temperature coefficients nor thermal noise to it. Four 10 kΩ kit units in
-series read 40.0, 46.0 and 34.0 kΩ at tt, slow_cold and fast_hot (the sheet corner
-alone), and their bodies add no noise, as ``doc/handcalc/tia_position.py`` shows.
-The bench therefore takes the kit's sheet resistance at the corner (the parameter
-sw_sky130_fd_pr__res_xhigh_po_rs) and the kit's tc1 and tc2, referred to 27 °C so
-that R3 reads 40 kΩ at tt. That gives 54.6 kΩ at slow_cold and
-29.7 kΩ at fast_hot, factors of 1.366 and 0.743. Every later bench with res_xhigh_po
-in its signal path (R4's ladder, R3 and the reference string) must bring the
-temperature coefficients and the noise in the same way.
+R3 is the cell that ``legar build`` writes to ``build/spice/r3.spice`` from the r3
+entry of the sizing file: four sky130_fd_pr__res_xhigh_po_1p41 units of 6.77 µm in
+series, with their substrate on vss. Signoff includes the cell through its [spice]
+includes, and the stand-in gives each unit its temperature coefficients and thermal
+noise (see The res_xhigh_po stand-in). R3 reads 40.00, 54.48 and 29.78 kΩ at tt,
+slow_cold and fast_hot, factors of 1.362 and 0.745 against tt. ``benches/servo_amp.sp``
+uses the same cell.
 
 The control script places v9 so that ``out`` rests at vcm with no light. R4 feeds
 (vcm − vrefi)/R4 into ``inn``, so v9 = vrefi − R3·(vcm − vrefi)/R4, which is
@@ -641,19 +789,33 @@ where ``|T|`` falls through 1, and the margin is 180° plus the phase of T there
 ``|Z|`` is ``|v(out)|`` for 1 A from the diode source, and the input current noise
 is ngspice's input-referred noise with the diode source as input.
 
+The bench also reads A1's DC gain with its load in the block, v(out)/v(inn) at 0.1 Hz
+driven from the diode source with the loop closed. At DC the loop holds ``inn`` still,
+so ``out`` drives R4 and R3 in series to v9, 1.04 MΩ at tt, against A1's own output
+resistance 1/(gds6 + gds7) of 0.75 MΩ (see Hand calculation at tt). A voltage injected at the probe would not do here, because the
+loop then holds ``out`` still and the load draws no signal current.
+
 These are from ``signoff sim signoff/ambient_tia.toml tia_amp amp_tia servo_amp -j 3``
-on 2026-12-22, on the extracted netlist.
+on 2026-12-23, on the extracted netlist.
 
 =============================  ========  ==========  ==========  ===========
 figure                         tt        slow_cold   fast_hot    limit
 =============================  ========  ==========  ==========  ===========
-R3 (kΩ)                        40.0      54.6        29.7
-v9 (V)                         0.184     0.138       0.226
-loop phase margin (°)          115.9     109.4       119.4       at least 50
-crossover (kHz)                181.4     122.4       267.5
-input current noise (pA/√Hz)   1.005     0.761       1.268       at most 3
-``|Z|`` at 16 kHz (MΩ)         0.932     0.933       0.928
+R3 (kΩ)                        40.00     54.48       29.78
+v9 (V)                         0.184     0.138       0.225
+DC gain with R4 and R3 (dB)    85.88     84.93       77.63       at least 70
+loop phase margin (°)          113.3     109.8       114.9       at least 50
+crossover (kHz)                175.5     124.5       250.1
+input current noise (pA/√Hz)   1.017     0.769       1.284       at most 3
+``|Z|`` at 16 kHz (MΩ)         0.934     0.934       0.931
 =============================  ========  ==========  ==========  ===========
+
+The load costs 4.6 dB of gain at tt, 5.7 dB at slow_cold and 3.4 dB at fast_hot against
+the open-loop figures of ``benches/tia_amp.sp`` (90.52, 90.64 and 81.01 dB). The
+sizer predicts 85.84, 84.99 and 78.37 dB, within 0.74 dB at every corner (see Sizing).
+The row amp_tia_gain holds at least 70 dB at every corner, and the sizer's target of
+75 dB leaves it room for the ±3 dB tolerance of predict_tia_amp_loaded_gain. The
+narrowest corner is fast_hot, 7.6 dB above the row.
 
 The margin is far above the row because R3 to the fixed v9 keeps the feedback factor
 near R3/(R3 + R4) until the zero of R4 and Cf (64 kHz), and the crossover lands
@@ -663,25 +825,30 @@ lowest, so both its own noise and A1's voltage noise across it rise.
 ``python3 doc/handcalc/tia_position.py`` checks the bench in two ways. First it runs
 the bench deck with a linear stand-in for tia_amp (1 mS into 10 MΩ and 63.66 pF,
 a gain of 10⁴ with its pole at 250 Hz, behind 2 kΩ) and solves the same network by
-hand. The bench gives 186.46 kHz and 108.48° against 186.44 kHz and 108.48°, and
-``|Z|`` (0.9349 MΩ) and the noise (0.6565 pA/√Hz) agree to four digits, so a
-swapped injection or sign would show. Second it builds the loop gain at tt from the
-third amplifier model above, with the output pole moved by the network's load, and
-the feedback factor Yf/(Yf + Yin) with Yf = 1/R4 + jωCf and Yin = 1/R3 + jωCin.
-The input noise is 4kT/R3 + 4kT/R4 + v²·``|Yf + Yin|²`` with the hand v above.
+hand, with R3 as the bench reads it. The bench gives 186.45 kHz and 108.48° against
+186.43 kHz and 108.48°, and ``|Z|`` (0.9349 MΩ) and the noise (0.6565 pA/√Hz) agree to
+four digits, so a swapped injection or sign would show. Second it builds the loop gain
+at tt from the third amplifier model above, with the output pole moved by the
+network's load, and the feedback factor Yf/(Yf + Yin) with Yf = 1/R4 + jωCf and
+Yin = 1/R3 + jωCin. The input noise is 4kT/R3 + 4kT/R4 + v²·``|Yf + Yin|²`` with the
+hand v above, and the DC gain with the load is gm1/g1 · gm6/(g2 + 1/(R4 + R3)). R3 is
+taken from the passives tables (see Finite gain and the trim range). The figures are
+from the run on 2026-12-23, against the ``signoff sim`` run above.
 
 =============================  ========  ==========  ===========  ======
 figure at tt                   hand      simulation  ratio        result
 =============================  ========  ==========  ===========  ======
-crossover                      202 kHz   181 kHz     1.11         holds
-loop phase margin              114.3°    115.9°      −1.5°        holds
-loss of ``|Z|`` to A1's gain   3.58 %    4.01 %      0.89         holds
-``|Z|`` at 16 kHz              0.936 MΩ  0.932 MΩ    1.004        holds
-input current noise            1.004 pA  1.005 pA    1.00         holds
+crossover                      195 kHz   176 kHz     1.11         holds
+loop phase margin              112.0°    113.3°      −1.3°        holds
+loss of ``|Z|`` to A1's gain   3.51 %    3.88 %      0.90         holds
+``|Z|`` at 16 kHz              0.937 MΩ  0.934 MΩ    1.004        holds
+input current noise            1.015 pA  1.017 pA    1.00         holds
+DC gain with R4 and R3         85.83 dB  85.88 dB    0.994        holds
 =============================  ========  ==========  ===========  ======
 
 The loss is ``|Z|`` of an ideal amplifier (0.970 MΩ) over the figure, less one. We
-compare it apart from ``|Z|`` because ``|Z|`` alone would hide a factor of 2 in it.
+compare it apart from ``|Z|`` because ``|Z|`` alone would hide a factor of 2 in it. The
+gain is compared in V/V.
 
 Finite gain and the trim range
 ------------------------------
@@ -695,70 +862,81 @@ An ideal amplifier gives ``|1/Yf|`` = 0.970 MΩ, and a finite one divides that b
 ``|1 + (Yf + Yin)/(A·Yf)|``. The imaginary part of this term dominates. It is about
 (R4/R3)·f/GBW16, which is 25 × 0.0066 = 0.165 at tt. GBW16 follows the PTAT bias and
 1/R3 follows the resistor corner, so the loss changes little between corners. The
-bench reads 4.0 % at tt, 4.0 % at slow_cold and 4.5 % at fast_hot.
+bench reads 3.9 % at tt, 3.9 % at slow_cold and 4.1 % at fast_hot.
 
 The trim absorbs the loss by raising R4. We take the ladder of the plan, 0.700 MΩ
 and 63 steps of 12.5 kΩ with two steps kept spare at each end (Legar architecture,
-section Trim range), and let R4 follow the same resistor factor as R3. The table
-gives the code at which ``|Z|`` is 1 MΩ in hold mode, first with an ideal A1 and
-then with GBW16 from the bench, and the least GBW16 that keeps the code at 61. It
-comes from ``python3 doc/handcalc/tia_position.py --gbw
-tt=2.4233,slow_cold=1.6182,fast_hot=3.4858`` on 2026-12-22.
+section Trim range), and let R4 follow the same resistor factor as R3. The script
+takes the factor from the committed passives tables, as R3 of the r3 cell at the
+corner over R3 at tt (1.362 and 0.745), which carry the sheet corner and the
+stand-in's tc1 and tc2 together. Before the stand-in it worked the factor out of the
+kit's sheet and tc1 and tc2 by hand (1.366 and 0.743). The table gives the code at
+which ``|Z|`` is 1 MΩ, first with an ideal A1 and then with GBW16 from the bench in
+hold mode and in run mode, and the least GBW16 that keeps the hold-mode code at 61.
+Run mode adds the admittance of an ideal servo, 1/(jω·Req·C6·R3), with the plan's
+C5 = 35 fF at 500 kHz and C6 = 46 pF. The table comes from ``python3
+doc/handcalc/tia_position.py --gbw tt=2.4227,slow_cold=1.6527,fast_hot=3.4676`` on
+2026-12-23.
 
-===========  ========  ===========  ==============  ===========  ===============
-corner       factor    code, ideal  code, with A1   cost         least GBW16
-===========  ========  ===========  ==============  ===========  ===============
-tt           1.000     26.7         30.5            3.9 steps    0.78 MHz
-slow_cold    1.366     4.5          7.3             2.8 steps    0.45 MHz
-fast_hot     0.743     55.2         60.4            5.2 steps    3.22 MHz
-===========  ========  ===========  ==============  ===========  ===============
+===========  ========  ===========  ===========  ==========  ===========  ===============
+corner       factor    code, ideal  code, hold   cost, hold  code, run    least GBW16
+===========  ========  ===========  ===========  ==========  ===========  ===============
+tt           1.000     26.7         30.5         3.9 steps   27.1         0.78 MHz
+slow_cold    1.362     4.7          7.4          2.8 steps   5.4          0.46 MHz
+fast_hot     0.745     55.0         60.2         5.2 steps   54.6         3.14 MHz
+===========  ========  ===========  ===========  ==========  ===========  ===============
 
-A1's finite gain therefore costs 3 to 5 steps of the ladder, 35 to 65 kΩ of drawn
-resistance. It pushes the code away from the bottom at slow_cold and toward the top at
-fast_hot, where code 60.4 leaves 0.6 steps above the two spare ones. The ladder of the
-plan holds, but only just. In run mode the servo admittance lowers the code (Legar
-architecture, section Benches), so hold mode is the harder case here, and mismatch
-takes its share out of the two spare steps.
+A1's finite gain therefore costs 3 to 5 steps of the ladder in hold mode, 35 to 65 kΩ
+of drawn resistance. It pushes the code away from the bottom at slow_cold and toward
+the top at fast_hot, where code 60.2 leaves 0.8 steps above the two spare ones, so
+the ladder of the plan holds, but only just. The servo admittance lowers the code in run mode, by 3.4 steps at tt, 2.0 at slow_cold and
+5.6 at fast_hot in this calculation. Hold mode is therefore the harder case only at the
+top end of the ladder (fast_hot). At slow_cold the code sits near the bottom, and run
+mode brings it closer to the two spare steps there, to 3.4 steps above them. Mismatch
+takes its share out of the spare steps at both ends.
 
-We hold GBW16 at 3.25 MHz or more at fast_hot (row amp_gbw_16k), which is the
-3.22 MHz at which the code would reach 61, rounded up. At tt and slow_cold the
-ladder holds down to 0.78 and 0.45 MHz, far below what the row amp_ugbw already
-asks, so no GBW16 row is held there. If the ladder is widened, the bound follows.
-The bench reads 2.42, 1.62 and 3.49 MHz at tt, slow_cold and fast_hot, so fast_hot
-stands 7 % above its row.
+We hold GBW16 at 3.25 MHz or more at fast_hot (row amp_gbw_16k). The row was set from
+the 3.22 MHz at which the hold-mode code reached 61 with the hand-worked factor. With
+the factor from the passives tables the bound is 3.14 MHz, so the row now keeps 3.4 %
+in hand. At tt and slow_cold the ladder holds down to 0.78 and 0.46 MHz, far below what
+the row amp_ugbw already asks, so no GBW16 row is held there. If the ladder is widened,
+the bound follows. The bench reads 2.42, 1.65 and 3.47 MHz at tt, slow_cold and
+fast_hot, so fast_hot stands 6.7 % above its row.
 
 Figures after extraction
 ------------------------
 
-These are from ``signoff run signoff/ambient_tia.toml --only spec -v -j 3`` on
-2026-12-22, on the netlist that signoff extracts from the layout, with the bias at
-0.58, 1 and 1.63 of nominal. Figures in parentheses are from the ``signoff sim``
-run above, at corners where their row is not held.
+These are from ``signoff run signoff/ambient_tia.toml --only drc,lvs,pex,spec -v`` on
+2026-12-23, on the netlist that signoff extracts from the layout, with the bias at
+0.58, 1 and 1.63 of nominal. Figures in parentheses are from the ``signoff sim`` run
+above, at corners where their row is not held.
 
 =============================  ========  ==========  ==========  ==============
 row                            tt        slow_cold   fast_hot    limit
 =============================  ========  ==========  ==========  ==============
-amp_gain (dB)                  88.91     89.83       76.50       at least 70
-amp_ugbw (MHz)                 3.95      2.68        5.39        at least 2
-amp_phase_margin (°)           69.3      73.4        66.3        at least 60
-amp_noise (nV/√Hz)             29.11     29.43       27.87       at most 35
-amp_supply (µA)                25.08     (14.13)     (41.41)     at most 35
-amp_gbw_16k (MHz)              (2.42)    (1.62)      3.49        at least 3.25
-amp_tia_phase_margin (°)       115.9     109.4       119.4       at least 50
-amp_tia_noise (pA/√Hz)         1.005     0.761       1.268       at most 3
+amp_gain (dB)                  90.52     90.64       81.01       at least 70
+amp_ugbw (MHz)                 3.68      3.05        4.39        at least 2
+amp_phase_margin (°)           67.5      67.1        65.7        at least 60
+amp_noise (nV/√Hz)             29.64     29.81       28.40       at most 35
+amp_supply (µA)                26.07     (14.69)     (43.05)     at most 35
+amp_gbw_16k (MHz)              (2.42)    (1.65)      3.47        at least 3.25
+amp_tia_gain (dB)              85.88     84.93       77.63       at least 70
+amp_tia_phase_margin (°)       113.3     109.8       114.9       at least 50
+amp_tia_noise (pA/√Hz)         1.017     0.769       1.284       at most 3
 =============================  ========  ==========  ==========  ==============
 
 The supply row is held at tt only, because the PTAT bias scales it with the
-corner. ``signoff run signoff/ambient_tia.toml --only drc,lvs,pex -v -j 3`` on the
-same build reads 1063 fF of extracted wiring and a cell of 18,492 µm².
+corner. The narrowest rows are the margin at fast_hot, 5.7° above its row, and the
+gain-bandwidth at 16 kHz at fast_hot, 6.7 % above. The same run reads 1216 fF of
+extracted wiring and a cell of 18,199 µm².
 
 Not run
 -------
 
 The hand calculation covers tt only. The TIA-position bench has no A2, no
 references of its own and an ideal R4 and Cf, so its noise holds A1, R3 and R4
-alone. The run-mode transimpedance and the servo admittance are left to the trim
-bench.
+alone. The run-mode transimpedance is computed here from an ideal servo and is left
+to the trim bench, which does not exist yet.
 
 servo_amp
 =========
@@ -793,10 +971,10 @@ Sizes
 -----
 
 ``legar size`` chose these sizes from the targets and the grid of
-``designs/ambient_tia.toml`` and the gm/ID tables in ``gmid/tables``, and wrote them to
-``build/ambient_tia/sizing.json`` (``make build`` on 2026-12-22). W and L are per
-finger, and the pair and the mirror give their counts once for each half, as for
-tia_amp.
+``designs/ambient_tia.toml``, the gm/ID tables and the passives tables in
+``gmid/tables``, and wrote them to ``build/ambient_tia/sizing.json`` (``make build`` on
+2026-12-23). W and L are per finger, and the pair and the mirror give their counts once
+for each half, as for tia_amp.
 
 ============  =========================  ========  ========  ============
 device        role                       W (µm)    L (µm)    fingers
@@ -813,17 +991,19 @@ m4a, m4b      mirror output (nfet)       10        16        1 each
 md2, md3      mirror end dummies         10        16        1 each
 m6            output (pfet)              10        0.5       1
 m7            output sink (nfet)         10        4         9
-rz            res_xhigh_po_1p41          1.41      11.82     1
-cc            cap_mim_m3_1               55        55        1
+rz            res_xhigh_po_1p41          1.41      11.875    1
+cc            cap_mim_m3_1               57.5      57.5      1
 ============  =========================  ========  ========  ============
 
 The tail carries 10 µA and the sink 9 µA at the nominal bias. A pair half of five
 fingers starts and ends in different nets, so the outer halves of the pair are drawn
 drain first, and the pair dummies share the drain of the inn side (n1) with their
 gates and sources on ``tail``, where they stay off. The mirror is drawn as in tia_amp.
-Rz is twice 1/gm6 with v9 at rest (see Sizing). ``signoff run signoff/ambient_tia.toml
---only drc,lvs,pex -v -j 3`` on 2026-12-22 passes DRC and LVS for servo_amp (53
-devices), with a cell of 17,613 µm² and 1070 fF of extracted wiring.
+Rz is twice 1/gm6 with v9 at rest (see Sizing). The transistors are those chosen
+before the stand-in. With the new passives tables the sizer lengthened Rz from
+11.82 µm and widened Cc from 55 µm. ``signoff run signoff/ambient_tia.toml --only
+drc,lvs,pex,spec -v`` on 2026-12-23 passes DRC and LVS for servo_amp (53 devices),
+with a cell of 17,906 µm² and 1098 fF of extracted wiring.
 
 Testbench
 ---------
@@ -844,18 +1024,17 @@ sink, 3            current at v9 = 0.14 V, vdd/2 − 0.3 V and vdd/2, ``inn`` 0.
 
 The sizer's model uses the conditions below. v9 follows
 v9 = vrefi + R3·(Iph − (vcm − vrefi)/R4) with R4 trimmed to 1 MΩ, and the bench
-computes it from its own R3. R3 is the plain resistor of ``benches/amp_tia.sp``, with
-the kit's sheet resistance and tc1 and tc2, for the reason given there. Its noise
-belongs to the block's budget, so it is noiseless here. R3 returns to vrefi, where A1
-holds ``in``.
+computes it from its own R3. R3 is the r3 cell of four drawn units with the stand-in,
+as in ``benches/amp_tia.sp``, so it carries its temperature coefficients and its
+thermal noise. R3 returns to vrefi, where A1 holds ``in``.
 
 ===========================  ========  ==========  ==========
 condition                    tt        slow_cold   fast_hot
 ===========================  ========  ==========  ==========
 vrefi (V)                    0.200     0.155       0.239
-R3 (kΩ)                      40.0      54.6        29.7
+R3 (kΩ)                      40.00     54.48       29.78
 v9 at no light (V)           0.184     0.138       0.224
-v9 at 20 µA (V)              0.984     1.231       0.819
+v9 at 20 µA (V)              0.984     1.228       0.820
 v9 for the source row (V)    1.65      1.47        1.83
 v9 for the sink row (V)      0.14      0.14        0.14
 ===========================  ========  ==========  ==========
@@ -900,8 +1079,8 @@ The DC gain follows from the dc_shift row. In the plan's bottom-plate integrator
 samples ``out`` − vcm against vrefi, so A2's input error enters the charge balance
 exactly as ``out`` − vcm does. The change of that error from no light to 20 µA
 therefore shows at ``out`` one to one, and it adds to dc_shift (20 mV). We give A2 a
-quarter of the row, 5 mV. v9 swings most at slow_cold, by 1.093 V, so the gain must be
-at least 219 (46.8 dB) along the whole swing, and the row asks 47 dB at both ends.
+quarter of the row, 5 mV. v9 swings most at slow_cold, by 1.090 V, so the gain must be
+at least 218 (46.8 dB) along the whole swing, and the row asks 47 dB at both ends.
 
 The UGBW follows from the run-mode transimpedance. The trim bench adds the admittance
 of an ideal servo, 1/(jω·Req·C6·R3), to the measured hold-mode admittance, and the tran
@@ -921,7 +1100,7 @@ block, which is only estimated here.
 
 The noise row is 40 nV/√Hz. At 16 kHz A2's input noise reaches v9 with a gain of
 1/0.980 and ``in`` through R3. At 40 nV/√Hz that adds 1.0 pA/√Hz at tt and
-1.35 pA/√Hz at fast_hot, where R3 is lowest. With the other sources of the noise
+1.34 pA/√Hz at fast_hot, where R3 is lowest. With the other sources of the noise
 budget (Legar architecture, section Noise at 16 kHz, tt) the block then comes to about
 2.2 pA/√Hz at fast_hot, against the 3 pA/√Hz of the input_noise row. The budget gave
 A2 35 nV/√Hz, but the sizer cannot meet that together with the 12 µA below in fingers
@@ -937,7 +1116,7 @@ The 0.4 µA that R3 draws comes from vrefi, so the figure is the quiescent curre
 the corner.
 
 The source row is 24.7 µA at slow_cold, the review's figure for what R3 draws at the
-ceiling there plus the R4 current. With this bench's R3 of 54.6 kΩ the same sum is
+ceiling there plus the R4 current. With this bench's R3 of 54.48 kΩ the same sum is
 24.4 µA, so the row is slightly stricter. It is held at slow_cold only, where vdd, the
 bias and the PMOS are weakest and R3 is highest. The other corners print the current at
 their own ceiling.
@@ -952,51 +1131,53 @@ needs.
 Figures after extraction
 ------------------------
 
-These are from ``signoff run signoff/ambient_tia.toml --only spec -v -j 3`` on
-2026-12-22, on the extracted netlist of the sized cell. Figures in parentheses are at
-corners where their row is not held.
+These are from ``signoff run signoff/ambient_tia.toml --only drc,lvs,pex,spec -v`` on
+2026-12-23, on the extracted netlist of the sized cell. Figures in parentheses are at
+corners where their row is not held, from ``signoff sim signoff/ambient_tia.toml
+tia_amp amp_tia servo_amp -j 3`` on the same day.
 
 ==========================  ========  ==========  ==========  ==============
 row                         tt        slow_cold   fast_hot    limit
 ==========================  ========  ==========  ==========  ==============
-servo_amp_gain (dB)         63.95     63.76       54.14       at least 47
-servo_amp_ugbw (MHz)        1.468     0.958       2.168       at least 0.85
-servo_amp_phase_margin (°)  82.9      80.1        83.2        at least 60
+servo_amp_gain (dB)         63.95     63.74       54.15       at least 47
+servo_amp_ugbw (MHz)        1.371     0.948       1.923       at least 0.85
+servo_amp_phase_margin (°)  85.2      89.7        79.9        at least 60
 servo_amp_noise (nV/√Hz)    35.56     35.84       33.61       at most 40
 servo_amp_supply (µA)       20.29     (11.34)     (33.71)     at most 24
 servo_amp_source (µA)       (132.1)   98.9        (150.1)     at least 24.7
 servo_amp_sink (%)          1.85      1.27        2.97        at most 5
 ==========================  ========  ==========  ==========  ==============
 
-The same run gives the two points apart.
+The ``signoff sim`` run gives the two points apart.
 
 ==============================  ===============  ===============  ===============
 figure, no light / 20 µA        tt               slow_cold        fast_hot
 ==============================  ===============  ===============  ===============
-DC gain (dB)                    63.95 / 71.17    63.76 / 71.52    54.14 / 65.44
-loop crossover (MHz)            1.468 / 2.257    0.958 / 1.546    2.168 / 3.049
-loop phase margin (°)           82.9 / 103.2     80.1 / 106.4     83.2 / 97.8
-input noise (nV/√Hz)            35.56 / 35.51    35.84 / 35.71    33.61 / 33.51
+DC gain (dB)                    63.95 / 71.17    63.74 / 71.52    54.15 / 65.46
+loop crossover (MHz)            1.371 / 2.148    0.948 / 1.858    1.923 / 2.573
+loop phase margin (°)           85.2 / 105.6     89.7 / 114.2     79.9 / 95.3
+input noise (nV/√Hz)            35.56 / 35.51    35.84 / 35.72    33.61 / 33.51
 input_shift_mv                  0.30             0.36             0.55
 sink_drop_pct                   7.3              8.1              7.5
 ==============================  ===============  ===============  ===============
 
 Every row is met. The three rows that the provisional hand sizes missed (the gain and
-the sink at fast_hot, the noise at every corner) now hold, and the input error moves by
+the sink at fast_hot, the noise at every corner) hold, and the input error moves by
 at most 0.55 mV between the two points, a ninth of the 5 mV that A2 has of dc_shift.
-The narrowest row is the crossover at slow_cold, 13 % above its 0.85 MHz. The source
+The narrowest row is the crossover at slow_cold, 11.5 % above its 0.85 MHz. The source
 current is four times its row. The sizer takes the output device of least area, one
 finger of 10/0.5 µm, and a weaker one would gain nothing.
 
 Hand checks
 -----------
 
-``python3 doc/handcalc/servo_amp_checks.py``, run from the repository root after
-``make build`` on 2026-12-22, checks the bench in three ways. It finds the devices by
-their connections as ``doc/handcalc/amp_tt.py`` does, and it fails if ngspice reports
-an error or a figure is missing. Its comparisons are with the bench on the schematic,
-which it runs too. We use the tolerances of the tia_amp hand calculation, 0.7 to 1.4
-times the simulated figure and ±8° for a margin.
+``python3 doc/handcalc/servo_amp_checks.py``, run from the repository root after ``make
+build`` on 2026-12-23 with PDK_ROOT unset, checks the bench in three ways. Its decks
+load the resistor stand-in ahead of the kit's models and include the r3 cell. It finds
+the devices by their connections as ``doc/handcalc/amp_tt.py`` does, and it fails if
+ngspice reports an error or a figure is missing. Its comparisons are with the bench on
+the schematic, which it runs too. We use the tolerances of the tia_amp hand calculation,
+0.7 to 1.4 times the simulated figure (the gain in V/V) and ±8° for a margin.
 
 First it runs the bench with a linear stand-in for servo_amp (1 mS into 10 MΩ and
 63.66 pF behind 2 kΩ, 100 kΩ of noisy resistance in series with ``inp``, 180 kΩ from
@@ -1027,16 +1208,16 @@ from R3.
 ===============================  ============  ============  ========  ======
 figure at tt, no light           hand          bench         ratio     result
 ===============================  ============  ============  ========  ======
-DC gain                          63.98 dB      63.95 dB      1.001     holds
-loop crossover, tia_amp model    1.986 MHz     1.532 MHz     1.30      holds
-loop margin, tia_amp model       79.4°         83.9°         −4.5°     holds
-loop crossover, nodal            1.633 MHz     1.532 MHz     1.07      holds
-loop margin, nodal               84.7°         83.9°         +0.7°     holds
+DC gain                          63.98 dB      63.95 dB      1.004     holds
+loop crossover, tia_amp model    1.871 MHz     1.430 MHz     1.31      holds
+loop margin, tia_amp model       82.3°         86.1°         −3.8°     holds
+loop crossover, nodal            1.525 MHz     1.430 MHz     1.07      holds
+loop margin, nodal               87.1°         86.1°         +1.0°     holds
 input noise at 16 kHz            35.49 nV/√Hz  35.56 nV/√Hz  1.00      holds
 supply                           20.6 µA       20.29 µA      1.02      holds
 ===============================  ============  ============  ========  ======
 
-The tia_amp model puts the margin 4.5° low and the crossover 30 % high, because its
+The tia_amp model puts the margin 3.8° low and the crossover 31 % high, because its
 pole-splitting approximations assume a large second-stage gain. With the provisional
 sizes, whose second stage had a gain of 2.2, the margin missed by 13°. With the gain of
 4.2 of the sized cell it holds, but the nodal solution, which has no fitted factor,
@@ -1044,7 +1225,8 @@ stays the one to trust, and the sizer's amplifier model solves the two stages in
 same way. In the hand noise the mirror gives 17.6 nV/√Hz thermal and 11.4 nV/√Hz
 flicker on each side and the pair 12.5 and 6.0, so the mirror carries 70 % of the
 power. On the extracted netlist the bench reads the crossover 4 % lower and the margin
-1.0° lower than on the schematic.
+1.0° lower than on the schematic. The script prints the gain as the ratio of the two
+figures in dB (1.001), and the table gives it in V/V.
 
 Third it checks the source and sink figures with single fingers of the output device
 and the sink, biased at the gate voltages that the bench's operating point gives. At
@@ -1072,4 +1254,4 @@ The bench is a continuous-time model of the integrator. The clocked C5, its swit
 and their charge injection, the hold switch and the anti-windup are left to the block's
 benches, as are hold mode on its own and the drawn C6 with its extracted parasitic.
 Mismatch, the crossings and supply rejection were not run for A2. The hand checks cover
-tt, and slow_cold for the source row.
+tt, slow_cold for the source row and every corner for the sink row.

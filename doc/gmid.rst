@@ -147,19 +147,23 @@ Passives
 specification in ngspice, with the corner's resistor and capacitor sets included as
 signoff includes them. Two resistors of the extracted width (1.41 µm) and different
 lengths give the body per µm and the two heads, and two square MIMs give the
-capacitance per area and per edge. ngspice applies no temperature coefficient to the
-kit's res_xhigh_po body, which is a behavioural resistor, so the file also carries the
-body model's tc1 and tc2 for benches that model R3 as a plain resistor. The sizer
-reads ``passives_CORNER.csv`` for Rz, Cc and R3. From ``make -j8 gmid`` on
-2026-12-22:
+capacitance per area and per edge. The deck loads the project's res_xhigh_po stand-in
+ahead of the kit's models (ambient_tia, section The res_xhigh_po stand-in), so the
+resistor carries the kit's tc1 and tc2 at the corner's temperature. The heads column
+is the intercept of the fit, which is the two heads less the body over the kit's length
+offset (0.0592 µm), so it moves with the sheet as well. The sizer reads
+``passives_CORNER.csv`` for Rz, Cc and R3. ``make -j3
+build/gmid/tables/passives_tt.csv build/gmid/tables/passives_slow_cold.csv
+build/gmid/tables/passives_fast_hot.csv`` on 2026-12-23 gave the committed tables
+unchanged:
 
-===========  ============  ==========  =========  ==========  ==========
-corner       body (Ω/µm)   heads (Ω)   tc1 (1/K)  MIM (fF/µm²)  edge (fF/µm)
-===========  ============  ==========  =========  ==========  ==========
-tt           1477.1        48.6        −2.47e-3   2.000       0.151
-slow_cold    1698.7        48.5        −2.62e-3   2.230       0.277
-fast_hot     1255.5        36.2        −2.32e-3   1.780       0.049
-===========  ============  ==========  =========  ==========  ==========
+===========  ============  ==========  ============  ============
+corner       body (Ω/µm)   heads (Ω)   MIM (fF/µm²)  edge (fF/µm)
+===========  ============  ==========  ============  ============
+tt           1469.8        49.0        2.000         0.151
+slow_cold    2007.3        30.2        2.230         0.277
+fast_hot     1093.0        45.8        1.780         0.049
+===========  ============  ==========  ============  ============
 
 Plots
 -----

@@ -13,6 +13,8 @@ from pathlib import Path
 ROOT = Path.cwd()
 NETLIST = ROOT / "build/spice/tia_amp.spice"
 PARAMS = ROOT / "build/spice/params.spice"
+R3_CELL = ROOT / "build/spice/r3.spice"
+STANDIN = ROOT / "models/res_xhigh_po.spice"
 BENCH = ROOT / "benches/tia_amp.sp"
 FOLDER = ROOT / "build/handcalc/amp_tt"
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
@@ -24,10 +26,14 @@ SIGNAL = 16e3
 LOAD = 10e-12
 OP_PARAMS = ["id", "gm", "gds", "vgs", "vds", "vbs", "vdsat", "cgg", "cgso", "cgdo", "cgbo", "capbd", "cdg"]
 
-HEADER = """.lib {kit} tt
+# ngspice keeps the first definition of a subcircuit, so the resistor stand-in goes
+# ahead of the kit's library, as in the decks that legar bench writes.
+HEADER = """.include {standin}
+.lib {kit} tt
 .temp 27
 .param vdd=1.8
 .include {params}
+.include {r3}
 .include {netlist}
 """
 
@@ -163,7 +169,10 @@ def run(deck_name, text):
 
 
 def header():
-    return HEADER.format(kit=KIT, params=PARAMS, netlist=NETLIST)
+    for path in (STANDIN, R3_CELL):
+        if not path.exists():
+            fail(f"{path} is missing; run make build first")
+    return HEADER.format(standin=STANDIN, kit=KIT, params=PARAMS, r3=R3_CELL, netlist=NETLIST)
 
 
 def circuit_deck(instances, rz, cc, nets):
@@ -340,7 +349,7 @@ def noise_split(values, roles):
             thermal += (total - one_over_f) * to_input
             flicker += one_over_f * to_input
         split[role] = (thermal, flicker)
-    resistors = [name for name in values if name.startswith("onoise_r.") and re.match(r".*\.rend\d$", name)]
+    resistors = [name for name in values if re.match(r"onoise_r\.xdut\..*\.(rheads|rbody)$", name)]
     split["rz"] = (sum(values[name] ** 2 for name in resistors) * to_input, 0.0)
     known = sum(thermal + flicker for thermal, flicker in split.values())
     split["other"] = (values["inoise_spectrum"] ** 2 - known, 0.0)

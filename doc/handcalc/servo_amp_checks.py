@@ -15,6 +15,8 @@ import amp_tt  # noqa: E402
 ROOT = amp_tt.ROOT
 NETLIST = ROOT / "build/spice/servo_amp.spice"
 PARAMS = ROOT / "build/spice/params.spice"
+R3_CELL = ROOT / "build/spice/r3.spice"
+STANDIN = ROOT / "models/res_xhigh_po.spice"
 BENCH = ROOT / "benches/servo_amp.sp"
 COMBINED = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
 BOLTZMANN = 1.380649e-23
@@ -57,10 +59,15 @@ def header(corner, netlist=NETLIST):
         f"rescap/res_{rescap}__cap_{rescap}.spice",
         f"rescap/res_{rescap}__cap_{rescap}__lin.spice",
     ]
-    lines = [f".param {name}={value}" for name, value in (("MC_MM_SWITCH", 0), ("MC_PR_SWITCH", 0), ("corner_factor", 1),
+    for path in (STANDIN, R3_CELL):
+        if not path.exists():
+            fail(f"{path} is missing; run make build first")
+    # ngspice keeps the first definition of a subcircuit, so the stand-in comes first.
+    lines = [f".include {STANDIN}"]
+    lines += [f".param {name}={value}" for name, value in (("MC_MM_SWITCH", 0), ("MC_PR_SWITCH", 0), ("corner_factor", 1),
                                                             ("process_mc_factor", 1), ("mismatch_factor", 1))]
     lines += [f".include {COMBINED / name}" for name in files]
-    lines += [f".temp {celsius}", f".param vdd={vdd}", f".include {PARAMS}"]
+    lines += [f".temp {celsius}", f".param vdd={vdd}", f".include {PARAMS}", f".include {R3_CELL}"]
     if netlist is not None:
         lines.append(f".include {netlist}")
     return "\n".join(lines)

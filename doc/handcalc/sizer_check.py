@@ -249,6 +249,9 @@ def tia_amp(design, sizing, at):
 
     figures = {}
     figures["gain_db"] = amplifier.gain
+    r3, r4 = network["r3_kohm"] * 1e3, network["r4_mohm"] * 1e6
+    # in the TIA at DC inn stays still, so out drives R4 and R3 in series
+    figures["loaded_gain"] = amplifier.gm1 / amplifier.g1 * amplifier.gm6 / (amplifier.g2 + 1 / (r4 + r3))
     ugbw = unity(amplifier)
     figures["ugbw_mhz"] = ugbw / 1e6
     figures["phase_margin_deg"] = margin(amplifier, ugbw)
@@ -256,7 +259,6 @@ def tia_amp(design, sizing, at):
     figures["noise_nv"] = math.sqrt(noise) * 1e9
 
     # TIA loop, with Cf in series with the input node on the output
-    r3, r4 = network["r3_kohm"] * 1e3, network["r4_mohm"] * 1e6
     cf = network["cf_pf"] * 1e-12
     cin = network["diode_pf"] * 1e-12 + devices["pair_inn"].gate / 2
 
@@ -347,6 +349,7 @@ def main():
     a1 = sizing["tia_amp"]["predictions"]["tt"]
     rows = [
         ("DC gain (V/V)", "tia_amp", "tt", figures["gain_db"], 10 ** (a1["gain_db"] / 20), "ratio"),
+        ("DC gain with R4 and R3 (V/V)", "tia_amp", "tt", figures["loaded_gain"], 10 ** (a1["loaded_gain_db"] / 20), "ratio"),
         ("UGBW (MHz)", "tia_amp", "tt", figures["ugbw_mhz"], "ugbw_mhz", "ratio"),
         ("phase margin (deg)", "tia_amp", "tt", figures["phase_margin_deg"], "phase_margin_deg", "deg"),
         ("gain-bandwidth at 16 kHz (MHz)", "tia_amp", "tt", figures["gbw_16k_mhz"], "gbw_16k_mhz", "ratio"),
