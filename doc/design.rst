@@ -870,7 +870,7 @@ section Trim range), and let R4 follow the same resistor factor as R3. The scrip
 takes the factor from the committed passives tables, as R3 of the r3 cell at the
 corner over R3 at tt (1.362 and 0.745), which carry the sheet corner and the
 stand-in's tc1 and tc2 together. Before the stand-in it worked the factor out of the
-kit's sheet and tc1 and tc2 by hand (1.366 and 0.743). The table gives the code at
+kit's sheet and tc1 and tc2 in closed form (1.366 and 0.743). The table gives the code at
 which ``|Z|`` is 1 MΩ, first with an ideal A1 and then with GBW16 from the bench in
 hold mode and in run mode, and the least GBW16 that keeps the hold-mode code at 61.
 Run mode adds the admittance of an ideal servo, 1/(jω·Req·C6·R3), with the plan's
@@ -1225,8 +1225,7 @@ stays the one to trust, and the sizer's amplifier model solves the two stages in
 same way. In the hand noise the mirror gives 17.6 nV/√Hz thermal and 11.4 nV/√Hz
 flicker on each side and the pair 12.5 and 6.0, so the mirror carries 70 % of the
 power. On the extracted netlist the bench reads the crossover 4 % lower and the margin
-1.0° lower than on the schematic. The script prints the gain as the ratio of the two
-figures in dB (1.001), and the table gives it in V/V.
+1.0° lower than on the schematic. Gains are compared in V/V.
 
 Third it checks the source and sink figures with single fingers of the output device
 and the sink, biased at the gate voltages that the bench's operating point gives. At

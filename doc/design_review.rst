@@ -177,7 +177,7 @@ A review of the sizer and its amplifiers reproduced signoff's figures with decks
      - The TIA-position bench prints A1's DC gain with R4 and R3 on ``out``, and the sizer predicts it and holds it to 75 dB. The sizer chose a new A1 (sink of 8 fingers, pair 4 µm long), which reads 77.63 dB at fast_hot.
      - Rows ``amp_tia_gain`` (at least 70 dB) and ``predict_tia_amp_loaded_gain`` (within 3 dB, 0.74 dB at fast_hot).
    * - K7
-     - The test tables said on line 1 that ``make gmid`` generated them. This table said that only tia_amp existed, the sizer said swapped tables would predict the wrong corner, the design note said hold mode is the harder case for the trim (run mode needs 2.7 codes fewer at slow_cold), and the servo_amp bench repeated a paragraph of the TIA-position bench.
+     - The test tables said on line 1 that ``make gmid`` generated them. This table said that only tia_amp existed, the sizer said swapped tables would predict the wrong corner, the design note said hold mode is the harder case for the trim (a probe put the run-mode code 2.7 steps lower at slow_cold, and the ideal-servo calculation of the design note gives 2.0), and the servo_amp bench repeated a paragraph of the TIA-position bench.
      - low
      - Each is reworded. R3 is one generated cell that both benches instantiate.
      - Reading the files.

@@ -76,10 +76,10 @@ without current or with a value that is not finite, fails as ``LookupError::Brok
 The width dependence matters. The sky130 pfet has a strong narrow-width effect, so the
 tables hold only for fingers 10 µm wide, and the sizer draws every device that it sizes
 from the tables in fingers of that width. ``gmid/width.sp`` shows the size of the effect
-at L = 1 µm and |VDS| = 0.9 V (run with ngspice-45 on 2026-12-22).
+at L = 1 µm and \|VDS\| = 0.9 V (run with ngspice-45 on 2026-12-22).
 
 =========  ===========  ======================  ======================
-\|VGS|     finger W     nfet ID/W, gm/ID        pfet ID/W, gm/ID
+\|VGS\|    finger W     nfet ID/W, gm/ID        pfet ID/W, gm/ID
 =========  ===========  ======================  ======================
 0.7 V      2 µm         1.93 µA/µm, 13.76       0.74 nA/µm, 21.54
 0.7 V      10 µm        2.12 µA/µm, 13.87       0.26 nA/µm, 25.42
@@ -127,12 +127,12 @@ Bin edges
 The kit's models are binned in L and W, and a binned model can step at a bin edge. We
 simulate one finger at 1 and 2 nm on both sides of every edge (L = 0.18, 0.25, 0.5, 1,
 2, 4 and 8 µm at W = 10 µm, and W = 0.55, 1, 3, 5 and 7 µm at L = 1 µm), at tt, 27 °C,
-|VDS| = 0.9 V and |VGS| of 0.5, 0.7, 1.0 and 1.3 V. The jump is the step across the edge
+\|VDS\| = 0.9 V and \|VGS\| of 0.5, 0.7, 1.0 and 1.3 V. The jump is the step across the edge
 less the steps beside it, over the value below the edge, and the greatest over VGS is
 kept. An edge counts as smooth while gm/ID jumps by at most 0.5 % and ID by at most 2 %.
 
 Only one edge misses. At L = 0.18 µm nfet_01v8 jumps by +2.0 % in gm/ID and −9.7 % in
-ID (at |VGS| = 1.0 V). That edge lies between the swept lengths 0.15 and 0.25 µm, so
+ID (at \|VGS\| = 1.0 V). That edge lies between the swept lengths 0.15 and 0.25 µm, so
 lookups there interpolate across the step, and no nfet is sized there. The edge stands
 as a listed miss in ``signoff/pending``. The largest of the other jumps are 0.27 % in
 gm/ID (pfet, L = 0.18 µm) and 1.1 % in ID (pfet, L = 0.18 µm). These figures come from the

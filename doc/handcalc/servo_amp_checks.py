@@ -336,6 +336,9 @@ def compare(rows):
     for name, hand, bench, kind in rows:
         if kind == "deg":
             print(f"{name:34} {hand:11.3f} {bench:11.3f} {hand - bench:+8.2f}")
+        elif kind == "db":
+            # gains are compared in V/V, since a ratio of decibels hides a factor of 2
+            print(f"{name:34} {hand:11.4g} {bench:11.4g} {10 ** ((hand - bench) / 20):8.3f}")
         else:
             print(f"{name:34} {hand:11.4g} {bench:11.4g} {hand / bench:8.3f}")
 
@@ -349,7 +352,7 @@ def main():
     print("stand-in at tt: the bench against the same network in closed form")
     stand_in = amp_tt.run("stand_in.sp", stand_in_deck())
     exact = stand_in_exact(figure(stand_in, "r3_kohm", "the stand-in run") * 1e3)
-    compare([(name, exact[name], figure(stand_in, name, "the stand-in run"), "deg" if name.endswith("deg") else "")
+    compare([(name, exact[name], figure(stand_in, name, "the stand-in run"), "deg" if name.endswith("deg") else "db" if name.endswith("db") else "")
              for name in exact])
 
     instances = amp_tt.read_netlist(NETLIST, "servo_amp")
@@ -376,7 +379,7 @@ def main():
     for level, name in ((1, "one pole"), (2, "output pole and zero"), (3, "with mirror and Cdg"), (4, "nodal, mirror and Cdg")):
         print(f"loop, {name:22} crossover {loops[level][0]:.3f} MHz, margin {loops[level][1]:.1f} deg")
     compare([
-        ("gain at rest (dB)", 20 * math.log10(model["a0"]), figure(bench, "gain_rest_db", "the bench"), ""),
+        ("gain at rest (dB)", 20 * math.log10(model["a0"]), figure(bench, "gain_rest_db", "the bench"), "db"),
         ("crossover at rest, model (MHz)", loops[3][0], figure(bench, "ugbw_rest_mhz", "the bench"), ""),
         ("margin at rest, model (deg)", loops[3][1], figure(bench, "phase_margin_rest_deg", "the bench"), "deg"),
         ("crossover at rest, nodal (MHz)", loops[4][0], figure(bench, "ugbw_rest_mhz", "the bench"), ""),
