@@ -139,8 +139,8 @@ The tests in ``src/bench.rs`` hold the stand-in. ``standin_reads_as_the_kit_at_2
 holds one unit within 1 % of the kit at tt and 27 °C.
 ``standin_has_the_thermal_noise_of_its_resistance`` holds its noise within 1 % of
 4kTR. ``standin_follows_the_kit_coefficients_to_minus_40_c`` holds the ratio of its
-resistance at −40 °C and 27 °C within 0.5 % of the kit's body coefficients worked by
-hand. ``standin_comes_ahead_of_the_header`` holds the order of the includes, and
+resistance at −40 °C and 27 °C within 0.5 % of the kit's body coefficients worked
+out in closed form. ``standin_comes_ahead_of_the_header`` holds the order of the includes, and
 ``missing_bench_or_standin_fails`` the errors. ``cargo test --release --locked
 standin`` passed all five on 2026-12-23.
 
@@ -824,8 +824,8 @@ lowest, so both its own noise and A1's voltage noise across it rise.
 
 ``python3 doc/handcalc/tia_position.py`` checks the bench in two ways. First it runs
 the bench deck with a linear stand-in for tia_amp (1 mS into 10 MΩ and 63.66 pF,
-a gain of 10⁴ with its pole at 250 Hz, behind 2 kΩ) and solves the same network by
-hand, with R3 as the bench reads it. The bench gives 186.45 kHz and 108.48° against
+a gain of 10⁴ with its pole at 250 Hz, behind 2 kΩ) and solves the same network in
+closed form, with R3 as the bench reads it. The bench gives 186.45 kHz and 108.48° against
 186.43 kHz and 108.48°, and ``|Z|`` (0.9349 MΩ) and the noise (0.6565 pA/√Hz) agree to
 four digits, so a swapped injection or sign would show. Second it builds the loop gain
 at tt from the third amplifier model above, with the output pole moved by the
