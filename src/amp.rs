@@ -43,12 +43,6 @@ impl From<LookupError> for Miss {
     }
 }
 
-impl From<Miss> for String {
-    fn from(miss: Miss) -> String {
-        miss.to_string()
-    }
-}
-
 /// Tables of one corner
 #[derive(Clone, Copy)]
 pub struct Devices<'a> {
