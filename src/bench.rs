@@ -15,10 +15,7 @@ pub fn deck(root: &Path, bench: &str, header: &str, netlist: &str) -> Result<Str
     let text = std::fs::read_to_string(&path).map_err(|error| format!("{}: {error}", path.display()))?;
     let (title, body) = text.split_once('\n').ok_or_else(|| format!("{}: no line after the title", path.display()))?;
     let standin = root.join(STANDIN);
-    if !standin.is_file() {
-        return Err(format!("the resistor stand-in {} is missing", standin.display()));
-    }
-    let standin = std::fs::canonicalize(&standin).map_err(|error| format!("{}: {error}", standin.display()))?;
+    let standin = std::fs::canonicalize(&standin).map_err(|error| format!("the resistor stand-in {}: {error}", standin.display()))?;
     Ok(format!("{title}\n.include \"{}\"\n.include \"{header}\"\n.include \"{netlist}\"\n{body}", standin.display()))
 }
 
@@ -55,7 +52,7 @@ mod tests {
     }
 
     /// One unit's resistance and noise
-    fn unit(standin: bool, celsius: f64) -> (f64, f64) {
+    fn unit(test: &str, standin: bool, celsius: f64) -> (f64, f64) {
         let library = crate::ngspice::model_library("sky130A").unwrap();
         let include = if standin { format!(".include {}\n", root().join(STANDIN).display()) } else { String::new() };
         let deck = format!(
@@ -63,15 +60,15 @@ mod tests {
              x1 a 0 0 sky130_fd_pr__res_xhigh_po_1p41 l=20\n.control\nop\nlet r = v(a)/1u\necho \"r = $&r\"\n\
              noise v(a) i1 lin 1 16e3 16e3\nlet noise = onoise_spectrum\necho \"noise = $&noise\"\n.endc\n.end\n"
         );
-        let folder = root().join("build/tests").join(format!("standin_{standin}_{celsius}"));
+        let folder = root().join("build/tests").join(format!("{test}_{standin}_{celsius}"));
         let figures = crate::ngspice::run(&folder, &deck).unwrap();
         (figures["r"], figures["noise"])
     }
 
     #[test]
     fn standin_reads_as_the_kit_at_27_c() {
-        let (kit, kit_noise) = unit(false, 27.0);
-        let (standin, _) = unit(true, 27.0);
+        let (kit, kit_noise) = unit("standin_kit", false, 27.0);
+        let (standin, _) = unit("standin_kit", true, 27.0);
         assert!((standin / kit - 1.0).abs() < 0.01, "stand-in {standin} against the kit's {kit}");
         // the kit's body is noiseless, so only its heads are heard
         assert!(kit_noise < 0.1 * (4.0 * 1.380649e-23 * 300.15 * kit).sqrt(), "{kit_noise}");
@@ -79,7 +76,7 @@ mod tests {
 
     #[test]
     fn standin_has_the_thermal_noise_of_its_resistance() {
-        let (resistance, noise) = unit(true, 27.0);
+        let (resistance, noise) = unit("standin_noise", true, 27.0);
         let thermal = (4.0 * 1.380649e-23 * 300.15 * resistance).sqrt();
         assert!((noise / thermal - 1.0).abs() < 0.01, "{noise} against 4kTR {thermal}");
     }
@@ -89,8 +86,8 @@ mod tests {
     /// coefficients.
     #[test]
     fn standin_follows_the_kit_coefficients_to_minus_40_c() {
-        let (warm, _) = unit(true, 27.0);
-        let (cold, _) = unit(true, -40.0);
+        let (warm, _) = unit("standin_coefficients", true, 27.0);
+        let (cold, _) = unit("standin_coefficients", true, -40.0);
         let (tc1, tc2) = (-1.47e-3 - 5e-7 * 2000.0, 2.7e-6);
         let body = |celsius: f64| 1.0 + tc1 * (celsius - 25.0) + tc2 * (celsius - 25.0).powi(2);
         let hand = body(-40.0) / body(27.0);
@@ -103,5 +100,13 @@ mod tests {
         assert!(error.contains("benches/no_such_bench.sp") && error.contains("No such file"), "{error}");
         let error = deck(&root().join("tests/cases"), "tia_amp", "h", "n").unwrap_err();
         assert!(error.contains("tests/cases/benches/tia_amp.sp"), "{error}");
+
+        // a root with the bench but without models/
+        let bare = root().join("build/tests/bench_without_standin");
+        let _ = std::fs::remove_dir_all(&bare);
+        std::fs::create_dir_all(bare.join("benches")).unwrap();
+        std::fs::copy(root().join("benches/tia_amp.sp"), bare.join("benches/tia_amp.sp")).unwrap();
+        let error = deck(&bare, "tia_amp", "h", "n").unwrap_err();
+        assert!(error.contains("the resistor stand-in") && error.contains("models/res_xhigh_po.spice") && error.contains("No such file"), "{error}");
     }
 }
