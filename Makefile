@@ -52,7 +52,8 @@ test:
 	exit $$status
 
 # gm/ID tables: one ngspice run for each device, process and temperature, each in
-# its own folder, so that make -j spreads them over the cores. Names end in the
+# its own folder, so that make -j spreads them over the cores. Each folder's
+# .spiceinit holds ngspice to one thread, since OMP_NUM_THREADS does not. Names end in the
 # temperature, with m for minus (nfet_01v8_ss_m40).
 GMID_TABLES := $(foreach device,nfet_01v8 pfet_01v8,$(foreach process,tt ss ff,$(foreach celsius,m40 27 85,$(device)_$(process)_$(celsius))))
 gmid_word = $(word $(1),$(subst _, ,$(2)))
@@ -70,7 +71,7 @@ gmid-tables: $(GMID_TABLES:%=$(GMID_BUILD)/tables/%.csv) $(PASSIVE_CORNERS:%=$(G
 
 $(GMID_BUILD)/tables/passives_%.csv: gmid/passives.sp $(STANDIN)
 	@rm -rf $(GMID_BUILD)/passives_$* && mkdir -p $(GMID_BUILD)/passives_$* $(GMID_BUILD)/tables
-	@set -- $(passives_$*); cd $(GMID_BUILD)/passives_$* && OMP_NUM_THREADS=1 ngspice -b -D pdk_root=$(PDK_ROOT) -D kit=$(KIT) \
+	@set -- $(passives_$*); cd $(GMID_BUILD)/passives_$* && echo 'set num_threads=1' > .spiceinit && ngspice -b -D pdk_root=$(PDK_ROOT) -D kit=$(KIT) \
 	    -D corner=$* -D res=$$1 -D cap=$$2 -D rescap=$$3 -D celsius=$$4 -D standin=$(CURDIR)/$(STANDIN) \
 	    $(CURDIR)/gmid/passives.sp > passives.log 2>&1 || \
 	    { grep -m3 -iE 'error|not found' passives.log >&2; echo "gmid: ngspice failed for the passives at $* with kit $(KIT)" >&2; exit 1; }
@@ -81,7 +82,7 @@ $(GMID_BUILD)/tables/passives_%.csv: gmid/passives.sp $(STANDIN)
 
 $(GMID_BUILD)/tables/%.csv: gmid/sweep.sp gmid/table.awk
 	@rm -rf $(GMID_BUILD)/$* && mkdir -p $(GMID_BUILD)/$* $(GMID_BUILD)/tables
-	@cd $(GMID_BUILD)/$* && OMP_NUM_THREADS=1 ngspice -b -D pdk_root=$(PDK_ROOT) -D kit=$(KIT) \
+	@cd $(GMID_BUILD)/$* && echo 'set num_threads=1' > .spiceinit && ngspice -b -D pdk_root=$(PDK_ROOT) -D kit=$(KIT) \
 	    -D device=$(call gmid_word,1,$*)_$(call gmid_word,2,$*) -D process=$(call gmid_word,3,$*) \
 	    -D celsius=$(subst m,-,$(call gmid_word,4,$*)) $(CURDIR)/gmid/sweep.sp > sweep.out 2> sweep.log || \
 	    { grep -h -m3 -iE 'error|not found' sweep.out sweep.log >&2; echo "gmid: ngspice failed for $* with kit $(KIT)" >&2; exit 1; }
@@ -103,7 +104,7 @@ gmid:
 # the thesis's transfer, equations against the ideal deck, for the design note
 thesis-plot: $(LEGAR)
 	rm -rf build/thesis && mkdir -p build/thesis
-	cd build/thesis && OMP_NUM_THREADS=1 ngspice -b $(CURDIR)/tests/cases/thesis_discrete.sp > deck.log 2>&1
+	cd build/thesis && echo 'set num_threads=1' > .spiceinit && ngspice -b $(CURDIR)/tests/cases/thesis_discrete.sp > deck.log 2>&1
 	$(LEGAR) thesis build/thesis/equations.csv
 	python3 doc/plots/thesis_transfer.py build/thesis doc/thesis_transfer.png
 

@@ -1,3 +1,4 @@
+use crate::sizing::Finger;
 use serde::Deserialize;
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
@@ -94,6 +95,39 @@ pub struct Amp {
     pub choices: Choices,
 }
 
+/// Switched-capacitor servo sizes to choose from. Widths and lengths in um.
+#[derive(Clone, Debug, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct ScChoices {
+    /// NMOS switches at the shortest length, narrowest first
+    pub switch_widths_um: Vec<f64>,
+    pub switch_length_um: f64,
+    /// PMOS half of the gates on C5's driven plate
+    pub switch_p: Finger,
+    pub input_switch: Finger,
+    /// clock generator, shortest first; its delays set the non-overlap
+    pub gate_lengths_um: Vec<f64>,
+    pub gate_n_width_um: f64,
+    pub gate_p_width_um: f64,
+    pub comparator_pair: Finger,
+    pub comparator_mirror: Finger,
+    pub comparator_stage: Finger,
+    pub comparator_bias_n: Finger,
+    pub comparator_bias_p: Finger,
+}
+
+/// The switched-capacitor servo
+#[derive(Clone, Debug, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct ScServo {
+    pub clock_khz: f64,
+    /// servo corner at tt with R4 trimmed, which sets C5 against C6
+    pub corner_hz: f64,
+    pub c6_side_um: f64,
+    pub targets: BTreeMap<String, Target>,
+    pub choices: ScChoices,
+}
+
 #[derive(Debug, Deserialize)]
 #[serde(deny_unknown_fields)]
 struct DesignFile {
@@ -101,6 +135,7 @@ struct DesignFile {
     network: Network,
     tia_amp: Amp,
     servo_amp: Amp,
+    sc_servo: ScServo,
 }
 
 #[derive(Clone, Debug)]
@@ -110,6 +145,7 @@ pub struct Design {
     pub network: Network,
     pub tia_amp: Amp,
     pub servo_amp: Amp,
+    pub sc_servo: ScServo,
 }
 
 /// Predictions a target may bound
@@ -127,6 +163,7 @@ pub const TIA_PREDICTIONS: [&str; 12] = [
     "crossover_khz",
     "input_noise_pa",
 ];
+pub const SC_PREDICTIONS: [&str; 6] = ["req_mohm", "corner_hz", "offset_mv", "settle_tau_ns", "nonoverlap_ns", "edge_ns"];
 pub const SERVO_PREDICTIONS: [&str; 8] =
     ["gain_db", "ugbw_mhz", "phase_margin_deg", "noise_nv", "supply_ua", "source_ua", "sink_headroom_mv", "swing_high_v"];
 
@@ -137,11 +174,8 @@ fn positive(key: &str, value: f64) -> Result<(), String> {
     Ok(())
 }
 
-fn check_amp(name: &str, amp: &Amp, predictions: &[&str], corners: &[String], lengths: (f64, f64)) -> Result<(), String> {
-    if let Some(load) = amp.load_pf {
-        positive(&format!("{name}.load_pf"), load)?;
-    }
-    for (key, target) in &amp.targets {
+fn check_targets(name: &str, targets: &BTreeMap<String, Target>, predictions: &[&str], corners: &[String]) -> Result<(), String> {
+    for (key, target) in targets {
         if !predictions.contains(&key.as_str()) {
             return Err(format!("{name}.targets.{key} is not a prediction of {name} (known: {})", predictions.join(", ")));
         }
@@ -159,6 +193,63 @@ fn check_amp(name: &str, amp: &Amp, predictions: &[&str], corners: &[String], le
             }
         }
     }
+    Ok(())
+}
+
+fn check_sc_servo(sc: &ScServo, corners: &[String], lengths: (f64, f64)) -> Result<(), String> {
+    positive("sc_servo.clock_khz", sc.clock_khz)?;
+    positive("sc_servo.corner_hz", sc.corner_hz)?;
+    let (low, high) = crate::sizing::MIM_SIDE;
+    if !(sc.c6_side_um >= low && sc.c6_side_um <= high) {
+        return Err(format!("sc_servo.c6_side_um = {} is outside {low} to {high} um", sc.c6_side_um));
+    }
+    crate::sizing::on_grid("sc_servo.c6_side_um", sc.c6_side_um)?;
+    check_targets("sc_servo", &sc.targets, &SC_PREDICTIONS, corners)?;
+    let choices = &sc.choices;
+    for (key, list) in [("switch_widths_um", &choices.switch_widths_um), ("gate_lengths_um", &choices.gate_lengths_um)] {
+        if list.is_empty() {
+            return Err(format!("sc_servo.choices.{key} is empty"));
+        }
+        if list.windows(2).any(|pair| pair[1] <= pair[0]) {
+            return Err(format!("sc_servo.choices.{key} must rise"));
+        }
+    }
+    let mut all: Vec<(&str, f64)> = vec![("switch_length_um", choices.switch_length_um)];
+    all.extend(choices.gate_lengths_um.iter().map(|value| ("gate_lengths_um", *value)));
+    for (key, finger) in [
+        ("switch_p", &choices.switch_p),
+        ("input_switch", &choices.input_switch),
+        ("comparator_pair", &choices.comparator_pair),
+        ("comparator_mirror", &choices.comparator_mirror),
+        ("comparator_stage", &choices.comparator_stage),
+        ("comparator_bias_n", &choices.comparator_bias_n),
+        ("comparator_bias_p", &choices.comparator_bias_p),
+    ] {
+        all.push((key, finger.l));
+    }
+    for (key, value) in all {
+        if !(value >= lengths.0 && value <= lengths.1) {
+            return Err(format!("sc_servo.choices.{key} holds {value} um, outside the tables' {} to {} um", lengths.0, lengths.1));
+        }
+        crate::sizing::on_grid(&format!("sc_servo.choices.{key}"), value)?;
+    }
+    let min_w = crate::geom::um(crate::tech::MOS_MIN_W);
+    let mut widths: Vec<(&str, f64)> = choices.switch_widths_um.iter().map(|value| ("switch_widths_um", *value)).collect();
+    widths.extend([("gate_n_width_um", choices.gate_n_width_um), ("gate_p_width_um", choices.gate_p_width_um)]);
+    for (key, value) in widths {
+        if !(value >= min_w && value <= crate::sizing::MAX_LENGTH) {
+            return Err(format!("sc_servo.choices.{key} holds {value} um, outside {min_w} to {} um", crate::sizing::MAX_LENGTH));
+        }
+        crate::sizing::on_grid(&format!("sc_servo.choices.{key}"), value)?;
+    }
+    Ok(())
+}
+
+fn check_amp(name: &str, amp: &Amp, predictions: &[&str], corners: &[String], lengths: (f64, f64)) -> Result<(), String> {
+    if let Some(load) = amp.load_pf {
+        positive(&format!("{name}.load_pf"), load)?;
+    }
+    check_targets(name, &amp.targets, predictions, corners)?;
     let choices = &amp.choices;
     let prefix = format!("{name}.choices");
     let mut all = vec![("bias_length_um", choices.bias_length_um)];
@@ -237,7 +328,8 @@ pub fn read(path: &Path, corners: &[String], lengths: (f64, f64)) -> Result<Desi
         return Err(fail("tia_amp.load_pf is missing".into()));
     }
     check_amp("servo_amp", &file.servo_amp, &SERVO_PREDICTIONS, corners, lengths).map_err(fail)?;
-    Ok(Design { path: path.to_path_buf(), bias: file.bias, network: file.network, tia_amp: file.tia_amp, servo_amp: file.servo_amp })
+    check_sc_servo(&file.sc_servo, corners, lengths).map_err(fail)?;
+    Ok(Design { path: path.to_path_buf(), bias: file.bias, network: file.network, tia_amp: file.tia_amp, servo_amp: file.servo_amp, sc_servo: file.sc_servo })
 }
 
 #[cfg(test)]

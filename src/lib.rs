@@ -16,4 +16,5 @@ pub mod predict;
 pub mod servo;
 pub mod size;
 pub mod sizing;
+pub mod switched;
 pub mod tech;

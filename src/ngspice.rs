@@ -48,6 +48,9 @@ pub fn run(folder: &Path, deck: &str) -> Result<Figures, String> {
 fn run_program(program: &str, folder: &Path, deck: &str) -> Result<Figures, String> {
     std::fs::create_dir_all(folder).map_err(|error| format!("{}: {error}", folder.display()))?;
     std::fs::write(folder.join("deck.sp"), deck).map_err(|error| format!("{}: {error}", folder.display()))?;
+    // ngspice reads .spiceinit from its folder; built with OpenMP it runs two threads
+    // by default and does not heed OMP_NUM_THREADS.
+    std::fs::write(folder.join(".spiceinit"), "set num_threads=1\n").map_err(|error| format!("{}: {error}", folder.display()))?;
     let output = Command::new(program)
         .args(["-b", "deck.sp"])
         .current_dir(folder)

@@ -503,11 +503,13 @@ pub fn run(root: &Path, design_path: &Path, out: &Path) -> Result<String, String
     let network = &design.network;
     let r3 = Resistor { units: network.r3_units, length_um: environment.corners[0].passives.unit_length(network.r3_kohm * 1e3, network.r3_units) };
     crate::sizing::check_resistor(&r3).map_err(|error| format!("r3: {error}"))?;
+    let sc_servo = crate::switched::size(&design, &environment)?;
     let sizing = Sizing {
         design: design_path.display().to_string(),
         r3,
         tia_amp: SizedAmp { sizes: tia.sizes, predictions: tia.predictions },
         servo_amp: SizedAmp { sizes: servo.sizes, predictions: servo.predictions },
+        sc_servo,
     };
     crate::sizing::write(&sizing, out)?;
     let seconds = start.elapsed().as_secs_f64();

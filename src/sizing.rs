@@ -50,6 +50,40 @@ pub struct Resistor {
     pub length_um: f64,
 }
 
+/// Switched-capacitor servo sizes, in um
+#[derive(Clone, Debug, Deserialize, Serialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct ScServoSizes {
+    pub clock_khz: f64,
+    /// C5, one square unit
+    pub c5_side: f64,
+    /// C6, equal square units
+    pub c6_side: f64,
+    pub c6_units: u32,
+    /// C5's switches and the run and hold switches
+    pub switch_n: Finger,
+    /// PMOS half of the gates on C5's driven plate
+    pub switch_p: Finger,
+    /// A2's + input
+    pub input_switch: Finger,
+    /// clock generator
+    pub gate_n: Finger,
+    pub gate_p: Finger,
+    /// comparators
+    pub comparator_pair: Finger,
+    pub comparator_mirror: Finger,
+    pub comparator_stage: Finger,
+    pub comparator_bias_n: Finger,
+    pub comparator_bias_p: Finger,
+}
+
+#[derive(Clone, Debug, Deserialize, Serialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct SizedScServo {
+    pub sizes: ScServoSizes,
+    pub predictions: Predictions,
+}
+
 /// Written by legar size
 #[derive(Clone, Debug, Deserialize, Serialize, PartialEq)]
 #[serde(deny_unknown_fields)]
@@ -60,6 +94,7 @@ pub struct Sizing {
     pub r3: Resistor,
     pub tia_amp: SizedAmp,
     pub servo_amp: SizedAmp,
+    pub sc_servo: SizedScServo,
 }
 
 /// Reader limits, lengths in um
@@ -69,6 +104,9 @@ pub const MAX_IBIAS_UA: f64 = 20.0;
 pub const RZ_LENGTH: (f64, f64) = (2.0, 200.0);
 pub const RESISTOR_LENGTH: (f64, f64) = (2.0, 200.0);
 pub const CC_SIDE: (f64, f64) = (2.0, 100.0);
+pub const MIM_SIDE: (f64, f64) = (2.0, 100.0);
+pub const CLOCK_KHZ: (f64, f64) = (10.0, 5000.0);
+pub const MAX_C6_UNITS: u32 = 256;
 
 pub fn read(path: &Path) -> Result<Sizing, String> {
     let text = std::fs::read_to_string(path).map_err(|error| format!("{}: {error}", path.display()))?;
@@ -77,6 +115,7 @@ pub fn read(path: &Path) -> Result<Sizing, String> {
         check_amp(&amp.sizes).map_err(|error| format!("{}: {name}.sizes.{error}", path.display()))?;
     }
     check_resistor(&sizing.r3).map_err(|error| format!("{}: r3.{error}", path.display()))?;
+    check_sc_servo(&sizing.sc_servo.sizes).map_err(|error| format!("{}: sc_servo.sizes.{error}", path.display()))?;
     Ok(sizing)
 }
 
@@ -143,6 +182,31 @@ pub fn check_amp(sizes: &AmpSizes) -> Result<(), String> {
     on_grid("cc_side", sizes.cc_side)
 }
 
+pub fn check_sc_servo(sizes: &ScServoSizes) -> Result<(), String> {
+    within("clock_khz", sizes.clock_khz, CLOCK_KHZ.0, CLOCK_KHZ.1, " kHz")?;
+    for (key, side) in [("c5_side", sizes.c5_side), ("c6_side", sizes.c6_side)] {
+        within(key, side, MIM_SIDE.0, MIM_SIDE.1, " um")?;
+        on_grid(key, side)?;
+    }
+    if sizes.c6_units == 0 || sizes.c6_units > MAX_C6_UNITS {
+        return Err(format!("c6_units = {} is outside 1 to {MAX_C6_UNITS}", sizes.c6_units));
+    }
+    for (name, finger) in [
+        ("switch_n", &sizes.switch_n),
+        ("switch_p", &sizes.switch_p),
+        ("input_switch", &sizes.input_switch),
+        ("gate_n", &sizes.gate_n),
+        ("gate_p", &sizes.gate_p),
+        ("comparator_pair", &sizes.comparator_pair),
+        ("comparator_mirror", &sizes.comparator_mirror),
+        ("comparator_stage", &sizes.comparator_stage),
+        ("comparator_bias_n", &sizes.comparator_bias_n),
+        ("comparator_bias_p", &sizes.comparator_bias_p),
+    ] {
+        check_finger(name, finger)?;
+    }
+    Ok(())
+}
 
 #[cfg(test)]
 mod tests {
@@ -172,7 +236,8 @@ mod tests {
 
     fn sizing() -> Sizing {
         let amp = SizedAmp { sizes: sizes(|_| {}), predictions: Predictions::new() };
-        Sizing { design: "designs/ambient_tia.toml".into(), r3: Resistor { units: 4, length_um: 6.77 }, tia_amp: amp.clone(), servo_amp: amp }
+        let sc_servo = read(&case("sizing_first_cut.json")).unwrap().sc_servo;
+        Sizing { design: "designs/ambient_tia.toml".into(), r3: Resistor { units: 4, length_um: 6.77 }, tia_amp: amp.clone(), servo_amp: amp, sc_servo }
     }
 
     #[test]
