@@ -11,12 +11,18 @@ pub fn environment(name: &str) -> Result<String, String> {
 /// ngspice keeps the first definition of a subcircuit, so the stand-in must come
 /// ahead of the header, and signoff's own [spice] includes come after it.
 pub fn deck(root: &Path, bench: &str, header: &str, netlist: &str) -> Result<String, String> {
+    deck_with(root, bench, header, netlist, &[])
+}
+
+/// A deck with parameters of the bench's own after the includes
+pub fn deck_with(root: &Path, bench: &str, header: &str, netlist: &str, params: &[(&str, f64)]) -> Result<String, String> {
     let path = root.join("benches").join(format!("{bench}.sp"));
     let text = std::fs::read_to_string(&path).map_err(|error| format!("{}: {error}", path.display()))?;
     let (title, body) = text.split_once('\n').ok_or_else(|| format!("{}: no line after the title", path.display()))?;
     let standin = root.join(STANDIN);
     let standin = std::fs::canonicalize(&standin).map_err(|error| format!("the resistor stand-in {}: {error}", standin.display()))?;
-    Ok(format!("{title}\n.include \"{}\"\n.include \"{header}\"\n.include \"{netlist}\"\n{body}", standin.display()))
+    let params: String = params.iter().map(|(name, value)| format!(".param {name} = {value:e}\n")).collect();
+    Ok(format!("{title}\n.include \"{}\"\n.include \"{header}\"\n.include \"{netlist}\"\n{params}{body}", standin.display()))
 }
 
 /// One bench at signoff's corner
@@ -28,6 +34,9 @@ pub fn simulate(root: &Path, bench: &str) -> Result<Figures, String> {
 
 /// legar bench NAME
 pub fn run(root: &Path, bench: &str) -> Result<(), String> {
+    if bench == "sc_servo" {
+        return crate::sc_bench::run(root);
+    }
     for (name, value) in simulate(root, bench)? {
         println!("{name} = {value}");
     }

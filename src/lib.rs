@@ -13,6 +13,7 @@ pub mod layout;
 pub mod netlist;
 pub mod ngspice;
 pub mod predict;
+pub mod sc_bench;
 pub mod servo;
 pub mod size;
 pub mod sizing;

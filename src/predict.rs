@@ -11,13 +11,15 @@ pub enum Tolerance {
     Difference(f64),
     /// predicted over simulated
     Ratio(f64),
+    /// predicted over simulated, within a factor either way
+    Factor(f64),
 }
 
 impl Tolerance {
     pub fn measure(self, predicted: f64, simulated: f64) -> f64 {
         match self {
             Tolerance::Difference(_) => predicted - simulated,
-            Tolerance::Ratio(_) => predicted / simulated,
+            Tolerance::Ratio(_) | Tolerance::Factor(_) => predicted / simulated,
         }
     }
 
@@ -25,6 +27,7 @@ impl Tolerance {
         match self {
             Tolerance::Difference(limit) => value.abs() <= limit,
             Tolerance::Ratio(limit) => value >= 1.0 - limit && value <= 1.0 + limit,
+            Tolerance::Factor(factor) => value >= 1.0 / factor && value <= factor,
         }
     }
 
@@ -33,6 +36,7 @@ impl Tolerance {
         match self {
             Tolerance::Difference(limit) => (-limit, limit),
             Tolerance::Ratio(limit) => (1.0 - limit, 1.0 + limit),
+            Tolerance::Factor(factor) => (1.0 / factor, factor),
         }
     }
 }
@@ -75,6 +79,15 @@ pub const SERVO_AMP: [Check; 4] = [
     check("noise_nv", "servo_amp", "noise_nv", NOISE, "noise_ratio"),
 ];
 
+/// Printed by legar bench sc_servo, which measures and compares in one command
+pub const SC_SERVO: [Check; 5] = [
+    check("req_mohm", "sc_servo", "req_mohm", Tolerance::Ratio(0.1), "req_ratio"),
+    check("corner_hz", "sc_servo", "corner_hz", Tolerance::Ratio(0.15), "corner_ratio"),
+    check("offset_mv", "sc_servo", "offset_mv", Tolerance::Difference(2.0), "offset_error_mv"),
+    check("settle_tau_ns", "sc_servo", "settle_tau_ns", Tolerance::Factor(2.0), "settle_ratio"),
+    check("nonoverlap_ns", "sc_servo", "nonoverlap_ns", Tolerance::Factor(2.0), "nonoverlap_ratio"),
+];
+
 pub fn checks(cell: &str) -> Result<&'static [Check], String> {
     match cell {
         "tia_amp" => Ok(&TIA_AMP),
@@ -107,12 +120,13 @@ pub fn compare(checks: &[Check], predicted: &BTreeMap<String, f64>, simulated: &
 }
 
 pub fn predictions(sizing: &sizing::Sizing, cell: &str, corner: &str) -> Result<BTreeMap<String, f64>, String> {
-    let amp = match cell {
-        "tia_amp" => &sizing.tia_amp,
-        "servo_amp" => &sizing.servo_amp,
+    let predictions = match cell {
+        "tia_amp" => &sizing.tia_amp.predictions,
+        "servo_amp" => &sizing.servo_amp.predictions,
+        "sc_servo" => &sizing.sc_servo.predictions,
         _ => return Err(format!("the sizing file has no cell {cell}")),
     };
-    amp.predictions.get(corner).cloned().ok_or_else(|| format!("the sizing file has no predictions of {cell} at corner {corner}"))
+    predictions.get(corner).cloned().ok_or_else(|| format!("the sizing file has no predictions of {cell} at corner {corner}"))
 }
 
 /// With rows set, a result outside its tolerance is left to the signoff rows that
@@ -181,6 +195,15 @@ mod tests {
     }
 
     #[test]
+    fn factor_holds_to_its_bounds_on_both_sides() {
+        let factor = Tolerance::Factor(2.0);
+        assert_eq!(factor.measure(3.0, 2.0), 1.5);
+        assert!(factor.holds(2.0) && factor.holds(0.5) && factor.holds(1.0));
+        assert!(!factor.holds(2.001) && !factor.holds(0.499));
+        assert_eq!(factor.bounds(), (0.5, 2.0));
+    }
+
+    #[test]
     fn missing_prediction_or_figure_fails() {
         let (mut predicted, simulated) = servo_case(60.0, 1.0, 70.0, 30.0);
         predicted.remove("noise_nv");
@@ -222,9 +245,10 @@ mod tests {
         let text = std::fs::read_to_string(Path::new(env!("CARGO_MANIFEST_DIR")).join("signoff/ambient_tia.toml")).unwrap();
         let config: toml::Value = toml::from_str(&text).unwrap();
         let rows = config["spec"].as_array().unwrap();
-        for (cell, list) in [("tia_amp", &TIA_AMP[..]), ("servo_amp", &SERVO_AMP[..])] {
+        let benches = [("predict_tia_amp", &TIA_AMP[..]), ("predict_servo_amp", &SERVO_AMP[..]), ("sc_servo", &SC_SERVO[..])];
+        for (bench, list) in benches {
             for check in list {
-                let figure = format!("predict_{cell}.{}", check.output);
+                let figure = format!("{bench}.{}", check.output);
                 let row = rows.iter().find(|row| row["figure"].as_str() == Some(figure.as_str())).unwrap_or_else(|| panic!("no row holds {figure}"));
                 let (low, high) = check.tolerance.bounds();
                 assert_eq!((row["min"].as_float(), row["max"].as_float()), (Some(low), Some(high)), "{figure}");

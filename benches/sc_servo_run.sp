@@ -1,0 +1,146 @@
+* sc_servo integration, hold, release, anti-windup and clock phases
+
+.param release = {4.75*period}
+.param settle = {5*period}
+.param periods = 100
+.csparam period = {period}
+.csparam release = {release}
+.csparam settle = {settle}
+.csparam periods = {periods}
+.csparam half = {vdd/2}
+
+* sc_servo in the block: references through the plan's impedances, PTAT bias, out
+* held at an offset from vcm, and R3 from v9 to the summing node
+.subckt servo_bench v9 sum clk rst vdd vddc offset=0
+braw raw_source 0 v = 0.2*(temper+273.15)/300.15
+rraw raw_source vrefi_raw 67k
+craw vrefi_raw 0 10p
+rfilter vrefi_raw vrefi 10meg
+cfilter vrefi 0 20p
+bcm cm_source 0 v = 0.6*(temper+273.15)/300.15
+rcm cm_source vcm 300k
+ccm vcm 0 10p
+bhold hold_source 0 v = 0.184*(temper+273.15)/300.15
+rhold hold_source vhold 10meg
+chold vhold 0 20p
+bout out 0 v = v(vcm) + offset
+xr3 v9 sum 0 r3
+bibias vdd ibias i = {ibias_nom}*(0.58*(temper-27)*(temper-85)/(67*125) - (temper+40)*(temper-85)/(67*58) + 1.63*(temper+40)*(temper-27)/(125*58))
+xdut out vcm vrefi_raw vrefi vhold v9 clk rst ibias vdd vddc 0 sc_servo
+.ends servo_bench
+
+* supply, clock and the summing node, which is stiff
+vdd vdd 0 {vdd}
+vclk clk 0 pulse(0 {vdd} {period/2} 5n 5n {period/2 - 5n} {period})
+bsum sum 0 v = 0.2*(temper+273.15)/300.15
+
+* Out 10 mV above and below vcm, held until the release in the middle of a phase 1.
+* Each instance has a clock supply of its own.
+vrst rst 0 pwl(0 {vdd} {release} {vdd} {release + 10n} 0)
+vddc_up vddc_up 0 {vdd}
+vddc_down vddc_down 0 {vdd}
+xup v9_up sum clk rst vdd vddc_up servo_bench offset=0.01
+xdown v9_down sum clk rst vdd vddc_down servo_bench offset=-0.01
+
+* Anti-windup: out 0.5 V above vcm in run from the start, with v9 at A2's ceiling.
+* Only ci is set. The operating point then finds v9 with A2 overdriven by 5 mV, which
+* is its ceiling, and C6 charged to match. Setting v9 as well leaves A2's own nodes
+* balanced at t = 0, and ai falls 150 mV before A2 catches up.
+.param overdrive = 5m
+vddc_windup vddc_windup 0 {vdd}
+xwindup v9_windup sum clk 0 vdd vddc_windup servo_bench offset=0.5
+.ic v(xwindup.xdut.ci) = {vrefi_level - overdrive}
+
+.options method=gear reltol=1e-4
+
+.control
+let span = periods*period
+let held = release - period/20
+let start = held + settle
+let end = start + span
+let stop = end + period/4
+tran 50n $&stop
+
+* hold, release and the slopes, each read at the same point of a phase 1
+meas tran up_held find v(v9_up) at=$&held
+meas tran down_held find v(v9_down) at=$&held
+meas tran vhold_up find v(xup.vhold) at=$&held
+meas tran vhold_down find v(xdown.vhold) at=$&held
+meas tran up_start find v(v9_up) at=$&start
+meas tran down_start find v(v9_down) at=$&start
+
+* The slopes are read on C6, v9 less vrefi. vrefi takes a kick from ap at the release
+* and recovers through its 200 us filter, and A2 carries that drift onto v9 in both
+* instances alike.
+let c6_up = v(v9_up) - v(xup.vrefi)
+let c6_down = v(v9_down) - v(xdown.vrefi)
+meas tran c6_up_start find c6_up at=$&start
+meas tran c6_up_end find c6_up at=$&end
+meas tran c6_down_start find c6_down at=$&start
+meas tran c6_down_end find c6_down at=$&end
+let slope_up = (c6_up_end - c6_up_start)/span
+let slope_down = (c6_down_end - c6_down_start)/span
+let settle_s = settle
+echo "held_up_v = $&up_held"
+echo "held_down_v = $&down_held"
+echo "vhold_up_v = $&vhold_up"
+echo "vhold_down_v = $&vhold_down"
+echo "released_up_v = $&up_start"
+echo "released_down_v = $&down_start"
+echo "slope_up = $&slope_up"
+echo "slope_down = $&slope_down"
+echo "settle_s = $&settle_s"
+
+* clock supply in run
+meas tran clock_current avg i(vddc_up) from=$&start to=$&end
+let clock_supply_ua = -clock_current*1e6
+echo "clock_supply_ua = $&clock_supply_ua"
+
+* Phases over three cycles from the middle of a phase 1, so that the k-th p1 fall
+* comes ahead of the k-th p2e rise and the k-th p2 fall ahead of the k-th p1e rise
+let first = start
+let gaps = vector(6)
+let leads = vector(6)
+let cycle = 1
+while cycle <= 3
+  meas tran p1_fall when v(xup.xdut.p1)=$&half fall=$&cycle from=$&first
+  meas tran p1e_fall when v(xup.xdut.p1e)=$&half fall=$&cycle from=$&first
+  meas tran p2e_rise when v(xup.xdut.p2e)=$&half rise=$&cycle from=$&first
+  meas tran p2_fall when v(xup.xdut.p2)=$&half fall=$&cycle from=$&first
+  meas tran p2e_fall when v(xup.xdut.p2e)=$&half fall=$&cycle from=$&first
+  meas tran p1e_rise when v(xup.xdut.p1e)=$&half rise=$&cycle from=$&first
+  let gaps[2*cycle - 2] = p2e_rise - p1_fall
+  let gaps[2*cycle - 1] = p1e_rise - p2_fall
+  let leads[2*cycle - 2] = p1_fall - p1e_fall
+  let leads[2*cycle - 1] = p2_fall - p2e_fall
+  let cycle = cycle + 1
+end
+let nonoverlap_ns = vecmin(gaps)*1e9
+let edge_ns = vecmin(leads)*1e9
+echo "nonoverlap_ns = $&nonoverlap_ns"
+echo "edge_ns = $&edge_ns"
+
+* anti-windup over the first hundred periods
+let windup_end = span
+let below = v(xwindup.vrefi) - v(xwindup.xdut.ai)
+meas tran windup_v max below from=0 to=$&windup_end
+meas tran windup_start find v(v9_windup) at=0
+meas tran pass_low min v(xwindup.xdut.pass) from=0 to=$&windup_end
+let windup_mv = windup_v*1e3
+echo "windup_mv = $&windup_mv"
+echo "windup_start_v = $&windup_start"
+echo "windup_pass_low_v = $&pass_low"
+
+* lowest level of the cell's own nets over the windup run
+set nets = ( a b ci ai ap clkb rstb n1 n2 p1 p1e p2 p2e q1 q2 x1 x2 g1_0 g1_1 g2_0 g2_1 g2_2 pass pinned above gp_0 pbc tail_pin diode_pin first_pin second_pin starved_pin tail_up diode_up first_up second_up starved_up )
+let lowest_v = 1e3
+foreach net $nets
+  meas tran net_low min v(xwindup.xdut.$net) from=0 to=$&windup_end
+  echo "lowest of $net: $&net_low V"
+  if net_low < lowest_v
+    let lowest_v = net_low
+  end
+end
+echo "windup_lowest_v = $&lowest_v"
+.endc
+.end

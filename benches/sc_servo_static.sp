@@ -1,0 +1,102 @@
+* sc_servo capacitors, switch settling and A2's ceiling
+
+.param vhold_step = 0.1
+.param out_step = 0.05
+.param out_edge = {2*period}
+.csparam period = {period}
+.csparam vhold_step = {vhold_step}
+.csparam out_step = {out_step}
+.csparam out_edge = {out_edge}
+
+* each instance with its own PTAT bias
+.subckt biased out vcm vrefi_raw vrefi vhold v9 clk rst vdd vddc
+bibias vdd ibias i = {ibias_nom}*(0.58*(temper-27)*(temper-85)/(67*125) - (temper+40)*(temper-85)/(67*58) + 1.63*(temper+40)*(temper-27)/(125*58))
+xdut out vcm vrefi_raw vrefi vhold v9 clk rst ibias vdd vddc 0 sc_servo
+.ends biased
+
+* supplies and ideal PTAT references
+vdd vdd 0 {vdd}
+vddc vddc 0 {vdd}
+vhigh high 0 {vdd}
+bvrefi vrefi 0 v = 0.2*(temper+273.15)/300.15
+bvcm vcm 0 v = 0.6*(temper+273.15)/300.15
+bvhold vhold 0 v = 0.184*(temper+273.15)/300.15
+
+* R3 at this corner, from a copy carrying 1 uA
+ir3_copy 0 r3_ratio 1u
+xr3_copy r3_ratio 0 0 r3
+
+* Charges are read on meter capacitors that carry each source's current. Their
+* voltages are integrated with the same formula as the cell's own nodes, which keeps
+* the charge exact where a sum of the source's currents would not be. The meters have
+* no DC path, so .ic holds them at 0 V for the operating point.
+
+* C6 in hold. A2 follows vhold up by vhold_step, and C6's current returns to
+* vrefi_raw through the hold switch.
+vraw_c6 vrefi raw_c6 0
+fmeter_c6 0 charge_c6 vraw_c6 1
+cmeter_c6 charge_c6 0 1n
+vstep_c6 hold_c6 vhold pwl(0 0 {period} 0 {2*period} {vhold_step})
+xc6 vcm vcm raw_c6 vrefi hold_c6 v9_c6 0 high vdd vddc biased
+
+* C5 with p1 held on after a release at half a period. out steps by out_step in
+* 1 ps, which is far below the switches' RC, so the first current is the step over
+* both switches.
+vraw_c5 vrefi raw_c5 0
+fmeter_c5 0 charge_c5 vraw_c5 1
+cmeter_c5 charge_c5 0 1p
+vstep_c5 out_c5 vcm pwl(0 0 {out_edge} 0 {out_edge + 1p} {out_step})
+vrst_c5 rst_c5 0 pwl(0 {vdd} {period/2} {vdd} {period/2 + 10n} 0)
+xc5 out_c5 vcm raw_c5 vrefi vhold v9_c5 high rst_c5 vdd vddc biased
+
+* A2's ceiling with R3 to vrefi. ci starts at 0.1 V, at least 55 mV below vrefi at
+* every corner, so A2 is overdriven and v9 rests at the highest level A2 can hold.
+xceiling vcm vcm vrefi vrefi vhold v9_ceiling high 0 vdd vddc biased
+xr3_ceiling v9_ceiling vrefi 0 r3
+.ic v(xceiling.xdut.ci) = 0.1
+
+.options method=gear reltol=1e-4
+.ic v(charge_c6) = 0 v(charge_c5) = 0
+
+.control
+let stop = 4*period
+tran 20n $&stop
+let settled = 3.9*period
+
+* C6 from the charge through vrefi_raw
+meas tran v9_before find v(v9_c6) at=$&period
+meas tran v9_after find v(v9_c6) at=$&settled
+meas tran c6_start find v(charge_c6) at=$&period
+meas tran c6_end find v(charge_c6) at=$&settled
+let c6_charge = (c6_end - c6_start)*1n
+let c6_step_v = v9_after - v9_before
+echo "c6_charge = $&c6_charge"
+echo "c6_step_v = $&c6_step_v"
+
+* C5 and the settling of its two switches
+let before = out_edge - 10n
+let after = out_edge + period/2
+meas tran c5_start find v(charge_c5) at=$&before
+meas tran c5_end find v(charge_c5) at=$&after
+let c5_charge = (c5_end - c5_start)*1p
+meas tran c5_peak_low min i(vraw_c5) from=$&before to=$&after
+meas tran c5_peak_high max i(vraw_c5) from=$&before to=$&after
+echo "c5_charge = $&c5_charge"
+echo "c5_peak_low = $&c5_peak_low"
+echo "c5_peak_high = $&c5_peak_high"
+echo "c5_step_v = $&out_step"
+
+* ceiling and levels
+meas tran ceiling_v find v(v9_ceiling) at=$&settled
+meas tran ceiling_ai find v(xceiling.xdut.ai) at=$&settled
+meas tran vrefi_v find v(vrefi) at=$&settled
+meas tran vhold_v find v(vhold) at=$&settled
+meas tran r3_volts find v(r3_ratio) at=$&settled
+let r3_kohm = r3_volts*1e3
+echo "ceiling_v = $&ceiling_v"
+echo "ceiling_ai_v = $&ceiling_ai"
+echo "vrefi_v = $&vrefi_v"
+echo "vhold_v = $&vhold_v"
+echo "r3_kohm = $&r3_kohm"
+.endc
+.end

@@ -1,0 +1,417 @@
+//! legar bench sc_servo
+
+use crate::ngspice::{self, figure, Figures};
+use crate::predict;
+use crate::sizing::{self, Sizing};
+use std::collections::BTreeMap;
+use std::f64::consts::PI;
+use std::path::Path;
+
+/// Decks in the order they run
+pub const STATIC: &str = "sc_servo_static";
+pub const RUN: &str = "sc_servo_run";
+pub const SHIFT: &str = "sc_servo_shift";
+
+/// out above and below vcm in the run deck, in V
+pub const OUT_OFFSET: f64 = 0.01;
+
+pub const SIZING: &str = "build/ambient_tia/sizing.json";
+
+/// R4 after trim
+pub const R4_OHM: f64 = 1e6;
+
+/// The windup run starts with A2 overdriven by 5 mV, which must leave v9 this close to
+/// the ceiling that 55 mV or more gives, in V.
+pub const CEILING_MARGIN: f64 = 0.02;
+
+/// Slopes of v9 in V/s with out above and below vcm
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Slopes {
+    pub up: f64,
+    pub down: f64,
+}
+
+impl Slopes {
+    /// Each period moves C5 (out - vcm) onto C6, so the slopes differ by 2 offset/(Req C6).
+    pub fn req_ohm(self, c6: f64) -> Result<f64, String> {
+        let difference = self.up - self.down;
+        if !(difference > 0.0) || !(c6 > 0.0) {
+            return Err(format!("v9 slopes {} V/s above and {} V/s below vcm with C6 {c6} F give no positive Req", self.up, self.down));
+        }
+        Ok(2.0 * OUT_OFFSET / (difference * c6))
+    }
+
+    /// out less vcm at which the net transfer is zero, in V
+    pub fn offset_v(self) -> f64 {
+        -OUT_OFFSET * (self.up + self.down) / (self.up - self.down)
+    }
+}
+
+/// R4/(R3 2 pi Req C6), in Hz
+pub fn corner_hz(r3: f64, req: f64, c6: f64) -> f64 {
+    R4_OHM / (r3 * 2.0 * PI * req * c6)
+}
+
+/// The value of larger magnitude
+fn worse(first: f64, second: f64) -> f64 {
+    if second.abs() > first.abs() { second } else { first }
+}
+
+/// The three decks' printed figures
+pub struct Printed {
+    pub fixed: Figures,
+    pub run: Figures,
+    pub shift: Figures,
+}
+
+fn named(figures: &Figures, deck: &str, name: &str) -> Result<f64, String> {
+    figure(figures, name).map_err(|error| format!("{deck}: {error}"))
+}
+
+/// Bench figures in print order
+pub fn figures(printed: &Printed, period: f64) -> Result<Vec<(&'static str, f64)>, String> {
+    let fixed = |name| named(&printed.fixed, STATIC, name);
+    let run = |name| named(&printed.run, RUN, name);
+    let shift = |name| named(&printed.shift, SHIFT, name);
+
+    // capacitors and settling; charges leave the cell through vrefi_raw
+    let c5 = -fixed("c5_charge")? / fixed("c5_step_v")?;
+    let c6 = -fixed("c6_charge")? / fixed("c6_step_v")?;
+    if !(c5 > 0.0 && c6 > 0.0) {
+        return Err(format!("{STATIC}: C5 {c5} F and C6 {c6} F must both be positive"));
+    }
+    let settle = fixed("c5_charge")? / fixed("c5_peak_low")?;
+
+    // integration
+    let slopes = Slopes { up: run("slope_up")?, down: run("slope_down")? };
+    let req = slopes.req_ohm(c6)?;
+    let r3 = fixed("r3_kohm")? * 1e3;
+
+    // hold and release, the worse of the two instances
+    let settle_time = run("settle_s")?;
+    let hold_up = run("held_up_v")? - run("vhold_up_v")?;
+    let hold_down = run("held_down_v")? - run("vhold_down_v")?;
+    let step_up = run("released_up_v")? - run("held_up_v")? - slopes.up * settle_time;
+    let step_down = run("released_down_v")? - run("held_down_v")? - slopes.down * settle_time;
+
+    // the windup run must start at A2's ceiling
+    let (ceiling, start) = (fixed("ceiling_v")?, run("windup_start_v")?);
+    if !(start > ceiling - CEILING_MARGIN) {
+        return Err(format!("{RUN}: the windup run starts with v9 at {start} V, more than {CEILING_MARGIN} V below A2's ceiling of {ceiling} V"));
+    }
+
+    let vrefi_start = shift("vrefi_start_v")?;
+    let vrefi_shift = (shift("vrefi_high_v")? - vrefi_start).abs().max((shift("vrefi_low_v")? - vrefi_start).abs());
+
+    Ok(vec![
+        ("c5_ff", c5 * 1e15),
+        ("c6_pf", c6 * 1e12),
+        ("settle_tau_ns", settle * 1e9),
+        ("r3_kohm", r3 * 1e-3),
+        ("req_mohm", req * 1e-6),
+        ("req_tc5_ratio", req / (period / c5)),
+        ("offset_mv", slopes.offset_v() * 1e3),
+        ("corner_hz", corner_hz(r3, req, c6)),
+        ("hold_error_mv", worse(hold_up, hold_down) * 1e3),
+        ("release_step_mv", worse(step_up, step_down) * 1e3),
+        ("ceiling_v", ceiling),
+        ("windup_start_v", start),
+        ("windup_mv", run("windup_mv")?),
+        ("lowest_v", run("windup_lowest_v")?.min(shift("shift_lowest_v")?)),
+        ("vrefi_shift_mv", vrefi_shift * 1e3),
+        ("nonoverlap_ns", run("nonoverlap_ns")?),
+        ("edge_ns", run("edge_ns")?),
+        ("clock_supply_ua", run("clock_supply_ua")?),
+    ])
+}
+
+/// Sizer against bench, with the tolerances of the predict rows
+pub fn compare(sizing: &Sizing, corner: &str, measured: &[(&'static str, f64)]) -> Result<Vec<predict::Outcome>, String> {
+    let predicted = predict::predictions(sizing, "sc_servo", corner)?;
+    let figures: Figures = measured.iter().map(|(name, value)| (name.to_string(), *value)).collect();
+    let simulated = BTreeMap::from([("sc_servo".to_string(), figures)]);
+    predict::compare(&predict::SC_SERVO, &predicted, &simulated)
+}
+
+/// Where the decks find the cell and write their runs
+pub struct Setup<'a> {
+    pub root: &'a Path,
+    pub header: &'a str,
+    pub netlist: &'a str,
+    pub folder: &'a Path,
+}
+
+impl Setup<'_> {
+    fn simulate(&self, bench: &str, params: &[(&str, f64)]) -> Result<Figures, String> {
+        let text = crate::bench::deck_with(self.root, bench, self.header, self.netlist, params)?;
+        ngspice::run(&self.folder.join(bench), &text).map_err(|error| format!("{bench}: {error}"))
+    }
+
+    /// The static deck gives the levels that the later decks start from.
+    pub fn measure(&self, sizing: &Sizing) -> Result<Printed, String> {
+        let period = 1e-3 / sizing.sc_servo.sizes.clock_khz;
+        let fixed = self.simulate(STATIC, &[("period", period)])?;
+        let level = |name| named(&fixed, STATIC, name);
+        let vrefi = level("vrefi_v")?;
+        // A2 must have been left overdriven, or v9 was not at its ceiling.
+        if !(level("ceiling_ai_v")? < vrefi) {
+            return Err(format!("{STATIC}: ai ended at {} V, not below vrefi {vrefi} V, so v9 is not at A2's ceiling", level("ceiling_ai_v")?));
+        }
+        let run = self.simulate(RUN, &[("period", period), ("vrefi_level", vrefi)])?;
+        let shift = self.simulate(SHIFT, &[("period", period), ("vhold_level", level("vhold_v")?), ("vrefi_level", vrefi)])?;
+        Ok(Printed { fixed, run, shift })
+    }
+}
+
+pub fn report(setup: &Setup, sizing: &Sizing, corner: &str) -> Result<Vec<(&'static str, f64)>, String> {
+    let printed = setup.measure(sizing)?;
+    let mut lines = figures(&printed, 1e-3 / sizing.sc_servo.sizes.clock_khz)?;
+    let outcomes = compare(sizing, corner, &lines)?;
+    let outside: Vec<&str> = outcomes.iter().filter(|outcome| !outcome.holds).map(|outcome| outcome.output).collect();
+    if !outside.is_empty() {
+        eprintln!("bench sc_servo: at {corner}, sizer predictions outside tolerance: {}", outside.join(", "));
+    }
+    lines.extend(outcomes.iter().map(|outcome| (outcome.output, outcome.value)));
+    Ok(lines)
+}
+
+/// legar bench sc_servo
+pub fn run(root: &Path) -> Result<(), String> {
+    let sizing = sizing::read(&root.join(SIZING))?;
+    let environment = crate::bench::environment;
+    let (header, netlist, folder, corner) = (environment("SIGNOFF_HEADER")?, environment("SIGNOFF_NETLIST")?, environment("SIGNOFF_DIR")?, environment("SIGNOFF_CORNER")?);
+    let setup = Setup { root, header: &header, netlist: &netlist, folder: Path::new(&folder) };
+    for (name, value) in report(&setup, &sizing, &corner)? {
+        println!("{name} = {value:.6}");
+    }
+    Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use std::path::PathBuf;
+
+    fn root() -> PathBuf {
+        PathBuf::from(env!("CARGO_MANIFEST_DIR"))
+    }
+
+    fn close(value: f64, hand: f64) -> bool {
+        (value / hand - 1.0).abs() < 1e-6
+    }
+
+    /// 3.3 and -4.4 V/s on 46 pF: Req = 20 mV/(7.7 V/s 46 pF) = 56.465 MOhm, the
+    /// offset is -10 mV (-1.1/7.7) = +1.4286 mV, and with R3 = 40 kOhm the corner is
+    /// 1 MOhm 7.7/(40 kOhm 2 pi 20 mV) = 1531.87 Hz.
+    #[test]
+    fn slopes_give_req_offset_and_corner_by_hand() {
+        for (slopes, offset_mv) in [(Slopes { up: 3.3, down: -4.4 }, 1.4285714), (Slopes { up: 4.4, down: -3.3 }, -1.4285714)] {
+            let req = slopes.req_ohm(46e-12).unwrap();
+            assert!(close(req, 56.465274e6), "{req}");
+            assert!(close(slopes.offset_v() * 1e3, offset_mv), "{}", slopes.offset_v());
+            assert!(close(corner_hz(40e3, req, 46e-12), 1531.8663), "{}", corner_hz(40e3, req, 46e-12));
+        }
+    }
+
+    #[test]
+    fn slopes_in_the_wrong_order_fail() {
+        let error = Slopes { up: -4.4, down: 3.3 }.req_ohm(46e-12).unwrap_err();
+        assert!(error.contains("-4.4 V/s above and 3.3 V/s below vcm") && error.contains("no positive Req"), "{error}");
+        assert!(Slopes { up: 3.3, down: 3.3 }.req_ohm(46e-12).is_err());
+        assert!(Slopes { up: 3.3, down: -4.4 }.req_ohm(0.0).is_err());
+    }
+
+    fn printed() -> Printed {
+        let figures = |values: &[(&str, f64)]| values.iter().map(|(name, value)| (name.to_string(), *value)).collect();
+        Printed {
+            fixed: figures(&[
+                ("c5_charge", -1.75e-15),
+                ("c5_step_v", 0.05),
+                ("c5_peak_low", -5.0e-6),
+                ("c6_charge", -4.6e-12),
+                ("c6_step_v", 0.1),
+                ("r3_kohm", 40.0),
+                ("ceiling_v", 1.75),
+                ("ceiling_ai_v", 0.15),
+                ("vrefi_v", 0.2),
+                ("vhold_v", 0.184),
+            ]),
+            run: figures(&[
+                ("slope_up", 3.3),
+                ("slope_down", -4.4),
+                ("settle_s", 1e-5),
+                ("held_up_v", 0.1841),
+                ("held_down_v", 0.1843),
+                ("vhold_up_v", 0.184),
+                ("vhold_down_v", 0.184),
+                ("released_up_v", 0.1846),
+                ("released_down_v", 0.1843),
+                ("clock_supply_ua", 1.0),
+                ("nonoverlap_ns", 5.0),
+                ("edge_ns", 2.0),
+                ("windup_mv", 25.0),
+                ("windup_start_v", 1.74),
+                ("windup_lowest_v", -0.1),
+            ]),
+            shift: figures(&[("vrefi_start_v", 0.2), ("vrefi_high_v", 0.2012), ("vrefi_low_v", 0.1995), ("shift_lowest_v", -0.2)]),
+        }
+    }
+
+    /// C5 = 1.75 fC/50 mV = 35 fF, C6 = 46 pF and tau = 1.75 fC/5 uA = 0.35 ns. The
+    /// release steps are 0.5 mV less 33 uV of drift and 0 mV less -44 uV.
+    #[test]
+    fn printed_values_give_the_figures() {
+        let figures: BTreeMap<&str, f64> = figures(&printed(), 2e-6).unwrap().into_iter().collect();
+        let hand = [
+            ("c5_ff", 35.0),
+            ("c6_pf", 46.0),
+            ("settle_tau_ns", 0.35),
+            ("req_mohm", 56.465274),
+            ("req_tc5_ratio", 56.465274 / 57.142857),
+            ("offset_mv", 1.4285714),
+            ("corner_hz", 1531.8663),
+            ("hold_error_mv", 0.3),
+            ("release_step_mv", 0.467),
+            ("windup_mv", 25.0),
+            ("lowest_v", -0.2),
+            ("vrefi_shift_mv", 1.2),
+        ];
+        for (name, value) in hand {
+            assert!(close(figures[name], value), "{name} = {} against {value}", figures[name]);
+        }
+    }
+
+    #[test]
+    fn missing_figure_fails_with_its_deck() {
+        let mut values = printed();
+        values.run.remove("slope_down");
+        let error = figures(&values, 2e-6).unwrap_err();
+        assert_eq!(error, "sc_servo_run: ngspice printed no slope_down");
+        let mut values = printed();
+        values.shift.remove("vrefi_low_v");
+        assert!(figures(&values, 2e-6).unwrap_err().contains("sc_servo_shift: ngspice printed no vrefi_low_v"));
+    }
+
+    #[test]
+    fn windup_run_off_the_ceiling_fails() {
+        let mut values = printed();
+        values.run.insert("windup_start_v".into(), 1.7);
+        let error = figures(&values, 2e-6).unwrap_err();
+        assert!(error.contains("the windup run starts with v9 at 1.7 V"), "{error}");
+    }
+
+    fn sizing() -> Sizing {
+        sizing::read(&root().join("tests/cases/sizing_first_cut.json")).unwrap()
+    }
+
+    #[test]
+    fn predictions_are_compared_at_the_corner() {
+        let mut sizing = sizing();
+        let predicted = [("req_mohm", 60.0), ("corner_hz", 1500.0), ("offset_mv", 0.0), ("settle_tau_ns", 0.2), ("nonoverlap_ns", 2.0)];
+        sizing.sc_servo.predictions.insert("tt".into(), predicted.iter().map(|(name, value)| (name.to_string(), *value)).collect());
+        let measured = [("req_mohm", 50.0), ("corner_hz", 1500.0), ("offset_mv", 1.5), ("settle_tau_ns", 0.3), ("nonoverlap_ns", 5.0)];
+        let outcomes = compare(&sizing, "tt", &measured).unwrap();
+        assert_eq!((outcomes[0].output, outcomes[0].value, outcomes[0].holds), ("req_ratio", 1.2, false));
+        assert_eq!((outcomes[2].output, outcomes[2].value, outcomes[2].holds), ("offset_error_mv", -1.5, true));
+        assert_eq!((outcomes[4].output, outcomes[4].value, outcomes[4].holds), ("nonoverlap_ratio", 0.4, false));
+        let error = compare(&sizing, "no_corner", &measured).unwrap_err();
+        assert!(error.contains("no predictions of sc_servo at corner no_corner"), "{error}");
+        let error = compare(&sizing, "tt", &measured[..4]).unwrap_err();
+        assert!(error.contains("printed no nonoverlap_ns"), "{error}");
+        sizing.sc_servo.predictions.get_mut("tt").unwrap().remove("settle_tau_ns");
+        assert!(compare(&sizing, "tt", &measured).unwrap_err().contains("no prediction settle_tau_ns"));
+    }
+
+    /// Every net of the cell's own devices, less its ports, must be in both decks'
+    /// lists for the lowest level.
+    #[test]
+    fn decks_read_every_internal_net() {
+        let devices = crate::cells::sc_servo::devices(&sizing());
+        let mut internal: Vec<String> = devices.iter().flat_map(|device| device.nets.clone()).chain(crate::cells::sc_servo::amp().nets).collect();
+        internal.retain(|net| !crate::cells::sc_servo::PORTS.contains(&net.as_str()));
+        internal.sort();
+        internal.dedup();
+        for deck in [RUN, SHIFT] {
+            let text = std::fs::read_to_string(root().join("benches").join(format!("{deck}.sp"))).unwrap();
+            let line = text.lines().find(|line| line.starts_with("set nets = (")).unwrap_or_else(|| panic!("{deck} has no net list"));
+            let mut listed: Vec<String> = line.trim_start_matches("set nets = (").trim_end_matches(')').split_whitespace().map(String::from).collect();
+            listed.sort();
+            assert_eq!(listed, internal, "{deck}");
+        }
+    }
+
+    /// A root with stub decks that print fixed values through ngspice
+    fn stub_root(name: &str, static_deck: &str, run_deck: &str) -> PathBuf {
+        let folder = root().join("build/tests").join(name);
+        let _ = std::fs::remove_dir_all(&folder);
+        std::fs::create_dir_all(folder.join("benches")).unwrap();
+        std::fs::create_dir_all(folder.join("models")).unwrap();
+        std::fs::copy(root().join(crate::bench::STANDIN), folder.join(crate::bench::STANDIN)).unwrap();
+        for file in ["header.spice", "netlist.spice"] {
+            std::fs::write(folder.join(file), "* empty\n").unwrap();
+        }
+        let shift = "* stub shift\nrstub stub 0 1\n.control\nop\necho \"vrefi_start_v = 0.2\"\necho \"vrefi_high_v = 0.2012\"\necho \"vrefi_low_v = 0.1995\"\necho \"shift_lowest_v = -0.2\"\n.endc\n.end\n";
+        for (deck, text) in [(STATIC, static_deck), (RUN, run_deck), (SHIFT, shift)] {
+            std::fs::write(folder.join("benches").join(format!("{deck}.sp")), text).unwrap();
+        }
+        folder
+    }
+
+    fn echo(title: &str, figures: &Figures, extra: &str) -> String {
+        let lines: String = figures.iter().map(|(name, value)| format!("echo \"{name} = {value:e}\"\n")).collect();
+        format!("* {title}\n{extra}rstub stub 0 1\n.control\nop\n{lines}.endc\n.end\n")
+    }
+
+    fn measure(folder: &Path) -> Result<Printed, String> {
+        let (header, netlist) = (folder.join("header.spice"), folder.join("netlist.spice"));
+        let setup = Setup { root: folder, header: header.to_str().unwrap(), netlist: netlist.to_str().unwrap(), folder: &folder.join("runs") };
+        setup.measure(&sizing())
+    }
+
+    /// The run stub prints the vrefi level it was given, which the static stub printed.
+    #[test]
+    fn decks_run_in_order_and_hand_on_their_levels() {
+        let values = printed();
+        let run = echo("stub run", &values.run, ".csparam level = {vrefi_level}\n").replace(".endc", "echo \"level_seen = $&level\"\n.endc");
+        let folder = stub_root("sc_bench_stub", &echo("stub static", &values.fixed, ""), &run);
+        let measured = measure(&folder).unwrap();
+        assert_eq!(measured.run["level_seen"], 0.2);
+        assert_eq!(measured.run["slope_up"], 3.3);
+        assert!(figures(&measured, 2e-6).is_ok());
+    }
+
+    #[test]
+    fn deck_without_a_figure_fails() {
+        let mut values = printed();
+        values.run.remove("windup_mv");
+        let folder = stub_root("sc_bench_stub_missing", &echo("stub static", &values.fixed, ""), &echo("stub run", &values.run, ""));
+        let measured = measure(&folder).unwrap();
+        assert_eq!(figures(&measured, 2e-6).unwrap_err(), "sc_servo_run: ngspice printed no windup_mv");
+
+        // the run deck needs the static deck's vrefi level
+        values.fixed.remove("vrefi_v");
+        let folder = stub_root("sc_bench_stub_no_level", &echo("stub static", &values.fixed, ""), &echo("stub run", &values.run, ""));
+        assert_eq!(measure(&folder).err().unwrap(), "sc_servo_static: ngspice printed no vrefi_v");
+    }
+
+    #[test]
+    fn garbled_figure_fails() {
+        let values = printed();
+        let garbled = echo("stub static", &values.fixed, "").replace("c6_step_v = 1e-1", "c6_step_v = 0.1.1");
+        assert!(garbled.contains("0.1.1"));
+        let folder = stub_root("sc_bench_stub_garbled", &garbled, &echo("stub run", &values.run, ""));
+        let error = measure(&folder).err().unwrap();
+        assert!(error.starts_with("sc_servo_static: line") && error.contains("c6_step_v = 0.1.1 is not a number"), "{error}");
+    }
+
+    #[test]
+    fn missing_or_garbled_sizing_fails() {
+        let folder = stub_root("sc_bench_stub_sizing", "* none\n", "* none\n");
+        let error = run(&folder).unwrap_err();
+        assert!(error.contains("build/ambient_tia/sizing.json") && error.contains("No such file"), "{error}");
+        std::fs::create_dir_all(folder.join("build/ambient_tia")).unwrap();
+        std::fs::copy(root().join("tests/cases/garbled_sizing.json"), folder.join(SIZING)).unwrap();
+        let error = run(&folder).unwrap_err();
+        assert!(error.contains("sizing.json") && error.contains("invalid type"), "{error}");
+    }
+}
