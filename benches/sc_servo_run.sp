@@ -23,7 +23,10 @@ ccm vcm 0 10p
 bhold hold_source 0 v = 0.184*(temper+273.15)/300.15
 rhold hold_source vhold 10meg
 chold vhold 0 20p
-bout out 0 v = v(vcm) + offset
+* out stays below vdd, as A1's output does. Without the clamp the operating point
+* can settle with out above vdd, s1ap on from its source side, and vcm pulled up
+* through C5's switches in a loop of unity gain.
+bout out 0 v = min(v(vcm) + offset, v(vdd))
 xr3 v9 sum 0 r3
 bibias vdd ibias i = {ibias_nom}*(0.58*(temper-27)*(temper-85)/(67*125) - (temper+40)*(temper-85)/(67*58) + 1.63*(temper+40)*(temper-27)/(125*58))
 xdut out vcm vrefi_raw vrefi vhold v9 clk rst ibias vdd vddc 0 sc_servo
@@ -54,6 +57,8 @@ xwindup v9_windup sum clk 0 vdd vddc_windup servo_bench offset=0.5
 .options method=gear reltol=1e-4
 
 .control
+* meas prints name = value lines of its own, so they go to measures.txt and only
+* the echoed figures reach legar.
 let span = periods*period
 let held = release - period/20
 let start = held + settle
@@ -62,22 +67,22 @@ let stop = end + period/4
 tran 50n $&stop
 
 * hold, release and the slopes, each read at the same point of a phase 1
-meas tran up_held find v(v9_up) at=$&held
-meas tran down_held find v(v9_down) at=$&held
-meas tran vhold_up find v(xup.vhold) at=$&held
-meas tran vhold_down find v(xdown.vhold) at=$&held
-meas tran up_start find v(v9_up) at=$&start
-meas tran down_start find v(v9_down) at=$&start
+meas tran up_held find v(v9_up) at=$&held >> measures.txt
+meas tran down_held find v(v9_down) at=$&held >> measures.txt
+meas tran vhold_up find v(xup.vhold) at=$&held >> measures.txt
+meas tran vhold_down find v(xdown.vhold) at=$&held >> measures.txt
+meas tran up_start find v(v9_up) at=$&start >> measures.txt
+meas tran down_start find v(v9_down) at=$&start >> measures.txt
 
 * The slopes are read on C6, v9 less vrefi. vrefi takes a kick from ap at the release
 * and recovers through its 200 us filter, and A2 carries that drift onto v9 in both
 * instances alike.
 let c6_up = v(v9_up) - v(xup.vrefi)
 let c6_down = v(v9_down) - v(xdown.vrefi)
-meas tran c6_up_start find c6_up at=$&start
-meas tran c6_up_end find c6_up at=$&end
-meas tran c6_down_start find c6_down at=$&start
-meas tran c6_down_end find c6_down at=$&end
+meas tran c6_up_start find c6_up at=$&start >> measures.txt
+meas tran c6_up_end find c6_up at=$&end >> measures.txt
+meas tran c6_down_start find c6_down at=$&start >> measures.txt
+meas tran c6_down_end find c6_down at=$&end >> measures.txt
 let slope_up = (c6_up_end - c6_up_start)/span
 let slope_down = (c6_down_end - c6_down_start)/span
 let settle_s = settle
@@ -92,7 +97,7 @@ echo "slope_down = $&slope_down"
 echo "settle_s = $&settle_s"
 
 * clock supply in run
-meas tran clock_current avg i(vddc_up) from=$&start to=$&end
+meas tran clock_current avg i(vddc_up) from=$&start to=$&end >> measures.txt
 let clock_supply_ua = -clock_current*1e6
 echo "clock_supply_ua = $&clock_supply_ua"
 
@@ -103,12 +108,12 @@ let gaps = vector(6)
 let leads = vector(6)
 let cycle = 1
 while cycle <= 3
-  meas tran p1_fall when v(xup.xdut.p1)=$&half fall=$&cycle from=$&first
-  meas tran p1e_fall when v(xup.xdut.p1e)=$&half fall=$&cycle from=$&first
-  meas tran p2e_rise when v(xup.xdut.p2e)=$&half rise=$&cycle from=$&first
-  meas tran p2_fall when v(xup.xdut.p2)=$&half fall=$&cycle from=$&first
-  meas tran p2e_fall when v(xup.xdut.p2e)=$&half fall=$&cycle from=$&first
-  meas tran p1e_rise when v(xup.xdut.p1e)=$&half rise=$&cycle from=$&first
+  meas tran p1_fall when v(xup.xdut.p1)=$&half fall=$&cycle from=$&first >> measures.txt
+  meas tran p1e_fall when v(xup.xdut.p1e)=$&half fall=$&cycle from=$&first >> measures.txt
+  meas tran p2e_rise when v(xup.xdut.p2e)=$&half rise=$&cycle from=$&first >> measures.txt
+  meas tran p2_fall when v(xup.xdut.p2)=$&half fall=$&cycle from=$&first >> measures.txt
+  meas tran p2e_fall when v(xup.xdut.p2e)=$&half fall=$&cycle from=$&first >> measures.txt
+  meas tran p1e_rise when v(xup.xdut.p1e)=$&half rise=$&cycle from=$&first >> measures.txt
   let gaps[2*cycle - 2] = p2e_rise - p1_fall
   let gaps[2*cycle - 1] = p1e_rise - p2_fall
   let leads[2*cycle - 2] = p1_fall - p1e_fall
@@ -123,19 +128,21 @@ echo "edge_ns = $&edge_ns"
 * anti-windup over the first hundred periods
 let windup_end = span
 let below = v(xwindup.vrefi) - v(xwindup.xdut.ai)
-meas tran windup_v max below from=0 to=$&windup_end
-meas tran windup_start find v(v9_windup) at=0
-meas tran pass_low min v(xwindup.xdut.pass) from=0 to=$&windup_end
+meas tran windup_v max below from=0 to=$&windup_end >> measures.txt
+meas tran windup_start find v(v9_windup) at=0 >> measures.txt
+let blocked = v(xwindup.xdut.pass) lt half
+meas tran blocked_time integ blocked from=0 to=$&windup_end >> measures.txt
 let windup_mv = windup_v*1e3
+let windup_blocked_us = blocked_time*1e6
 echo "windup_mv = $&windup_mv"
 echo "windup_start_v = $&windup_start"
-echo "windup_pass_low_v = $&pass_low"
+echo "windup_blocked_us = $&windup_blocked_us"
 
 * lowest level of the cell's own nets over the windup run
 set nets = ( a b ci ai ap clkb rstb n1 n2 p1 p1e p2 p2e q1 q2 x1 x2 g1_0 g1_1 g2_0 g2_1 g2_2 pass pinned above gp_0 pbc tail_pin diode_pin first_pin second_pin starved_pin tail_up diode_up first_up second_up starved_up )
 let lowest_v = 1e3
 foreach net $nets
-  meas tran net_low min v(xwindup.xdut.$net) from=0 to=$&windup_end
+  meas tran net_low min v(xwindup.xdut.$net) from=0 to=$&windup_end >> measures.txt
   echo "lowest of $net: $&net_low V"
   if net_low < lowest_v
     let lowest_v = net_low

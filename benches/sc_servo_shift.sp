@@ -1,7 +1,10 @@
 * sc_servo load on vrefi with out 1 V above vcm
 
 .param length = 1m
+.param release = {4.75*period}
 .csparam length = {length}
+.csparam release = {release}
+.csparam period = {period}
 
 * sc_servo in the block: references through the plan's impedances, PTAT bias, out
 * held at an offset from vcm, and R3 from v9 to the summing node
@@ -17,7 +20,10 @@ ccm vcm 0 10p
 bhold hold_source 0 v = 0.184*(temper+273.15)/300.15
 rhold hold_source vhold 10meg
 chold vhold 0 20p
-bout out 0 v = v(vcm) + offset
+* out stays below vdd, as A1's output does. Without the clamp the operating point
+* can settle with out above vdd, s1ap on from its source side, and vcm pulled up
+* through C5's switches in a loop of unity gain.
+bout out 0 v = min(v(vcm) + offset, v(vdd))
 xr3 v9 sum 0 r3
 bibias vdd ibias i = {ibias_nom}*(0.58*(temper-27)*(temper-85)/(67*125) - (temper+40)*(temper-85)/(67*58) + 1.63*(temper+40)*(temper-27)/(125*58))
 xdut out vcm vrefi_raw vrefi vhold v9 clk rst ibias vdd vddc 0 sc_servo
@@ -28,20 +34,26 @@ vddc vddc 0 {vdd}
 vclk clk 0 pulse(0 {vdd} {period/2} 5n 5n {period/2 - 5n} {period})
 bsum sum 0 v = 0.2*(temper+273.15)/300.15
 
-* In run from the start, with C6 charged as after a release from hold
-xshift v9 sum clk 0 vdd vddc servo_bench offset=1
-.ic v(v9) = {vhold_level} v(xshift.xdut.ci) = {vrefi_level}
+* Released from hold in the middle of a phase 1, as in the run deck
+vrst rst 0 pwl(0 {vdd} {release} {vdd} {release + 10n} 0)
+xshift v9 sum clk rst vdd vddc servo_bench offset=1
 
+* The shift is a slow level on the reference, which reltol 1e-3 gives within
+* 0.05 mV of 1e-4 at tt, at half the time.
 .options method=gear reltol=1e-3
 
 .control
-tran 50n $&length
+* meas prints name = value lines of its own, so they go to measures.txt and only
+* the echoed figures reach legar.
+let held = release - period/20
+let end = release + length
+let stop = end + period/4
+tran 50n $&stop
 
-meas tran vrefi_start find v(xshift.vrefi) at=0
-meas tran vrefi_high max v(xshift.vrefi) from=0 to=$&length
-meas tran vrefi_low min v(xshift.vrefi) from=0 to=$&length
-let last = length - 1u
-meas tran v9_end find v(v9) at=$&last
+meas tran vrefi_start find v(xshift.vrefi) at=$&held >> measures.txt
+meas tran vrefi_high max v(xshift.vrefi) from=$&release to=$&end >> measures.txt
+meas tran vrefi_low min v(xshift.vrefi) from=$&release to=$&end >> measures.txt
+meas tran v9_end find v(v9) at=$&end >> measures.txt
 echo "vrefi_start_v = $&vrefi_start"
 echo "vrefi_high_v = $&vrefi_high"
 echo "vrefi_low_v = $&vrefi_low"
@@ -51,7 +63,7 @@ echo "shift_v9_end_v = $&v9_end"
 set nets = ( a b ci ai ap clkb rstb n1 n2 p1 p1e p2 p2e q1 q2 x1 x2 g1_0 g1_1 g2_0 g2_1 g2_2 pass pinned above gp_0 pbc tail_pin diode_pin first_pin second_pin starved_pin tail_up diode_up first_up second_up starved_up )
 let lowest_v = 1e3
 foreach net $nets
-  meas tran net_low min v(xshift.xdut.$net) from=0 to=$&length
+  meas tran net_low min v(xshift.xdut.$net) from=$&release to=$&end >> measures.txt
   echo "lowest of $net: $&net_low V"
   if net_low < lowest_v
     let lowest_v = net_low

@@ -59,15 +59,17 @@ xr3_ceiling v9_ceiling vrefi 0 r3
 .ic v(charge_c6) = 0 v(charge_c5) = 0
 
 .control
+* meas prints name = value lines of its own, so they go to measures.txt and only
+* the echoed figures reach legar.
 let stop = 4*period
 tran 20n $&stop
 let settled = 3.9*period
 
 * C6 from the charge through vrefi_raw
-meas tran v9_before find v(v9_c6) at=$&period
-meas tran v9_after find v(v9_c6) at=$&settled
-meas tran c6_start find v(charge_c6) at=$&period
-meas tran c6_end find v(charge_c6) at=$&settled
+meas tran v9_before find v(v9_c6) at=$&period >> measures.txt
+meas tran v9_after find v(v9_c6) at=$&settled >> measures.txt
+meas tran c6_start find v(charge_c6) at=$&period >> measures.txt
+meas tran c6_end find v(charge_c6) at=$&settled >> measures.txt
 let c6_charge = (c6_end - c6_start)*1n
 let c6_step_v = v9_after - v9_before
 echo "c6_charge = $&c6_charge"
@@ -76,22 +78,22 @@ echo "c6_step_v = $&c6_step_v"
 * C5 and the settling of its two switches
 let before = out_edge - 10n
 let after = out_edge + period/2
-meas tran c5_start find v(charge_c5) at=$&before
-meas tran c5_end find v(charge_c5) at=$&after
+meas tran c5_start find v(charge_c5) at=$&before >> measures.txt
+meas tran c5_end find v(charge_c5) at=$&after >> measures.txt
 let c5_charge = (c5_end - c5_start)*1p
-meas tran c5_peak_low min i(vraw_c5) from=$&before to=$&after
-meas tran c5_peak_high max i(vraw_c5) from=$&before to=$&after
+meas tran c5_peak_low min i(vraw_c5) from=$&before to=$&after >> measures.txt
+meas tran c5_peak_high max i(vraw_c5) from=$&before to=$&after >> measures.txt
 echo "c5_charge = $&c5_charge"
 echo "c5_peak_low = $&c5_peak_low"
 echo "c5_peak_high = $&c5_peak_high"
 echo "c5_step_v = $&out_step"
 
 * ceiling and levels
-meas tran ceiling_v find v(v9_ceiling) at=$&settled
-meas tran ceiling_ai find v(xceiling.xdut.ai) at=$&settled
-meas tran vrefi_v find v(vrefi) at=$&settled
-meas tran vhold_v find v(vhold) at=$&settled
-meas tran r3_volts find v(r3_ratio) at=$&settled
+meas tran ceiling_v find v(v9_ceiling) at=$&settled >> measures.txt
+meas tran ceiling_ai find v(xceiling.xdut.ai) at=$&settled >> measures.txt
+meas tran vrefi_v find v(vrefi) at=$&settled >> measures.txt
+meas tran vhold_v find v(vhold) at=$&settled >> measures.txt
+meas tran r3_volts find v(r3_ratio) at=$&settled >> measures.txt
 let r3_kohm = r3_volts*1e3
 echo "ceiling_v = $&ceiling_v"
 echo "ceiling_ai_v = $&ceiling_ai"

@@ -117,6 +117,7 @@ pub fn figures(printed: &Printed, period: f64) -> Result<Vec<(&'static str, f64)
         ("ceiling_v", ceiling),
         ("windup_start_v", start),
         ("windup_mv", run("windup_mv")?),
+        ("windup_blocked_us", run("windup_blocked_us")?),
         ("lowest_v", run("windup_lowest_v")?.min(shift("shift_lowest_v")?)),
         ("vrefi_shift_mv", vrefi_shift * 1e3),
         ("nonoverlap_ns", run("nonoverlap_ns")?),
@@ -158,7 +159,7 @@ impl Setup<'_> {
             return Err(format!("{STATIC}: ai ended at {} V, not below vrefi {vrefi} V, so v9 is not at A2's ceiling", level("ceiling_ai_v")?));
         }
         let run = self.simulate(RUN, &[("period", period), ("vrefi_level", vrefi)])?;
-        let shift = self.simulate(SHIFT, &[("period", period), ("vhold_level", level("vhold_v")?), ("vrefi_level", vrefi)])?;
+        let shift = self.simulate(SHIFT, &[("period", period)])?;
         Ok(Printed { fixed, run, shift })
     }
 }
@@ -251,6 +252,7 @@ mod tests {
                 ("edge_ns", 2.0),
                 ("windup_mv", 25.0),
                 ("windup_start_v", 1.74),
+                ("windup_blocked_us", 80.0),
                 ("windup_lowest_v", -0.1),
             ]),
             shift: figures(&[("vrefi_start_v", 0.2), ("vrefi_high_v", 0.2012), ("vrefi_low_v", 0.1995), ("shift_lowest_v", -0.2)]),
