@@ -2,6 +2,7 @@
 
 .param vhold_step = 0.1
 .param out_step = 0.05
+.param out_start = -0.06
 .param out_edge = {2*period}
 .csparam period = {period}
 .csparam vhold_step = {vhold_step}
@@ -40,12 +41,13 @@ vstep_c6 hold_c6 vhold pwl(0 0 {period} 0 {2*period} {vhold_step})
 xc6 vcm vcm raw_c6 vrefi hold_c6 v9_c6 0 high vdd vddc biased
 
 * C5 with p1 held on after a release at half a period. out steps by out_step in
-* 1 ps, which is far below the switches' RC, so the first current is the step over
-* both switches.
+* 1 ps from 60 mV below vcm and ends 10 mV below it, so the comparator on out does
+* not flip. Its nets couple to vrefi_raw in the layout, and a flip would add their
+* charge.
 vraw_c5 vrefi raw_c5 0
 fmeter_c5 0 charge_c5 vraw_c5 1
 cmeter_c5 charge_c5 0 1p
-vstep_c5 out_c5 vcm pwl(0 0 {out_edge} 0 {out_edge + 1p} {out_step})
+vstep_c5 out_c5 vcm pwl(0 {out_start} {out_edge} {out_start} {out_edge + 1p} {out_start + out_step})
 vrst_c5 rst_c5 0 pwl(0 {vdd} {period/2} {vdd} {period/2 + 10n} 0)
 xc5 out_c5 vcm raw_c5 vrefi vhold v9_c5 high rst_c5 vdd vddc biased
 
@@ -81,12 +83,18 @@ let after = out_edge + period/2
 meas tran c5_start find v(charge_c5) at=$&before >> measures.txt
 meas tran c5_end find v(charge_c5) at=$&after >> measures.txt
 let c5_charge = (c5_end - c5_start)*1p
-meas tran c5_peak_low min i(vraw_c5) from=$&before to=$&after >> measures.txt
-meas tran c5_peak_high max i(vraw_c5) from=$&before to=$&after >> measures.txt
 echo "c5_charge = $&c5_charge"
-echo "c5_peak_low = $&c5_peak_low"
-echo "c5_peak_high = $&c5_peak_high"
 echo "c5_step_v = $&out_step"
+
+* The switches' RC is read from the charge going from 50 to 90 % of its step, which
+* takes RC ln 5. Wiring from out to vrefi_raw passes a spike of current at the edge
+* that would stand for the peak of an RC, so the peak is not used.
+let half = c5_start + 0.5*(c5_end - c5_start)
+let most = c5_start + 0.9*(c5_end - c5_start)
+meas tran c5_half when v(charge_c5)=$&half cross=1 from=$&out_edge >> measures.txt
+meas tran c5_most when v(charge_c5)=$&most cross=1 from=$&out_edge >> measures.txt
+let c5_rise_s = c5_most - c5_half
+echo "c5_rise_s = $&c5_rise_s"
 
 * ceiling and levels
 meas tran ceiling_v find v(v9_ceiling) at=$&settled >> measures.txt

@@ -80,7 +80,7 @@ pub fn figures(printed: &Printed, period: f64) -> Result<Vec<(&'static str, f64)
     if !(c5 > 0.0 && c6 > 0.0) {
         return Err(format!("{STATIC}: C5 {c5} F and C6 {c6} F must both be positive"));
     }
-    let settle = fixed("c5_charge")? / fixed("c5_peak_low")?;
+    let settle = fixed("c5_rise_s")? / 5f64.ln();
 
     // integration
     let slopes = Slopes { up: run("slope_up")?, down: run("slope_down")? };
@@ -228,7 +228,7 @@ mod tests {
             fixed: figures(&[
                 ("c5_charge", -1.75e-15),
                 ("c5_step_v", 0.05),
-                ("c5_peak_low", -5.0e-6),
+                ("c5_rise_s", 0.5633033e-9),
                 ("c6_charge", -4.6e-12),
                 ("c6_step_v", 0.1),
                 ("r3_kohm", 40.0),
@@ -259,7 +259,7 @@ mod tests {
         }
     }
 
-    /// C5 = 1.75 fC/50 mV = 35 fF, C6 = 46 pF and tau = 1.75 fC/5 uA = 0.35 ns. The
+    /// C5 = 1.75 fC/50 mV = 35 fF, C6 = 46 pF and tau = 0.563 ns/ln 5 = 0.35 ns. The
     /// release steps are 0.5 mV less 33 uV of drift and 0 mV less -44 uV.
     #[test]
     fn printed_values_give_the_figures() {
