@@ -12,9 +12,6 @@ pub const STATIC: &str = "sc_servo_static";
 pub const RUN: &str = "sc_servo_run";
 pub const SHIFT: &str = "sc_servo_shift";
 
-/// out above and below vcm in the run deck, in V
-pub const OUT_OFFSET: f64 = 0.01;
-
 pub const SIZING: &str = "build/ambient_tia/sizing.json";
 
 /// R4 after trim
@@ -24,32 +21,38 @@ pub const R4_OHM: f64 = 1e6;
 /// the ceiling that 55 mV or more gives, in V.
 pub const CEILING_MARGIN: f64 = 0.02;
 
-/// Slopes of v9 in V/s with out above and below vcm
+/// Slopes of C6's voltage (v9 less vrefi) in V/s with out offset above and below
+/// vcm, offset in V
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct Slopes {
     pub up: f64,
     pub down: f64,
+    pub offset: f64,
 }
 
 impl Slopes {
     /// Each period moves C5 (out - vcm) onto C6, so the slopes differ by 2 offset/(Req C6).
     pub fn req_ohm(self, c6: f64) -> Result<f64, String> {
         let difference = self.up - self.down;
-        if !(difference > 0.0) || !(c6 > 0.0) {
-            return Err(format!("v9 slopes {} V/s above and {} V/s below vcm with C6 {c6} F give no positive Req", self.up, self.down));
+        if !(difference > 0.0) || !(c6 > 0.0) || !(self.offset > 0.0) {
+            return Err(format!("C6 slopes {} V/s above and {} V/s below vcm with C6 {c6} F give no positive Req", self.up, self.down));
         }
-        Ok(2.0 * OUT_OFFSET / (difference * c6))
+        Ok(2.0 * self.offset / (difference * c6))
     }
 
     /// out less vcm at which the net transfer is zero, in V
     pub fn offset_v(self) -> f64 {
-        -OUT_OFFSET * (self.up + self.down) / (self.up - self.down)
+        -self.offset * (self.up + self.down) / (self.up - self.down)
     }
 }
 
 /// R4/(R3 2 pi Req C6), in Hz
 pub fn corner_hz(r3: f64, req: f64, c6: f64) -> f64 {
     R4_OHM / (r3 * 2.0 * PI * req * c6)
+}
+
+pub fn period(sizing: &Sizing) -> f64 {
+    1e-3 / sizing.sc_servo.sizes.clock_khz
 }
 
 /// The value of larger magnitude
@@ -74,7 +77,7 @@ pub fn figures(printed: &Printed, period: f64) -> Result<Vec<(&'static str, f64)
     let run = |name| named(&printed.run, RUN, name);
     let shift = |name| named(&printed.shift, SHIFT, name);
 
-    // capacitors and settling; charges leave the cell through vrefi_raw
+    // capacitors and settling, from the charges through vrefi_raw
     let c5 = -fixed("c5_charge")? / fixed("c5_step_v")?;
     let c6 = -fixed("c6_charge")? / fixed("c6_step_v")?;
     if !(c5 > 0.0 && c6 > 0.0) {
@@ -83,7 +86,7 @@ pub fn figures(printed: &Printed, period: f64) -> Result<Vec<(&'static str, f64)
     let settle = fixed("c5_rise_s")? / 5f64.ln();
 
     // integration
-    let slopes = Slopes { up: run("slope_up")?, down: run("slope_down")? };
+    let slopes = Slopes { up: run("slope_up")?, down: run("slope_down")?, offset: run("out_offset_v")? };
     let req = slopes.req_ohm(c6)?;
     let r3 = fixed("r3_kohm")? * 1e3;
 
@@ -150,7 +153,7 @@ impl Setup<'_> {
 
     /// The static deck gives the levels that the later decks start from.
     pub fn measure(&self, sizing: &Sizing) -> Result<Printed, String> {
-        let period = 1e-3 / sizing.sc_servo.sizes.clock_khz;
+        let period = period(sizing);
         let fixed = self.simulate(STATIC, &[("period", period)])?;
         let level = |name| named(&fixed, STATIC, name);
         let vrefi = level("vrefi_v")?;
@@ -166,7 +169,7 @@ impl Setup<'_> {
 
 pub fn report(setup: &Setup, sizing: &Sizing, corner: &str) -> Result<Vec<(&'static str, f64)>, String> {
     let printed = setup.measure(sizing)?;
-    let mut lines = figures(&printed, 1e-3 / sizing.sc_servo.sizes.clock_khz)?;
+    let mut lines = figures(&printed, period(sizing))?;
     let outcomes = compare(sizing, corner, &lines)?;
     let outside: Vec<&str> = outcomes.iter().filter(|outcome| !outcome.holds).map(|outcome| outcome.output).collect();
     if !outside.is_empty() {
@@ -206,7 +209,7 @@ mod tests {
     /// 1 MOhm 7.7/(40 kOhm 2 pi 20 mV) = 1531.87 Hz.
     #[test]
     fn slopes_give_req_offset_and_corner_by_hand() {
-        for (slopes, offset_mv) in [(Slopes { up: 3.3, down: -4.4 }, 1.4285714), (Slopes { up: 4.4, down: -3.3 }, -1.4285714)] {
+        for (slopes, offset_mv) in [(Slopes { up: 3.3, down: -4.4, offset: 0.01 }, 1.4285714), (Slopes { up: 4.4, down: -3.3, offset: 0.01 }, -1.4285714)] {
             let req = slopes.req_ohm(46e-12).unwrap();
             assert!(close(req, 56.465274e6), "{req}");
             assert!(close(slopes.offset_v() * 1e3, offset_mv), "{}", slopes.offset_v());
@@ -216,10 +219,10 @@ mod tests {
 
     #[test]
     fn slopes_in_the_wrong_order_fail() {
-        let error = Slopes { up: -4.4, down: 3.3 }.req_ohm(46e-12).unwrap_err();
-        assert!(error.contains("-4.4 V/s above and 3.3 V/s below vcm") && error.contains("no positive Req"), "{error}");
-        assert!(Slopes { up: 3.3, down: 3.3 }.req_ohm(46e-12).is_err());
-        assert!(Slopes { up: 3.3, down: -4.4 }.req_ohm(0.0).is_err());
+        let error = Slopes { up: -4.4, down: 3.3, offset: 0.01 }.req_ohm(46e-12).unwrap_err();
+        assert!(error.contains("C6 slopes -4.4 V/s above and 3.3 V/s below vcm") && error.contains("no positive Req"), "{error}");
+        assert!(Slopes { up: 3.3, down: 3.3, offset: 0.01 }.req_ohm(46e-12).is_err());
+        assert!(Slopes { up: 3.3, down: -4.4, offset: 0.01 }.req_ohm(0.0).is_err());
     }
 
     fn printed() -> Printed {
@@ -240,6 +243,7 @@ mod tests {
             run: figures(&[
                 ("slope_up", 3.3),
                 ("slope_down", -4.4),
+                ("out_offset_v", 0.01),
                 ("settle_s", 1e-5),
                 ("held_up_v", 0.1841),
                 ("held_down_v", 0.1843),
