@@ -1,4 +1,4 @@
-* sc_servo integration, hold, release, anti-windup and clock phases
+* sc_servo integration, hold, release and clock phases
 
 .param release = {4.75*period}
 .param settle = {5*period}
@@ -46,15 +46,6 @@ vddc_up vddc_up 0 {vdd}
 vddc_down vddc_down 0 {vdd}
 xup v9_up sum clk rst vdd vddc_up servo_bench offset={out_offset}
 xdown v9_down sum clk rst vdd vddc_down servo_bench offset={-out_offset}
-
-* Anti-windup: out 0.5 V above vcm in run from the start, with v9 at A2's ceiling.
-* Only ci is set. The operating point then finds v9 with A2 overdriven by 5 mV, which
-* is its ceiling, and C6 charged to match. Setting v9 as well leaves A2's own nodes
-* balanced at t = 0, and ai falls 150 mV before A2 catches up.
-.param overdrive = 5m
-vddc_windup vddc_windup 0 {vdd}
-xwindup v9_windup sum clk 0 vdd vddc_windup servo_bench offset=0.5
-.ic v(xwindup.xdut.ci) = {vrefi_level - overdrive}
 
 * With reltol 1e-3 the offset moves by 0.6 mV at tt, and 1e-4 holds it within
 * 0.02 mV of 1e-5.
@@ -130,29 +121,5 @@ let edge_ns = vecmin(leads)*1e9
 echo "nonoverlap_ns = $&nonoverlap_ns"
 echo "edge_ns = $&edge_ns"
 
-* anti-windup over the first hundred periods
-let windup_end = span
-let below = v(xwindup.vrefi) - v(xwindup.xdut.ai)
-meas tran windup_v max below from=0 to=$&windup_end >> measures.txt
-meas tran windup_start find v(v9_windup) at=0 >> measures.txt
-let blocked = v(xwindup.xdut.pass) lt half
-meas tran blocked_time integ blocked from=0 to=$&windup_end >> measures.txt
-let windup_mv = windup_v*1e3
-let windup_blocked_us = blocked_time*1e6
-echo "windup_mv = $&windup_mv"
-echo "windup_start_v = $&windup_start"
-echo "windup_blocked_us = $&windup_blocked_us"
-
-* lowest level of the cell's own nets over the windup run
-set nets = ( a b ci ai ap clkb rstb n1 n2 p1 p1e p2 p2e q1 q2 x1 x2 g1_0 g1_1 g2_0 g2_1 g2_2 pass pinned above gp_0 pbc tail_pin diode_pin first_pin second_pin starved_pin tail_up diode_up first_up second_up starved_up )
-let lowest_v = 1e3
-foreach net $nets
-  meas tran net_low min v(xwindup.xdut.$net) from=0 to=$&windup_end >> measures.txt
-  echo "lowest of $net: $&net_low V"
-  if net_low < lowest_v
-    let lowest_v = net_low
-  end
-end
-echo "windup_lowest_v = $&lowest_v"
 .endc
 .end

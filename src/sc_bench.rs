@@ -10,6 +10,7 @@ use std::path::Path;
 /// Decks in the order they run
 pub const STATIC: &str = "sc_servo_static";
 pub const RUN: &str = "sc_servo_run";
+pub const WINDUP: &str = "sc_servo_windup";
 pub const SHIFT: &str = "sc_servo_shift";
 
 pub const SIZING: &str = "build/ambient_tia/sizing.json";
@@ -60,10 +61,11 @@ fn worse(first: f64, second: f64) -> f64 {
     if second.abs() > first.abs() { second } else { first }
 }
 
-/// The three decks' printed figures
+/// The decks' printed figures
 pub struct Printed {
     pub fixed: Figures,
     pub run: Figures,
+    pub windup: Figures,
     pub shift: Figures,
 }
 
@@ -75,6 +77,7 @@ fn named(figures: &Figures, deck: &str, name: &str) -> Result<f64, String> {
 pub fn figures(printed: &Printed, period: f64) -> Result<Vec<(&'static str, f64)>, String> {
     let fixed = |name| named(&printed.fixed, STATIC, name);
     let run = |name| named(&printed.run, RUN, name);
+    let windup = |name| named(&printed.windup, WINDUP, name);
     let shift = |name| named(&printed.shift, SHIFT, name);
 
     // capacitors and settling, from the charges through vrefi_raw
@@ -98,9 +101,9 @@ pub fn figures(printed: &Printed, period: f64) -> Result<Vec<(&'static str, f64)
     let step_down = run("released_down_v")? - run("held_down_v")? - slopes.down * settle_time;
 
     // the windup run must start at A2's ceiling
-    let (ceiling, start) = (fixed("ceiling_v")?, run("windup_start_v")?);
+    let (ceiling, start) = (fixed("ceiling_v")?, windup("windup_start_v")?);
     if !(start > ceiling - CEILING_MARGIN) {
-        return Err(format!("{RUN}: the windup run starts with v9 at {start} V, more than {CEILING_MARGIN} V below A2's ceiling of {ceiling} V"));
+        return Err(format!("{WINDUP}: the windup run starts with v9 at {start} V, more than {CEILING_MARGIN} V below A2's ceiling of {ceiling} V"));
     }
 
     let vrefi_start = shift("vrefi_start_v")?;
@@ -119,9 +122,9 @@ pub fn figures(printed: &Printed, period: f64) -> Result<Vec<(&'static str, f64)
         ("release_step_mv", worse(step_up, step_down) * 1e3),
         ("ceiling_v", ceiling),
         ("windup_start_v", start),
-        ("windup_mv", run("windup_mv")?),
-        ("windup_blocked_us", run("windup_blocked_us")?),
-        ("lowest_v", run("windup_lowest_v")?.min(shift("shift_lowest_v")?)),
+        ("windup_mv", windup("windup_mv")?),
+        ("windup_blocked_us", windup("windup_blocked_us")?),
+        ("lowest_v", windup("windup_lowest_v")?.min(shift("shift_lowest_v")?)),
         ("vrefi_shift_mv", vrefi_shift * 1e3),
         ("nonoverlap_ns", run("nonoverlap_ns")?),
         ("edge_ns", run("edge_ns")?),
@@ -161,9 +164,10 @@ impl Setup<'_> {
         if !(level("ceiling_ai_v")? < vrefi) {
             return Err(format!("{STATIC}: ai ended at {} V, not below vrefi {vrefi} V, so v9 is not at A2's ceiling", level("ceiling_ai_v")?));
         }
-        let run = self.simulate(RUN, &[("period", period), ("vrefi_level", vrefi)])?;
+        let run = self.simulate(RUN, &[("period", period)])?;
+        let windup = self.simulate(WINDUP, &[("period", period), ("vrefi_level", vrefi)])?;
         let shift = self.simulate(SHIFT, &[("period", period)])?;
-        Ok(Printed { fixed, run, shift })
+        Ok(Printed { fixed, run, windup, shift })
     }
 }
 
@@ -254,11 +258,8 @@ mod tests {
                 ("clock_supply_ua", 1.0),
                 ("nonoverlap_ns", 5.0),
                 ("edge_ns", 2.0),
-                ("windup_mv", 25.0),
-                ("windup_start_v", 1.74),
-                ("windup_blocked_us", 80.0),
-                ("windup_lowest_v", -0.1),
             ]),
+            windup: figures(&[("windup_mv", 25.0), ("windup_start_v", 1.74), ("windup_blocked_us", 80.0), ("windup_lowest_v", -0.1)]),
             shift: figures(&[("vrefi_start_v", 0.2), ("vrefi_high_v", 0.2012), ("vrefi_low_v", 0.1995), ("shift_lowest_v", -0.2)]),
         }
     }
@@ -301,7 +302,7 @@ mod tests {
     #[test]
     fn windup_run_off_the_ceiling_fails() {
         let mut values = printed();
-        values.run.insert("windup_start_v".into(), 1.7);
+        values.windup.insert("windup_start_v".into(), 1.7);
         let error = figures(&values, 2e-6).unwrap_err();
         assert!(error.contains("the windup run starts with v9 at 1.7 V"), "{error}");
     }
@@ -337,7 +338,7 @@ mod tests {
         internal.retain(|net| !crate::cells::sc_servo::PORTS.contains(&net.as_str()));
         internal.sort();
         internal.dedup();
-        for deck in [RUN, SHIFT] {
+        for deck in [WINDUP, SHIFT] {
             let text = std::fs::read_to_string(root().join("benches").join(format!("{deck}.sp"))).unwrap();
             let line = text.lines().find(|line| line.starts_with("set nets = (")).unwrap_or_else(|| panic!("{deck} has no net list"));
             let mut listed: Vec<String> = line.trim_start_matches("set nets = (").trim_end_matches(')').split_whitespace().map(String::from).collect();
@@ -347,7 +348,7 @@ mod tests {
     }
 
     /// A root with stub decks that print fixed values through ngspice
-    fn stub_root(name: &str, static_deck: &str, run_deck: &str) -> PathBuf {
+    fn stub_root(name: &str, static_deck: &str, run_deck: &str, windup_deck: &str) -> PathBuf {
         let folder = root().join("build/tests").join(name);
         let _ = std::fs::remove_dir_all(&folder);
         std::fs::create_dir_all(folder.join("benches")).unwrap();
@@ -357,7 +358,7 @@ mod tests {
             std::fs::write(folder.join(file), "* empty\n").unwrap();
         }
         let shift = "* stub shift\nrstub stub 0 1\n.control\nop\necho \"vrefi_start_v = 0.2\"\necho \"vrefi_high_v = 0.2012\"\necho \"vrefi_low_v = 0.1995\"\necho \"shift_lowest_v = -0.2\"\n.endc\n.end\n";
-        for (deck, text) in [(STATIC, static_deck), (RUN, run_deck), (SHIFT, shift)] {
+        for (deck, text) in [(STATIC, static_deck), (RUN, run_deck), (WINDUP, windup_deck), (SHIFT, shift)] {
             std::fs::write(folder.join("benches").join(format!("{deck}.sp")), text).unwrap();
         }
         folder
@@ -374,14 +375,14 @@ mod tests {
         setup.measure(&sizing())
     }
 
-    /// The run stub prints the vrefi level it was given, which the static stub printed.
+    /// The windup stub prints the vrefi level it was given, which the static stub printed.
     #[test]
     fn decks_run_in_order_and_hand_on_their_levels() {
         let values = printed();
-        let run = echo("stub run", &values.run, ".csparam level = {vrefi_level}\n").replace(".endc", "echo \"level_seen = $&level\"\n.endc");
-        let folder = stub_root("sc_bench_stub", &echo("stub static", &values.fixed, ""), &run);
+        let windup = echo("stub windup", &values.windup, ".csparam level = {vrefi_level}\n").replace(".endc", "echo \"level_seen = $&level\"\n.endc");
+        let folder = stub_root("sc_bench_stub", &echo("stub static", &values.fixed, ""), &echo("stub run", &values.run, ""), &windup);
         let measured = measure(&folder).unwrap();
-        assert_eq!(measured.run["level_seen"], 0.2);
+        assert_eq!(measured.windup["level_seen"], 0.2);
         assert_eq!(measured.run["slope_up"], 3.3);
         assert!(figures(&measured, 2e-6).is_ok());
     }
@@ -389,14 +390,14 @@ mod tests {
     #[test]
     fn deck_without_a_figure_fails() {
         let mut values = printed();
-        values.run.remove("windup_mv");
-        let folder = stub_root("sc_bench_stub_missing", &echo("stub static", &values.fixed, ""), &echo("stub run", &values.run, ""));
+        values.windup.remove("windup_mv");
+        let folder = stub_root("sc_bench_stub_missing", &echo("stub static", &values.fixed, ""), &echo("stub run", &values.run, ""), &echo("stub windup", &values.windup, ""));
         let measured = measure(&folder).unwrap();
-        assert_eq!(figures(&measured, 2e-6).unwrap_err(), "sc_servo_run: ngspice printed no windup_mv");
+        assert_eq!(figures(&measured, 2e-6).unwrap_err(), "sc_servo_windup: ngspice printed no windup_mv");
 
         // the run deck needs the static deck's vrefi level
         values.fixed.remove("vrefi_v");
-        let folder = stub_root("sc_bench_stub_no_level", &echo("stub static", &values.fixed, ""), &echo("stub run", &values.run, ""));
+        let folder = stub_root("sc_bench_stub_no_level", &echo("stub static", &values.fixed, ""), &echo("stub run", &values.run, ""), &echo("stub windup", &values.windup, ""));
         assert_eq!(measure(&folder).err().unwrap(), "sc_servo_static: ngspice printed no vrefi_v");
     }
 
@@ -405,14 +406,14 @@ mod tests {
         let values = printed();
         let garbled = echo("stub static", &values.fixed, "").replace("c6_step_v = 1e-1", "c6_step_v = 0.1.1");
         assert!(garbled.contains("0.1.1"));
-        let folder = stub_root("sc_bench_stub_garbled", &garbled, &echo("stub run", &values.run, ""));
+        let folder = stub_root("sc_bench_stub_garbled", &garbled, &echo("stub run", &values.run, ""), &echo("stub windup", &values.windup, ""));
         let error = measure(&folder).err().unwrap();
         assert!(error.starts_with("sc_servo_static: line") && error.contains("c6_step_v = 0.1.1 is not a number"), "{error}");
     }
 
     #[test]
     fn missing_or_garbled_sizing_fails() {
-        let folder = stub_root("sc_bench_stub_sizing", "* none\n", "* none\n");
+        let folder = stub_root("sc_bench_stub_sizing", "* none\n", "* none\n", "* none\n");
         let error = run(&folder).unwrap_err();
         assert!(error.contains("build/ambient_tia/sizing.json") && error.contains("No such file"), "{error}");
         std::fs::create_dir_all(folder.join("build/ambient_tia")).unwrap();

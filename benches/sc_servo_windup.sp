@@ -1,0 +1,79 @@
+* sc_servo anti-windup with v9 at A2's ceiling
+
+.param periods = 100
+.param overdrive = 5m
+.csparam period = {period}
+.csparam periods = {periods}
+.csparam half = {vdd/2}
+
+* sc_servo in the block: references through the plan's impedances, PTAT bias, out
+* held at an offset from vcm, and R3 from v9 to the summing node
+.subckt servo_bench v9 sum clk rst vdd vddc offset=0
+braw raw_source 0 v = 0.2*(temper+273.15)/300.15
+rraw raw_source vrefi_raw 67k
+craw vrefi_raw 0 10p
+rfilter vrefi_raw vrefi 10meg
+cfilter vrefi 0 20p
+bcm cm_source 0 v = 0.6*(temper+273.15)/300.15
+rcm cm_source vcm 300k
+ccm vcm 0 10p
+bhold hold_source 0 v = 0.184*(temper+273.15)/300.15
+rhold hold_source vhold 10meg
+chold vhold 0 20p
+* out stays below vdd, as A1's output does. Without the clamp the operating point
+* can settle with out above vdd, s1ap on from its source side, and vcm pulled up
+* through C5's switches in a loop of unity gain.
+bout out 0 v = min(v(vcm) + offset, v(vdd))
+xr3 v9 sum 0 r3
+bibias vdd ibias i = {ibias_nom}*(0.58*(temper-27)*(temper-85)/(67*125) - (temper+40)*(temper-85)/(67*58) + 1.63*(temper+40)*(temper-27)/(125*58))
+xdut out vcm vrefi_raw vrefi vhold v9 clk rst ibias vdd vddc 0 sc_servo
+.ends servo_bench
+
+vdd vdd 0 {vdd}
+vddc vddc 0 {vdd}
+vclk clk 0 pulse(0 {vdd} {period/2} 5n 5n {period/2 - 5n} {period})
+bsum sum 0 v = 0.2*(temper+273.15)/300.15
+
+* out 0.5 V above vcm in run from the start. Only ci is set. The operating point
+* then finds v9 with A2 overdriven by 5 mV, which is its ceiling, and C6 charged to
+* match. Setting v9 as well leaves A2's own nodes balanced at t = 0, and ai falls
+* 150 mV before A2 catches up.
+xwindup v9 sum clk 0 vdd vddc servo_bench offset=0.5
+.ic v(xwindup.xdut.ci) = {vrefi_level - overdrive}
+
+* reltol 1e-3 reads the lowest level 8 mV less negative than 1e-4 at tt, and on the
+* layout that level comes within 25 mV of its limit.
+.options method=gear reltol=1e-4
+
+.control
+* meas prints name = value lines of its own, so they go to measures.txt and only
+* the echoed figures reach legar.
+let span = periods*period
+let stop = span + period/4
+tran 50n $&stop
+
+* how far ai falls below vrefi, and how long the comparators stop phase 2
+let below = v(xwindup.vrefi) - v(xwindup.xdut.ai)
+meas tran windup_v max below from=0 to=$&span >> measures.txt
+meas tran windup_start find v(v9) at=0 >> measures.txt
+let blocked = v(xwindup.xdut.pass) lt half
+meas tran blocked_time integ blocked from=0 to=$&span >> measures.txt
+let windup_mv = windup_v*1e3
+let windup_blocked_us = blocked_time*1e6
+echo "windup_mv = $&windup_mv"
+echo "windup_start_v = $&windup_start"
+echo "windup_blocked_us = $&windup_blocked_us"
+
+* lowest level of the cell's own nets
+set nets = ( a b ci ai ap clkb rstb n1 n2 p1 p1e p2 p2e q1 q2 x1 x2 g1_0 g1_1 g2_0 g2_1 g2_2 pass pinned above gp_0 pbc tail_pin diode_pin first_pin second_pin starved_pin tail_up diode_up first_up second_up starved_up )
+let lowest_v = 1e3
+foreach net $nets
+  meas tran net_low min v(xwindup.xdut.$net) from=0 to=$&span >> measures.txt
+  echo "lowest of $net: $&net_low V"
+  if net_low < lowest_v
+    let lowest_v = net_low
+  end
+end
+echo "windup_lowest_v = $&lowest_v"
+.endc
+.end
