@@ -60,6 +60,13 @@ mod tests {
         assert_eq!(lines[2..4], [".include \"/h/header.spice\"", ".include \"/n/cells.spice\""]);
     }
 
+    #[test]
+    fn parameters_follow_the_includes() {
+        let text = deck_with(root(), "tia_amp", "/h/header.spice", "/n/cells.spice", &[("period", 2e-6), ("vrefi_level", 0.155356)]).unwrap();
+        let lines: Vec<&str> = text.lines().collect();
+        assert_eq!(lines[3..6], [".include \"/n/cells.spice\"", ".param period = 2e-6", ".param vrefi_level = 1.55356e-1"]);
+    }
+
     /// One unit's resistance and noise
     fn unit(test: &str, standin: bool, celsius: f64) -> (f64, f64) {
         let library = crate::ngspice::model_library("sky130A").unwrap();
