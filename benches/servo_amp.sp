@@ -45,6 +45,17 @@ xr3_open_full open_full_out vrefi 0 r3
 cv9_open_full open_full_out 0 2.2p
 xopen_full open_full_inp open_full_inn open_full_out vdd biased
 
+* v9 held at 0.13 V, below vrefi, so the sink carries R3's current
+vv9_low v9_low 0 0.13
+vac_low open_low_inp vrefi dc 0 ac 1
+eservo_low open_low_error 0 open_low_out v9_low 100
+rservo_low open_low_error open_low_filtered 1g
+cservo_low open_low_filtered 0 1
+einn_low open_low_inn 0 vol = 'v(vrefi) + 0.5*tanh(2*v(open_low_filtered))'
+xr3_open_low open_low_out vrefi 0 r3
+cv9_open_low open_low_out 0 2.2p
+xopen_low open_low_inp open_low_inn open_low_out vdd biased
+
 * integrator loop
 eservo_loop_rest loop_rest_error 0 loop_rest_v9 v9_rest 100
 rservo_loop_rest loop_rest_error loop_rest_filtered 1g
@@ -102,11 +113,12 @@ echo "v9_rest_v = $&v9_rest_v"
 echo "v9_full_v = $&v9_full_v"
 
 * every servo on its v9
-let errors = vector(4)
+let errors = vector(5)
 let errors[0] = v(open_rest_out) - v(v9_rest)
 let errors[1] = v(open_full_out) - v(v9_full)
 let errors[2] = v(loop_rest_v9) - v(v9_rest)
 let errors[3] = v(loop_full_v9) - v(v9_full)
+let errors[4] = v(open_low_out) - v(v9_low)
 let v9_error_mv = 1e3*vecmax(abs(errors))
 if v9_error_mv > 1
   echo "Error: an output is $&v9_error_mv mV from its v9"
@@ -128,6 +140,9 @@ echo "sink_ua = $&sink_ua"
 echo "sink_mid_ua = $&sink_mid_ua"
 echo "sink_drop_pct = $&sink_drop_pct"
 echo "sink_shortfall_pct = $&sink_shortfall_pct"
+* R3's current into v9 where v9 is held at 0.13 V
+let sink_low_ua = (v(vrefi) - 0.13)/v(r3_ratio)
+echo "sink_low_ua = $&sink_low_ua"
 
 * A2's input error from no light to 20 uA, which reaches out one to one
 let input_shift_mv = 1e3*abs((v(open_full_inp) - v(open_full_inn)) - (v(open_rest_inp) - v(open_rest_inn)))
@@ -146,6 +161,9 @@ let worst[0] = gain_rest_db
 let worst[1] = gain_full_db
 let gain_db = vecmin(worst)
 echo "gain_db = $&gain_db"
+let gain_low = db(v(open_low_out))
+meas ac gain_low_db find gain_low at=0.1
+
 let tv_rest = -v(loop_rest_amp)/v(loop_rest_v9)
 let tv_full = -v(loop_full_amp)/v(loop_full_v9)
 set injected = $curplot

@@ -429,6 +429,23 @@ mod tests {
     }
 
     #[test]
+    fn sc_servo_choices_are_checked() {
+        let error = edited("sc_empty", "switch_widths_um = [0.42, 0.84, 1.26]", "switch_widths_um = []").unwrap_err();
+        assert!(error.contains("sc_servo.choices.switch_widths_um is empty"), "{error}");
+        let error = edited("sc_falling", "gate_lengths_um = [0.15, 0.25, 0.5, 1.0, 1.5, 2.0]", "gate_lengths_um = [0.5, 0.25]").unwrap_err();
+        assert!(error.contains("sc_servo.choices.gate_lengths_um must rise"), "{error}");
+        let error = edited("sc_narrow", "switch_widths_um = [0.42,", "switch_widths_um = [0.415,").unwrap_err();
+        assert!(error.contains("switch_widths_um holds 0.415 um, outside 0.42"), "{error}");
+        let error = edited("sc_long", "gate_lengths_um = [0.15, 0.25, 0.5, 1.0, 1.5, 2.0]", "gate_lengths_um = [0.15, 16.005]").unwrap_err();
+        assert!(error.contains("gate_lengths_um holds 16.005 um, outside the tables"), "{error}");
+        let error = edited("sc_unknown", "[sc_servo.targets]\n", "[sc_servo.targets]\ngain_db = { min = 1.0 }\n").unwrap_err();
+        assert!(error.contains("sc_servo.targets.gain_db is not a prediction of sc_servo"), "{error}");
+        let error = edited("sc_side", "c6_side_um = 30.0", "c6_side_um = 100.005").unwrap_err();
+        assert!(error.contains("sc_servo.c6_side_um = 100.005 is outside"), "{error}");
+        assert!(edited("sc_edge", "c6_side_um = 30.0", "c6_side_um = 100.0").is_ok());
+    }
+
+    #[test]
     fn shortfall_is_zero_inside_and_grows_outside() {
         let target = Target { min: Some(60.0), max: None, corners: None };
         assert_eq!(target.shortfall(60.0), 0.0);

@@ -311,6 +311,31 @@ mod tests {
     }
 
     #[test]
+    fn sc_servo_limits_hold_just_inside_and_fail_just_outside() {
+        let base = read(&case("sizing_first_cut.json")).unwrap().sc_servo.sizes;
+        type Edit = fn(&mut ScServoSizes);
+        let cases: [(Edit, Edit, &str); 8] = [
+            (|s| s.c5_side = 2.0, |s| s.c5_side = 1.995, "c5_side"),
+            (|s| s.c6_side = 100.0, |s| s.c6_side = 100.005, "c6_side"),
+            (|s| s.c6_units = 1, |s| s.c6_units = 0, "c6_units = 0"),
+            (|s| s.c6_units = 256, |s| s.c6_units = 257, "c6_units = 257"),
+            (|s| s.clock_khz = 5000.0, |s| s.clock_khz = 5000.5, "clock_khz"),
+            (|s| s.switch_n.w = 0.42, |s| s.switch_n.w = 0.415, "switch_n.w"),
+            (|s| s.gate_p.l = 0.15, |s| s.gate_p.l = 0.145, "gate_p.l"),
+            (|s| s.c5_side = 4.005, |s| s.c5_side = 4.001, "not on the 5 nm grid"),
+        ];
+        for (inside, outside, words) in cases {
+            let mut sizes = base.clone();
+            inside(&mut sizes);
+            assert!(check_sc_servo(&sizes).is_ok(), "{words} inside: {:?}", check_sc_servo(&sizes));
+            let mut sizes = base.clone();
+            outside(&mut sizes);
+            let error = check_sc_servo(&sizes).unwrap_err();
+            assert!(error.contains(words), "{words} outside: {error}");
+        }
+    }
+
+    #[test]
     fn lengths_off_the_grid_are_refused_by_key() {
         let error = check_amp(&sizes(|s| s.pair.w = 8.003)).unwrap_err();
         assert!(error.contains("pair.w = 8.003 um is not on the 5 nm grid"), "{error}");

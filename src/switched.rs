@@ -269,24 +269,32 @@ mod tests {
         assert!((narrow / wide - 2.0).abs() < 1e-9);
     }
 
+    /// The least non-overlap over the corners can reach no further than the best
+    /// of every switch width and gate length, so a target just past it fails.
     #[test]
     fn target_just_past_reach_names_it() {
         let text = std::fs::read_to_string(root().join("designs/ambient_tia.toml")).unwrap();
         let (design, environment) = project("reach");
         let sized = size(&design, &environment).unwrap();
-        let least = sized.predictions.values().map(|values| values["nonoverlap_ns"]).fold(f64::INFINITY, f64::min);
-        // every gate length is tried, so only the longest gates can reach past it
+        let choices = &design.sc_servo.choices;
+        let mut reach = 0.0f64;
+        for &w in &choices.switch_widths_um {
+            for &l in &choices.gate_lengths_um {
+                let mut sizes = sized.sizes.clone();
+                sizes.switch_n.w = w;
+                sizes.gate_n.l = l;
+                sizes.gate_p.l = l;
+                let least = predict_all(&sizes, &design, &environment).unwrap().values().map(|values| values["nonoverlap_ns"]).fold(f64::INFINITY, f64::min);
+                reach = reach.max(least);
+            }
+        }
         let line = "nonoverlap_ns = { min = 2.0 }";
         assert!(text.contains(line));
-        let longest = *design.sc_servo.choices.gate_lengths_um.last().unwrap();
-        let mut longest_sizes = sized.sizes.clone();
-        longest_sizes.gate_n.l = longest;
-        longest_sizes.gate_p.l = longest;
-        let reach = predict_all(&longest_sizes, &design, &environment).unwrap().values().map(|values| values["nonoverlap_ns"]).fold(f64::INFINITY, f64::min);
-        assert!(reach >= least);
         let past = design_from(&text.replacen(line, &format!("nonoverlap_ns = {{ min = {:.4} }}", reach * 1.001), 1), "past");
         let error = size(&past, &environment).unwrap_err();
         assert!(error.contains("nonoverlap_ns at least"), "{error}");
+        let within = design_from(&text.replacen(line, &format!("nonoverlap_ns = {{ min = {:.4} }}", reach * 0.999), 1), "within");
+        assert!(size(&within, &environment).is_ok());
     }
 
     #[test]
