@@ -1161,6 +1161,15 @@ input_shift_mv                  0.30             0.36             0.55
 sink_drop_pct                   7.3              8.1              7.5
 ==============================  ===============  ===============  ===============
 
+With no light after trim, v9 can sit at 0.139 V at slow_cold and lower with A1's
+offset, which is below the 0.14 V where the sink row is read (third review, F3). The
+bench therefore also holds v9 at 0.13 V with R3 to vrefi, so that A2 sinks R3's
+current, and reads A2's open-loop gain there. The row ``servo_amp_gain_low`` asks for
+at least 47 dB at slow_cold. ``signoff sim signoff/ambient_tia.toml servo_amp --corner
+slow_cold`` on 2026-12-23 read 63.40 dB with 0.47 µA sunk. At tt the same point reads
+61.80 dB with 1.75 µA, and at fast_hot 46.90 dB with 3.65 µA. At those corners v9
+never comes down to 0.13 V (0.184 and 0.224 V at rest), so the row is not held there.
+
 Every row is met. The three rows that the provisional hand sizes missed (the gain and
 the sink at fast_hot, the noise at every corner) hold, and the input error moves by
 at most 0.55 mV between the two points, a ninth of the 5 mV that A2 has of dc_shift.
