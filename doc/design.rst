@@ -1263,3 +1263,71 @@ and their charge injection, the hold switch and the anti-windup are left to the 
 benches, as are hold mode on its own and the drawn C6 with its extracted parasitic.
 Mismatch, the crossings and supply rejection were not run for A2. The hand checks cover
 tt, slow_cold for the source row and every corner for the sink row.
+
+sc_servo
+========
+
+``sc_servo`` is the switched-capacitor servo of the block with A2 inside it. It
+samples ``out`` against ``vcm`` on C5 and moves that charge into C6 at A2's inverting
+input, so v9 integrates (out − vcm) with Req = T/C5. The integrator is the
+stray-insensitive non-inverting one with bottom-plate sampling. In φ1 C5's driven
+plate ``a`` sits on ``out`` and its other plate ``b`` on ``vrefi_raw``. In φ2 ``a``
+goes to ``vcm`` and ``b`` to the integrating node ``ci``, which pulls
+C5·(out − vcm) out of C6, so v9 rises while ``out`` sits above ``vcm``. The switches
+on ``b`` open on early phases (φ1e, φ2e), so the charge that stays on C5 is fixed
+before the switches on ``a`` open. ``b`` sits at vrefi in both phases, so the two
+NMOS switches on it carry equal channel charge and their halves cancel in every
+cycle.
+
+A2 is placed inside the cell because the servo and its amplifier are one loop, and
+the cell's extracted netlist then holds both. A2 is still signed off on its own as
+``servo_amp``.
+
+Ports
+-----
+
+==========  ==============================================================
+port        use
+==========  ==============================================================
+out         TIA output, sampled in φ1
+vcm         setpoint of ``out``, a low-impedance string tap
+vrefi_raw   unfiltered string tap at vrefi's level, for C5 and the hold switch
+vrefi       filtered reference, A2's + input in run
+vhold       hold level of v9, A2's + input in hold
+v9          A2's output, the bottom plate of C6
+clk         500 kHz clock, 0 to vdd
+rst         1 holds the servo
+ibias       bias current in, 1 µA nominal (PTAT), for A2 and the comparators
+vdd         supply of A2 and the plate switches
+vddc        supply of the clock generator and the comparators
+vss         ground and substrate
+==========  ==============================================================
+
+Modes
+-----
+
+In run (``rst`` = 0) ``ci`` is joined to A2's inverting input ``ai`` and A2's
++ input ``ap`` to ``vrefi``. In hold (``rst`` = 1) both clock phases stay low, ``ci``
+goes to ``vrefi_raw``, ``ai`` to v9 and ``ap`` to ``vhold``, so A2 follows vhold and
+C6 keeps (vhold − vrefi) across it. At release ``ci`` returns to ``ai``, which A2
+holds at vrefi, so v9 stays at vhold to within A2's offset and the difference between
+vrefi and vrefi_raw (Modes of the plan and the second review of the servo, S3).
+
+The anti-windup stops the φ2 transfer while A2 is pinned and ``out`` sits above
+``vcm``. A2 is pinned when it can no longer hold its inverting input at vrefi, which
+is where v9 meets its ceiling. A comparator reads that as ``ai`` more than
+nVT·ln 2 below ``vrefi_raw`` (18 to 28 mV from −40 to 85 °C), built in by a pair whose
+reference side has twice the width. A second comparator reads ``out`` against
+``vcm``. Their NAND feeds the φ2 gate of the clock generator, so a blocked cycle
+leaves both φ2 switches open and φ1 runs on. Without the block each transfer at
+1.5 times the rejection limit pulls ``ai`` further down, toward the n+ junctions near
+−0.55 V (R6). With it ``ai`` stops about one comparator offset below vrefi, and the
+recovery starts as soon as ``out`` falls below ``vcm``. Both comparators have PMOS
+pairs in wells of their own tied to their tails, because at slow_cold ``vcm`` is
+0.466 V on a 1.62 V supply.
+
+The clock generator is the usual pair of cross-coupled NAND gates with four
+inverters on each side. The first inverter gives the early phase, the third the
+phase itself and the fourth its complement, which drives the PMOS of the plate gate
+and closes the loop to the other NAND. The non-overlap is three gate delays and the
+early phase leads by two, so the gate length sets both.

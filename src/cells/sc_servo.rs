@@ -114,7 +114,8 @@ pub fn devices(sizing: &Sizing) -> Vec<Device> {
     list.push(mos("mcb", Kind::Nfet, sizes.comparator_bias_n, 1, ["pbc", "ibias", "vss", "vss"]));
     list.push(mos("mcp", Kind::Pfet, sizes.comparator_bias_p, 1, ["pbc", "pbc", "vddc", "vddc"]));
     let pair = sizes.comparator_pair.fingers;
-    list.extend(comparator("pin", sizes, "vrefi_raw", 2 * pair, "ai", pair, "pinned"));
+    // 3:2 puts the threshold near nVT ln 1.5, about 23 mV at tt, where 2:1 read 33 to 44 mV
+    list.extend(comparator("pin", sizes, "vrefi_raw", 3 * pair, "ai", 2 * pair, "pinned"));
     list.extend(comparator("up", sizes, "out", pair, "vcm", pair, "above"));
     list.extend(nand("gp", sizes, &["pinned", "above"], "pass"));
     list
@@ -165,7 +166,7 @@ mod tests {
     #[test]
     fn pinned_comparator_builds_in_its_offset_on_the_reference_side() {
         let list = list();
-        assert_eq!(find(&list, "ma_pin").fingers, 2 * find(&list, "mb_pin").fingers);
+        assert_eq!(2 * find(&list, "ma_pin").fingers, 3 * find(&list, "mb_pin").fingers);
         assert_eq!((find(&list, "ma_pin").gate(), find(&list, "mb_pin").gate()), ("vrefi_raw", "ai"));
         assert_eq!(find(&list, "ma_up").fingers, find(&list, "mb_up").fingers);
     }
