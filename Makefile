@@ -28,7 +28,7 @@ build: size
 # committed copies of the generated netlists, held equal by the rebuilt check
 views: build
 	mkdir -p views
-	cp build/spice/tia_amp.spice build/spice/servo_amp.spice views/
+	cp build/spice/tia_amp.spice build/spice/servo_amp.spice build/spice/sc_servo.spice views/
 
 # the gm/ID tables swept again, which the rebuilt check holds equal to the committed ones
 tables:

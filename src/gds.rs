@@ -36,6 +36,13 @@ impl Cell {
         self.labels.extend(other.labels.iter().cloned());
     }
 
+    /// Moved by dx, dy
+    pub fn translated(&self, dx: Nm, dy: Nm) -> Cell {
+        let shapes = self.shapes.iter().map(|(layer, rect)| (*layer, rect.translate(dx, dy))).collect();
+        let labels = self.labels.iter().map(|label| Label { at: Point::new(label.at.x + dx, label.at.y + dy), ..label.clone() }).collect();
+        Cell { name: self.name.clone(), shapes, labels }
+    }
+
     pub fn on(&self, layer: Layer) -> impl Iterator<Item = &Rect> {
         self.shapes.iter().filter(move |(on, _)| *on == layer).map(|(_, rect)| rect)
     }

@@ -132,6 +132,10 @@ impl Rect {
         [inner.x0 - self.x0, inner.y0 - self.y0, self.x1 - inner.x1, self.y1 - inner.y1]
     }
 
+    pub fn translate(&self, dx: Nm, dy: Nm) -> Rect {
+        Rect { x0: self.x0 + dx, y0: self.y0 + dy, x1: self.x1 + dx, y1: self.y1 + dy }
+    }
+
     pub fn is_empty(&self) -> bool {
         self.x0 >= self.x1 || self.y0 >= self.y1
     }
@@ -153,5 +157,6 @@ mod tests {
         assert_eq!(rect.grow(10), Rect::new(-10, -10, 110, 210));
         assert_eq!(Rect::new(5, 5, 105, 205).union(&rect), Rect::new(0, 0, 105, 205));
         assert_eq!(rect.at_least(150, 100), Rect::new(-25, 0, 125, 200));
+        assert_eq!(rect.translate(-10, 30), Rect::new(-10, 30, 90, 230));
     }
 }

@@ -9,9 +9,9 @@ use crate::device::{find, Device};
 use crate::geom::{nm, Nm, Point};
 use crate::tech::Layer;
 
-const RING_MARGIN: Nm = 1000;
-const GROUP_GAP: Nm = 2500;
-const WELL_PAST_TAP: Nm = 400;
+pub const RING_MARGIN: Nm = 1000;
+pub const GROUP_GAP: Nm = 2500;
+pub const WELL_PAST_TAP: Nm = 400;
 
 pub fn draw(name: &str, devices: &[Device], ports: &[&str]) -> Cell {
     let mut placer = Placer::new(name, devices);

@@ -4,6 +4,7 @@ pub mod mos;
 pub mod place;
 pub mod resistor;
 pub mod ring;
+pub mod sc_servo;
 pub mod via;
 
 pub use crate::gds::Cell;

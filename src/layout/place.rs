@@ -15,6 +15,8 @@ pub const BAR_PITCH: Nm = 700;
 /// met3 channel tracks
 pub const TRACK: Nm = 400;
 pub const TRACK_PITCH: Nm = 1000;
+/// Centre of the first track
+pub const FIRST_TRACK: Nm = 1000;
 /// Between chains in a row
 pub const CHAIN_GAP: Nm = 1000;
 
@@ -31,6 +33,12 @@ pub struct Placer {
     pub cell: Cell,
     bars: Vec<Bar>,
     nets: Vec<String>,
+    /// channel of each finger, by device
+    pub gates: Vec<(String, Rect)>,
+    /// nets left on a shared diffusion, with no bar
+    local: Vec<String>,
+    /// track ends with no bar there
+    reach: Vec<(String, Nm)>,
 }
 
 fn mos_kind(device: &Device) -> MosKind {
@@ -74,21 +82,44 @@ impl Placer {
                 }
             }
         }
-        Placer { cell: Cell::new(name), bars: Vec::new(), nets }
+        Placer::with_tracks(name, nets)
     }
 
-    fn track_x(&self, net: &str) -> Nm {
+    /// Tracks in the order given
+    pub fn with_tracks(name: &str, nets: Vec<String>) -> Placer {
+        Placer { cell: Cell::new(name), bars: Vec::new(), nets, gates: Vec::new(), local: Vec::new(), reach: Vec::new() }
+    }
+
+    /// The inner node of a series chain needs no bar.
+    pub fn keep_local(&mut self, nets: &[String]) {
+        self.local.extend(nets.iter().cloned());
+    }
+
+    pub fn track_x(&self, net: &str) -> Nm {
         let index = self.nets.iter().position(|name| name == net).unwrap_or_else(|| panic!("no track for {net}")) as Nm;
-        1000 + index * TRACK_PITCH
+        FIRST_TRACK + index * TRACK_PITCH
     }
 
     /// Clear of the channel
     pub fn rows_x(&self) -> Nm {
-        1000 + self.nets.len() as Nm * TRACK_PITCH + 6000
+        FIRST_TRACK + self.nets.len() as Nm * TRACK_PITCH + 6000
     }
 
     pub fn bar(&mut self, net: &str, y: Nm, x_end: Nm, drops: Vec<Nm>) {
         self.bars.push(Bar { net: net.into(), y, x_end, drops });
+    }
+
+    /// Runs the net's bar inside `rows` on to x_end and gives its centre
+    pub fn extend_bar(&mut self, net: &str, rows: Rect, x_end: Nm) -> Point {
+        let bar = self.bars.iter_mut().find(|bar| bar.net == net && bar.y >= rows.y0 && bar.y + BAR <= rows.y1);
+        let bar = bar.unwrap_or_else(|| panic!("no bar of {net} in {rows:?}"));
+        bar.x_end = bar.x_end.max(x_end);
+        Point::new(x_end, bar.y + BAR / 2)
+    }
+
+    /// The net's track reaches y
+    pub fn reach(&mut self, net: &str, y: Nm) {
+        self.reach.push((net.into(), y));
     }
 
     /// Bounds without the bar runs
@@ -99,7 +130,7 @@ impl Placer {
         for chain in chains {
             let nets = chain_regions(chain).unwrap_or_else(|error| panic!("{error}"));
             for net in &nets {
-                if !sd_nets.contains(net) {
+                if !sd_nets.contains(net) && !self.local.contains(net) {
                     sd_nets.push(net.clone());
                 }
             }
@@ -126,7 +157,12 @@ impl Placer {
             let mos = Mos::chain(mos_kind(first), nm(first.w), nm(first.l), chain.iter().map(|device| device.fingers).collect());
             let drawn = mos.draw(Point::new(x, diff_y), bar_above);
             for (strip, net) in drawn.strips.iter().zip(nets) {
-                let index = sd_nets.iter().position(|name| name == net).unwrap();
+                let Some(index) = sd_nets.iter().position(|name| name == net) else {
+                    // a strip with no riser is short of met1's minimum area on a narrow device
+                    let height = crate::geom::snap_up((tech::MET1_AREA / strip.width() as i128) as Nm + 1, tech::GRID).max(strip.height());
+                    self.cell.rect(Layer::Met1, Rect::new(strip.x0, strip.y1 - height, strip.x1, strip.y1));
+                    continue;
+                };
                 self.cell.rect(Layer::Met1, Rect::new(strip.x0, bar_y(index), strip.x1, strip.y1));
                 sd_drops[index].push(strip.centre().x);
             }
@@ -136,6 +172,12 @@ impl Placer {
                 let half = tech::STRIP_HALF_WIDTH;
                 self.cell.rect(Layer::Met1, Rect::new(centre - half, pad.y0, centre + half, gate_bar_y(index) + BAR));
                 gate_drops[index].push(centre);
+            }
+            let mut fingers = drawn.gates.iter();
+            for device in chain {
+                for gate in fingers.by_ref().take(device.fingers as usize) {
+                    self.gates.push((device.name.clone(), *gate));
+                }
             }
             let outline = drawn.cell.bounds().unwrap();
             bounds = Some(bounds.map_or(outline, |seen| seen.union(&outline)));
@@ -164,7 +206,7 @@ impl Placer {
 
     /// Ports labelled on their tracks
     pub fn finish(mut self, ports: &[&str]) -> Cell {
-        let mut reach: BTreeMap<String, (Nm, Nm)> = BTreeMap::new();
+        let mut spans: BTreeMap<String, (Nm, Nm)> = BTreeMap::new();
         let left = 500;
         for bar in std::mem::take(&mut self.bars) {
             self.cell.rect(Layer::Met2, Rect::new(left, bar.y, bar.x_end, bar.y + BAR));
@@ -174,11 +216,16 @@ impl Placer {
             }
             let track = self.track_x(&bar.net);
             ViaStack::new(Layer::Met2, Layer::Met3).draw(&mut self.cell, Point::new(track, centre_y));
-            let span = reach.entry(bar.net.clone()).or_insert((centre_y, centre_y));
+            let span = spans.entry(bar.net.clone()).or_insert((centre_y, centre_y));
             span.0 = span.0.min(centre_y);
             span.1 = span.1.max(centre_y);
         }
-        for (net, (low, high)) in &reach {
+        for (net, y) in std::mem::take(&mut self.reach) {
+            let span = spans.entry(net).or_insert((y, y));
+            span.0 = span.0.min(y);
+            span.1 = span.1.max(y);
+        }
+        for (net, (low, high)) in &spans {
             let x = self.track_x(net);
             let track = Rect::new(x - TRACK / 2, low - 600, x + TRACK / 2, high + 600);
             self.cell.rect(Layer::Met3, track);
@@ -188,7 +235,7 @@ impl Placer {
             }
         }
         for port in ports {
-            assert!(reach.contains_key(*port), "port {port} has no net in the cell");
+            assert!(spans.contains_key(*port), "port {port} has no net in the cell");
         }
         self.cell
     }

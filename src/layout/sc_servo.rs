@@ -1,0 +1,261 @@
+//! The switched-capacitor servo, with A2 drawn over its channel
+
+use super::miller::{GROUP_GAP, RING_MARGIN, WELL_PAST_TAP};
+use super::mim::{Mim, PLATE_MARGIN};
+use super::place::{chain_regions, Placer, BAR_PITCH, FIRST_TRACK, TRACK_PITCH};
+use super::ring::{TapKind, TAP_WIDTH};
+use super::via::{wire, ViaStack};
+use super::Cell;
+use crate::cells::{sc_servo, servo_amp};
+use crate::device::{find, Device};
+use crate::geom::{nm, Nm, Point, Rect};
+use crate::sizing::Sizing;
+use crate::tech::Layer;
+
+// rows, bottom up, one chain per entry
+const SWITCHES_N: &[&[&str]] = &[&["sha"], &["src"], &["shc"], &["s2b"], &["s1b"], &["s1an"], &["s2an"], &["srp"], &["shp"]];
+const SWITCHES_P: &[&[&str]] = &[&["s1ap"], &["s2ap"]];
+const CLOCK_N: &[&[&str]] = &[
+    &["ikn"],
+    &["irn"],
+    &["g1n0", "g1n1", "g1n2"],
+    &["i11n"],
+    &["i12n"],
+    &["i13n"],
+    &["i14n"],
+    &["g2n0", "g2n1", "g2n2", "g2n3"],
+    &["i21n"],
+    &["i22n"],
+    &["i23n"],
+    &["i24n"],
+    &["gpn0", "gpn1"],
+];
+const CLOCK_P: &[&[&str]] = &[
+    &["ikp"],
+    &["irp"],
+    &["g1p0", "g1p1", "g1p2"],
+    &["i11p"],
+    &["i12p"],
+    &["i13p"],
+    &["i14p"],
+    &["g2p0", "g2p1", "g2p2", "g2p3"],
+    &["i21p"],
+    &["i22p"],
+    &["i23p"],
+    &["i24p"],
+    &["gpp0", "gpp1"],
+];
+const COMPARATOR_P: &[&[&str]] = &[&["mcp", "mt_pin"], &["ml_pin", "mc_pin"], &["mip_pin"], &["mt_up", "ml_up"], &["mc_up"], &["mip_up"]];
+const COMPARATOR_N: &[&[&str]] = &[&["mcb"], &["mna_pin", "mnb_pin"], &["ms_pin"], &["min_pin"], &["mna_up", "mnb_up"], &["ms_up"], &["min_up"]];
+
+/// The tracks beside A2's inputs, which run the height of the rows, are given to
+/// DC nets so that no clock runs next to ai or ap.
+const QUIET: [&str; 5] = ["vrefi_raw", "vrefi", "vddc", "vhold", "vcm"];
+
+/// Between C6 units, so that their bottom plates meet
+const UNIT_GAP: Nm = 2 * PLATE_MARGIN;
+/// Top plate straps are wide metal themselves, because Magic flags a narrow strap
+/// that bridges two plates less than 1.2 um apart (met4.5a).
+const STRAP: Nm = 4000;
+/// Rows or A2 to C6's bottom plate, room for the ci and v9 taps
+const C6_SPACE: Nm = 4000;
+
+pub struct Drawn {
+    pub cell: Cell,
+    /// channel of each finger, by device
+    pub gates: Vec<(String, Rect)>,
+}
+
+/// Inner nodes of series chains that no other terminal meets
+fn local_nets(devices: &[Device], chains: &[Vec<&Device>]) -> Vec<String> {
+    let mut local = Vec::new();
+    for chain in chains {
+        let regions = chain_regions(chain).unwrap_or_else(|error| panic!("{error}"));
+        for net in &regions[1..regions.len() - 1] {
+            let uses = devices.iter().flat_map(|device| &device.nets).filter(|name| *name == net).count();
+            let shared = regions.iter().filter(|name| *name == net).count();
+            let outside = sc_servo::PORTS.contains(&net.as_str()) || sc_servo::AMP_NETS.contains(&net.as_str());
+            if uses == 2 && shared == 1 && !outside {
+                local.push(net.clone());
+            }
+        }
+    }
+    local
+}
+
+/// A2's port tracks keep their places, so our tracks of the same nets run straight
+/// up into them.
+fn tracks(devices: &[Device], fixed: &[(&str, Rect)], local: &[String]) -> Vec<String> {
+    let mut slots: Vec<Option<String>> = Vec::new();
+    for (net, track) in fixed {
+        let offset = track.centre().x - FIRST_TRACK;
+        assert_eq!(offset % TRACK_PITCH, 0, "A2's track of {net} is off the pitch");
+        let index = (offset / TRACK_PITCH) as usize;
+        if slots.len() <= index {
+            slots.resize(index + 1, None);
+        }
+        slots[index] = Some(net.to_string());
+    }
+    let mut rest: Vec<String> = QUIET.map(String::from).to_vec();
+    for net in devices.iter().flat_map(|device| &device.nets) {
+        if !rest.contains(net) && !local.contains(net) {
+            rest.push(net.clone());
+        }
+    }
+    rest.retain(|net| !slots.contains(&Some(net.clone())));
+    let mut rest = rest.into_iter();
+    for slot in slots.iter_mut().filter(|slot| slot.is_none()) {
+        *slot = Some(rest.next().unwrap_or_default());
+    }
+    slots.into_iter().flatten().chain(rest).collect()
+}
+
+pub fn draw(sizing: &Sizing) -> Drawn {
+    let devices = sc_servo::devices(sizing);
+    let chain = |names: &[&str]| -> Vec<&Device> { names.iter().map(|name| find(&devices, name)).collect() };
+    let rows = |groups: &[&[&str]]| -> Vec<Vec<&Device>> { groups.iter().map(|names| chain(names)).collect() };
+
+    // A2 and its port tracks
+    let amp = super::miller::draw(servo_amp::NAME, &servo_amp::devices(sizing), &servo_amp::PORTS);
+    let amp_tracks: Vec<(&str, Rect)> = servo_amp::PORTS
+        .iter()
+        .zip(sc_servo::AMP_NETS)
+        .map(|(port, net)| {
+            let label = amp.labels.iter().find(|label| label.text == *port).unwrap_or_else(|| panic!("A2 has no label {port}"));
+            let track = amp.on(Layer::Met3Pin).find(|rect| rect.contains_point(label.at)).expect("A2's label lies on its track");
+            (net, *track)
+        })
+        .collect();
+
+    let all: Vec<Vec<&Device>> = [SWITCHES_N, SWITCHES_P, CLOCK_N, CLOCK_P, COMPARATOR_P, COMPARATOR_N].iter().flat_map(|groups| rows(groups)).collect();
+    let local = local_nets(&devices, &all);
+    let mut placer = Placer::with_tracks(sc_servo::NAME, tracks(&devices, &amp_tracks, &local));
+    placer.keep_local(&local);
+    let x0 = placer.rows_x();
+    let mut y = 4000;
+
+    // switches, NMOS
+    let switches = placer.row(&rows(SWITCHES_N), x0, y);
+    let switch_ring = placer.ring(TapKind::Ptap, switches.grow(RING_MARGIN), "vss");
+    let mut column = switch_ring;
+    y = switch_ring.y1 + GROUP_GAP + RING_MARGIN + TAP_WIDTH + WELL_PAST_TAP;
+
+    // C5's PMOS switches, well on vdd
+    let row = placer.row(&rows(SWITCHES_P), x0, y);
+    let taps = placer.ring(TapKind::Ntap, row.grow(RING_MARGIN), "vdd");
+    let well = taps.grow(WELL_PAST_TAP);
+    placer.cell.rect(Layer::Nwell, well);
+    column = column.union(&well);
+    y = taps.y1 + WELL_PAST_TAP + GROUP_GAP + RING_MARGIN + TAP_WIDTH;
+
+    // clock generator, NMOS
+    let row = placer.row(&rows(CLOCK_N), x0, y);
+    let outer = placer.ring(TapKind::Ptap, row.grow(RING_MARGIN), "vss");
+    column = column.union(&outer);
+    y = outer.y1 + GROUP_GAP + RING_MARGIN + TAP_WIDTH + WELL_PAST_TAP;
+
+    // clock generator and comparator PMOS, one well on vddc
+    let clock = placer.row(&rows(CLOCK_P), x0, y);
+    let loads = placer.row(&rows(COMPARATOR_P), x0, clock.y1 + BAR_PITCH);
+    let taps = placer.ring(TapKind::Ntap, clock.union(&loads).grow(RING_MARGIN), "vddc");
+    let well = taps.grow(WELL_PAST_TAP);
+    placer.cell.rect(Layer::Nwell, well);
+    column = column.union(&well);
+    y = taps.y1 + WELL_PAST_TAP + GROUP_GAP + RING_MARGIN + TAP_WIDTH;
+
+    // comparator NMOS and bias
+    let row = placer.row(&rows(COMPARATOR_N), x0, y);
+    let outer = placer.ring(TapKind::Ptap, row.grow(RING_MARGIN), "vss");
+    column = column.union(&outer);
+    y = outer.y1 + GROUP_GAP + 2 * (RING_MARGIN + TAP_WIDTH) + WELL_PAST_TAP;
+
+    // comparator pairs, each in a well on its tail
+    for pair in sc_servo::PAIRS {
+        let pair = chain(&pair);
+        let tail = pair[0].source().to_string();
+        let row = placer.row(&[pair], x0, y);
+        let taps = placer.ring(TapKind::Ntap, row.grow(RING_MARGIN), &tail);
+        let well = taps.grow(WELL_PAST_TAP);
+        placer.cell.rect(Layer::Nwell, well);
+        let outer = placer.ring(TapKind::Ptap, well.grow(RING_MARGIN), "vss");
+        column = column.union(&outer);
+        y = outer.y1 + GROUP_GAP + 2 * (RING_MARGIN + TAP_WIDTH) + WELL_PAST_TAP;
+    }
+
+    // A2 over the rows
+    let amp_bounds = amp.bounds().expect("A2 is drawn");
+    let lift = column.y1 + GROUP_GAP - amp_bounds.y0;
+    for (net, track) in &amp_tracks {
+        placer.reach(net, track.y0 + lift);
+    }
+    let amp_top = amp_bounds.y1 + lift;
+
+    // C5 beside the switches, its risers off the a and b bars
+    let c5 = find(&devices, "c5");
+    let (top_net, bottom_net) = (&c5.nets[0], &c5.nets[1]);
+    let plate_x = switch_ring.x1 + 2000;
+    let bottom_riser = plate_x + 600;
+    let top_riser = bottom_riser + 2000;
+    let bottom_tap = placer.extend_bar(bottom_net, switches, bottom_riser + 300);
+    let top_tap = placer.extend_bar(top_net, switches, top_riser + 300);
+    let bottom_tap = Point::new(bottom_riser, bottom_tap.y);
+    let top_tap = Point::new(top_riser, top_tap.y);
+    let capm_y = bottom_tap.y.max(top_tap.y) + 2500;
+    let c5_drawn = Mim { w: nm(c5.w), l: nm(c5.l) }.draw(Point::new(plate_x + PLATE_MARGIN, capm_y));
+    placer.cell.append(&c5_drawn.cell);
+    ViaStack::new(Layer::Met2, Layer::Met3).draw(&mut placer.cell, bottom_tap);
+    wire(&mut placer.cell, Layer::Met3, bottom_tap, Point::new(bottom_riser, c5_drawn.bottom.y0 + 300), 600);
+    ViaStack::new(Layer::Met2, Layer::Met4).draw(&mut placer.cell, top_tap);
+    wire(&mut placer.cell, Layer::Met4, top_tap, Point::new(top_riser, c5_drawn.capm.y0 + 1000), 600);
+
+    // C6, units on one bottom plate, as tall as the cell
+    let c6 = find(&devices, "c6");
+    let unit = Mim { w: nm(c6.w), l: nm(c6.l) };
+    let pitch = (unit.w + UNIT_GAP, unit.l + UNIT_GAP);
+    let plate = Point::new(column.x1.max(amp_bounds.x1) + C6_SPACE, switch_ring.y0);
+    let per_column = ((amp_top - plate.y + UNIT_GAP - 2 * PLATE_MARGIN) / pitch.1).max(1);
+    let columns = (c6.fingers as Nm + per_column - 1) / per_column;
+    let mut units: Vec<Rect> = Vec::new();
+    for index in 0..c6.fingers as Nm {
+        let (row, column) = (index / columns, index % columns);
+        let origin = Point::new(plate.x + PLATE_MARGIN + column * pitch.0, plate.y + PLATE_MARGIN + row * pitch.1);
+        let drawn = unit.draw(origin);
+        placer.cell.append(&drawn.cell);
+        units.push(drawn.capm);
+    }
+    // A row's plate also fills the gap above it, so that a short column leaves no
+    // notch between plates (capm.2b).
+    let rows_of_units = (c6.fingers as Nm + columns - 1) / columns;
+    for row in 0..rows_of_units {
+        let row_units = units.iter().skip((row * columns) as usize).take(columns as usize);
+        let span = crate::geom::bounds(row_units).expect("a row holds a unit").grow(PLATE_MARGIN);
+        let above = if row + 1 < rows_of_units { UNIT_GAP } else { 0 };
+        placer.cell.rect(Layer::Met3, Rect::new(span.x0, span.y0, span.x1, span.y1 + above));
+    }
+    for column in 0..columns as usize {
+        let stack = crate::geom::bounds(units.iter().skip(column).step_by(columns as usize)).expect("a column holds a unit");
+        placer.cell.rect(Layer::Met4, Rect::new(stack.centre().x - STRAP / 2, stack.y0, stack.centre().x + STRAP / 2, stack.y1));
+    }
+    let first_row = crate::geom::bounds(units.iter().take(columns as usize)).expect("C6 has a unit");
+    placer.cell.rect(Layer::Met4, Rect::new(first_row.x0, first_row.centre().y - STRAP / 2, first_row.x1, first_row.centre().y + STRAP / 2));
+
+    // ci straight from the switches onto the top plates, v9 onto the bottom plate
+    let ci = placer.extend_bar("ci", switches, plate.x - 2000 + 300);
+    let ci = Point::new(plate.x - 2000, ci.y);
+    ViaStack::new(Layer::Met2, Layer::Met4).draw(&mut placer.cell, ci);
+    wire(&mut placer.cell, Layer::Met4, ci, Point::new(units[0].x0 + 1000, ci.y), 600);
+    let v9 = placer.extend_bar("v9", switches, plate.x - 800 + 300);
+    let v9 = Point::new(plate.x - 800, v9.y);
+    ViaStack::new(Layer::Met2, Layer::Met3).draw(&mut placer.cell, v9);
+    wire(&mut placer.cell, Layer::Met3, v9, Point::new(plate.x + 100, v9.y), 600);
+
+    let gates = std::mem::take(&mut placer.gates);
+    let mut cell = placer.finish(&sc_servo::PORTS);
+
+    // A2 without its labels
+    let mut amp = amp.translated(0, lift);
+    amp.labels.clear();
+    amp.shapes.retain(|(layer, _)| *layer != Layer::Met3Pin);
+    cell.append(&amp);
+    Drawn { cell, gates }
+}
