@@ -39,6 +39,10 @@ pub struct Placer {
     local: Vec<String>,
     /// track ends with no bar there
     reach: Vec<(String, Nm)>,
+    /// nets of one bar, which stays off the channel
+    off_channel: Vec<String>,
+    /// bars stop at their last drop rather than at the row's end
+    trim: bool,
 }
 
 fn mos_kind(device: &Device) -> MosKind {
@@ -87,12 +91,21 @@ impl Placer {
 
     /// Tracks in the order given
     pub fn with_tracks(name: &str, nets: Vec<String>) -> Placer {
-        Placer { cell: Cell::new(name), bars: Vec::new(), nets, gates: Vec::new(), local: Vec::new(), reach: Vec::new() }
+        Placer { cell: Cell::new(name), bars: Vec::new(), nets, gates: Vec::new(), local: Vec::new(), reach: Vec::new(), off_channel: Vec::new(), trim: false }
     }
 
     /// The inner node of a series chain needs no bar.
     pub fn keep_local(&mut self, nets: &[String]) {
         self.local.extend(nets.iter().cloned());
+    }
+
+    /// A net that one row and its own wiring hold needs no track.
+    pub fn keep_off_channel(&mut self, nets: &[&str]) {
+        self.off_channel.extend(nets.iter().map(|net| net.to_string()));
+    }
+
+    pub fn trim_bars(&mut self) {
+        self.trim = true;
     }
 
     pub fn track_x(&self, net: &str) -> Nm {
@@ -185,11 +198,11 @@ impl Placer {
             x += mos.width() + CHAIN_GAP;
         }
         let outline = bounds.expect("a row holds a chain");
-        for (index, net) in sd_nets.iter().enumerate() {
-            self.bar(net, bar_y(index), outline.x1, sd_drops[index].clone());
-        }
-        for (index, net) in gate_nets.iter().enumerate() {
-            self.bar(net, gate_bar_y(index), outline.x1, gate_drops[index].clone());
+        let end = |drops: &Vec<Nm>| if self.trim { drops.iter().max().unwrap() + BAR / 2 } else { outline.x1 };
+        let sd_bars: Vec<(String, Nm, Nm, Vec<Nm>)> = sd_nets.iter().enumerate().map(|(index, net)| (net.clone(), bar_y(index), end(&sd_drops[index]), sd_drops[index].clone())).collect();
+        let gate_bars: Vec<(String, Nm, Nm, Vec<Nm>)> = gate_nets.iter().enumerate().map(|(index, net)| (net.clone(), gate_bar_y(index), end(&gate_drops[index]), gate_drops[index].clone())).collect();
+        for (net, y, x_end, drops) in sd_bars.into_iter().chain(gate_bars) {
+            self.bar(&net, y, x_end, drops);
         }
         Rect::new(outline.x0, y0, outline.x1, gate_bar_y(gate_nets.len() - 1) + BAR)
     }
@@ -209,11 +222,18 @@ impl Placer {
         let mut spans: BTreeMap<String, (Nm, Nm)> = BTreeMap::new();
         let left = 500;
         for bar in std::mem::take(&mut self.bars) {
-            self.cell.rect(Layer::Met2, Rect::new(left, bar.y, bar.x_end, bar.y + BAR));
             let centre_y = bar.y + BAR / 2;
             for &x in &bar.drops {
                 ViaStack::new(Layer::Met1, Layer::Met2).draw(&mut self.cell, Point::new(x, centre_y));
             }
+            if self.off_channel.contains(&bar.net) {
+                let start = bar.drops.iter().min().expect("a bar off the channel has a drop") - BAR / 2;
+                self.cell.rect(Layer::Met2, Rect::new(start, bar.y, bar.x_end, bar.y + BAR));
+                assert!(!spans.contains_key(&bar.net), "{} has a second bar but no track", bar.net);
+                spans.insert(bar.net.clone(), (centre_y, centre_y));
+                continue;
+            }
+            self.cell.rect(Layer::Met2, Rect::new(left, bar.y, bar.x_end, bar.y + BAR));
             let track = self.track_x(&bar.net);
             ViaStack::new(Layer::Met2, Layer::Met3).draw(&mut self.cell, Point::new(track, centre_y));
             let span = spans.entry(bar.net.clone()).or_insert((centre_y, centre_y));
@@ -226,6 +246,9 @@ impl Placer {
             span.1 = span.1.max(y);
         }
         for (net, (low, high)) in &spans {
+            if self.off_channel.contains(net) {
+                continue;
+            }
             let x = self.track_x(net);
             let track = Rect::new(x - TRACK / 2, low - 600, x + TRACK / 2, high + 600);
             self.cell.rect(Layer::Met3, track);

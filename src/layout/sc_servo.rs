@@ -13,7 +13,7 @@ use crate::sizing::Sizing;
 use crate::tech::Layer;
 
 // rows, bottom up, one chain per entry
-const SWITCHES_N: &[&[&str]] = &[&["sha"], &["src"], &["shc"], &["s2b"], &["s1b"], &["s1an"], &["s2an"], &["srp"], &["shp"]];
+const SWITCHES_N: &[&[&str]] = &[&["sha"], &["srp"], &["shp"], &["s1an"], &["s2an"], &["src"], &["shc"], &["s2b"], &["s1b"]];
 const SWITCHES_P: &[&[&str]] = &[&["s1ap"], &["s2ap"]];
 const CLOCK_N: &[&[&str]] = &[
     &["ikn"],
@@ -47,6 +47,9 @@ const CLOCK_P: &[&[&str]] = &[
 ];
 const COMPARATOR_P: &[&[&str]] = &[&["mcp", "mt_pin"], &["ml_pin", "mc_pin"], &["mip_pin"], &["mt_up", "ml_up"], &["mc_up"], &["mip_up"]];
 const COMPARATOR_N: &[&[&str]] = &[&["mcb"], &["mna_pin", "mnb_pin"], &["ms_pin"], &["min_pin"], &["mna_up", "mnb_up"], &["ms_up"], &["min_up"]];
+
+/// C5's top plate and C6's run on short bars of their own, beside the switches.
+const OFF_CHANNEL: [&str; 2] = ["b", "ci"];
 
 /// The tracks beside A2's inputs, which run the height of the rows, are given to
 /// DC nets so that no clock runs next to ai or ap.
@@ -98,7 +101,7 @@ fn tracks(devices: &[Device], fixed: &[(&str, Rect)], local: &[String]) -> Vec<S
     }
     let mut rest: Vec<String> = QUIET.map(String::from).to_vec();
     for net in devices.iter().flat_map(|device| &device.nets) {
-        if !rest.contains(net) && !local.contains(net) {
+        if !rest.contains(net) && !local.contains(net) && !OFF_CHANNEL.contains(&net.as_str()) {
             rest.push(net.clone());
         }
     }
@@ -131,6 +134,8 @@ pub fn draw(sizing: &Sizing) -> Drawn {
     let local = local_nets(&devices, &all);
     let mut placer = Placer::with_tracks(sc_servo::NAME, tracks(&devices, &amp_tracks, &local));
     placer.keep_local(&local);
+    placer.keep_off_channel(&OFF_CHANNEL);
+    placer.trim_bars();
     let x0 = placer.rows_x();
     let mut y = 4000;
 
