@@ -264,3 +264,91 @@ pub fn draw(sizing: &Sizing) -> Drawn {
     cell.append(&amp);
     Drawn { cell, gates }
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::tech::NWELL_SPACE;
+    use std::path::Path;
+
+    fn sizing() -> Sizing {
+        crate::sizing::read(&Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/sizing_first_cut.json")).unwrap()
+    }
+
+    /// Poly over diffusion, one rectangle per finger
+    fn channels(cell: &Cell) -> Vec<Rect> {
+        let diffusions: Vec<&Rect> = cell.on(Layer::Diff).collect();
+        cell.on(Layer::Poly).flat_map(|poly| diffusions.iter().filter_map(move |diff| poly.intersection(diff))).collect()
+    }
+
+    fn fingers(devices: &[Device]) -> u32 {
+        devices.iter().filter(|device| device.kind.is_transistor()).map(|device| device.fingers).sum()
+    }
+
+    #[test]
+    fn every_port_is_labelled_on_met3_inside_a_met3_shape() {
+        let cell = draw(&sizing()).cell;
+        for port in sc_servo::PORTS {
+            let labels: Vec<_> = cell.labels.iter().filter(|label| label.text == port).collect();
+            assert_eq!(labels.len(), 1, "{port} has {} labels", labels.len());
+            assert_eq!(labels[0].layer, Layer::Met3Label, "{port}");
+            assert!(cell.on(Layer::Met3).any(|rect| rect.contains_point(labels[0].at)), "{port} is not on met3");
+        }
+        // A2's own labels are gone
+        assert_eq!(cell.labels.len(), sc_servo::PORTS.len());
+    }
+
+    #[test]
+    fn capm_holds_c5_and_every_c6_unit() {
+        let sizing = sizing();
+        let sizes = &sizing.sc_servo.sizes;
+        let capm: Vec<(Nm, Nm)> = draw(&sizing).cell.on(Layer::Capm).map(|rect| (rect.width(), rect.height())).collect();
+        let square = |side: f64| (nm(side), nm(side));
+        assert_ne!(square(sizes.c5_side), square(sizes.c6_side), "the case cannot tell C5 from a C6 unit");
+        assert_eq!(capm.iter().filter(|&&size| size == square(sizes.c5_side)).count(), 1);
+        assert_eq!(capm.iter().filter(|&&size| size == square(sizes.c6_side)).count() as u32, sizes.c6_units);
+        // and A2's Cc
+        assert_eq!(capm.iter().filter(|&&size| size == square(sizing.servo_amp.sizes.cc_side)).count(), 1);
+        assert_eq!(capm.len() as u32, 1 + sizes.c6_units + 1);
+    }
+
+    #[test]
+    fn each_comparator_pair_sits_in_a_well_of_its_own() {
+        let drawn = draw(&sizing());
+        let wells: Vec<&Rect> = drawn.cell.on(Layer::Nwell).collect();
+        let channels = channels(&drawn.cell);
+        let mut seen: Vec<&Rect> = Vec::new();
+        for pair in sc_servo::PAIRS {
+            let gates: Vec<&Rect> = drawn.gates.iter().filter(|(name, _)| pair.contains(&name.as_str())).map(|(_, gate)| gate).collect();
+            let well = *wells.iter().find(|well| well.contains(gates[0])).unwrap_or_else(|| panic!("{pair:?} is in no well"));
+            assert!(gates.iter().all(|gate| well.contains(gate)), "{pair:?} is split over wells");
+            let inside = channels.iter().filter(|channel| well.overlaps(channel)).count();
+            assert_eq!(inside, gates.len(), "the well of {pair:?} holds other transistors");
+            assert!(drawn.cell.on(Layer::Tap).any(|tap| well.contains(tap)), "the well of {pair:?} has no tap");
+            for other in wells.iter().filter(|other| **other != well) {
+                let (dx, dy) = well.gap(other);
+                assert!(dx.max(dy) >= NWELL_SPACE, "the well of {pair:?} is {dx} nm, {dy} nm from another");
+            }
+            assert!(!seen.contains(&well), "both pairs share a well");
+            seen.push(well);
+        }
+    }
+
+    #[test]
+    fn every_transistor_gate_of_the_device_list_is_drawn() {
+        let sizing = sizing();
+        let devices = sc_servo::devices(&sizing);
+        let drawn = draw(&sizing);
+        let channels = channels(&drawn.cell);
+        for device in devices.iter().filter(|device| device.kind.is_transistor()) {
+            let gates: Vec<&Rect> = drawn.gates.iter().filter(|(name, _)| *name == device.name).map(|(_, gate)| gate).collect();
+            assert_eq!(gates.len() as u32, device.fingers, "{} is drawn with {} gates", device.name, gates.len());
+            for gate in gates {
+                assert_eq!((gate.width(), gate.height()), (nm(device.l), nm(device.w)), "{}", device.name);
+                assert!(channels.contains(gate), "{} has no poly over diffusion at {gate:?}", device.name);
+            }
+        }
+        // A2 comes whole
+        assert_eq!(channels.len() as u32, fingers(&devices) + fingers(&servo_amp::devices(&sizing)));
+    }
+}
