@@ -122,12 +122,12 @@ impl Placer {
         self.bars.push(Bar { net: net.into(), y, x_end, drops });
     }
 
-    /// Runs the net's bar inside `rows` on to x_end and gives its centre
-    pub fn extend_bar(&mut self, net: &str, rows: Rect, x_end: Nm) -> Point {
+    /// Runs the net's bar inside `rows` on past x, for a via there
+    pub fn extend_bar(&mut self, net: &str, rows: Rect, x: Nm) -> Point {
         let bar = self.bars.iter_mut().find(|bar| bar.net == net && bar.y >= rows.y0 && bar.y + BAR <= rows.y1);
         let bar = bar.unwrap_or_else(|| panic!("no bar of {net} in {rows:?}"));
-        bar.x_end = bar.x_end.max(x_end);
-        Point::new(x_end, bar.y + BAR / 2)
+        bar.x_end = bar.x_end.max(x + BAR);
+        Point::new(x, bar.y + BAR / 2)
     }
 
     /// The net's track reaches y

@@ -10,7 +10,7 @@ use crate::cells::{sc_servo, servo_amp};
 use crate::device::{find, Device};
 use crate::geom::{nm, Nm, Point, Rect};
 use crate::sizing::Sizing;
-use crate::tech::Layer;
+use crate::tech::{Layer, CAPM_MET3_SPACE};
 
 // rows, bottom up, one chain per entry
 const SWITCHES_N: &[&[&str]] = &[&["sha"], &["srp"], &["shp"], &["s1an"], &["s2an"], &["src"], &["shc"], &["s2b"], &["s1b"]];
@@ -143,6 +143,7 @@ pub fn draw(sizing: &Sizing) -> Drawn {
     let switches = placer.row(&rows(SWITCHES_N), x0, y);
     let switch_ring = placer.ring(TapKind::Ptap, switches.grow(RING_MARGIN), "vss");
     let mut column = switch_ring;
+    let mut above_switches: Vec<Rect> = Vec::new();
     y = switch_ring.y1 + GROUP_GAP + RING_MARGIN + TAP_WIDTH + WELL_PAST_TAP;
 
     // C5's PMOS switches, well on vdd
@@ -151,12 +152,14 @@ pub fn draw(sizing: &Sizing) -> Drawn {
     let well = taps.grow(WELL_PAST_TAP);
     placer.cell.rect(Layer::Nwell, well);
     column = column.union(&well);
+    above_switches.push(well);
     y = taps.y1 + WELL_PAST_TAP + GROUP_GAP + RING_MARGIN + TAP_WIDTH;
 
     // clock generator, NMOS
     let row = placer.row(&rows(CLOCK_N), x0, y);
     let outer = placer.ring(TapKind::Ptap, row.grow(RING_MARGIN), "vss");
     column = column.union(&outer);
+    above_switches.push(outer);
     y = outer.y1 + GROUP_GAP + RING_MARGIN + TAP_WIDTH + WELL_PAST_TAP;
 
     // clock generator and comparator PMOS, one well on vddc
@@ -201,12 +204,12 @@ pub fn draw(sizing: &Sizing) -> Drawn {
     let plate_x = switch_ring.x1 + 2000;
     let bottom_riser = plate_x + 600;
     let top_riser = bottom_riser + 2000;
-    let bottom_tap = placer.extend_bar(bottom_net, switches, bottom_riser + 300);
-    let top_tap = placer.extend_bar(top_net, switches, top_riser + 300);
-    let bottom_tap = Point::new(bottom_riser, bottom_tap.y);
-    let top_tap = Point::new(top_riser, top_tap.y);
+    let bottom_tap = placer.extend_bar(bottom_net, switches, bottom_riser);
+    let top_tap = placer.extend_bar(top_net, switches, top_riser);
     let capm_y = bottom_tap.y.max(top_tap.y) + 2500;
     let c5_drawn = Mim { w: nm(c5.w), l: nm(c5.l) }.draw(Point::new(plate_x + PLATE_MARGIN, capm_y));
+    let keep_out = c5_drawn.bottom.grow(CAPM_MET3_SPACE);
+    assert!(above_switches.iter().all(|group| !group.overlaps(&keep_out)), "C5 of {} um reaches the rows above the switches", c5.w);
     placer.cell.append(&c5_drawn.cell);
     ViaStack::new(Layer::Met2, Layer::Met3).draw(&mut placer.cell, bottom_tap);
     wire(&mut placer.cell, Layer::Met3, bottom_tap, Point::new(bottom_riser, c5_drawn.bottom.y0 + 300), 600);
@@ -244,15 +247,16 @@ pub fn draw(sizing: &Sizing) -> Drawn {
     let first_row = crate::geom::bounds(units.iter().take(columns as usize)).expect("C6 has a unit");
     placer.cell.rect(Layer::Met4, Rect::new(first_row.x0, first_row.centre().y - STRAP / 2, first_row.x1, first_row.centre().y + STRAP / 2));
 
-    // ci straight from the switches onto the top plates, v9 onto the bottom plate
-    let ci = placer.extend_bar("ci", switches, plate.x - 2000 + 300);
-    let ci = Point::new(plate.x - 2000, ci.y);
-    ViaStack::new(Layer::Met2, Layer::Met4).draw(&mut placer.cell, ci);
-    wire(&mut placer.cell, Layer::Met4, ci, Point::new(units[0].x0 + 1000, ci.y), 600);
-    let v9 = placer.extend_bar("v9", switches, plate.x - 800 + 300);
-    let v9 = Point::new(plate.x - 800, v9.y);
-    ViaStack::new(Layer::Met2, Layer::Met3).draw(&mut placer.cell, v9);
-    wire(&mut placer.cell, Layer::Met3, v9, Point::new(plate.x + 100, v9.y), 600);
+    // top plate straight from the switches, bottom plate onto v9's bar
+    let (top_net, bottom_net) = (&c6.nets[0], &c6.nets[1]);
+    let top_tap = placer.extend_bar(top_net, switches, plate.x - 2000);
+    ViaStack::new(Layer::Met2, Layer::Met4).draw(&mut placer.cell, top_tap);
+    let corner = Point::new(units[0].centre().x, top_tap.y);
+    wire(&mut placer.cell, Layer::Met4, top_tap, corner, 600);
+    wire(&mut placer.cell, Layer::Met4, corner, units[0].centre(), 600);
+    let bottom_tap = placer.extend_bar(bottom_net, switches, plate.x - 800);
+    ViaStack::new(Layer::Met2, Layer::Met3).draw(&mut placer.cell, bottom_tap);
+    wire(&mut placer.cell, Layer::Met3, bottom_tap, Point::new(plate.x + 100, bottom_tap.y), 600);
 
     let gates = std::mem::take(&mut placer.gates);
     let mut cell = placer.finish(&sc_servo::PORTS);
