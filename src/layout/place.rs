@@ -198,11 +198,13 @@ impl Placer {
             x += mos.width() + CHAIN_GAP;
         }
         let outline = bounds.expect("a row holds a chain");
-        let end = |drops: &Vec<Nm>| if self.trim { drops.iter().max().unwrap() + BAR / 2 } else { outline.x1 };
-        let sd_bars: Vec<(String, Nm, Nm, Vec<Nm>)> = sd_nets.iter().enumerate().map(|(index, net)| (net.clone(), bar_y(index), end(&sd_drops[index]), sd_drops[index].clone())).collect();
-        let gate_bars: Vec<(String, Nm, Nm, Vec<Nm>)> = gate_nets.iter().enumerate().map(|(index, net)| (net.clone(), gate_bar_y(index), end(&gate_drops[index]), gate_drops[index].clone())).collect();
-        for (net, y, x_end, drops) in sd_bars.into_iter().chain(gate_bars) {
-            self.bar(&net, y, x_end, drops);
+        let trim = self.trim;
+        let end = |drops: &[Nm]| if trim { drops.iter().max().unwrap() + BAR / 2 } else { outline.x1 };
+        for (index, net) in sd_nets.iter().enumerate() {
+            self.bar(net, bar_y(index), end(&sd_drops[index]), sd_drops[index].clone());
+        }
+        for (index, net) in gate_nets.iter().enumerate() {
+            self.bar(net, gate_bar_y(index), end(&gate_drops[index]), gate_drops[index].clone());
         }
         Rect::new(outline.x0, y0, outline.x1, gate_bar_y(gate_nets.len() - 1) + BAR)
     }
@@ -296,6 +298,45 @@ mod tests {
         let a = device("a", 1, ["x", "g", "t", "t"]);
         let b = device("b", 1, ["y", "h", "x", "x"]);
         assert_eq!(chain_regions(&[&a, &b]).unwrap(), ["t", "x", "y"]);
+    }
+
+    fn met2_on(cell: &Cell, y: Nm) -> Vec<Rect> {
+        cell.on(Layer::Met2).filter(|rect| rect.height() == BAR && rect.y0 <= y && y <= rect.y1).copied().collect()
+    }
+
+    #[test]
+    fn trimmed_bar_stops_at_its_last_drop_and_a_local_net_has_none() {
+        let a = device("a", 1, ["x", "g", "m", "t"]);
+        let b = device("b", 1, ["m", "h", "y", "t"]);
+        let c = device("c", 1, ["z", "k", "y", "t"]);
+        let devices = [a.clone(), b.clone(), c.clone()];
+        let mut placer = Placer::new("trim", &devices);
+        placer.keep_local(&["m".to_string()]);
+        placer.trim_bars();
+        let x0 = placer.rows_x();
+        placer.row(&[vec![&a, &b], vec![&c]], x0, 0);
+        let cell = placer.finish(&[]);
+        // bars of x, y and z from the bottom, none of m
+        let bars: Vec<Vec<Rect>> = (0..4).map(|index| met2_on(&cell, index * BAR_PITCH + BAR / 2)).collect();
+        assert!(bars[..3].iter().all(|bar| bar.len() == 1));
+        assert!(bars[3].is_empty());
+        let (x, z) = (bars[0][0], bars[2][0]);
+        assert!(x.x1 < z.x1, "the bar of x runs on past its drop");
+    }
+
+    #[test]
+    fn bar_off_the_channel_starts_at_its_first_drop_and_has_no_track() {
+        let a = device("a", 1, ["x", "g", "s", "t"]);
+        let mut placer = Placer::new("off", &[a.clone()]);
+        placer.keep_off_channel(&["x"]);
+        let x0 = placer.rows_x();
+        let row = placer.row(&[vec![&a]], x0, 0);
+        let tap = placer.extend_bar("x", row, row.x1 + 5000);
+        let cell = placer.finish(&[]);
+        let bar = met2_on(&cell, tap.y)[0];
+        assert!(bar.x0 > x0 - BAR && bar.x1 >= tap.x + BAR / 2, "{bar:?}");
+        let track = Placer::new("tracks", &[a]).track_x("x");
+        assert!(!cell.on(Layer::Met3).any(|rect| rect.contains_point(Point::new(track, tap.y))));
     }
 
     #[test]
