@@ -1316,8 +1316,10 @@ vrefi and vrefi_raw (Modes of the plan and the second review of the servo, S3).
 The anti-windup stops the φ2 transfer while A2 is pinned and ``out`` sits above
 ``vcm``. A2 is pinned when it can no longer hold its inverting input at vrefi, which
 is where v9 meets its ceiling. A comparator reads that as ``ai`` more than
-nVT·ln 2 below ``vrefi_raw`` (18 to 28 mV from −40 to 85 °C), built in by a pair whose
-reference side has twice the width. A second comparator reads ``out`` against
+nVT·ln 1.5 below ``vrefi_raw``, built in by a pair of three fingers on the reference
+side against two on ``ai``. Its pair runs at a gm/ID near 17 /V, so nVT is about
+57 mV at tt and the threshold about 23 mV. A first cut with a 2:1 pair tripped at
+33 to 44 mV over the corners, where n = 1.3 had been assumed. A second comparator reads ``out`` against
 ``vcm``. Their NAND feeds the φ2 gate of the clock generator, so a blocked cycle
 leaves both φ2 switches open and φ1 runs on. Without the block each transfer at
 1.5 times the rejection limit pulls ``ai`` further down, toward the n+ junctions near

@@ -186,3 +186,35 @@ A review of the sizer and its amplifiers reproduced signoff's figures with decks
      - low
      - Routine comments rewritten as labels or dropped, and each file opens with one short line at most.
      - Reading the files.
+
+Review of the switched-capacitor servo
+--------------------------------------
+
+``sc_servo`` departs from the plan in five places: A2 is placed inside the cell, the anti-windup reads A2's inverting input in place of a v9 threshold, A2's + input is switched to vhold in hold with a series switch between C6 and A2's inverting input, the clock generator and comparators have a supply port of their own (``vddc``), and C6 is drawn from 25 units of 30 µm rather than from units of C5's size. A fresh review read the requirements, the plan and the cell and worked cases through the schematic at the corners with decks of its own (behavioural A1 with R4, Cf and the diode capacitance where the TIA was needed). It ran no extracted netlist and no Monte Carlo.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - C1
+     - ``rst`` asserted in run with v9 at 1.000 V (20 µA at tt). A2 becomes a follower and drives v9 down to vhold within microseconds, and the 37 pC that C6 gives up can only come through the hold switch from ``vrefi_raw``. With the string tap of 67 kΩ and 10 pF, ``vrefi_raw`` falls to −0.345 V and ``ci`` to −0.362 V, which forward-biases the n+ junctions under C6. The filtered vrefi drops by 11.4 mV and is still 9.3 mV low 60 µs later.
+     - medium
+     - Not fixed in the cell. Hold is meant for power-up and for the hold-mode benches, which run with no light, so ``rst`` may be asserted only with v9 near vhold. A fix needs a driver that can give C6 its charge at A2's slew rate (about 40 µA), for example a follower of ``vrefi_raw`` enabled only in hold.
+     - The sc_servo bench reads the lowest voltage of ``vrefi_raw`` and ``ci`` when ``rst`` rises with v9 at 1.0 V (row ``sc_servo_hold_entry``). The row stands in ``signoff/pending`` with its figures until the driver is built.
+   * - C2
+     - The ``pinned`` threshold was 39.8, 33.3 and 44.3 mV (tt, slow_cold, fast_hot) where 18 to 28 mV had been claimed, because the 2:1 pair runs at gm/ID near 17 /V (nVT about 57 mV, not n = 1.3). In overload ``ai`` went as far as 50 mV below vrefi at tt.
+     - low
+     - The pair is now three fingers against two, for about 23 mV, and the design note gives the threshold as nVT·ln 1.5.
+     - The sc_servo bench's ``windup_mv`` (row ``sc_servo_windup``, at most 50 mV).
+   * - C3
+     - The sizer's ``offset_mv`` was computed from two identical calls and read 0.0 at every corner, so it could never fail its target and could not catch a factor of 2 or a swapped sign. The slopes read 1.22, 1.26 and 0.58 mV at ``out``.
+     - low
+     - The prediction is still the first-order charge balance of the two bottom-plate switches, which is zero for matched switches at one voltage. It now says so, and the bench parts the measured offset into A2's input error and the rest.
+     - The row ``predict_sc_servo_offset`` (within 2 mV) catches an unmatched bottom-plate switch (a switch of twice the width moves the offset by about 8 mV), but not a factor of 2 in a millivolt-level offset.
+
+The review found no fault in the anti-windup in overload and recovery (φ2 first blocked at v9 = 1.734 V at tt and 1.563 V at slow_cold, above the plan's ceilings, so the rejection limit is not reduced), in the comparators' common mode at slow_cold and fast_hot (the ``up`` tail keeps 0.13 V at slow_cold), in the budget (0.87, 0.48 and 1.46 µA from ``vddc``), in the leakage onto ``ai`` (under 0.6 pA at fast_hot), in the noise of the run switches (0.01 to 0.02 pA/√Hz added to the input noise totals), in A2 as a follower (phase margin 70.4° to 81.1°), in release (v9 moves by at most 1.41 mV) or in power-up in hold. It did not check extraction, mismatch, the run-mode loop of A2 with the series switch, recovery to within 20 mV after overload, PSRR from ``vddc``, or how ``vddc`` is joined in the top cell, which has no netlist yet.

@@ -101,11 +101,13 @@ pub fn predict(sizes: &ScServoSizes, sc: &ScServo, design: &Design, environment:
     let reference = on_resistance(&data.nfet, &sizes.switch_n, vdd - at.vrefi)?;
     let settle = (driven + reference) * c5;
 
-    // Each bottom-plate switch leaves half its channel in the transfer, one on
-    // vrefi_raw and one on ci, both at vrefi.
-    let into_c6 = channel_charge(&data.nfet, &sizes.switch_n, vdd - at.vrefi)?;
-    let from_reference = channel_charge(&data.nfet, &sizes.switch_n, vdd - at.vrefi)?;
-    let offset = (into_c6 - from_reference) / (2.0 * c5);
+    // Each bottom-plate switch leaves half its channel in the transfer: s2b's goes into
+    // C6 and s1b's stays on C5 against vrefi_raw. Both are one size at vrefi, so this
+    // first-order balance is zero, and A2's input error and second-order splits of
+    // the charge are left to the bench.
+    let s2b = channel_charge(&data.nfet, &sizes.switch_n, vdd - at.vrefi)?;
+    let s1b = channel_charge(&data.nfet, &sizes.switch_n, vdd - at.vrefi)?;
+    let offset = (s2b - s1b) / (2.0 * c5);
 
     // p1 falls, x1 rises, the phase-2 NAND falls, p2e rises; and the same from p2,
     // whose NAND has one series device fewer
