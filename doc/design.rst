@@ -1161,6 +1161,15 @@ input_shift_mv                  0.30             0.36             0.55
 sink_drop_pct                   7.3              8.1              7.5
 ==============================  ===============  ===============  ===============
 
+With no light after trim, v9 can sit at 0.139 V at slow_cold and lower with A1's
+offset, which is below the 0.14 V where the sink row is read (third review, F3). The
+bench therefore also holds v9 at 0.13 V with R3 to vrefi, so that A2 sinks R3's
+current, and reads A2's open-loop gain there. The row ``servo_amp_gain_low`` asks for
+at least 47 dB at slow_cold. ``signoff sim signoff/ambient_tia.toml servo_amp --corner
+slow_cold`` on 2026-12-23 read 63.40 dB with 0.47 µA sunk. At tt the same point reads
+61.80 dB with 1.75 µA, and at fast_hot 46.90 dB with 3.65 µA. At those corners v9
+never comes down to 0.13 V (0.184 and 0.224 V at rest), so the row is not held there.
+
 Every row is met. The three rows that the provisional hand sizes missed (the gain and
 the sink at fast_hot, the noise at every corner) hold, and the input error moves by
 at most 0.55 mV between the two points, a ninth of the 5 mV that A2 has of dc_shift.
@@ -1254,3 +1263,73 @@ and their charge injection, the hold switch and the anti-windup are left to the 
 benches, as are hold mode on its own and the drawn C6 with its extracted parasitic.
 Mismatch, the crossings and supply rejection were not run for A2. The hand checks cover
 tt, slow_cold for the source row and every corner for the sink row.
+
+sc_servo
+========
+
+``sc_servo`` is the switched-capacitor servo of the block with A2 inside it. It
+samples ``out`` against ``vcm`` on C5 and moves that charge into C6 at A2's inverting
+input, so v9 integrates (out − vcm) with Req = T/C5. The integrator is the
+stray-insensitive non-inverting one with bottom-plate sampling. In φ1 C5's driven
+plate ``a`` sits on ``out`` and its other plate ``b`` on ``vrefi_raw``. In φ2 ``a``
+goes to ``vcm`` and ``b`` to the integrating node ``ci``, which pulls
+C5·(out − vcm) out of C6, so v9 rises while ``out`` sits above ``vcm``. The switches
+on ``b`` open on early phases (φ1e, φ2e), so the charge that stays on C5 is fixed
+before the switches on ``a`` open. ``b`` sits at vrefi in both phases, so the two
+NMOS switches on it carry equal channel charge and their halves cancel in every
+cycle.
+
+A2 is placed inside the cell because the servo and its amplifier are one loop, and
+the cell's extracted netlist then holds both. A2 is still signed off on its own as
+``servo_amp``.
+
+Ports
+-----
+
+==========  ==============================================================
+port        use
+==========  ==============================================================
+out         TIA output, sampled in φ1
+vcm         setpoint of ``out``, a low-impedance string tap
+vrefi_raw   unfiltered string tap at vrefi's level, for C5 and the hold switch
+vrefi       filtered reference, A2's + input in run
+vhold       hold level of v9, A2's + input in hold
+v9          A2's output, the bottom plate of C6
+clk         500 kHz clock, 0 to vdd
+rst         1 holds the servo
+ibias       bias current in, 1 µA nominal (PTAT), for A2 and the comparators
+vdd         supply of A2 and the plate switches
+vddc        supply of the clock generator and the comparators
+vss         ground and substrate
+==========  ==============================================================
+
+Modes
+-----
+
+In run (``rst`` = 0) ``ci`` is joined to A2's inverting input ``ai`` and A2's
++ input ``ap`` to ``vrefi``. In hold (``rst`` = 1) both clock phases stay low, ``ci``
+goes to ``vrefi_raw``, ``ai`` to v9 and ``ap`` to ``vhold``, so A2 follows vhold and
+C6 keeps (vhold − vrefi) across it. At release ``ci`` returns to ``ai``, which A2
+holds at vrefi, so v9 stays at vhold to within A2's offset and the difference between
+vrefi and vrefi_raw (Modes of the plan and the second review of the servo, S3).
+
+The anti-windup stops the φ2 transfer while A2 is pinned and ``out`` sits above
+``vcm``. A2 is pinned when it can no longer hold its inverting input at vrefi, which
+is where v9 meets its ceiling. A comparator reads that as ``ai`` more than
+nVT·ln 1.5 below ``vrefi_raw``, built in by a pair of three fingers on the reference
+side against two on ``ai``. Its pair runs at a gm/ID near 17 /V, so nVT is about
+57 mV at tt and the threshold about 23 mV. A first cut with a 2:1 pair tripped at
+33 to 44 mV over the corners, where n = 1.3 had been assumed. A second comparator reads ``out`` against
+``vcm``. Their NAND feeds the φ2 gate of the clock generator, so a blocked cycle
+leaves both φ2 switches open and φ1 runs on. Without the block each transfer at
+1.5 times the rejection limit pulls ``ai`` further down, toward the n+ junctions near
+−0.55 V (R6). With it ``ai`` stops about one comparator offset below vrefi, and the
+recovery starts as soon as ``out`` falls below ``vcm``. Both comparators have PMOS
+pairs in wells of their own tied to their tails, because at slow_cold ``vcm`` is
+0.466 V on a 1.62 V supply.
+
+The clock generator is the usual pair of cross-coupled NAND gates with four
+inverters on each side. The first inverter gives the early phase, the third the
+phase itself and the fourth its complement, which drives the PMOS of the plate gate
+and closes the loop to the other NAND. The non-overlap is three gate delays and the
+early phase leads by two, so the gate length sets both.

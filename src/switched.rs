@@ -101,11 +101,13 @@ pub fn predict(sizes: &ScServoSizes, sc: &ScServo, design: &Design, environment:
     let reference = on_resistance(&data.nfet, &sizes.switch_n, vdd - at.vrefi)?;
     let settle = (driven + reference) * c5;
 
-    // Each bottom-plate switch leaves half its channel in the transfer, one on
-    // vrefi_raw and one on ci, both at vrefi.
-    let into_c6 = channel_charge(&data.nfet, &sizes.switch_n, vdd - at.vrefi)?;
-    let from_reference = channel_charge(&data.nfet, &sizes.switch_n, vdd - at.vrefi)?;
-    let offset = (into_c6 - from_reference) / (2.0 * c5);
+    // Each bottom-plate switch leaves half its channel in the transfer: s2b's goes into
+    // C6 and s1b's stays on C5 against vrefi_raw. Both are one size at vrefi, so this
+    // first-order balance is zero, and A2's input error and second-order splits of
+    // the charge are left to the bench.
+    let s2b = channel_charge(&data.nfet, &sizes.switch_n, vdd - at.vrefi)?;
+    let s1b = channel_charge(&data.nfet, &sizes.switch_n, vdd - at.vrefi)?;
+    let offset = (s2b - s1b) / (2.0 * c5);
 
     // p1 falls, x1 rises, the phase-2 NAND falls, p2e rises; and the same from p2,
     // whose NAND has one series device fewer
@@ -269,24 +271,32 @@ mod tests {
         assert!((narrow / wide - 2.0).abs() < 1e-9);
     }
 
+    /// The least non-overlap over the corners can reach no further than the best
+    /// of every switch width and gate length, so a target just past it fails.
     #[test]
     fn target_just_past_reach_names_it() {
         let text = std::fs::read_to_string(root().join("designs/ambient_tia.toml")).unwrap();
         let (design, environment) = project("reach");
         let sized = size(&design, &environment).unwrap();
-        let least = sized.predictions.values().map(|values| values["nonoverlap_ns"]).fold(f64::INFINITY, f64::min);
-        // every gate length is tried, so only the longest gates can reach past it
+        let choices = &design.sc_servo.choices;
+        let mut reach = 0.0f64;
+        for &w in &choices.switch_widths_um {
+            for &l in &choices.gate_lengths_um {
+                let mut sizes = sized.sizes.clone();
+                sizes.switch_n.w = w;
+                sizes.gate_n.l = l;
+                sizes.gate_p.l = l;
+                let least = predict_all(&sizes, &design, &environment).unwrap().values().map(|values| values["nonoverlap_ns"]).fold(f64::INFINITY, f64::min);
+                reach = reach.max(least);
+            }
+        }
         let line = "nonoverlap_ns = { min = 2.0 }";
         assert!(text.contains(line));
-        let longest = *design.sc_servo.choices.gate_lengths_um.last().unwrap();
-        let mut longest_sizes = sized.sizes.clone();
-        longest_sizes.gate_n.l = longest;
-        longest_sizes.gate_p.l = longest;
-        let reach = predict_all(&longest_sizes, &design, &environment).unwrap().values().map(|values| values["nonoverlap_ns"]).fold(f64::INFINITY, f64::min);
-        assert!(reach >= least);
         let past = design_from(&text.replacen(line, &format!("nonoverlap_ns = {{ min = {:.4} }}", reach * 1.001), 1), "past");
         let error = size(&past, &environment).unwrap_err();
         assert!(error.contains("nonoverlap_ns at least"), "{error}");
+        let within = design_from(&text.replacen(line, &format!("nonoverlap_ns = {{ min = {:.4} }}", reach * 0.999), 1), "within");
+        assert!(size(&within, &environment).is_ok());
     }
 
     #[test]

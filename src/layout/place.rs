@@ -15,6 +15,8 @@ pub const BAR_PITCH: Nm = 700;
 /// met3 channel tracks
 pub const TRACK: Nm = 400;
 pub const TRACK_PITCH: Nm = 1000;
+/// Centre of the first track
+pub const FIRST_TRACK: Nm = 1000;
 /// Between chains in a row
 pub const CHAIN_GAP: Nm = 1000;
 
@@ -31,6 +33,16 @@ pub struct Placer {
     pub cell: Cell,
     bars: Vec<Bar>,
     nets: Vec<String>,
+    /// channel of each finger, by device
+    pub gates: Vec<(String, Rect)>,
+    /// nets left on a shared diffusion, with no bar
+    local: Vec<String>,
+    /// track ends with no bar there
+    reach: Vec<(String, Nm)>,
+    /// nets of one bar, which stays off the channel
+    off_channel: Vec<String>,
+    /// bars stop at their last drop rather than at the row's end
+    trim: bool,
 }
 
 fn mos_kind(device: &Device) -> MosKind {
@@ -74,21 +86,53 @@ impl Placer {
                 }
             }
         }
-        Placer { cell: Cell::new(name), bars: Vec::new(), nets }
+        Placer::with_tracks(name, nets)
     }
 
-    fn track_x(&self, net: &str) -> Nm {
+    /// Tracks in the order given
+    pub fn with_tracks(name: &str, nets: Vec<String>) -> Placer {
+        Placer { cell: Cell::new(name), bars: Vec::new(), nets, gates: Vec::new(), local: Vec::new(), reach: Vec::new(), off_channel: Vec::new(), trim: false }
+    }
+
+    /// The inner node of a series chain needs no bar.
+    pub fn keep_local(&mut self, nets: &[String]) {
+        self.local.extend(nets.iter().cloned());
+    }
+
+    /// A net that one row and its own wiring hold needs no track.
+    pub fn keep_off_channel(&mut self, nets: &[&str]) {
+        self.off_channel.extend(nets.iter().map(|net| net.to_string()));
+    }
+
+    pub fn trim_bars(&mut self) {
+        self.trim = true;
+    }
+
+    pub fn track_x(&self, net: &str) -> Nm {
         let index = self.nets.iter().position(|name| name == net).unwrap_or_else(|| panic!("no track for {net}")) as Nm;
-        1000 + index * TRACK_PITCH
+        FIRST_TRACK + index * TRACK_PITCH
     }
 
     /// Clear of the channel
     pub fn rows_x(&self) -> Nm {
-        1000 + self.nets.len() as Nm * TRACK_PITCH + 6000
+        FIRST_TRACK + self.nets.len() as Nm * TRACK_PITCH + 6000
     }
 
     pub fn bar(&mut self, net: &str, y: Nm, x_end: Nm, drops: Vec<Nm>) {
         self.bars.push(Bar { net: net.into(), y, x_end, drops });
+    }
+
+    /// Runs the net's bar inside `rows` on past x, for a via there
+    pub fn extend_bar(&mut self, net: &str, rows: Rect, x: Nm) -> Point {
+        let bar = self.bars.iter_mut().find(|bar| bar.net == net && bar.y >= rows.y0 && bar.y + BAR <= rows.y1);
+        let bar = bar.unwrap_or_else(|| panic!("no bar of {net} in {rows:?}"));
+        bar.x_end = bar.x_end.max(x + BAR);
+        Point::new(x, bar.y + BAR / 2)
+    }
+
+    /// The net's track reaches y
+    pub fn reach(&mut self, net: &str, y: Nm) {
+        self.reach.push((net.into(), y));
     }
 
     /// Bounds without the bar runs
@@ -99,7 +143,7 @@ impl Placer {
         for chain in chains {
             let nets = chain_regions(chain).unwrap_or_else(|error| panic!("{error}"));
             for net in &nets {
-                if !sd_nets.contains(net) {
+                if !sd_nets.contains(net) && !self.local.contains(net) {
                     sd_nets.push(net.clone());
                 }
             }
@@ -126,7 +170,12 @@ impl Placer {
             let mos = Mos::chain(mos_kind(first), nm(first.w), nm(first.l), chain.iter().map(|device| device.fingers).collect());
             let drawn = mos.draw(Point::new(x, diff_y), bar_above);
             for (strip, net) in drawn.strips.iter().zip(nets) {
-                let index = sd_nets.iter().position(|name| name == net).unwrap();
+                let Some(index) = sd_nets.iter().position(|name| name == net) else {
+                    // a strip with no riser is short of met1's minimum area on a narrow device
+                    let height = crate::geom::snap_up((tech::MET1_AREA / strip.width() as i128) as Nm + 1, tech::GRID).max(strip.height());
+                    self.cell.rect(Layer::Met1, Rect::new(strip.x0, strip.y1 - height, strip.x1, strip.y1));
+                    continue;
+                };
                 self.cell.rect(Layer::Met1, Rect::new(strip.x0, bar_y(index), strip.x1, strip.y1));
                 sd_drops[index].push(strip.centre().x);
             }
@@ -137,17 +186,25 @@ impl Placer {
                 self.cell.rect(Layer::Met1, Rect::new(centre - half, pad.y0, centre + half, gate_bar_y(index) + BAR));
                 gate_drops[index].push(centre);
             }
+            let mut fingers = drawn.gates.iter();
+            for device in chain {
+                for gate in fingers.by_ref().take(device.fingers as usize) {
+                    self.gates.push((device.name.clone(), *gate));
+                }
+            }
             let outline = drawn.cell.bounds().unwrap();
             bounds = Some(bounds.map_or(outline, |seen| seen.union(&outline)));
             self.cell.append(&drawn.cell);
             x += mos.width() + CHAIN_GAP;
         }
         let outline = bounds.expect("a row holds a chain");
+        let trim = self.trim;
+        let end = |drops: &[Nm]| if trim { drops.iter().max().unwrap() + BAR / 2 } else { outline.x1 };
         for (index, net) in sd_nets.iter().enumerate() {
-            self.bar(net, bar_y(index), outline.x1, sd_drops[index].clone());
+            self.bar(net, bar_y(index), end(&sd_drops[index]), sd_drops[index].clone());
         }
         for (index, net) in gate_nets.iter().enumerate() {
-            self.bar(net, gate_bar_y(index), outline.x1, gate_drops[index].clone());
+            self.bar(net, gate_bar_y(index), end(&gate_drops[index]), gate_drops[index].clone());
         }
         Rect::new(outline.x0, y0, outline.x1, gate_bar_y(gate_nets.len() - 1) + BAR)
     }
@@ -164,21 +221,36 @@ impl Placer {
 
     /// Ports labelled on their tracks
     pub fn finish(mut self, ports: &[&str]) -> Cell {
-        let mut reach: BTreeMap<String, (Nm, Nm)> = BTreeMap::new();
+        let mut spans: BTreeMap<String, (Nm, Nm)> = BTreeMap::new();
         let left = 500;
         for bar in std::mem::take(&mut self.bars) {
-            self.cell.rect(Layer::Met2, Rect::new(left, bar.y, bar.x_end, bar.y + BAR));
             let centre_y = bar.y + BAR / 2;
             for &x in &bar.drops {
                 ViaStack::new(Layer::Met1, Layer::Met2).draw(&mut self.cell, Point::new(x, centre_y));
             }
+            if self.off_channel.contains(&bar.net) {
+                let start = bar.drops.iter().min().expect("a bar off the channel has a drop") - BAR / 2;
+                self.cell.rect(Layer::Met2, Rect::new(start, bar.y, bar.x_end, bar.y + BAR));
+                assert!(!spans.contains_key(&bar.net), "{} has a second bar but no track", bar.net);
+                spans.insert(bar.net.clone(), (centre_y, centre_y));
+                continue;
+            }
+            self.cell.rect(Layer::Met2, Rect::new(left, bar.y, bar.x_end, bar.y + BAR));
             let track = self.track_x(&bar.net);
             ViaStack::new(Layer::Met2, Layer::Met3).draw(&mut self.cell, Point::new(track, centre_y));
-            let span = reach.entry(bar.net.clone()).or_insert((centre_y, centre_y));
+            let span = spans.entry(bar.net.clone()).or_insert((centre_y, centre_y));
             span.0 = span.0.min(centre_y);
             span.1 = span.1.max(centre_y);
         }
-        for (net, (low, high)) in &reach {
+        for (net, y) in std::mem::take(&mut self.reach) {
+            let span = spans.entry(net).or_insert((y, y));
+            span.0 = span.0.min(y);
+            span.1 = span.1.max(y);
+        }
+        for (net, (low, high)) in &spans {
+            if self.off_channel.contains(net) {
+                continue;
+            }
             let x = self.track_x(net);
             let track = Rect::new(x - TRACK / 2, low - 600, x + TRACK / 2, high + 600);
             self.cell.rect(Layer::Met3, track);
@@ -188,7 +260,7 @@ impl Placer {
             }
         }
         for port in ports {
-            assert!(reach.contains_key(*port), "port {port} has no net in the cell");
+            assert!(spans.contains_key(*port), "port {port} has no net in the cell");
         }
         self.cell
     }
@@ -226,6 +298,45 @@ mod tests {
         let a = device("a", 1, ["x", "g", "t", "t"]);
         let b = device("b", 1, ["y", "h", "x", "x"]);
         assert_eq!(chain_regions(&[&a, &b]).unwrap(), ["t", "x", "y"]);
+    }
+
+    fn met2_on(cell: &Cell, y: Nm) -> Vec<Rect> {
+        cell.on(Layer::Met2).filter(|rect| rect.height() == BAR && rect.y0 <= y && y <= rect.y1).copied().collect()
+    }
+
+    #[test]
+    fn trimmed_bar_stops_at_its_last_drop_and_a_local_net_has_none() {
+        let a = device("a", 1, ["x", "g", "m", "t"]);
+        let b = device("b", 1, ["m", "h", "y", "t"]);
+        let c = device("c", 1, ["z", "k", "y", "t"]);
+        let devices = [a.clone(), b.clone(), c.clone()];
+        let mut placer = Placer::new("trim", &devices);
+        placer.keep_local(&["m".to_string()]);
+        placer.trim_bars();
+        let x0 = placer.rows_x();
+        placer.row(&[vec![&a, &b], vec![&c]], x0, 0);
+        let cell = placer.finish(&[]);
+        // bars of x, y and z from the bottom, none of m
+        let bars: Vec<Vec<Rect>> = (0..4).map(|index| met2_on(&cell, index * BAR_PITCH + BAR / 2)).collect();
+        assert!(bars[..3].iter().all(|bar| bar.len() == 1));
+        assert!(bars[3].is_empty());
+        let (x, z) = (bars[0][0], bars[2][0]);
+        assert!(x.x1 < z.x1, "the bar of x runs on past its drop");
+    }
+
+    #[test]
+    fn bar_off_the_channel_starts_at_its_first_drop_and_has_no_track() {
+        let a = device("a", 1, ["x", "g", "s", "t"]);
+        let mut placer = Placer::new("off", &[a.clone()]);
+        placer.keep_off_channel(&["x"]);
+        let x0 = placer.rows_x();
+        let row = placer.row(&[vec![&a]], x0, 0);
+        let tap = placer.extend_bar("x", row, row.x1 + 5000);
+        let cell = placer.finish(&[]);
+        let bar = met2_on(&cell, tap.y)[0];
+        assert!(bar.x0 > x0 - BAR && bar.x1 >= tap.x + BAR / 2, "{bar:?}");
+        let track = Placer::new("tracks", &[a]).track_x("x");
+        assert!(!cell.on(Layer::Met3).any(|rect| rect.contains_point(Point::new(track, tap.y))));
     }
 
     #[test]
