@@ -92,6 +92,14 @@ echo "slope_down = $&slope_down"
 echo "settle_s = $&settle_s"
 echo "out_offset_v = $&out_offset"
 
+* A2's input error, ai less vrefi_raw, which reaches out one to one
+let error_up = v(xup.xdut.ai) - v(xup.vrefi_raw)
+let error_down = v(xdown.xdut.ai) - v(xdown.vrefi_raw)
+meas tran a2_error_up avg error_up from=$&start to=$&end >> measures.txt
+meas tran a2_error_down avg error_down from=$&start to=$&end >> measures.txt
+let a2_error_mv = 1e3*(a2_error_up + a2_error_down)/2
+echo "a2_error_mv = $&a2_error_mv"
+
 * clock supply in run
 meas tran clock_current avg i(vddc_up) from=$&start to=$&end >> measures.txt
 let clock_supply_ua = -clock_current*1e6

@@ -11,6 +11,7 @@ use std::path::Path;
 pub const STATIC: &str = "sc_servo_static";
 pub const RUN: &str = "sc_servo_run";
 pub const WINDUP: &str = "sc_servo_windup";
+pub const ENTRY: &str = "sc_servo_entry";
 pub const SHIFT: &str = "sc_servo_shift";
 
 pub const SIZING: &str = "build/ambient_tia/sizing.json";
@@ -21,6 +22,10 @@ pub const R4_OHM: f64 = 1e6;
 /// The windup run starts with A2 overdriven by 5 mV, which must leave v9 this close to
 /// the ceiling that 55 mV or more gives, in V.
 pub const CEILING_MARGIN: f64 = 0.02;
+
+/// v9 ahead of the entry into hold, and how far A2 may have left it, in V
+pub const ENTRY_V9: f64 = 1.0;
+pub const ENTRY_MARGIN: f64 = 0.05;
 
 /// Slopes of C6's voltage (v9 less vrefi) in V/s with out offset above and below
 /// vcm, offset in V
@@ -66,6 +71,7 @@ pub struct Printed {
     pub fixed: Figures,
     pub run: Figures,
     pub windup: Figures,
+    pub entry: Figures,
     pub shift: Figures,
 }
 
@@ -78,6 +84,7 @@ pub fn figures(printed: &Printed, period: f64) -> Result<Vec<(&'static str, f64)
     let fixed = |name| named(&printed.fixed, STATIC, name);
     let run = |name| named(&printed.run, RUN, name);
     let windup = |name| named(&printed.windup, WINDUP, name);
+    let entry = |name| named(&printed.entry, ENTRY, name);
     let shift = |name| named(&printed.shift, SHIFT, name);
 
     // capacitors and settling, from the charges through vrefi_raw
@@ -106,6 +113,12 @@ pub fn figures(printed: &Printed, period: f64) -> Result<Vec<(&'static str, f64)
         return Err(format!("{WINDUP}: the windup run starts with v9 at {start} V, more than {CEILING_MARGIN} V below A2's ceiling of {ceiling} V"));
     }
 
+    // entry into hold from v9 at 1 V
+    let entry_v9 = entry("entry_v9_v")?;
+    if !((entry_v9 - ENTRY_V9).abs() < ENTRY_MARGIN) {
+        return Err(format!("{ENTRY}: v9 was at {entry_v9} V ahead of the entry into hold, not within {ENTRY_MARGIN} V of {ENTRY_V9} V"));
+    }
+
     let vrefi_start = shift("vrefi_start_v")?;
     let vrefi_shift = (shift("vrefi_high_v")? - vrefi_start).abs().max((shift("vrefi_low_v")? - vrefi_start).abs());
 
@@ -117,6 +130,8 @@ pub fn figures(printed: &Printed, period: f64) -> Result<Vec<(&'static str, f64)
         ("req_mohm", req * 1e-6),
         ("req_tc5_ratio", req / (period / c5)),
         ("offset_mv", slopes.offset_v() * 1e3),
+        ("a2_error_mv", run("a2_error_mv")?),
+        ("offset_rest_mv", slopes.offset_v() * 1e3 - run("a2_error_mv")?),
         ("corner_hz", corner_hz(r3, req, c6)),
         ("hold_error_mv", worse(hold_up, hold_down) * 1e3),
         ("release_step_mv", worse(step_up, step_down) * 1e3),
@@ -126,6 +141,8 @@ pub fn figures(printed: &Printed, period: f64) -> Result<Vec<(&'static str, f64)
         ("windup_blocked_us", windup("windup_blocked_us")?),
         ("lowest_v", windup("windup_lowest_v")?.min(shift("shift_lowest_v")?)),
         ("vrefi_shift_mv", vrefi_shift * 1e3),
+        ("hold_entry_lowest_v", entry("entry_raw_low_v")?.min(entry("entry_ci_low_v")?)),
+        ("hold_entry_vrefi_mv", (entry("entry_vrefi_before_v")? - entry("entry_vrefi_low_v")?) * 1e3),
         ("nonoverlap_ns", run("nonoverlap_ns")?),
         ("edge_ns", run("edge_ns")?),
         ("clock_supply_ua", run("clock_supply_ua")?),
@@ -166,8 +183,9 @@ impl Setup<'_> {
         }
         let run = self.simulate(RUN, &[("period", period)])?;
         let windup = self.simulate(WINDUP, &[("period", period), ("vrefi_level", vrefi)])?;
+        let entry = self.simulate(ENTRY, &[("period", period), ("vrefi_level", vrefi)])?;
         let shift = self.simulate(SHIFT, &[("period", period)])?;
-        Ok(Printed { fixed, run, windup, shift })
+        Ok(Printed { fixed, run, windup, entry, shift })
     }
 }
 
@@ -258,8 +276,16 @@ mod tests {
                 ("clock_supply_ua", 1.0),
                 ("nonoverlap_ns", 5.0),
                 ("edge_ns", 2.0),
+                ("a2_error_mv", 0.9),
             ]),
             windup: figures(&[("windup_mv", 25.0), ("windup_start_v", 1.74), ("windup_blocked_us", 80.0), ("windup_lowest_v", -0.1)]),
+            entry: figures(&[
+                ("entry_v9_v", 0.99),
+                ("entry_vrefi_before_v", 0.2),
+                ("entry_vrefi_low_v", 0.19),
+                ("entry_raw_low_v", -0.3),
+                ("entry_ci_low_v", -0.32),
+            ]),
             shift: figures(&[("vrefi_start_v", 0.2), ("vrefi_high_v", 0.2012), ("vrefi_low_v", 0.1995), ("shift_lowest_v", -0.2)]),
         }
     }
@@ -276,12 +302,15 @@ mod tests {
             ("req_mohm", 56.465274),
             ("req_tc5_ratio", 56.465274 / 57.142857),
             ("offset_mv", 1.4285714),
+            ("offset_rest_mv", 0.5285714),
             ("corner_hz", 1531.8663),
             ("hold_error_mv", 0.3),
             ("release_step_mv", 0.467),
             ("windup_mv", 25.0),
             ("lowest_v", -0.2),
             ("vrefi_shift_mv", 1.2),
+            ("hold_entry_lowest_v", -0.32),
+            ("hold_entry_vrefi_mv", 10.0),
         ];
         for (name, value) in hand {
             assert!(close(figures[name], value), "{name} = {} against {value}", figures[name]);
@@ -300,11 +329,15 @@ mod tests {
     }
 
     #[test]
-    fn windup_run_off_the_ceiling_fails() {
+    fn runs_off_their_starting_points_fail() {
         let mut values = printed();
         values.windup.insert("windup_start_v".into(), 1.7);
         let error = figures(&values, 2e-6).unwrap_err();
         assert!(error.contains("the windup run starts with v9 at 1.7 V"), "{error}");
+        let mut values = printed();
+        values.entry.insert("entry_v9_v".into(), 0.94);
+        let error = figures(&values, 2e-6).unwrap_err();
+        assert!(error.contains("v9 was at 0.94 V ahead of the entry into hold"), "{error}");
     }
 
     fn sizing() -> Sizing {
@@ -349,6 +382,7 @@ mod tests {
 
     /// A root with stub decks that print fixed values through ngspice
     fn stub_root(name: &str, static_deck: &str, run_deck: &str, windup_deck: &str) -> PathBuf {
+        let entry = "* stub entry\nrstub stub 0 1\n.control\nop\necho \"entry_v9_v = 1.0\"\necho \"entry_vrefi_before_v = 0.2\"\necho \"entry_vrefi_low_v = 0.19\"\necho \"entry_raw_low_v = -0.3\"\necho \"entry_ci_low_v = -0.32\"\n.endc\n.end\n";
         let folder = root().join("build/tests").join(name);
         let _ = std::fs::remove_dir_all(&folder);
         std::fs::create_dir_all(folder.join("benches")).unwrap();
@@ -358,7 +392,7 @@ mod tests {
             std::fs::write(folder.join(file), "* empty\n").unwrap();
         }
         let shift = "* stub shift\nrstub stub 0 1\n.control\nop\necho \"vrefi_start_v = 0.2\"\necho \"vrefi_high_v = 0.2012\"\necho \"vrefi_low_v = 0.1995\"\necho \"shift_lowest_v = -0.2\"\n.endc\n.end\n";
-        for (deck, text) in [(STATIC, static_deck), (RUN, run_deck), (WINDUP, windup_deck), (SHIFT, shift)] {
+        for (deck, text) in [(STATIC, static_deck), (RUN, run_deck), (WINDUP, windup_deck), (ENTRY, entry), (SHIFT, shift)] {
             std::fs::write(folder.join("benches").join(format!("{deck}.sp")), text).unwrap();
         }
         folder
