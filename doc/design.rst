@@ -1333,3 +1333,78 @@ inverters on each side. The first inverter gives the early phase, the third the
 phase itself and the fourth its complement, which drives the PMOS of the plate gate
 and closes the loop to the other NAND. The non-overlap is three gate delays and the
 early phase leads by two, so the gate length sets both.
+
+Sizes
+-----
+
+``legar size`` sizes the cell from the ``[sc_servo]`` section of
+``designs/ambient_tia.toml`` and the passives tables (``make build`` on 2026-12-23).
+C6 is 25 units of 30 µm, the count that gives 46 pF at tt. C5 is then the one square
+unit whose capacitance at tt puts the corner at 1513 Hz with R3 as drawn and R4 trimmed
+to 1 MΩ, which is 4.01 µm. The sizer then takes the narrowest switch and the shortest
+gate length in the clock generator that meet the targets at every corner.
+
+==================  ==========================================  ========  ========
+device              role                                        W (µm)    L (µm)
+==================  ==========================================  ========  ========
+s1an, s2an          C5's driven plate, NMOS half                0.42      0.15
+s1ap, s2ap          C5's driven plate, PMOS half                0.42      0.15
+s1b, s2b            C5's bottom-plate switches                  0.42      0.15
+src, shc, sha       run and hold switches on ci and ai          0.42      0.15
+srp, shp            A2's + input, vrefi in run, vhold in hold   1.0       0.15
+c5                  cap_mim_m3_1, one unit                      4.01      4.01
+c6                  cap_mim_m3_1, 25 units                      30        30
+gates               NAND and inverter NMOS / PMOS               0.42/0.84 1.5
+ma, mb              comparator pairs, per finger                4         1
+mna, mnb            comparator mirrors                          1         4
+ms                  comparator second stage                     0.42      1
+mcb, mcp, mt, ml    comparator bias, 0.25 µA each at tt         2.5       4
+==================  ==========================================  ========  ========
+
+The ``pinned`` pair has three fingers on ``vrefi_raw`` and two on ``ai``, and the
+``above`` pair one on each side.
+
+Predictions
+-----------
+
+For each corner the sizer predicts Req = T/C5 and the corner
+R4/(R3·2π·Req·C6) from the kit's area and edge terms of the MIM and R3 as drawn.
+C5 and C6 move together with the cap corner, so the corner moves as 1/R3.
+
+==================  ==========  ==========  ==========
+prediction          tt          slow_cold   fast_hot
+==================  ==========  ==========  ==========
+Req (MΩ)            57.83       49.63       68.00
+corner (Hz)         1514        1154        1955
+offset at out (mV)  0           0           0
+settling τ (ns)     0.196       0.249       0.162
+non-overlap (ns)    2.02        2.51        2.62
+early lead (ns)     0.87        1.12        1.13
+==================  ==========  ==========  ==========
+
+The offset is the first-order charge balance of the two bottom-plate switches, which
+leave half their channels in each transfer, one into C6 and one on C5 against
+``vrefi_raw``. They are one size and both sit at vrefi, so the balance is zero. The
+bench also shows the offset that A2's input error adds, since the transfer charge is
+C5·((out − vcm) + (ai − vrefi_raw)). The settling time constant is the on-resistance
+of the two switches in series with C5, from the tables at VDS = 0.1 V with the gate at
+vdd. The non-overlap is three gate delays, each the gate's load at mid-swing over the
+saturated drive of its pulling devices. Neither of the last two models holds the
+wiring, which the layout adds (see Figures after extraction).
+
+Layout
+------
+
+The transistors sit in rows on the placer's channel, NMOS in p-tap rings on vss and
+PMOS in one n-well for each bulk net (vdd for the plate gates, vddc for the clock
+generator and comparators, and one well for each comparator pair, tied to its tail).
+A2, drawn by the amplifier generator, is placed over the rows, and its port tracks run
+straight into the cell's tracks for ``ap``, ``ai``, ``v9``, ``ibias``, ``vdd`` and
+``vss``. C5 sits right of the switch rows. C6's 25 units stand in three columns on one
+met3 plate (v9), with met4 straps across their top plates (``ci``). The ``ci`` bar runs
+from its three switches straight to C6 and never enters the channel. ``signoff run
+signoff/ambient_tia.toml --only drc,lvs,pex,rebuilt`` on 2026-12-23 passes DRC and LVS
+for sc_servo (151 devices, 12 ports), with a cell of 214 × 314 µm (67,266 µm²) and
+5062 fF of extracted wiring. Of that, 2023 fF is the extractor's met4-over-met3 term
+between ``ci`` and ``v9`` over C6's capm, on top of the MIM device, so the simulated C6
+is about 4 % larger than the model's.

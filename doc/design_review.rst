@@ -45,8 +45,8 @@ The first review found eight faults, and the plan was fixed for all of them with
    * - R6
      - At 1.5 times the limit for 3 ms each φ2 transfer pulls A2's inverting node toward −0.55 V, the switch junctions inject under C6 and recovery grows by about 2.3 ms.
      - medium
-     - Anti-windup blocks the φ2 transfer while v9 is at its ceiling and ``out`` is above vcm.
-     - Not built yet: the switched-capacitor servo and the overload bench at tt and slow_cold.
+     - Anti-windup blocks the φ2 transfer while v9 is at its ceiling and ``out`` is above vcm. In ``sc_servo`` the ceiling is read where it matters, as A2's inverting input falling about 23 mV below vrefi_raw (see the review of the switched-capacitor servo below).
+     - The sc_servo bench (``legar bench sc_servo``, deck ``benches/sc_servo_windup.sp``): with v9 at A2's ceiling and ``out`` 0.5 V above vcm for 100 periods, rows ``sc_servo_windup`` (how far ``ai`` falls, at most 32 mV, where the transfers alone reach about 38 mV), ``sc_servo_blocked`` (φ2 held off for at least 10 µs) and ``sc_servo_lowest``. Not built yet: the overload bench with the recovery time at tt and slow_cold.
    * - R7
      - gm/ID tables at 27 °C only. gm/ID is 29 % higher at −40 °C, beyond the ±25 % UGBW tolerance, and A1's tail would be credited 0.33 V of headroom where 0.235 V exists.
      - medium
@@ -100,7 +100,7 @@ The sized amplifiers changed two of the plan's budgets. A2 could not meet 12 µA
 Review of the servo steps
 -------------------------
 
-Once both amplifiers were signed off as cells, a fresh review worked the next steps (the switched-capacitor servo, the trim ladder with its calibration, and the bias) through the amplifiers as built, with probes on their netlists at the worst corner (Design review of the plan, section Review of the servo steps against the built amplifiers). The plan was fixed for all four findings. Only S4 touches what exists today.
+Once both amplifiers were signed off as cells, a fresh review worked the next steps (the switched-capacitor servo, the trim ladder with its calibration, and the bias) through the amplifiers as built, with probes on their netlists at the worst corner (Design review of the plan, section Review of the servo steps against the built amplifiers). The plan was fixed for all four findings. S1, S3 and S4 touch what exists today.
 
 .. list-table::
    :header-rows: 1
@@ -115,7 +115,7 @@ Once both amplifiers were signed off as cells, a fresh review worked the next st
      - C5's reference plate switched against the filtered vrefi moves C5·(out − vcm) through the filter resistor at every transfer. At slow_cold with 10 MΩ into 20 pF a 20 µA step lifts vrefi from 0.155 to 0.473 V and v9 overshoots to 1.517 V.
      - high
      - C5's reference plate and every switch that needs vrefi's level go to the decoupled string tap ``vrefi_raw``. The filtered vrefi carries no DC or switched load, and vhold has its own tap and filter.
-     - Not built yet: the sc_servo bench (vrefi moves less than 2 mV during a 20 µA step at slow_cold) and the overload bench.
+     - The sc_servo bench (deck ``benches/sc_servo_shift.sp``): the filtered vrefi over 1 ms in run with ``out`` 1 V above vcm, at every corner, row ``sc_servo_vrefi`` (at most 2 mV). Not built yet: the same figure during a 20 µA step of the whole block, and the overload bench.
    * - S2
      - Run-mode benches started v9 from the hold-mode point corrected by (out − vcm)·R3/R4. With 20 µA in hold A1 clips, so the correction is 48 to 60 mV where v9 must move 0.8 to 1.1 V, and ``out`` stays clipped for 1.8 to 2.4 ms.
      - high
@@ -125,7 +125,7 @@ Once both amplifiers were signed off as cells, a fresh review worked the next st
      - A C6 shorted in hold releases with v9 at vrefi, so ``out`` drops by 0.29 to 0.43 V and needs about 0.3 ms to return within 20 mV.
      - medium
      - C6 stays charged in hold with its ``inn`` plate on ``vrefi_raw``, and release moves v9 by less than 5 mV.
-     - Not built yet: the sc_servo bench (v9 step at release) and the startup bench.
+     - The sc_servo bench (deck ``benches/sc_servo_run.sp``): v9 in hold against vhold and its step at release, at every corner, rows ``sc_servo_hold`` (within 10 mV) and ``sc_servo_release`` (within 5 mV). Not built yet: the startup bench.
    * - S4
      - The kit's res_xhigh_po has neither temperature coefficients nor thermal noise in ngspice with the models that signoff loads, so Rz of both amplifiers is simulated flat over temperature.
      - medium

@@ -1,6 +1,6 @@
 # Legar
 
-Legar is a Rust sizing tool and layout generator for one analog block, `ambient_tia`, an ambient-light-rejecting photodiode TIA on SKY130 at 1.8 V. The DC part of the photocurrent is cancelled through R3 by a switched-capacitor servo, so a weak 16 kHz signal can be read under full sun. Legar sizes the block's amplifiers from gm/ID tables swept by ngspice, writes the SPICE netlists and the GDS of the cells from the same sizes, and `signoff` judges the result against the locked specification. Today the two amplifiers `tia_amp` (A1) and `servo_amp` (A2) are sized and drawn, and they meet their own rows in signoff; the block is not signed off. Every part that is not built yet stands in `signoff/pending`.
+Legar is a Rust sizing tool and layout generator for one analog block, `ambient_tia`, an ambient-light-rejecting photodiode TIA on SKY130 at 1.8 V. The DC part of the photocurrent is cancelled through R3 by a switched-capacitor servo, so a weak 16 kHz signal can be read under full sun. Legar sizes the block's amplifiers from gm/ID tables swept by ngspice, writes the SPICE netlists and the GDS of the cells from the same sizes, and `signoff` judges the result against the locked specification. Today the two amplifiers `tia_amp` (A1) and `servo_amp` (A2) and the switched-capacitor servo `sc_servo` (C5, C6, their switches, the hold switches, the anti-windup and the clock generator, with A2 inside) are sized and drawn and have rows of their own in signoff; the block is not signed off. Every part that is not built yet stands in `signoff/pending`.
 
 ## Tools
 
@@ -25,13 +25,13 @@ Only a last line of `SIGNOFF PASS` from `signoff` counts as signed off.
 
 | path | contents |
 |---|---|
-| designs/ | targets, loads and choices for the block's amplifiers, from which `legar size` picks every size |
+| designs/ | targets, loads and choices for the block's amplifiers and servo, from which `legar size` picks every size |
 | gmid/ | the gm/ID sweep deck, its tables (generated, committed) and the plot script |
 | src/ | the Rust crate `legar` |
 | benches/ | ngspice testbenches, run by signoff through `legar bench NAME`, which puts the resistor model of models/ ahead of the kit's |
 | models/ | our res_xhigh_po with a linear body, because the kit's gives ngspice neither its temperature coefficients nor thermal noise |
 | signoff/ | signoff configuration, the locked limits and the pending list |
 | doc/ | design notes and the design review |
-| views/ | committed netlists of tia_amp and servo_amp, held equal to the built ones by signoff (LEF and symbol not written yet) |
+| views/ | committed netlists of tia_amp, servo_amp and sc_servo, held equal to the built ones by signoff (LEF and symbol not written yet) |
 | tests/faults/ | planted faults, each a patch that signoff applies to a copy (amp_half_miller_cap, pfet_table_for_nfet) |
 | tests/cases/ | test inputs written for this project |
