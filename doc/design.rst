@@ -1165,9 +1165,9 @@ With no light after trim, v9 can sit at 0.139 V at slow_cold and lower with A1's
 offset, which is below the 0.14 V where the sink row is read (third review, F3). The
 bench therefore also holds v9 at 0.13 V with R3 to vrefi, so that A2 sinks R3's
 current, and reads A2's open-loop gain there. The row ``servo_amp_gain_low`` asks for
-at least 47 dB at slow_cold. ``signoff sim signoff/ambient_tia.toml servo_amp --corner
-slow_cold`` on 2026-12-23 read 63.40 dB with 0.47 µA sunk. At tt the same point reads
-61.80 dB with 1.75 µA, and at fast_hot 46.90 dB with 3.65 µA. At those corners v9
+at least 47 dB at slow_cold. ``signoff run signoff/ambient_tia.toml -v`` on 2026-12-23
+read 63.51 dB there, with 0.47 µA sunk. ``signoff sim signoff/ambient_tia.toml servo_amp``
+on the same day read 61.80 dB at tt with 1.75 µA, and 46.90 dB at fast_hot with 3.65 µA. At those corners v9
 never comes down to 0.13 V (0.184 and 0.224 V at rest), so the row is not held there.
 
 Every row is met. The three rows that the provisional hand sizes missed (the gain and
@@ -1344,22 +1344,22 @@ unit whose capacitance at tt puts the corner at 1513 Hz with R3 as drawn and R4 
 to 1 MΩ, which is 4.01 µm. The sizer then takes the narrowest switch and the shortest
 gate length in the clock generator that meet the targets at every corner.
 
-==================  ==========================================  ========  ========
-device              role                                        W (µm)    L (µm)
-==================  ==========================================  ========  ========
-s1an, s2an          C5's driven plate, NMOS half                0.42      0.15
-s1ap, s2ap          C5's driven plate, PMOS half                0.42      0.15
-s1b, s2b            C5's bottom-plate switches                  0.42      0.15
-src, shc, sha       run and hold switches on ci and ai          0.42      0.15
-srp, shp            A2's + input, vrefi in run, vhold in hold   1.0       0.15
-c5                  cap_mim_m3_1, one unit                      4.01      4.01
-c6                  cap_mim_m3_1, 25 units                      30        30
-gates               NAND and inverter NMOS / PMOS               0.42/0.84 1.5
-ma, mb              comparator pairs, per finger                4         1
-mna, mnb            comparator mirrors                          1         4
-ms                  comparator second stage                     0.42      1
-mcb, mcp, mt, ml    comparator bias, 0.25 µA each at tt         2.5       4
-==================  ==========================================  ========  ========
+==================  ==========================================  ==========  ========
+device              role                                        W (µm)      L (µm)
+==================  ==========================================  ==========  ========
+s1an, s2an          C5's driven plate, NMOS half                0.42        0.15
+s1ap, s2ap          C5's driven plate, PMOS half                0.42        0.15
+s1b, s2b            C5's bottom-plate switches                  0.42        0.15
+src, shc, sha       run and hold switches on ci and ai          0.42        0.15
+srp, shp            A2's + input, vrefi in run, vhold in hold   1.0         0.15
+c5                  cap_mim_m3_1, one unit                      4.01        4.01
+c6                  cap_mim_m3_1, 25 units                      30          30
+gates               NAND and inverter NMOS / PMOS               0.42/0.84   1.5
+ma, mb              comparator pairs, per finger                4           1
+mna, mnb            comparator mirrors                          1           4
+ms                  comparator second stage                     0.42        1
+mcb, mcp, mt, ml    comparator bias, 0.25 µA each at tt         2.5         4
+==================  ==========================================  ==========  ========
 
 The ``pinned`` pair has three fingers on ``vrefi_raw`` and two on ``ai``, and the
 ``above`` pair one on each side.
@@ -1408,3 +1408,99 @@ for sc_servo (151 devices, 12 ports), with a cell of 214 × 314 µm (67,266 µm�
 5062 fF of extracted wiring. Of that, 2023 fF is the extractor's met4-over-met3 term
 between ``ci`` and ``v9`` over C6's capm, on top of the MIM device, so the simulated C6
 is about 4 % larger than the model's.
+
+Testbench
+---------
+
+``legar bench sc_servo`` runs five decks one after another at each corner, on the
+extracted cell with A2 inside it. The references come from PTAT sources through the
+plan's impedances: ``vrefi_raw`` a string tap of 67 kΩ with 10 pF, ``vcm`` 300 kΩ with
+10 pF, ``vrefi`` and ``vhold`` each through 10 MΩ into 20 pF. R3 runs from v9 to a stiff
+source at vrefi's level, which stands for the summing node that A1 holds. ``out`` is a
+source clamped to vdd.
+
+================  ==========================================================================
+deck              what it reads
+================  ==========================================================================
+sc_servo_static   C5 with φ1 held and C6 in hold, each as the charge through an ideal
+                  ``vrefi_raw`` when ``out`` or vhold steps; the RC of C5's two switches from
+                  50 to 90 % of that charge; R3; A2's ceiling
+sc_servo_run      two instances on one clock, ``out`` 10 mV above and below vcm, held and
+                  released, then 100 periods: v9 in hold, its step at release, the slopes of
+                  C6's voltage, the phases and the clock supply
+sc_servo_windup   v9 at A2's ceiling and ``out`` 0.5 V above vcm for 100 periods
+sc_servo_entry    ``rst`` rising with v9 at 1 V
+sc_servo_shift    1 ms with ``out`` 1 V above vcm, released from hold
+================  ==========================================================================
+
+From the two slopes, Req = 20 mV/((s_up − s_down)·C6), the offset at ``out`` is
+−10 mV·(s_up + s_down)/(s_up − s_down), and the corner is R4/(R3·2π·Req·C6) with R4
+trimmed to 1 MΩ and R3 read in the deck. The bench compares each of the sizer's
+predictions with its figure at the same corner.
+
+Figures after extraction
+------------------------
+
+These are from ``signoff run signoff/ambient_tia.toml -v`` on 2026-12-23, which took
+6 min 34 s of wall time, the sc_servo bench about 6 min of it at each corner on one
+thread, the three corners side by side.
+
+======================================  ========  ==========  ==========  =================
+figure                                  tt        slow_cold   fast_hot    row
+======================================  ========  ==========  ==========  =================
+C5 (fF)                                 37.56     43.30       32.37
+C6 (pF)                                 47.49     53.05       42.24
+Req (MΩ)                                54.64     47.26       63.69
+Req over T/C5                           1.026     1.023       1.031       0.95 to 1.05
+corner (Hz)                             1533      1165        1987        1000 to 2200
+offset at out (mV)                      −0.42     0.16        −1.49       −5 to 5
+A2's input error (mV)                   0.12      −0.62       1.06
+v9 in hold less vhold (mV)              0.12      −0.63       1.20        −10 to 10
+v9 step at release (mV)                 0.16      −0.59       1.10        −5 to 5
+ai below vrefi in windup (mV)           26.1      23.5        27.8        at most 32
+φ2 held off in windup (µs)              64.6      83.2        44.2        at least 10
+lowest node (V)                         −0.277    −0.336      −0.238      at least −0.3
+vrefi move over 1 ms (mV)               1.34      1.57        1.13        at most 2
+hold entry, lowest (V)                  −0.357    −0.247      −0.337      at least −0.3
+non-overlap (ns)                        37.5      55.9        28.9        at least 1
+early lead (ns)                         18.8      28.7        14.5
+clock and comparator supply (µA)        2.02      (1.49)      (2.79)      at most 4 at tt
+switch RC (ns)                          0.339     0.534       0.232
+======================================  ========  ==========  ==========  =================
+
+======================================  ========  ==========  ==========  ============
+sizer against the bench                 tt        slow_cold   fast_hot    tolerance
+======================================  ========  ==========  ==========  ============
+Req, predicted over measured            1.058     1.050       1.068       0.9 to 1.1
+corner, predicted over measured         0.987     0.991       0.984       0.85 to 1.15
+offset, predicted less measured         0.42      −0.16       1.49        −2 to 2 mV
+switch RC, predicted over measured      0.579     0.467       0.698       0.5 to 2
+non-overlap, predicted over measured    0.054     0.045       0.091       0.5 to 2
+======================================  ========  ==========  ==========  ============
+
+Req, the corner and the offset hold. Req reads 5 to 7 % under the sizer's, because the
+extractor adds its met4-over-met3 term over C5's capm to the MIM device, as it does over
+C6's. The corner holds within 1.6 %, because the same term raises C6 and the corner
+follows Req·C6. Req over T/C5 stays within 3 % of 1, so the parasitics of the plates do
+not set Req. The offset is A2's input error plus up to 2.55 mV of charge that the
+first-order balance leaves (−0.55, 0.79 and −2.55 mV).
+
+Four rows miss, and each stands in ``signoff/pending`` with its figures. The lowest
+node at slow_cold is a node inside a NAND stack of the clock generator, which gate
+edges pull below ground while it floats. The plate and integrating nets stay above
+ground. Entry into hold with v9 at 1 V pulls ``vrefi_raw`` and ``ci`` below ground,
+because C6's charge can come only from the string tap (review of the switched-capacitor
+servo, C1). The sizer's switch RC is low by up to a factor of 2.1 at slow_cold, and its
+non-overlap by a factor of 11 to 22, because neither model holds the wiring. On the
+schematic the non-overlap reads 5.35, 6.98 and 4.47 ns, so the delay model alone is
+short by a factor of 1.7 to 2.8, and the clock nets' wiring of 64 to 102 fF each does
+the rest. The non-overlap itself is far above its 1 ns row.
+
+Not run
+-------
+
+No mismatch sample of the offset or of the comparator thresholds was run, nor the
+crossings. The bench drives ``out`` from a source, so the loop through A1, R4 and R3 is
+left to the block's benches, as are recovery after overload and the 20 µA step of S1 in
+the whole block. PSRR from ``vddc`` was not run. The 4 µA budget of the clock generator
+and comparators is held at tt only, because their bias is PTAT like the amplifiers'.
