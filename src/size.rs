@@ -517,7 +517,7 @@ pub fn run(root: &Path, design_path: &Path, out: &Path) -> Result<String, String
 }
 
 #[cfg(test)]
-mod tests {
+pub(crate) mod tests {
     use super::*;
     use std::path::PathBuf;
 
@@ -525,12 +525,17 @@ mod tests {
         PathBuf::from(env!("CARGO_MANIFEST_DIR"))
     }
 
-    fn design_from(text: &str, name: &str) -> Design {
-        let folder = root().join("build/tests/size");
+    /// A design file of its own under build/tests/FOLDER
+    pub(crate) fn design_in(folder: &str, text: &str, name: &str) -> Design {
+        let folder = root().join("build/tests").join(folder);
         std::fs::create_dir_all(&folder).unwrap();
         let path = folder.join(format!("{name}.toml"));
         std::fs::write(&path, text).unwrap();
         crate::design::read(&path, &["tt", "slow_cold", "fast_hot"].map(String::from), (0.15, 16.0)).unwrap()
+    }
+
+    fn design_from(text: &str, name: &str) -> Design {
+        design_in("size", text, name)
     }
 
     /// Each test reads its own copy, because tests running side by side would read

@@ -219,11 +219,7 @@ mod tests {
     }
 
     fn design_from(text: &str, name: &str) -> Design {
-        let folder = root().join("build/tests/switched");
-        std::fs::create_dir_all(&folder).unwrap();
-        let path = folder.join(format!("{name}.toml"));
-        std::fs::write(&path, text).unwrap();
-        crate::design::read(&path, &["tt", "slow_cold", "fast_hot"].map(String::from), (0.15, 16.0)).unwrap()
+        crate::size::tests::design_in("switched", text, name)
     }
 
     fn project(name: &str) -> (Design, Environment) {
