@@ -65,6 +65,7 @@ impl Gate<'_> {
     }
 
     /// Saturated current with the full supply on the gate
+    /// The tables stop at VGS = 1.8 V, so at fast_hot the drive is read 0.18 V short.
     fn drive(&self, finger: &Finger, table: &Table) -> Result<f64, Miss> {
         let point = table.lookup(finger.l, self.half(), Given::Vgs(self.data.corner.vdd.min(1.8)))?;
         Ok(point.id_w * finger.w * finger.fingers as f64)
@@ -94,10 +95,8 @@ pub fn predict(sizes: &ScServoSizes, sc: &ScServo, design: &Design, environment:
 
     // C5 between one gate on its driven plate at vcm and one NMOS at vrefi
     let driven_n = on_resistance(&data.nfet, &sizes.switch_n, vdd - at.vcm)?;
-    let driven = match on_resistance(&data.pfet, &sizes.switch_p, at.vcm) {
-        Ok(pmos) => 1.0 / (1.0 / driven_n + 1.0 / pmos),
-        Err(_) => driven_n,
-    };
+    let driven_p = on_resistance(&data.pfet, &sizes.switch_p, at.vcm)?;
+    let driven = 1.0 / (1.0 / driven_n + 1.0 / driven_p);
     let reference = on_resistance(&data.nfet, &sizes.switch_n, vdd - at.vrefi)?;
     let settle = (driven + reference) * c5;
 
