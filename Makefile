@@ -4,7 +4,9 @@ SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 DESIGN := designs/ambient_tia.toml
 CONFIG := signoff/ambient_tia.toml
-LEGAR := target/release/legar
+# The binary is copied out of cargo's target folder, wherever CARGO_TARGET_DIR or a
+# cargo configuration puts it, so that signoff's commands find it in the project.
+LEGAR := build/bin/legar
 SIZING := build/ambient_tia/sizing.json
 STANDIN := models/res_xhigh_po.spice
 
@@ -16,7 +18,11 @@ KIT := sky130A
 all: signoff
 
 $(LEGAR): Cargo.toml Cargo.lock $(wildcard src/*.rs src/*/*.rs)
-	cargo build --release --locked -q
+	@mkdir -p $(@D)
+	cargo build --release --locked -q --message-format=json-render-diagnostics > build/cargo.json
+	@built=$$(sed -n 's/.*"executable":"\([^"]*\/legar\)".*/\1/p' build/cargo.json | tail -n 1); \
+	    [ -x "$$built" ] || { echo "make: cargo reported no legar binary, see build/cargo.json" >&2; exit 1; }; \
+	    cp "$$built" $@
 
 # every amplifier size comes from the sizer, which reads the committed gm/ID tables
 size: $(LEGAR)

@@ -24,7 +24,7 @@ fn main() -> ExitCode {
     let result = match args.first().map(String::as_str) {
         Some("build") if args.len() == 3 => legar::build::build(&PathBuf::from(&args[1]), &PathBuf::from(&args[2])),
         Some("predict-check") if args.len() == 2 || (args.len() == 3 && args[2] == "--rows") => {
-            legar::predict::run(std::path::Path::new("."), &args[1], args.len() == 3)
+            legar::bench::predict::run(std::path::Path::new("."), &args[1], args.len() == 3)
         }
         Some("bench") if args.len() == 2 => legar::bench::run(std::path::Path::new("."), &args[1]),
         Some("thesis") if args.len() == 2 => thesis(&PathBuf::from(&args[1])),

@@ -127,6 +127,11 @@ pub fn write(sizing: &Sizing, path: &Path) -> Result<(), String> {
     std::fs::write(path, text + "\n").map_err(|error| format!("{}: {error}", path.display()))
 }
 
+/// Nearest 5 nm
+pub fn snap(value: f64) -> f64 {
+    (value * 200.0).round() / 200.0
+}
+
 /// Lengths come to the layout in nm, so a length off the 5 nm grid is refused here
 /// rather than left for DRC.
 pub fn on_grid(key: &str, value: f64) -> Result<(), String> {

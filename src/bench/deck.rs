@@ -1,3 +1,5 @@
+//! Bench decks: signoff's header, the resistor stand-in and one ngspice run
+
 use crate::ngspice::{self, Figures};
 use std::path::Path;
 
@@ -30,17 +32,6 @@ pub fn simulate(root: &Path, bench: &str) -> Result<Figures, String> {
     let (header, netlist, folder) = (environment("SIGNOFF_HEADER")?, environment("SIGNOFF_NETLIST")?, environment("SIGNOFF_DIR")?);
     let text = deck(root, bench, &header, &netlist)?;
     ngspice::run(&Path::new(&folder).join(bench), &text)
-}
-
-/// legar bench NAME
-pub fn run(root: &Path, bench: &str) -> Result<(), String> {
-    if bench == "sc_servo" {
-        return crate::sc_bench::run(root);
-    }
-    for (name, value) in simulate(root, bench)? {
-        println!("{name} = {value}");
-    }
-    Ok(())
 }
 
 #[cfg(test)]

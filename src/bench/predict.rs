@@ -56,7 +56,7 @@ const BANDWIDTH: Tolerance = Tolerance::Ratio(0.25);
 const MARGIN: Tolerance = Tolerance::Difference(8.0);
 const NOISE: Tolerance = Tolerance::Ratio(0.25);
 
-const fn check(prediction: &'static str, bench: &'static str, figure: &'static str, tolerance: Tolerance, output: &'static str) -> Check {
+pub const fn check(prediction: &'static str, bench: &'static str, figure: &'static str, tolerance: Tolerance, output: &'static str) -> Check {
     Check { prediction, bench, figure, tolerance, output }
 }
 
@@ -77,15 +77,6 @@ pub const SERVO_AMP: [Check; 4] = [
     check("ugbw_mhz", "servo_amp", "ugbw_mhz", BANDWIDTH, "ugbw_ratio"),
     check("phase_margin_deg", "servo_amp", "phase_margin_deg", MARGIN, "phase_margin_error_deg"),
     check("noise_nv", "servo_amp", "noise_nv", NOISE, "noise_ratio"),
-];
-
-/// Printed by legar bench sc_servo, which measures and compares in one command
-pub const SC_SERVO: [Check; 5] = [
-    check("req_mohm", "sc_servo", "req_mohm", Tolerance::Ratio(0.1), "req_ratio"),
-    check("corner_hz", "sc_servo", "corner_hz", Tolerance::Ratio(0.15), "corner_ratio"),
-    check("offset_mv", "sc_servo", "offset_mv", Tolerance::Difference(2.0), "offset_error_mv"),
-    check("settle_tau_ns", "sc_servo", "settle_tau_ns", Tolerance::Factor(2.0), "settle_ratio"),
-    check("nonoverlap_ns", "sc_servo", "nonoverlap_ns", Tolerance::Factor(2.0), "nonoverlap_ratio"),
 ];
 
 pub fn checks(cell: &str) -> Result<&'static [Check], String> {
@@ -134,12 +125,12 @@ pub fn predictions(sizing: &sizing::Sizing, cell: &str, corner: &str) -> Result<
 pub fn run(root: &Path, cell: &str, rows: bool) -> Result<(), String> {
     let checks = checks(cell)?;
     let sizing = sizing::read(&root.join("build/ambient_tia/sizing.json"))?;
-    let corner = crate::bench::environment("SIGNOFF_CORNER")?;
+    let corner = super::deck::environment("SIGNOFF_CORNER")?;
     let predicted = predictions(&sizing, cell, &corner)?;
     let mut simulated = BTreeMap::new();
     for check in checks {
         if !simulated.contains_key(check.bench) {
-            simulated.insert(check.bench.to_string(), crate::bench::simulate(root, check.bench)?);
+            simulated.insert(check.bench.to_string(), super::deck::simulate(root, check.bench)?);
         }
     }
     let outcomes = compare(checks, &predicted, &simulated)?;
@@ -157,6 +148,20 @@ pub fn run(root: &Path, cell: &str, rows: bool) -> Result<(), String> {
         }
     }
     Ok(())
+}
+
+/// Each check's signoff row has the check's bounds.
+#[cfg(test)]
+pub(crate) fn rows_hold(bench: &str, checks: &[Check]) {
+    let text = std::fs::read_to_string(Path::new(env!("CARGO_MANIFEST_DIR")).join("signoff/ambient_tia.toml")).unwrap();
+    let config: toml::Value = toml::from_str(&text).unwrap();
+    let rows = config["spec"].as_array().unwrap();
+    for check in checks {
+        let figure = format!("{bench}.{}", check.output);
+        let row = rows.iter().find(|row| row["figure"].as_str() == Some(figure.as_str())).unwrap_or_else(|| panic!("no row holds {figure}"));
+        let (low, high) = check.tolerance.bounds();
+        assert_eq!((row["min"].as_float(), row["max"].as_float()), (Some(low), Some(high)), "{figure}");
+    }
 }
 
 #[cfg(test)]
@@ -242,17 +247,7 @@ mod tests {
 
     #[test]
     fn rows_carry_the_tolerances() {
-        let text = std::fs::read_to_string(Path::new(env!("CARGO_MANIFEST_DIR")).join("signoff/ambient_tia.toml")).unwrap();
-        let config: toml::Value = toml::from_str(&text).unwrap();
-        let rows = config["spec"].as_array().unwrap();
-        let benches = [("predict_tia_amp", &TIA_AMP[..]), ("predict_servo_amp", &SERVO_AMP[..]), ("sc_servo", &SC_SERVO[..])];
-        for (bench, list) in benches {
-            for check in list {
-                let figure = format!("{bench}.{}", check.output);
-                let row = rows.iter().find(|row| row["figure"].as_str() == Some(figure.as_str())).unwrap_or_else(|| panic!("no row holds {figure}"));
-                let (low, high) = check.tolerance.bounds();
-                assert_eq!((row["min"].as_float(), row["max"].as_float()), (Some(low), Some(high)), "{figure}");
-            }
-        }
+        rows_hold("predict_tia_amp", &TIA_AMP);
+        rows_hold("predict_servo_amp", &SERVO_AMP);
     }
 }

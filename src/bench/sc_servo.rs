@@ -1,11 +1,22 @@
 //! legar bench sc_servo
 
 use crate::ngspice::{self, figure, Figures};
-use crate::predict;
+use super::predict::{self, check, Check, Tolerance};
 use crate::sizing::{self, Sizing};
 use std::collections::BTreeMap;
 use std::f64::consts::PI;
 use std::path::Path;
+
+pub const NAME: &str = "sc_servo";
+
+/// Sizer predictions that this bench measures and compares in one command
+pub const CHECKS: [Check; 5] = [
+    check("req_mohm", NAME, "req_mohm", Tolerance::Ratio(0.1), "req_ratio"),
+    check("corner_hz", NAME, "corner_hz", Tolerance::Ratio(0.15), "corner_ratio"),
+    check("offset_mv", NAME, "offset_mv", Tolerance::Difference(2.0), "offset_error_mv"),
+    check("settle_tau_ns", NAME, "settle_tau_ns", Tolerance::Factor(2.0), "settle_ratio"),
+    check("nonoverlap_ns", NAME, "nonoverlap_ns", Tolerance::Factor(2.0), "nonoverlap_ratio"),
+];
 
 /// Decks in the order they run
 pub const STATIC: &str = "sc_servo_static";
@@ -151,10 +162,10 @@ pub fn figures(printed: &Printed, period: f64) -> Result<Vec<(&'static str, f64)
 
 /// Sizer against bench, with the tolerances of the predict rows
 pub fn compare(sizing: &Sizing, corner: &str, measured: &[(&'static str, f64)]) -> Result<Vec<predict::Outcome>, String> {
-    let predicted = predict::predictions(sizing, "sc_servo", corner)?;
+    let predicted = predict::predictions(sizing, NAME, corner)?;
     let figures: Figures = measured.iter().map(|(name, value)| (name.to_string(), *value)).collect();
-    let simulated = BTreeMap::from([("sc_servo".to_string(), figures)]);
-    predict::compare(&predict::SC_SERVO, &predicted, &simulated)
+    let simulated = BTreeMap::from([(NAME.to_string(), figures)]);
+    predict::compare(&CHECKS, &predicted, &simulated)
 }
 
 /// Where the decks find the cell and write their runs
@@ -167,7 +178,7 @@ pub struct Setup<'a> {
 
 impl Setup<'_> {
     fn simulate(&self, bench: &str, params: &[(&str, f64)]) -> Result<Figures, String> {
-        let text = crate::bench::deck_with(self.root, bench, self.header, self.netlist, params)?;
+        let text = super::deck::deck_with(self.root, bench, self.header, self.netlist, params)?;
         ngspice::run(&self.folder.join(bench), &text).map_err(|error| format!("{bench}: {error}"))
     }
 
@@ -204,7 +215,7 @@ pub fn report(setup: &Setup, sizing: &Sizing, corner: &str) -> Result<Vec<(&'sta
 /// legar bench sc_servo
 pub fn run(root: &Path) -> Result<(), String> {
     let sizing = sizing::read(&root.join(SIZING))?;
-    let environment = crate::bench::environment;
+    let environment = super::deck::environment;
     let (header, netlist, folder, corner) = (environment("SIGNOFF_HEADER")?, environment("SIGNOFF_NETLIST")?, environment("SIGNOFF_DIR")?, environment("SIGNOFF_CORNER")?);
     let setup = Setup { root, header: &header, netlist: &netlist, folder: Path::new(&folder) };
     for (name, value) in report(&setup, &sizing, &corner)? {
@@ -345,6 +356,11 @@ mod tests {
     }
 
     #[test]
+    fn rows_carry_the_tolerances() {
+        predict::rows_hold(NAME, &CHECKS);
+    }
+
+    #[test]
     fn predictions_are_compared_at_the_corner() {
         let mut sizing = sizing();
         let predicted = [("req_mohm", 60.0), ("corner_hz", 1500.0), ("offset_mv", 0.0), ("settle_tau_ns", 0.2), ("nonoverlap_ns", 2.0)];
@@ -387,7 +403,7 @@ mod tests {
         let _ = std::fs::remove_dir_all(&folder);
         std::fs::create_dir_all(folder.join("benches")).unwrap();
         std::fs::create_dir_all(folder.join("models")).unwrap();
-        std::fs::copy(root().join(crate::bench::STANDIN), folder.join(crate::bench::STANDIN)).unwrap();
+        std::fs::copy(root().join(crate::bench::deck::STANDIN), folder.join(crate::bench::deck::STANDIN)).unwrap();
         for file in ["header.spice", "netlist.spice"] {
             std::fs::write(folder.join(file), "* empty\n").unwrap();
         }

@@ -1,9 +1,10 @@
-//! Switched-capacitor servo: C5, C6, switches and clock generator
+//! sc_servo: C5, C6, switches and clock generator
 
 use crate::amp::Miss;
-use crate::design::{Design, ScServo, Target};
+use crate::design::{Design, ScServo};
 use crate::gmid::{Given, Table};
-use crate::size::{CornerData, Environment};
+use super::corners::{CornerData, Environment};
+use super::search;
 use crate::sizing::{Finger, Predictions, ScServoSizes, SizedScServo};
 use std::collections::BTreeMap;
 use std::f64::consts::PI;
@@ -21,7 +22,7 @@ pub fn mim_side(data: &CornerData, c: f64) -> f64 {
     let (area, edge) = (data.passives.mim_ff_per_um2 * 1e-15, data.passives.mim_ff_per_um * 1e-15);
     // area s^2 + 4 edge s = c
     let side = (-4.0 * edge + (16.0 * edge * edge + 4.0 * area * c).sqrt()) / (2.0 * area);
-    (side * 200.0).round() / 200.0
+    crate::sizing::snap(side)
 }
 
 /// On-resistance at vgs with a small drain voltage
@@ -134,21 +135,6 @@ pub fn predict(sizes: &ScServoSizes, sc: &ScServo, design: &Design, environment:
     ]))
 }
 
-fn judge(targets: &BTreeMap<String, Target>, predictions: &Predictions) -> Vec<String> {
-    let mut misses = Vec::new();
-    for (name, target) in targets {
-        for (corner, values) in predictions {
-            if target.holds_at(corner) {
-                let value = values.get(name).copied().unwrap_or(f64::NAN);
-                if target.shortfall(value) > 0.0 {
-                    misses.push(format!("{name} {} ({value:.4} at {corner})", target.describe()));
-                }
-            }
-        }
-    }
-    misses
-}
-
 fn predict_all(sizes: &ScServoSizes, design: &Design, environment: &Environment) -> Result<Predictions, String> {
     let mut out = Predictions::new();
     for index in 0..environment.corners.len() {
@@ -195,7 +181,7 @@ pub fn size(design: &Design, environment: &Environment) -> Result<SizedScServo, 
             sizes.gate_n = finger(choices.gate_n_width_um, l);
             sizes.gate_p = finger(choices.gate_p_width_um, l);
             let predictions = predict_all(&sizes, design, environment)?;
-            let misses = judge(&sc.targets, &predictions);
+            let misses = search::misses(&search::judge(&sc.targets, &predictions));
             if misses.is_empty() {
                 crate::sizing::check_sc_servo(&sizes).map_err(|error| format!("sc_servo: {error}"))?;
                 return Ok(SizedScServo { sizes, predictions });
@@ -218,7 +204,7 @@ mod tests {
     }
 
     fn design_from(text: &str, name: &str) -> Design {
-        crate::size::tests::design_in("switched", text, name)
+        super::super::tests::design_in("switched", text, name)
     }
 
     fn project(name: &str) -> (Design, Environment) {

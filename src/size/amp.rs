@@ -1,77 +1,11 @@
-//! legar size
+//! The two Miller amplifiers, A1 in the TIA and A2 in the integrator
 
-use crate::amp::{self, Conditions, Devices, Miss, Position};
-use crate::corner::{self, Corner, Passives};
+use super::corners::Environment;
+use super::search;
+use crate::amp::{self, Miss, Position};
 use crate::design::{Amp, Choices, Design, Target};
-use crate::gmid::{Table, Tables};
-use crate::sizing::{AmpSizes, Finger, Predictions, Resistor, SizedAmp, Sizing};
+use crate::sizing::{snap, AmpSizes, Finger, Predictions, RZ_LENGTH};
 use std::collections::BTreeMap;
-use std::path::Path;
-
-/// One specification corner
-pub struct CornerData {
-    pub corner: Corner,
-    pub passives: Passives,
-    pub nfet: Table,
-    pub pfet: Table,
-    pub factor: f64,
-}
-
-/// Sizing inputs
-pub struct Environment {
-    pub corners: Vec<CornerData>,
-    pub width: f64,
-}
-
-/// A sizer that took one device for the other would predict the wrong device,
-/// which the prediction check must catch.
-pub fn table_of(kind: crate::device::Kind) -> &'static str {
-    match kind {
-        crate::device::Kind::Nfet => "nfet_01v8",
-        _ => "pfet_01v8",
-    }
-}
-
-impl Environment {
-    pub fn load(root: &Path, design: &Design) -> Result<Environment, String> {
-        let corners = corner::read(&root.join("signoff/ambient_tia.limits.toml"))?;
-        let tables = Tables::new(&root.join("gmid/tables"), "sky130A");
-        let mut data = Vec::new();
-        for corner in corners {
-            let nfet = tables.get(table_of(crate::device::Kind::Nfet), &corner.process, corner.temp)?;
-            let pfet = tables.get(table_of(crate::device::Kind::Pfet), &corner.process, corner.temp)?;
-            let passives = Passives::read(&root.join("gmid/tables"), &corner)?;
-            let factor = *design.bias.factors.get(&corner.name).ok_or_else(|| format!("no bias factor for corner {}", corner.name))?;
-            data.push(CornerData { corner, passives, nfet, pfet, factor });
-        }
-        let width = data[0].nfet.width_um;
-        if data.iter().any(|item| item.nfet.width_um != width || item.pfet.width_um != width) {
-            return Err("the gm/ID tables are swept at different widths".into());
-        }
-        if data[0].corner.name != "tt" {
-            return Err("the specification's first corner must be tt, which scales the resistors".into());
-        }
-        Ok(Environment { corners: data, width })
-    }
-
-    pub fn names(&self) -> Vec<String> {
-        self.corners.iter().map(|item| item.corner.name.clone()).collect()
-    }
-
-    pub fn conditions<'a>(&'a self, index: usize, design: &Design) -> Conditions<'a> {
-        let item = &self.corners[index];
-        Conditions {
-            corner: &item.corner,
-            passives: &item.passives,
-            passives_tt: &self.corners[0].passives,
-            devices: Devices { nfet: &item.nfet, pfet: &item.pfet },
-            bias: design.bias.ibias_ua * 1e-6 * item.factor,
-            vrefi: item.corner.ptat(design.bias.vrefi_v),
-            vcm: item.corner.ptat(design.bias.vcm_v),
-            out: item.corner.ptat(design.bias.vcm_v),
-        }
-    }
-}
 
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub enum Which {
@@ -151,34 +85,15 @@ impl Record {
 
 /// Worst shortfall over every target
 fn judge(targets: &BTreeMap<String, Target>, predictions: &Predictions, record: &mut Record) -> f64 {
-    let mut worst_all: f64 = 0.0;
-    let mut misses = Vec::new();
-    for (name, target) in targets {
-        let mut worst = (0.0f64, f64::NAN, String::new());
-        for (corner, values) in predictions {
-            if !target.holds_at(corner) {
-                continue;
-            }
-            let value = values.get(name).copied().unwrap_or(f64::NAN);
-            let shortfall = target.shortfall(value);
-            if shortfall > worst.0 || worst.1.is_nan() {
-                worst = (shortfall, value, corner.clone());
-            }
-        }
-        record.note(name, worst.0, worst.1, &worst.2);
-        if worst.0 > 0.0 {
-            misses.push(format!("{name} {} ({:.4} at {})", target.describe(), worst.1, worst.2));
-        }
-        worst_all = worst_all.max(worst.0);
+    let judged = search::judge(targets, predictions);
+    for item in &judged {
+        record.note(&item.name, item.shortfall, item.value, &item.corner);
     }
-    if worst_all > 0.0 && record.nearest.as_ref().is_none_or(|(least, _)| worst_all < *least) {
-        record.nearest = Some((worst_all, misses));
+    let worst = search::worst(&judged);
+    if worst > 0.0 && record.nearest.as_ref().is_none_or(|(least, _)| worst < *least) {
+        record.nearest = Some((worst, search::misses(&judged)));
     }
-    worst_all
-}
-
-fn snap(value: f64) -> f64 {
-    (value * 200.0).round() / 200.0
+    worst
 }
 
 struct Sizer<'a> {
@@ -354,7 +269,7 @@ impl Sizer<'_> {
             .filter(|(name, _)| !["ugbw_mhz", "gbw_16k_mhz", "phase_margin_deg", "loop_phase_margin_deg", "crossover_khz"].contains(&name.as_str()))
             .map(|(name, target)| (name.clone(), target.clone()))
             .collect();
-        sizes.rz_length = snap(((3.0 / gm6 - tt.xhigh_heads_ohm) / tt.xhigh_ohm_per_um).clamp(crate::sizing::RZ_LENGTH.0, crate::sizing::RZ_LENGTH.1));
+        sizes.rz_length = snap(((3.0 / gm6 - tt.xhigh_heads_ohm) / tt.xhigh_ohm_per_um).clamp(RZ_LENGTH.0, RZ_LENGTH.1));
         sizes.cc_side = snap((choices.cc_sides_um[0] + choices.cc_sides_um[1]) / 2.0);
         match self.predict(&sizes)? {
             Some(predictions) if judge(&steady, &predictions, &mut self.record) == 0.0 => {}
@@ -366,7 +281,7 @@ impl Sizer<'_> {
             ["ugbw_mhz", "gbw_16k_mhz"].iter().filter_map(|name| self.amp.targets.get(*name).map(|target| (name.to_string(), target.clone()))).collect();
         for &factor in &choices.rz_factors {
             let length = snap((factor / gm6 - tt.xhigh_heads_ohm) / tt.xhigh_ohm_per_um);
-            if !(length >= crate::sizing::RZ_LENGTH.0 && length <= crate::sizing::RZ_LENGTH.1) {
+            if !(length >= RZ_LENGTH.0 && length <= RZ_LENGTH.1) {
                 continue;
             }
             sizes.rz_length = length;
@@ -490,34 +405,8 @@ pub fn size(which: Which, design: &Design, environment: &Environment) -> Result<
     best.map(|best| (best, sizer.evaluated)).map_err(|error| format!("{name}: {error}"))
 }
 
-/// legar size
-pub fn run(root: &Path, design_path: &Path, out: &Path) -> Result<String, String> {
-    let start = std::time::Instant::now();
-    let lengths = Tables::new(&root.join("gmid/tables"), "sky130A").get("nfet_01v8", "tt", 27).map(|table| (table.lengths[0], table.lengths[table.lengths.len() - 1]))?;
-    let corners = corner::read(&root.join("signoff/ambient_tia.limits.toml"))?;
-    let names: Vec<String> = corners.iter().map(|corner| corner.name.clone()).collect();
-    let design = crate::design::read(design_path, &names, lengths)?;
-    let environment = Environment::load(root, &design)?;
-    let (tia, tia_count) = size(Which::Tia, &design, &environment)?;
-    let (servo, servo_count) = size(Which::Servo, &design, &environment)?;
-    let network = &design.network;
-    let r3 = Resistor { units: network.r3_units, length_um: environment.corners[0].passives.unit_length(network.r3_kohm * 1e3, network.r3_units) };
-    crate::sizing::check_resistor(&r3).map_err(|error| format!("r3: {error}"))?;
-    let sc_servo = crate::switched::size(&design, &environment)?;
-    let sizing = Sizing {
-        design: design_path.display().to_string(),
-        r3,
-        tia_amp: SizedAmp { sizes: tia.sizes, predictions: tia.predictions },
-        servo_amp: SizedAmp { sizes: servo.sizes, predictions: servo.predictions },
-        sc_servo,
-    };
-    crate::sizing::write(&sizing, out)?;
-    let seconds = start.elapsed().as_secs_f64();
-    Ok(format!("legar size: tia_amp {tia_count} and servo_amp {servo_count} candidates judged in {seconds:.3} s"))
-}
-
 #[cfg(test)]
-pub(crate) mod tests {
+mod tests {
     use super::*;
     use std::path::PathBuf;
 
@@ -525,23 +414,12 @@ pub(crate) mod tests {
         PathBuf::from(env!("CARGO_MANIFEST_DIR"))
     }
 
-    /// A design file of its own under build/tests/FOLDER
-    pub(crate) fn design_in(folder: &str, text: &str, name: &str) -> Design {
-        let folder = root().join("build/tests").join(folder);
-        std::fs::create_dir_all(&folder).unwrap();
-        let path = folder.join(format!("{name}.toml"));
-        std::fs::write(&path, text).unwrap();
-        crate::design::read(&path, &["tt", "slow_cold", "fast_hot"].map(String::from), (0.15, 16.0)).unwrap()
-    }
-
     fn design_from(text: &str, name: &str) -> Design {
-        design_in("size", text, name)
+        super::super::tests::design_in("size", text, name)
     }
 
-    /// Each test reads its own copy, because tests running side by side would read
-    /// each other's half-written file.
     fn project(test: &str) -> Design {
-        design_from(&std::fs::read_to_string(root().join("designs/ambient_tia.toml")).unwrap(), test)
+        super::super::tests::project("size", test)
     }
 
     fn candidate(supply: f64, area: f64) -> Candidate {
@@ -618,47 +496,4 @@ pub(crate) mod tests {
         assert_eq!(sizer.excuse(Ok(2.0)), Ok(Some(2.0)));
     }
 
-    /// A root of the project's tables, with one table replaced by what change makes
-    /// of its text, or left out where change gives none.
-    fn root_with(folder: &str, table: &str, change: impl Fn(&str) -> Option<String>) -> PathBuf {
-        let fake = root().join("build/tests").join(folder);
-        let _ = std::fs::remove_dir_all(&fake);
-        std::fs::create_dir_all(fake.join("gmid/tables")).unwrap();
-        std::fs::create_dir_all(fake.join("signoff")).unwrap();
-        std::os::unix::fs::symlink(root().join("signoff/ambient_tia.limits.toml"), fake.join("signoff/ambient_tia.limits.toml")).unwrap();
-        for entry in std::fs::read_dir(root().join("gmid/tables")).unwrap() {
-            let path = entry.unwrap().path();
-            let copy = fake.join("gmid/tables").join(path.file_name().unwrap());
-            if path.file_name().unwrap() != table {
-                std::os::unix::fs::symlink(&path, copy).unwrap();
-            } else if let Some(text) = change(&std::fs::read_to_string(&path).unwrap()) {
-                std::fs::write(copy, text).unwrap();
-            }
-        }
-        fake
-    }
-
-    /// pfet table cut short
-    #[test]
-    fn cut_short_table_stops_the_sizer_with_its_name() {
-        let fake = root_with("size_cut_table", "pfet_01v8_tt_27.csv", |text| {
-            let lines: Vec<&str> = text.lines().collect();
-            Some(lines[..lines.len() - 1810].join("\n") + "\n")
-        });
-        let error = Environment::load(&fake, &project("cut_table")).err().unwrap();
-        assert!(error.contains("pfet_01v8_tt_27.csv") && error.contains("VDS = 1.9 V missing"), "{error}");
-    }
-
-    #[test]
-    fn missing_table_pair_is_named() {
-        let fake = root_with("size_missing_table", "pfet_01v8_ff_85.csv", |_| None);
-        let error = Environment::load(&fake, &project("missing_table")).err().unwrap();
-        assert!(error.contains("pfet_01v8 at process ff and 85 C"), "{error}");
-    }
-
-    #[test]
-    fn device_kinds_look_up_their_own_tables() {
-        assert_eq!(table_of(crate::device::Kind::Nfet), "nfet_01v8");
-        assert_eq!(table_of(crate::device::Kind::Pfet), "pfet_01v8");
-    }
 }
