@@ -48,3 +48,54 @@ pub fn worst(judged: &[Judged]) -> f64 {
 pub fn misses(judged: &[Judged]) -> Vec<String> {
     judged.iter().filter(|item| item.shortfall > 0.0).map(Judged::line).collect()
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn predictions(values: &[(&str, f64)]) -> Predictions {
+        values.iter().map(|(corner, value)| (corner.to_string(), BTreeMap::from([("gain_db".to_string(), *value)]))).collect()
+    }
+
+    fn target(min: f64) -> BTreeMap<String, Target> {
+        BTreeMap::from([("gain_db".to_string(), Target { min: Some(min), max: None, corners: None })])
+    }
+
+    /// Corners come in name order, so each case is tried with the worse value first and last.
+    #[test]
+    fn worst_corner_is_kept_in_either_order() {
+        for (first, second, worst_corner) in [(60.0, 80.0, "a"), (80.0, 60.0, "b")] {
+            let judged = judge(&target(70.0), &predictions(&[("a", first), ("b", second)]));
+            assert_eq!((judged[0].corner.as_str(), judged[0].value), (worst_corner, 60.0));
+            assert!((worst(&judged) - 10.0 / 70.0).abs() < 1e-12);
+        }
+    }
+
+    #[test]
+    fn target_met_at_one_corner_and_missed_at_the_other_misses() {
+        for values in [[("a", 69.99), ("b", 75.0)], [("a", 75.0), ("b", 69.99)]] {
+            let misses = misses(&judge(&target(70.0), &predictions(&values)));
+            assert_eq!(misses.len(), 1, "{misses:?}");
+            assert!(misses[0].starts_with("gain_db at least 70 (69.9900 at "), "{}", misses[0]);
+        }
+        assert!(misses(&judge(&target(70.0), &predictions(&[("a", 70.0), ("b", 75.0)]))).is_empty());
+    }
+
+    /// A value missing at one corner stays the worst, whichever corner follows it.
+    #[test]
+    fn missing_value_is_never_overwritten() {
+        let mut values = predictions(&[("a", 75.0), ("b", 75.0)]);
+        values.get_mut("a").unwrap().clear();
+        let judged = judge(&target(70.0), &values);
+        assert_eq!(judged[0].corner, "a");
+        assert!(judged[0].value.is_nan() && worst(&judged).is_infinite());
+    }
+
+    #[test]
+    fn target_held_at_one_corner_is_judged_there_only() {
+        let mut held = target(70.0);
+        held.get_mut("gain_db").unwrap().corners = Some(vec!["b".into()]);
+        let judged = judge(&held, &predictions(&[("a", 10.0), ("b", 75.0)]));
+        assert_eq!((judged[0].corner.as_str(), worst(&judged)), ("b", 0.0));
+    }
+}
