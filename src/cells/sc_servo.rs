@@ -100,12 +100,16 @@ pub fn devices(sizing: &Sizing) -> Vec<Device> {
     // clock generator
     list.extend(inverter("ik", sizes, "clk", "clkb"));
     list.extend(inverter("ir", sizes, "rst", "rstb"));
-    list.extend(nand("g1", sizes, &["clk", "x2", "rstb"], "n1"));
+    // The cross-coupled input sits next to the output and the clock below it. When the
+    // clock turns its device off, the cross-coupled one is still on, so the node between
+    // them follows the output. With the clock on top that node floated under the edge
+    // and fell to -0.43 V at slow_cold on the schematic.
+    list.extend(nand("g1", sizes, &["x2", "clk", "rstb"], "n1"));
     list.extend(inverter("i11", sizes, "n1", "p1e"));
     list.extend(inverter("i12", sizes, "p1e", "q1"));
     list.extend(inverter("i13", sizes, "q1", "p1"));
     list.extend(inverter("i14", sizes, "p1", "x1"));
-    list.extend(nand("g2", sizes, &["clkb", "x1", "rstb", "pass"], "n2"));
+    list.extend(nand("g2", sizes, &["x1", "clkb", "rstb", "pass"], "n2"));
     list.extend(inverter("i21", sizes, "n2", "p2e"));
     list.extend(inverter("i22", sizes, "p2e", "q2"));
     list.extend(inverter("i23", sizes, "q2", "p2"));
