@@ -64,16 +64,20 @@ echo "windup_mv = $&windup_mv"
 echo "windup_start_v = $&windup_start"
 echo "windup_blocked_us = $&windup_blocked_us"
 
-* lowest level of the cell's own nets
+* Lowest level of the cell's own nets. The count lets legar refuse a list that
+* read fewer nets than the cell has, which would leave the start value of 1e3.
 set nets = ( a b ci ai ap clkb rstb n1 n2 p1 p1e p2 p2e q1 q2 x1 x2 g1_0 g1_1 g2_0 g2_1 g2_2 pass pinned above gp_0 pbc tail_pin diode_pin first_pin second_pin starved_pin tail_up diode_up first_up second_up starved_up )
 let lowest_v = 1e3
+let nets_read = 0
 foreach net $nets
   meas tran net_low min v(xwindup.xdut.$net) from=0 to=$&span >> measures.txt
   echo "lowest of $net: $&net_low V"
   if net_low < lowest_v
     let lowest_v = net_low
   end
+  let nets_read = nets_read + 1
 end
 echo "windup_lowest_v = $&lowest_v"
+echo "windup_nets_read = $&nets_read"
 .endc
 .end

@@ -101,7 +101,8 @@ pub fn compare(checks: &[Check], predicted: &BTreeMap<String, f64>, simulated: &
             let prediction = predicted.get(check.prediction).copied().ok_or_else(|| format!("the sizing file has no prediction {}", check.prediction))?;
             let figures = simulated.get(check.bench).ok_or_else(|| format!("bench {} did not run", check.bench))?;
             let simulation = ngspice::figure(figures, check.figure).map_err(|error| format!("bench {}: {error}", check.bench))?;
-            if !prediction.is_finite() || !simulation.is_finite() || simulation == 0.0 {
+            let divides = !matches!(check.tolerance, Tolerance::Difference(_));
+            if !prediction.is_finite() || !simulation.is_finite() || (divides && simulation == 0.0) {
                 return Err(format!("{}: predicted {prediction} against simulated {simulation}", check.prediction));
             }
             let value = check.tolerance.measure(prediction, simulation);
@@ -206,6 +207,28 @@ mod tests {
         assert!(factor.holds(2.0) && factor.holds(0.5) && factor.holds(1.0));
         assert!(!factor.holds(2.001) && !factor.holds(0.499));
         assert_eq!(factor.bounds(), (0.5, 2.0));
+    }
+
+    /// A prediction that is not finite, or a simulated figure of zero that a ratio
+    /// would divide by, stops the comparison.
+    #[test]
+    fn unusable_values_fail() {
+        for value in [f64::NAN, f64::INFINITY] {
+            let (mut predicted, simulated) = servo_case(60.0, 1.0, 70.0, 30.0);
+            predicted.insert("ugbw_mhz".into(), value);
+            let error = compare(&SERVO_AMP, &predicted, &simulated).unwrap_err();
+            assert!(error.contains(&format!("ugbw_mhz: predicted {value} against simulated 1")), "{error}");
+        }
+        let (predicted, mut simulated) = servo_case(60.0, 1.0, 70.0, 30.0);
+        simulated.get_mut("servo_amp").unwrap().insert("noise_nv".into(), 0.0);
+        let error = compare(&SERVO_AMP, &predicted, &simulated).unwrap_err();
+        assert!(error.contains("noise_nv: predicted 30 against simulated 0"), "{error}");
+
+        // a difference divides by nothing, so a simulated zero is a figure like any other
+        let (predicted, mut simulated) = servo_case(60.0, 1.0, 70.0, 30.0);
+        simulated.get_mut("servo_amp").unwrap().insert("gain_db".into(), 0.0);
+        let outcomes = compare(&SERVO_AMP, &predicted, &simulated).unwrap();
+        assert_eq!((outcomes[0].value, outcomes[0].holds), (60.0, false));
     }
 
     #[test]

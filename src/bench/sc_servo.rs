@@ -73,7 +73,7 @@ pub fn period(sizing: &Sizing) -> f64 {
 }
 
 /// The value of larger magnitude
-fn worse(first: f64, second: f64) -> f64 {
+pub fn worse(first: f64, second: f64) -> f64 {
     if second.abs() > first.abs() { second } else { first }
 }
 
@@ -90,8 +90,20 @@ fn named(figures: &Figures, deck: &str, name: &str) -> Result<f64, String> {
     figure(figures, name).map_err(|error| format!("{deck}: {error}"))
 }
 
-/// Bench figures in print order
-pub fn figures(printed: &Printed, period: f64) -> Result<Vec<(&'static str, f64)>, String> {
+/// Nets of the cell's own devices and of A2's instance, less the cell's ports: those
+/// whose lowest level the windup and shift decks read
+pub fn internal_nets(sizing: &Sizing) -> Vec<String> {
+    let devices = crate::cells::sc_servo::devices(sizing);
+    let mut internal: Vec<String> = devices.iter().flat_map(|device| device.nets.clone()).chain(crate::cells::sc_servo::amp().nets).collect();
+    internal.retain(|net| !crate::cells::sc_servo::PORTS.contains(&net.as_str()));
+    internal.sort();
+    internal.dedup();
+    internal
+}
+
+/// Bench figures in print order. `nets` is the count of internal nets that each
+/// lowest-level list must have read.
+pub fn figures(printed: &Printed, period: f64, nets: usize) -> Result<Vec<(&'static str, f64)>, String> {
     let fixed = |name| named(&printed.fixed, STATIC, name);
     let run = |name| named(&printed.run, RUN, name);
     let windup = |name| named(&printed.windup, WINDUP, name);
@@ -101,8 +113,8 @@ pub fn figures(printed: &Printed, period: f64) -> Result<Vec<(&'static str, f64)
     // capacitors and settling, from the charges through vrefi_raw
     let c5 = -fixed("c5_charge")? / fixed("c5_step_v")?;
     let c6 = -fixed("c6_charge")? / fixed("c6_step_v")?;
-    if !(c5 > 0.0 && c6 > 0.0) {
-        return Err(format!("{STATIC}: C5 {c5} F and C6 {c6} F must both be positive"));
+    if !(c5 > 0.0 && c5.is_finite() && c6 > 0.0 && c6.is_finite()) {
+        return Err(format!("{STATIC}: C5 {c5} F and C6 {c6} F must both be positive and finite"));
     }
     let settle = fixed("c5_rise_s")? / 5f64.ln();
 
@@ -128,6 +140,13 @@ pub fn figures(printed: &Printed, period: f64) -> Result<Vec<(&'static str, f64)
     let entry_v9 = entry("entry_v9_v")?;
     if !((entry_v9 - ENTRY_V9).abs() < ENTRY_MARGIN) {
         return Err(format!("{ENTRY}: v9 was at {entry_v9} V ahead of the entry into hold, not within {ENTRY_MARGIN} V of {ENTRY_V9} V"));
+    }
+
+    // lowest levels, from lists as long as the cell's
+    for (deck, read) in [(WINDUP, windup("windup_nets_read")?), (SHIFT, shift("shift_nets_read")?)] {
+        if read != nets as f64 {
+            return Err(format!("{deck}: the lowest level was read on {read} nets, where the cell has {nets}"));
+        }
     }
 
     let vrefi_start = shift("vrefi_start_v")?;
@@ -202,7 +221,7 @@ impl Setup<'_> {
 
 pub fn report(setup: &Setup, sizing: &Sizing, corner: &str) -> Result<Vec<(&'static str, f64)>, String> {
     let printed = setup.measure(sizing)?;
-    let mut lines = figures(&printed, period(sizing))?;
+    let mut lines = figures(&printed, period(sizing), internal_nets(sizing).len())?;
     let outcomes = compare(sizing, corner, &lines)?;
     let outside: Vec<&str> = outcomes.iter().filter(|outcome| !outcome.holds).map(|outcome| outcome.output).collect();
     if !outside.is_empty() {
@@ -289,7 +308,7 @@ mod tests {
                 ("edge_ns", 2.0),
                 ("a2_error_mv", 0.9),
             ]),
-            windup: figures(&[("windup_mv", 25.0), ("windup_start_v", 1.74), ("windup_blocked_us", 80.0), ("windup_lowest_v", -0.1)]),
+            windup: figures(&[("windup_mv", 25.0), ("windup_start_v", 1.74), ("windup_blocked_us", 80.0), ("windup_lowest_v", -0.1), ("windup_nets_read", NETS as f64)]),
             entry: figures(&[
                 ("entry_v9_v", 0.99),
                 ("entry_vrefi_before_v", 0.2),
@@ -297,7 +316,130 @@ mod tests {
                 ("entry_raw_low_v", -0.3),
                 ("entry_ci_low_v", -0.32),
             ]),
-            shift: figures(&[("vrefi_start_v", 0.2), ("vrefi_high_v", 0.2012), ("vrefi_low_v", 0.1995), ("shift_lowest_v", -0.2)]),
+            shift: figures(&[("vrefi_start_v", 0.2), ("vrefi_high_v", 0.2012), ("vrefi_low_v", 0.1995), ("shift_lowest_v", -0.2), ("shift_nets_read", NETS as f64)]),
+        }
+    }
+
+    /// Internal nets of the case's cell, which the stub decks report as read
+    const NETS: usize = 37;
+
+    #[test]
+    fn case_cell_has_the_stub_count_of_internal_nets() {
+        assert_eq!(internal_nets(&sizing()).len(), NETS);
+    }
+
+    fn with(edit: impl Fn(&mut Printed)) -> Result<BTreeMap<&'static str, f64>, String> {
+        let mut values = printed();
+        edit(&mut values);
+        figures(&values, 2e-6, NETS).map(|lines| lines.into_iter().collect())
+    }
+
+    #[test]
+    fn worse_keeps_the_larger_magnitude_in_either_order_and_sign() {
+        assert_eq!(worse(0.3, -0.5), -0.5);
+        assert_eq!(worse(-0.5, 0.3), -0.5);
+        assert_eq!(worse(0.5, -0.3), 0.5);
+        assert_eq!(worse(-0.3, 0.5), 0.5);
+        // held 0.1 and 0.3 mV above vhold, and then 0.3 mV below
+        assert!(close(with(|_| {}).unwrap()["hold_error_mv"], 0.3));
+        let below = with(|values| {
+            values.run.insert("held_down_v".into(), 0.1837);
+        });
+        assert!(close(below.unwrap()["hold_error_mv"], -0.3));
+    }
+
+    #[test]
+    fn least_and_greatest_are_taken_in_either_order() {
+        // lowest node over the windup and shift decks
+        let lowest = |windup: f64, shift: f64| {
+            with(|values| {
+                values.windup.insert("windup_lowest_v".into(), windup);
+                values.shift.insert("shift_lowest_v".into(), shift);
+            })
+            .unwrap()["lowest_v"]
+        };
+        assert_eq!((lowest(-0.1, -0.2), lowest(-0.2, -0.1)), (-0.2, -0.2));
+        // lowest of vrefi_raw and ci on entry
+        let entry = |raw: f64, ci: f64| {
+            with(|values| {
+                values.entry.insert("entry_raw_low_v".into(), raw);
+                values.entry.insert("entry_ci_low_v".into(), ci);
+            })
+            .unwrap()["hold_entry_lowest_v"]
+        };
+        assert_eq!((entry(-0.3, -0.32), entry(-0.32, -0.3)), (-0.32, -0.32));
+        // largest move of vrefi, up or down
+        let shift = |high: f64, low: f64| {
+            with(|values| {
+                values.shift.insert("vrefi_high_v".into(), high);
+                values.shift.insert("vrefi_low_v".into(), low);
+            })
+            .unwrap()["vrefi_shift_mv"]
+        };
+        assert!(close(shift(0.2012, 0.1995), 1.2) && close(shift(0.2005, 0.1988), 1.2));
+    }
+
+    #[test]
+    fn starts_just_inside_their_margins_hold_and_just_past_fail() {
+        // A2's ceiling is 1.75 V and the start may lie at most 20 mV under it.
+        let start = |volts: f64| with(|values| {
+            values.windup.insert("windup_start_v".into(), volts);
+        });
+        assert!(start(1.7301).is_ok());
+        assert!(start(1.7299).unwrap_err().contains("the windup run starts with v9 at 1.7299 V"));
+        // v9 within 50 mV of 1 V ahead of the entry, either side
+        let entry = |volts: f64| with(|values| {
+            values.entry.insert("entry_v9_v".into(), volts);
+        });
+        assert!(entry(1.0499).is_ok() && entry(0.9501).is_ok());
+        assert!(entry(1.0501).unwrap_err().contains("v9 was at 1.0501 V ahead of the entry into hold"));
+        assert!(entry(0.9499).unwrap_err().contains("v9 was at 0.9499 V"));
+    }
+
+    /// A charge of the wrong sign gives a negative capacitor, and a step of 0 V an
+    /// infinite one, whose corner would be NaN.
+    #[test]
+    fn capacitors_that_are_not_positive_and_finite_fail() {
+        let error = with(|values| {
+            values.fixed.insert("c5_charge".into(), 1.75e-15);
+        })
+        .unwrap_err();
+        assert!(error.starts_with("sc_servo_static: C5 -0.0000000000000349") && error.contains("must both be positive and finite"), "{error}");
+        for charge in [-4.6e-12, 0.0] {
+            let error = with(|values| {
+                values.fixed.insert("c6_step_v".into(), 0.0);
+                values.fixed.insert("c6_charge".into(), charge);
+            })
+            .unwrap_err();
+            assert!(error.contains("must both be positive and finite"), "{error}");
+        }
+    }
+
+    #[test]
+    fn offset_step_that_is_not_positive_fails() {
+        for offset in [0.0, -0.01] {
+            let error = Slopes { up: 3.3, down: -4.4, offset }.req_ohm(46e-12).unwrap_err();
+            assert!(error.contains("no positive Req"), "{error}");
+        }
+    }
+
+    /// A list that read one net fewer than the cell has would leave its start value
+    /// standing, or another deck's level in its place.
+    #[test]
+    fn lowest_level_of_a_short_net_list_fails() {
+        for (deck, name) in [(WINDUP, "windup_nets_read"), (SHIFT, "shift_nets_read")] {
+            let error = with(|values| {
+                let figures = if deck == WINDUP { &mut values.windup } else { &mut values.shift };
+                figures.insert(name.into(), (NETS - 1) as f64);
+            })
+            .unwrap_err();
+            assert_eq!(error, format!("{deck}: the lowest level was read on 36 nets, where the cell has 37"));
+            let error = with(|values| {
+                let figures = if deck == WINDUP { &mut values.windup } else { &mut values.shift };
+                figures.remove(name);
+            })
+            .unwrap_err();
+            assert_eq!(error, format!("{deck}: ngspice printed no {name}"));
         }
     }
 
@@ -305,7 +447,7 @@ mod tests {
     /// release steps are 0.5 mV less 33 uV of drift and 0 mV less -44 uV.
     #[test]
     fn printed_values_give_the_figures() {
-        let figures: BTreeMap<&str, f64> = figures(&printed(), 2e-6).unwrap().into_iter().collect();
+        let figures: BTreeMap<&str, f64> = figures(&printed(), 2e-6, NETS).unwrap().into_iter().collect();
         let hand = [
             ("c5_ff", 35.0),
             ("c6_pf", 46.0),
@@ -332,22 +474,22 @@ mod tests {
     fn missing_figure_fails_with_its_deck() {
         let mut values = printed();
         values.run.remove("slope_down");
-        let error = figures(&values, 2e-6).unwrap_err();
+        let error = figures(&values, 2e-6, NETS).unwrap_err();
         assert_eq!(error, "sc_servo_run: ngspice printed no slope_down");
         let mut values = printed();
         values.shift.remove("vrefi_low_v");
-        assert!(figures(&values, 2e-6).unwrap_err().contains("sc_servo_shift: ngspice printed no vrefi_low_v"));
+        assert!(figures(&values, 2e-6, NETS).unwrap_err().contains("sc_servo_shift: ngspice printed no vrefi_low_v"));
     }
 
     #[test]
     fn runs_off_their_starting_points_fail() {
         let mut values = printed();
         values.windup.insert("windup_start_v".into(), 1.7);
-        let error = figures(&values, 2e-6).unwrap_err();
+        let error = figures(&values, 2e-6, NETS).unwrap_err();
         assert!(error.contains("the windup run starts with v9 at 1.7 V"), "{error}");
         let mut values = printed();
         values.entry.insert("entry_v9_v".into(), 0.94);
-        let error = figures(&values, 2e-6).unwrap_err();
+        let error = figures(&values, 2e-6, NETS).unwrap_err();
         assert!(error.contains("v9 was at 0.94 V ahead of the entry into hold"), "{error}");
     }
 
@@ -382,11 +524,7 @@ mod tests {
     /// lists for the lowest level.
     #[test]
     fn decks_read_every_internal_net() {
-        let devices = crate::cells::sc_servo::devices(&sizing());
-        let mut internal: Vec<String> = devices.iter().flat_map(|device| device.nets.clone()).chain(crate::cells::sc_servo::amp().nets).collect();
-        internal.retain(|net| !crate::cells::sc_servo::PORTS.contains(&net.as_str()));
-        internal.sort();
-        internal.dedup();
+        let internal = internal_nets(&sizing());
         for deck in [WINDUP, SHIFT] {
             let text = std::fs::read_to_string(root().join("benches").join(format!("{deck}.sp"))).unwrap();
             let line = text.lines().find(|line| line.starts_with("set nets = (")).unwrap_or_else(|| panic!("{deck} has no net list"));
@@ -407,7 +545,7 @@ mod tests {
         for file in ["header.spice", "netlist.spice"] {
             std::fs::write(folder.join(file), "* empty\n").unwrap();
         }
-        let shift = "* stub shift\nrstub stub 0 1\n.control\nop\necho \"vrefi_start_v = 0.2\"\necho \"vrefi_high_v = 0.2012\"\necho \"vrefi_low_v = 0.1995\"\necho \"shift_lowest_v = -0.2\"\n.endc\n.end\n";
+        let shift = "* stub shift\nrstub stub 0 1\n.control\nop\necho \"vrefi_start_v = 0.2\"\necho \"vrefi_high_v = 0.2012\"\necho \"vrefi_low_v = 0.1995\"\necho \"shift_lowest_v = -0.2\"\necho \"shift_nets_read = 37\"\n.endc\n.end\n";
         for (deck, text) in [(STATIC, static_deck), (RUN, run_deck), (WINDUP, windup_deck), (ENTRY, entry), (SHIFT, shift)] {
             std::fs::write(folder.join("benches").join(format!("{deck}.sp")), text).unwrap();
         }
@@ -434,7 +572,7 @@ mod tests {
         let measured = measure(&folder).unwrap();
         assert_eq!(measured.windup["level_seen"], 0.2);
         assert_eq!(measured.run["slope_up"], 3.3);
-        assert!(figures(&measured, 2e-6).is_ok());
+        assert!(figures(&measured, 2e-6, NETS).is_ok());
     }
 
     #[test]
@@ -443,12 +581,29 @@ mod tests {
         values.windup.remove("windup_mv");
         let folder = stub_root("sc_bench_stub_missing", &echo("stub static", &values.fixed, ""), &echo("stub run", &values.run, ""), &echo("stub windup", &values.windup, ""));
         let measured = measure(&folder).unwrap();
-        assert_eq!(figures(&measured, 2e-6).unwrap_err(), "sc_servo_windup: ngspice printed no windup_mv");
+        assert_eq!(figures(&measured, 2e-6, NETS).unwrap_err(), "sc_servo_windup: ngspice printed no windup_mv");
 
         // the run deck needs the static deck's vrefi level
         values.fixed.remove("vrefi_v");
         let folder = stub_root("sc_bench_stub_no_level", &echo("stub static", &values.fixed, ""), &echo("stub run", &values.run, ""), &echo("stub windup", &values.windup, ""));
         assert_eq!(measure(&folder).err().unwrap(), "sc_servo_static: ngspice printed no vrefi_v");
+    }
+
+    /// ai must end below vrefi, or v9 did not reach A2's ceiling.
+    #[test]
+    fn ceiling_run_with_ai_at_vrefi_fails() {
+        let values = printed();
+        for (ai, holds) in [(0.1999, true), (0.2, false), (0.25, false)] {
+            let mut fixed = values.fixed.clone();
+            fixed.insert("ceiling_ai_v".into(), ai);
+            let folder = stub_root(&format!("sc_bench_stub_ceiling_{ai}"), &echo("stub static", &fixed, ""), &echo("stub run", &values.run, ""), &echo("stub windup", &values.windup, ""));
+            let result = measure(&folder);
+            assert_eq!(result.is_ok(), holds, "ai at {ai} V");
+            if !holds {
+                let error = result.err().unwrap();
+                assert!(error.contains(&format!("ai ended at {ai} V, not below vrefi 0.2 V")), "{error}");
+            }
+        }
     }
 
     #[test]
