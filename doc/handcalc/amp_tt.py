@@ -151,8 +151,10 @@ def run(deck_name, text):
     FOLDER.mkdir(parents=True, exist_ok=True)
     deck = FOLDER / deck_name
     deck.write_text(text)
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=FOLDER, capture_output=True, text=True, env=environment)
+    # This ngspice is built with OpenMP and runs two threads whatever OMP_NUM_THREADS
+    # says, so one thread is set in the .spiceinit that it reads from its folder.
+    (FOLDER / ".spiceinit").write_text("set num_threads=1\n")
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=FOLDER, capture_output=True, text=True)
     log = FOLDER / (deck.stem + ".log")
     log.write_text(result.stdout + result.stderr)
     if result.returncode != 0 or re.search(r"^\s*Error|[Ee]rror:", result.stdout + result.stderr, re.M):
