@@ -1,12 +1,12 @@
 Design review
 =============
 
-``ambient_tia`` is a photodiode TIA on SKY130 at 1.8 V whose DC photocurrent is cancelled through R3 by a switched-capacitor servo around A2, so that a 1 nA signal at 16 kHz can be read on 20 µA of ambient current. The design review of the plan worked concrete cases through it at the worst corner before any design work, and every fault it found is kept here with its fix and the testbench or run that covers it.
+``ambient_tia`` is a photodiode TIA on SKY130 at 1.8 V whose DC photocurrent is cancelled through R3 by a switched-capacitor servo around A2, so that a 1 nA signal at 16 kHz can be read on 20 µA of ambient current. The plan was reviewed before any design work, and again as each group of cells was built. Each review worked concrete cases through the design at the worst corner, and every fault it found is kept here with its fix and the testbench or run that covers it.
 
 First review
 ------------
 
-The first review found eight faults, and the plan was fixed for all of them with no limit eased (Design review of the plan, findings R1 to R8). Today only the two amplifiers ``tia_amp`` (A1) and ``servo_amp`` (A2) and their testbenches exist, so most of the covering tests are not built yet.
+The first review found eight faults, and the plan was fixed for all of them with no limit eased (Design review of the plan, findings R1 to R8). Today the two amplifiers ``tia_amp`` (A1) and ``servo_amp`` (A2) and the switched-capacitor servo ``sc_servo`` exist with their testbenches, but the block does not, so most of the covering tests are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -46,7 +46,7 @@ The first review found eight faults, and the plan was fixed for all of them with
      - At 1.5 times the limit for 3 ms each φ2 transfer pulls A2's inverting node toward −0.55 V, the switch junctions inject under C6 and recovery grows by about 2.3 ms.
      - medium
      - Anti-windup blocks the φ2 transfer while v9 is at its ceiling and ``out`` is above vcm. In ``sc_servo`` the ceiling is read where it matters, as A2's inverting input falling about 23 mV below vrefi_raw (see the review of the switched-capacitor servo below).
-     - The sc_servo bench (``legar bench sc_servo``, deck ``benches/sc_servo_windup.sp``): with v9 at A2's ceiling and ``out`` 0.5 V above vcm for 100 periods, rows ``sc_servo_windup`` (how far ``ai`` falls, at most 32 mV, where the transfers alone reach about 38 mV), ``sc_servo_blocked`` (φ2 held off for at least 10 µs) and ``sc_servo_lowest``. Not built yet: the overload bench with the recovery time at tt and slow_cold.
+     - The sc_servo bench (``legar bench sc_servo``, deck ``benches/sc_servo_windup.sp``): with v9 at A2's ceiling and ``out`` 0.5 V above vcm for 100 periods, rows ``sc_servo_windup`` (how far ``ai`` falls, at most 32 mV, where the transfers alone take it 36.2 mV at tt, see C2 below), ``sc_servo_blocked`` (φ2 held off for at least 10 µs) and ``sc_servo_lowest``. Not built yet: the overload bench with the recovery time at tt and slow_cold.
    * - R7
      - gm/ID tables at 27 °C only. gm/ID is 29 % higher at −40 °C, beyond the ±25 % UGBW tolerance, and A1's tail would be credited 0.33 V of headroom where 0.235 V exists.
      - medium
@@ -85,7 +85,7 @@ The sized amplifiers changed two of the plan's budgets. A2 could not meet 12 µA
      - ngspice applies neither temperature coefficients nor thermal noise to the kit's res_xhigh_po body. Replacing only R3 and R4 by plain resistors leaves the PTAT bias resistor temperature-flat, so the block would be simulated at 0.68 of its nominal bias at slow_cold and 1.40 at fast_hot, where the kit's coefficients give 0.57 and 1.61, and the supply row would read about 11 µA low at fast_hot. The reference string and the vrefi filter would be noiseless.
      - medium
      - Define the kit's res_xhigh_po base subcircuit once in a model file of the project, with a plain body that keeps the kit's sheet, heads, tc1, tc2 and mismatch terms, and include it ahead of signoff's header in every block bench. Each block bench prints one unit's resistance, its noise and ibias against hand values.
-     - For the amplifiers: ``models/res_xhigh_po.spice`` is loaded ahead of signoff's header by ``legar bench`` in the three amplifier benches and by the passive sweep (see the review of the sizer, K2). Not built yet: the block benches, which the pending row ``legar:kit:res_xhigh_po_ngspice`` holds.
+     - For the cells: ``models/res_xhigh_po.spice`` is loaded ahead of signoff's header by ``legar bench`` in the three amplifier benches and the sc_servo bench, and by the passive sweep (see the review of the sizer, K2). Not built yet: the block benches, which the pending row ``legar:kit:res_xhigh_po_ngspice`` holds.
    * - F2
      - The trim bench fits the sheet factor and Cf to one hold-mode point and extrapolates about 28 codes. A1's finite gain is folded into the fitted Cf, so at slow_cold with 1.4 to 1.75 MHz of gain-bandwidth at 16 kHz the chosen code lands 1.2 to 1.4 % low, and with the step size a sample can reach −2.1 % against the 3 % bound.
      - low
@@ -95,7 +95,7 @@ The sized amplifiers changed two of the plan's budgets. A2 could not meet 12 µA
      - After trim at slow_cold, R4 is about 1.05 MΩ and R3 54.6 kΩ, so v9 at no light is 0.139 V, and an A1 offset of −3 mV puts it at 0.136 V, below the 0.14 V at which A2's sink is checked.
      - low
      - Check A2's sink with v9 held at 0.13 V at slow_cold, as a DC gain of at least 47 dB while sinking the current of R3.
-     - Not built yet (pending row ``legar:review:sink_below_0p14``). The sized A2's sink stands 94 mV above its VDSAT at 0.14 V at slow_cold in the sizer's prediction.
+     - The row ``servo_amp_gain_low`` (at least 47 dB at slow_cold, with v9 held at 0.13 V and A2 sinking R3's current from vrefi). It reads 63.51 dB with 0.47 µA sunk (``signoff sim signoff/ambient_tia.toml servo_amp --corner slow_cold`` on 2026-12-23, extracted, commit f5c1183). The sized A2's sink stands 94 mV above its VDSAT at 0.14 V at slow_cold in the sizer's prediction.
 
 Review of the servo steps
 -------------------------
@@ -175,7 +175,7 @@ A review of the sizer and its amplifiers reproduced signoff's figures with decks
      - With R4 on ``out``, A1's DC gain was 83.85 dB at tt and 72.93 dB at fast_hot, against 88.91 and 76.50 dB without it. That left 3 dB to 70 dB and sat below the sizer's 75 dB target, which only the unloaded gain had to meet.
      - medium
      - The TIA-position bench prints A1's DC gain with R4 and R3 on ``out``, and the sizer predicts it and holds it to 75 dB. The sizer chose a new A1 (sink of 8 fingers, pair 4 µm long), which reads 77.63 dB at fast_hot.
-     - Rows ``amp_tia_gain`` (at least 70 dB) and ``predict_tia_amp_loaded_gain`` (within 3 dB, 0.74 dB at fast_hot).
+     - Rows ``amp_tia_gain`` (at least 70 dB) and ``predict_tia_amp_loaded_gain`` (within 3 dB), which reads 0.70 dB at fast_hot (``signoff sim signoff/ambient_tia.toml predict_tia_amp`` on 2026-12-23, extracted, commit f5c1183).
    * - K7
      - The test tables said on line 1 that ``make gmid`` generated them. This table said that only tia_amp existed, the sizer said swapped tables would predict the wrong corner, the design note said hold mode is the harder case for the trim (a probe put the run-mode code 2.7 steps lower at slow_cold, and the ideal-servo calculation of the design note gives 2.0), and the servo_amp bench repeated a paragraph of the TIA-position bench.
      - low
@@ -205,16 +205,61 @@ Review of the switched-capacitor servo
      - ``rst`` asserted in run with v9 at 1.000 V (20 µA at tt). A2 becomes a follower and drives v9 down to vhold within microseconds, and the 37 pC that C6 gives up can only come through the hold switch from ``vrefi_raw``. With the string tap of 67 kΩ and 10 pF, ``vrefi_raw`` falls to −0.345 V and ``ci`` to −0.362 V, which forward-biases the n+ junctions under C6. The filtered vrefi drops by 11.4 mV and is still 9.3 mV low 60 µs later.
      - medium
      - Not fixed in the cell. Hold is meant for power-up and for the hold-mode benches, which run with no light, so ``rst`` may be asserted only with v9 near vhold. A fix needs a driver that can give C6 its charge at A2's slew rate (about 40 µA), for example a follower of ``vrefi_raw`` enabled only in hold.
-     - The sc_servo bench reads the lowest voltage of ``vrefi_raw`` and ``ci`` when ``rst`` rises with v9 at 1.0 V (row ``sc_servo_hold_entry``). The row stands in ``signoff/pending`` with its figures until the driver is built.
+     - The sc_servo bench reads the lowest voltage of ``vrefi_raw`` and ``ci`` when ``rst`` rises with v9 at 1.0 V (row ``sc_servo_hold_entry``). On the circuit of commit f5c1183 it reads −0.357 V at tt on the extracted cell (the run given under C3). The row stands in the pending list with its figures until the driver is built. The review of the block steps (B5 below) makes the driver part of the plan.
    * - C2
      - The ``pinned`` threshold was 39.8, 33.3 and 44.3 mV (tt, slow_cold, fast_hot) where 18 to 28 mV had been claimed, because the 2:1 pair runs at gm/ID near 17 /V (nVT about 57 mV, not n = 1.3). In overload ``ai`` went as far as 50 mV below vrefi at tt.
      - low
      - The pair is now three fingers against two, for about 23 mV, and the design note gives the threshold as nVT·ln 1.5.
-     - The sc_servo bench's ``windup_mv`` (row ``sc_servo_windup``, at most 50 mV).
+     - The sc_servo bench's ``windup_mv`` (row ``sc_servo_windup``, at most 32 mV). On the extracted cell at tt it reads 26.2 mV. With the anti-windup tied off (the ``pass`` input of the phase-2 NAND g2 replaced by ``rstb``, so that φ2 is never blocked) it reads 36.2 mV and the row misses. The row ``sc_servo_blocked`` still read 64.7 µs in that run, because it times the comparators' NAND output ``pass`` and not φ2 itself, so it does not see a block that is cut after the NAND. Both runs are ``signoff sim signoff/ambient_tia.toml sc_servo --corner tt`` on 2026-12-23, on the circuit of commit f5c1183, the second in a scratch copy with that one change.
    * - C3
-     - The sizer's ``offset_mv`` was computed from two identical calls and read 0.0 at every corner, so it could never fail its target and could not catch a factor of 2 or a swapped sign. The slopes read 1.22, 1.26 and 0.58 mV at ``out``.
+     - The sizer's ``offset_mv`` was computed from two identical calls and read 0.0 at every corner, so it could never fail its target and could not catch a factor of 2 or a swapped sign.
      - low
      - The prediction is still the first-order charge balance of the two bottom-plate switches, which is zero for matched switches at one voltage. It now says so, and the bench parts the measured offset into A2's input error and the rest.
-     - The row ``predict_sc_servo_offset`` (within 2 mV) catches an unmatched bottom-plate switch (a switch of twice the width moves the offset by about 8 mV), but not a factor of 2 in a millivolt-level offset.
+     - The row ``predict_sc_servo_offset`` (within 2 mV) catches an unmatched bottom-plate switch at tt, but not a factor of 2 in a millivolt-level offset. With s2b, C5's phase-2 bottom-plate switch, drawn as two fingers in the cell while the sizer still predicts 0, ``offset_mv`` reads 4.01 mV against −0.42 mV unpatched, a move of 4.43 mV, and ``offset_error_mv`` −4.01 against 0.42 mV, so the prediction row misses while ``sc_servo_offset`` (within 5 mV) still holds. Both runs are ``signoff sim signoff/ambient_tia.toml sc_servo --corner tt`` on 2026-12-23, on the extracted cell of commit f5c1183, the patched one in a scratch copy. The row had given the move as about 8 mV with no run behind it, and the other corners were not run.
 
 The review found no fault in the anti-windup in overload and recovery (φ2 first blocked at v9 = 1.734 V at tt and 1.563 V at slow_cold, above the plan's ceilings, so the rejection limit is not reduced), in the comparators' common mode at slow_cold and fast_hot (the ``up`` tail keeps 0.13 V at slow_cold), in the budget (0.87, 0.48 and 1.46 µA from ``vddc``), in the leakage onto ``ai`` (under 0.6 pA at fast_hot), in the noise of the run switches (0.01 to 0.02 pA/√Hz added to the input noise totals), in A2 as a follower (phase margin 70.4° to 81.1°), in release (v9 moves by at most 1.41 mV) or in power-up in hold. It did not check extraction, mismatch, the run-mode loop of A2 with the series switch, recovery to within 20 mV after overload, PSRR from ``vddc``, or how ``vddc`` is joined in the top cell, which has no netlist yet.
+
+Review of the block steps
+-------------------------
+
+With the amplifiers and ``sc_servo`` built, a further review read the requirements, the plan and the built cells (``tia_amp``, ``servo_amp`` and ``sc_servo``) and probed a partial block at tt, made of the extracted ``sc_servo``, the schematic ``tia_amp``, R3 from the resistor stand-in, and an ideal R4, Cf, diode capacitance and load. A second simulation of the extracted ``sc_servo``, with decks written apart from the project's, gave B5 and B6 (Design review of the plan, section Review of the block steps against the built servo). Each fix is in the plan, and most of what covers them is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - B1
+     - A run-mode bench that starts with ``.ic`` on v9 alone. In run ``ci`` and ``ai`` have no DC path, so the operating point leaves them near 2 mV. A2 then restores ``ai`` and pulls v9 up by 0.23 V (0.184 to 0.416 V with no light, 0.984 to 1.214 V at 20 µA), and ``out`` stays clipped low for 300 µs, so every run-mode bench fails its 50 mV start check.
+     - high
+     - The ``.ic`` sets ``ci`` and ``ai`` to the measured level of ``in`` as well as v9, and ``ci`` and ``ai`` are labelled in the top cell so that the ``.ic`` reaches them on the extracted block. With both plates set the probe read ``out`` at 0.5976 and 0.6020 V 20 µs after the start, against a vcm of 0.5999 V.
+     - Not built yet: the corner, reject, offset and tran benches, whose start check (``out`` within 50 mV of vcm 20 µs after the start, S2) will hold it at every corner.
+   * - B2
+     - The 20 µA start leaves ``out`` within 50 mV of vcm only while v9 starts within 2.0, 2.7 and 1.5 mV of its settled level (tt, slow_cold, fast_hot), which needs R3 known to 0.25 % at fast_hot. R3 was to be inferred from the ladder's one-point fit, which is 1.2 to 1.4 % off (F2). With one R3 unit shorted and R3 taken as 40 kΩ, the 20 µA start puts ``out`` on the rail, so ``short_r3_segment`` would end in a crash and not in a catch.
+     - high
+     - The calibration's hold-mode session measures R4 and R3 at its corner, sample and code. R4 comes from Δout/ΔIph between 0 and 0.2 µA and R3 from R4·(in − v9)/(out − in) at no light, and v9 starts from the measured ``in``.
+     - Not built yet: the start check of the corner, reject, offset and tran benches at every corner, and the ``short_r3_segment`` fault, which the corner and rejection-limit predictions must catch.
+   * - B3
+     - CI time. A block transient costs about 200 s per simulated ms on one core at reltol 1e-3 (the probe ran 0.1 ms in 20 to 22 s), twice what the plan allowed. The planned records (33.9 ms over three corners, 40 offset samples and the ``short_r3_segment`` fault) come to about 140 core-minutes with the sc_servo and AC benches, which is about 90 minutes on 2 cores against the 60-minute limit.
+     - high
+     - With B1 and B2 the records are cut to reject 2 × 0.2 ms, offset 0.1 ms, tran 2 × 0.25 ms and corner 0.6 ms, 11.8 ms in all and about 40 core-minutes. No corner or sample is dropped. Every bench is timed on the extracted block, and ``.ci/run`` prints the core count.
+     - Not built yet: the block benches above, and the step times that ``.ci/run`` prints with the core count, on 8 and on 2 cores. Today ``make test`` prints the time of each step and ``.ci/run`` the total, but neither prints the core count.
+   * - B4
+     - The plan sent the fault half_miller_cap to ``spec:phase_margin`` or else to the UGBW prediction. With Cc halved the TIA loop keeps 93.8° (its crossover moves from 194 to 426 kHz) and the UGBW moves by 5.4 %, so neither catches it.
+     - medium
+     - The fault is caught at A1 by its own margin row (58.2° with 10 pF against the row's 60°, on the schematic at tt), and by the margin and gain-bandwidth predictions, which read the unpatched sizes. The block's margin is not cut to make ``spec:phase_margin`` catch it. For this reason the pending row ``legar:fault:half_miller_cap``, which waited for the block-level fault, is dropped.
+     - The fault ``amp_half_miller_cap`` (row ``amp_phase_margin``) on every run, and with the same patch ``amp_half_miller_cap_margin_prediction`` (row ``predict_tia_amp_phase_margin``) and ``amp_half_miller_cap_gbw_prediction`` (row ``predict_tia_amp_gbw_16k``). With the patch, A1's margin reads 55.9, 57.9 and 51.5° at tt, slow_cold and fast_hot (67.5, 67.1 and 65.7° without it) and 58.2° at tt on the schematic. Against the unpatched predictions the margin is off by +13.3, +11.4 and +14.9° (bound ±8°) and the gain-bandwidth at 16 kHz reads 0.527, 0.526 and 0.533 of the prediction (bound 0.75 to 1.25). The rows of the TIA loop's margin and crossover miss at every corner as well. These are ``signoff sim signoff/ambient_tia.toml tia_amp`` and ``predict_tia_amp`` on 2026-12-23, extracted except where the schematic is named, at commit f5c1183 in a scratch copy with the patch applied, and without it in a clean copy. ``signoff run signoff/ambient_tia.toml --only faults -j 3 -v`` on the same day found each of the three faults caught by its row.
+   * - B5
+     - ``rst`` rising with light present. A2 drives v9 from 1 V to vhold within microseconds, and C6's 37 pC can come only through the string tap, so ``vrefi_raw`` and ``ci`` fall to −0.36 V (C1).
+     - medium
+     - A driver on ``vrefi_raw`` that sources C6's charge from vdd and is off at rest, and a wider ``ci`` hold switch. In the probe a low-Vt follower with its gate on the filtered vrefi and a 2 µm switch gave −0.216, −0.236 and −0.167 V on the schematic (tt, slow_cold, fast_hot), so the driver is sized for 50 mV above the row. Release waits 1 ms for the filtered vrefi to recover from its 12 mV dip. The driver and the switch are being built on branch ``circuit``.
+     - The row ``sc_servo_hold_entry`` (at least −0.3 V), the lowest of ``vrefi_raw`` and ``ci`` when ``rst`` rises with v9 at 1 V and with v9 at A2's ceiling, at every corner: FIGURES-PENDING. Not built yet: the startup bench with light.
+   * - B6
+     - The anti-windup comparator on ``out`` flips at +1.00 and −0.90 mV on the extracted cell, so the 16 kHz signal toggles it, and each flip couples 20 to 33 µV into v9. v9's 16 kHz component read 5.75 µV where the ideal integrator gives 3.81 µV at tt, about 5 % of the signal at ``out``.
+     - medium
+     - The ``above`` comparator gets a threshold about 30 mV above vcm with hysteresis, and its output is kept away from v9, ``ci`` and ``ai``. It is being changed on branch ``circuit``.
+     - The new row ``sc_servo_signal`` (figure ``sc_servo.signal_error_pct``, at most 5 %): v9's 16 kHz component with a 1 mV, 16 kHz sine on ``out``, against the ideal integrator with its half-period delay built from the bench's own Req and C6. FIGURES-PENDING. Not built yet: the tran bench of the block.
