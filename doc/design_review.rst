@@ -41,7 +41,7 @@ The first review found eight faults, and the plan was fixed for all of them with
      - Benches at a fixed code measure the untrimmed block. The corner bench reads 1.67 kHz at mid code against 1.16 to 2.15 kHz trimmed, so the prediction check misses by −22 % and +44 %.
      - medium
      - Every block bench is ``legar bench NAME``, which calibrates at its own corner and sample first. Predictions are compared at the calibrated code.
-     - Not built yet: the calibration, ``legar bench`` and the prediction check.
+     - ``legar bench NAME`` runs the amplifier and sc_servo benches today, with no trim to calibrate. Not built yet: the calibration, the block benches and the prediction check of the block at the calibrated code.
    * - R6
      - At 1.5 times the limit for 3 ms each φ2 transfer pulls A2's inverting node toward −0.55 V, the switch junctions inject under C6 and recovery grows by about 2.3 ms.
      - medium
@@ -249,10 +249,10 @@ With the amplifiers and ``sc_servo`` built, a further review read the requiremen
      - With B1 and B2 the records are cut to reject 2 × 0.2 ms, offset 0.1 ms, tran 2 × 0.25 ms and corner 0.6 ms, 11.8 ms in all and about 40 core-minutes. No corner or sample is dropped. Every bench is timed on the extracted block, and ``.ci/run`` prints the core count.
      - Not built yet: the block benches above, and the step times that ``.ci/run`` prints with the core count, on 8 and on 2 cores. Today ``make test`` prints the time of each step and ``.ci/run`` the total, but neither prints the core count.
    * - B4
-     - The plan sent the fault half_miller_cap to ``spec:phase_margin`` or else to the UGBW prediction. With Cc halved the TIA loop keeps 93.8° (its crossover moves from 194 to 426 kHz) and the UGBW moves by 5.4 %, so neither catches it.
+     - The plan sent the fault half_miller_cap to ``spec:phase_margin`` or else to the UGBW prediction. With Cc halved the TIA loop keeps 93.8° (crossover 194 to 426 kHz) and the UGBW moves by 5.4 %, so neither catches it.
      - medium
      - The fault is caught at A1 by its own margin row (58.2° with 10 pF against the row's 60°, on the schematic at tt), and by the margin and gain-bandwidth predictions, which read the unpatched sizes. The block's margin is not cut to make ``spec:phase_margin`` catch it. For this reason the pending row ``legar:fault:half_miller_cap``, which waited for the block-level fault, is dropped.
-     - The fault ``amp_half_miller_cap`` (row ``amp_phase_margin``) on every run, and with the same patch ``amp_half_miller_cap_margin_prediction`` (row ``predict_tia_amp_phase_margin``) and ``amp_half_miller_cap_gbw_prediction`` (row ``predict_tia_amp_gbw_16k``). With the patch, A1's margin reads 55.9, 57.9 and 51.5° at tt, slow_cold and fast_hot (67.5, 67.1 and 65.7° without it) and 58.2° at tt on the schematic. Against the unpatched predictions the margin is off by +13.3, +11.4 and +14.9° (bound ±8°) and the gain-bandwidth at 16 kHz reads 0.527, 0.526 and 0.533 of the prediction (bound 0.75 to 1.25). The rows of the TIA loop's margin and crossover miss at every corner as well. These are ``signoff sim signoff/ambient_tia.toml tia_amp`` and ``predict_tia_amp`` on 2026-12-23, extracted except where the schematic is named, at commit f5c1183 in a scratch copy with the patch applied, and without it in a clean copy. ``signoff run signoff/ambient_tia.toml --only faults -j 3 -v`` on the same day found each of the three faults caught by its row.
+     - The fault ``amp_half_miller_cap`` (row ``amp_phase_margin``) on every run, and with the same patch ``amp_half_miller_cap_margin_prediction`` (row ``predict_tia_amp_phase_margin``) and ``amp_half_miller_cap_gbw_prediction`` (row ``predict_tia_amp_gbw_16k``). With the patch, A1's margin reads 55.9, 57.9 and 51.5° at tt, slow_cold and fast_hot (67.5, 67.1 and 65.7° without it) and 58.2° at tt on the schematic. Against the unpatched predictions the margin is off by +13.3, +11.4 and +14.9° (bound ±8°) and the gain-bandwidth at 16 kHz reads 0.527, 0.526 and 0.533 of the prediction (bound 0.75 to 1.25). The predictions of the TIA loop's margin and crossover (rows ``predict_tia_amp_loop_phase_margin`` and ``predict_tia_amp_crossover``) miss at every corner as well, by +16.9, +12.4 and +20.3° and at 0.465, 0.472 and 0.472. These are ``signoff sim signoff/ambient_tia.toml tia_amp`` and ``predict_tia_amp`` on 2026-12-23, extracted except where the schematic is named, at commit f5c1183 in a scratch copy with the patch applied, and without it in a clean copy. ``signoff run signoff/ambient_tia.toml --only faults -j 3 -v`` on the same day found each of the three faults caught by its row.
    * - B5
      - ``rst`` rising with light present. A2 drives v9 from 1 V to vhold within microseconds, and C6's 37 pC can come only through the string tap, so ``vrefi_raw`` and ``ci`` fall to −0.36 V (C1).
      - medium
