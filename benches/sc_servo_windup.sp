@@ -52,16 +52,29 @@ let span = periods*period
 let stop = span + period/4
 tran 50n $&stop
 
-* how far ai falls below vrefi, and how long the comparators stop phase 2
+* how far ai falls below vrefi
 let below = v(xwindup.vrefi) - v(xwindup.xdut.ai)
 meas tran windup_v max below from=0 to=$&span >> measures.txt
 meas tran windup_start find v(v9) at=0 >> measures.txt
-let blocked = v(xwindup.xdut.pass) lt half
-meas tran blocked_time integ blocked from=0 to=$&span >> measures.txt
 let windup_mv = windup_v*1e3
-let windup_blocked_us = blocked_time*1e6
 echo "windup_mv = $&windup_mv"
 echo "windup_start_v = $&windup_start"
+
+* Phase 2 is read on p2e itself in the middle of each clock-low half period, where it
+* is high unless the anti-windup holds it off. Reading the comparators' output
+* instead would miss a block that never reaches the clock generator.
+let skipped = 0
+let cycle = 0
+while cycle < periods
+  let sample = cycle*period + period/4
+  meas tran phase2 find v(xwindup.xdut.p2e) at=$&sample >> measures.txt
+  if phase2 < half
+    let skipped = skipped + 1
+  end
+  let cycle = cycle + 1
+end
+let windup_blocked_us = skipped*period*1e6
+echo "windup_blocked_periods = $&skipped"
 echo "windup_blocked_us = $&windup_blocked_us"
 
 * Lowest level of the cell's own nets. The count lets legar refuse a list that
