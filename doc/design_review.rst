@@ -210,7 +210,7 @@ Review of the switched-capacitor servo
      - The ``pinned`` threshold was 39.8, 33.3 and 44.3 mV (tt, slow_cold, fast_hot) where 18 to 28 mV had been claimed, because the 2:1 pair runs at gm/ID near 17 /V (nVT about 57 mV, not n = 1.3). In overload ``ai`` went as far as 50 mV below vrefi at tt.
      - low
      - The pair is now three fingers against two, for about 23 mV, and the design note gives the threshold as nVT·ln 1.5.
-     - The sc_servo bench's ``windup_mv`` (row ``sc_servo_windup``, at most 32 mV). On the extracted cell at tt it reads 26.2 mV. With the anti-windup tied off (the ``pass`` input of the phase-2 NAND g2 replaced by ``rstb``, so that φ2 is never blocked) it reads 36.2 mV and the row misses. The row ``sc_servo_blocked`` still read 64.7 µs in that run, because it times the comparators' NAND output ``pass`` and not φ2 itself, so it does not see a block that is cut after the NAND. Both runs are ``signoff sim signoff/ambient_tia.toml sc_servo --corner tt`` on 2026-12-23, on the circuit of commit f5c1183, the second in a scratch copy with that one change.
+     - The sc_servo bench's ``windup_mv`` (row ``sc_servo_windup``, at most 32 mV). On the extracted cell at tt it reads 26.2 mV. With the anti-windup tied off (the ``pass`` input of the phase-2 NAND g2 replaced by ``rstb``, so that φ2 is never blocked) it reads 36.2 mV and the row misses. The row ``sc_servo_blocked`` still read 64.7 µs in that run, because it timed the comparators' NAND output ``pass`` and not φ2 itself, so it did not see a block that is cut after the NAND. Both runs are ``signoff sim signoff/ambient_tia.toml sc_servo --corner tt`` on 2026-12-23, on the circuit of commit f5c1183, the second in a scratch copy with that one change. The row now counts the periods whose ``p2e`` stays low in the middle of the clock-low half. The same two runs on commit c2bc997 read 64 µs on the cell and 0 µs with the block tied off, where the row misses as well.
    * - C3
      - The sizer's ``offset_mv`` was computed from two identical calls and read 0.0 at every corner, so it could never fail its target and could not catch a factor of 2 or a swapped sign.
      - low
