@@ -73,7 +73,26 @@ passives_tt := nom nom res_typical__cap_typical 27
 passives_slow_cold := high high res_high__cap_high -40
 passives_fast_hot := low low res_low__cap_low 85
 
-gmid-tables: $(GMID_TABLES:%=$(GMID_BUILD)/tables/%.csv) $(PASSIVE_CORNERS:%=$(GMID_BUILD)/tables/passives_%.csv)
+# switch conductance against source-body voltage, and the drain junction, at each
+# corner of the specification: process, temperature
+switch_tt := tt 27
+switch_slow_cold := ss -40
+switch_fast_hot := ff 85
+SWITCH_TABLES := $(foreach corner,$(PASSIVE_CORNERS),switch_$(corner) junction_$(corner))
+
+gmid-tables: $(GMID_TABLES:%=$(GMID_BUILD)/tables/%.csv) $(PASSIVE_CORNERS:%=$(GMID_BUILD)/tables/passives_%.csv) $(SWITCH_TABLES:%=$(GMID_BUILD)/tables/%.csv)
+
+# one run writes both tables of a corner
+$(GMID_BUILD)/tables/switch_%.csv $(GMID_BUILD)/tables/junction_%.csv: gmid/switch.sp
+	@rm -rf $(GMID_BUILD)/switch_$* && mkdir -p $(GMID_BUILD)/switch_$* $(GMID_BUILD)/tables
+	@set -- $(switch_$*); cd $(GMID_BUILD)/switch_$* && echo 'set num_threads=1' > .spiceinit && ngspice -b -D pdk_root=$(PDK_ROOT) -D kit=$(KIT) \
+	    -D corner=$* -D process=$$1 -D celsius=$$2 $(CURDIR)/gmid/switch.sp > switch.log 2>&1 || \
+	    { grep -m3 -iE 'error|not found' switch.log >&2; echo "gmid: ngspice failed for the switches at $* with kit $(KIT)" >&2; exit 1; }
+	@if grep -E '^(Error|ERROR)|Warning from checkvalid|[Ee]rror:' $(GMID_BUILD)/switch_$*/switch.log; then \
+	    echo "gmid: ngspice reported an error for the switches at $*" >&2; exit 1; fi
+	@grep -q '^switch done' $(GMID_BUILD)/switch_$*/switch.log || { echo "gmid: switches at $* did not finish" >&2; exit 1; }
+	@cp $(GMID_BUILD)/switch_$*/switch.csv $(GMID_BUILD)/tables/switch_$*.csv
+	@cp $(GMID_BUILD)/switch_$*/junction.csv $(GMID_BUILD)/tables/junction_$*.csv
 
 $(GMID_BUILD)/tables/passives_%.csv: gmid/passives.sp $(STANDIN)
 	@rm -rf $(GMID_BUILD)/passives_$* && mkdir -p $(GMID_BUILD)/passives_$* $(GMID_BUILD)/tables
@@ -103,7 +122,7 @@ $(GMID_BUILD)/tables/%.csv: gmid/sweep.sp gmid/table.awk
 gmid:
 	@start=$$(date +%s); \
 	$(MAKE) --no-print-directory gmid-tables; \
-	cp $(GMID_TABLES:%=build/gmid/tables/%.csv) $(PASSIVE_CORNERS:%=build/gmid/tables/passives_%.csv) gmid/tables/; \
+	cp $(GMID_TABLES:%=build/gmid/tables/%.csv) $(PASSIVE_CORNERS:%=build/gmid/tables/passives_%.csv) $(SWITCH_TABLES:%=build/gmid/tables/%.csv) gmid/tables/; \
 	python3 gmid/plot.py gmid/tables doc/gmid; \
 	echo "time: gmid $$(( $$(date +%s) - start )) s"
 

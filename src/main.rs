@@ -2,7 +2,7 @@ use std::path::PathBuf;
 use std::process::ExitCode;
 
 fn usage() -> ExitCode {
-    eprintln!("usage: legar size DESIGN SIZING.json\n       legar build SIZING.json OUTDIR\n       legar predict-check CELL [--rows]\n       legar bench NAME\n       legar thesis OUT.csv");
+    eprintln!("usage: legar size DESIGN SIZING.json\n       legar build SIZING.json OUTDIR\n       legar predict-check CELL [--rows]\n       legar bench NAME\n       legar thesis OUT.csv\n       legar wiring SIZING.json EXTRACTED.spice");
     ExitCode::from(2)
 }
 
@@ -28,6 +28,7 @@ fn main() -> ExitCode {
         }
         Some("bench") if args.len() == 2 => legar::bench::run(std::path::Path::new("."), &args[1]),
         Some("thesis") if args.len() == 2 => thesis(&PathBuf::from(&args[1])),
+        Some("wiring") if args.len() == 3 => legar::layout::wiring::compare(&PathBuf::from(&args[1]), &PathBuf::from(&args[2])).map(|text| print!("{text}")),
         Some("size") if args.len() == 3 => legar::size::run(std::path::Path::new("."), &PathBuf::from(&args[1]), &PathBuf::from(&args[2])).map(|report| println!("{report}")),
         _ => return usage(),
     };

@@ -297,3 +297,48 @@ pub const URPM_WIDTH: Nm = 1270; // urpm.1a
 pub const RES_DIFF_SPACE: Nm = 480; // poly.9
 /// rpm.3 + rpm.6 + nsd.5a
 pub const RES_NDIFF_SPACE: Nm = 525;
+
+/// Wiring capacitance of one metal, in aF/um^2 and aF/um
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct MetalCap {
+    pub layer: Layer,
+    /// to the substrate
+    pub area: f64,
+    pub perimeter: f64,
+    /// between facing edges on this metal, cap·length/(separation + offset)
+    pub sidewall: f64,
+    pub sidewall_offset_um: f64,
+    /// height of the metal's bottom above the substrate, in um
+    pub height_um: f64,
+}
+
+/// Between a metal and one below it: area where they overlap, and the fringe of the
+/// upper metal's edge onto the lower one and of the lower one's edge up onto the upper
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct OverlapCap {
+    pub upper: Layer,
+    pub lower: Layer,
+    pub area: f64,
+    pub upper_edge: f64,
+    pub lower_edge: f64,
+}
+
+// From the extraction section of Magic's sky130A.tech in the kit (nominal variant):
+// defaultareacap, defaultperimeter, defaultsidewall, defaultoverlap, defaultsideoverlap
+// and height.
+pub const METAL_CAPS: [MetalCap; 4] = [
+    MetalCap { layer: Layer::Met1, area: 25.78, perimeter: 40.57, sidewall: 44.0, sidewall_offset_um: 0.25, height_um: 1.3761 },
+    MetalCap { layer: Layer::Met2, area: 17.5, perimeter: 37.76, sidewall: 50.0, sidewall_offset_um: 0.3, height_um: 2.0061 },
+    MetalCap { layer: Layer::Met3, area: 12.37, perimeter: 40.99, sidewall: 74.0, sidewall_offset_um: 0.4, height_um: 2.7861 },
+    MetalCap { layer: Layer::Met4, area: 8.42, perimeter: 36.68, sidewall: 94.0, sidewall_offset_um: 0.57, height_um: 4.0211 },
+];
+pub const OVERLAP_CAPS: [OverlapCap; 6] = [
+    OverlapCap { upper: Layer::Met2, lower: Layer::Met1, area: 133.86, upper_edge: 67.05, lower_edge: 48.19 },
+    OverlapCap { upper: Layer::Met3, lower: Layer::Met1, area: 34.54, upper_edge: 54.81, lower_edge: 26.68 },
+    OverlapCap { upper: Layer::Met3, lower: Layer::Met2, area: 86.19, upper_edge: 69.85, lower_edge: 44.43 },
+    OverlapCap { upper: Layer::Met4, lower: Layer::Met1, area: 15.03, upper_edge: 42.56, lower_edge: 16.42 },
+    OverlapCap { upper: Layer::Met4, lower: Layer::Met2, area: 20.33, upper_edge: 46.38, lower_edge: 22.33 },
+    OverlapCap { upper: Layer::Met4, lower: Layer::Met3, area: 84.03, upper_edge: 70.52, lower_edge: 42.64 },
+];
+/// Magic's sidehalo: edges further apart do not couple
+pub const SIDE_HALO: Nm = 8000;

@@ -37,7 +37,7 @@ pub struct MosDrawn {
 }
 
 /// Narrowest contacted gate bar
-const BAR_MIN_WIDTH: Nm = 330;
+pub const BAR_MIN_WIDTH: Nm = 330;
 
 impl Mos {
     pub fn new(kind: MosKind, w: Nm, l: Nm, fingers: u32) -> Self {

@@ -1,6 +1,6 @@
 //! Row and channel placer
 
-use super::mos::{Mos, MosKind, GATE_BAR, GATE_BAR_SPACE};
+use super::mos::{Mos, MosKind, BAR_MIN_WIDTH, GATE_BAR, GATE_BAR_SPACE, SD};
 use super::ring::{GuardRing, TapKind, TAP_WIDTH};
 use super::via::ViaStack;
 use super::Cell;
@@ -19,6 +19,36 @@ pub const TRACK_PITCH: Nm = 1000;
 pub const FIRST_TRACK: Nm = 1000;
 /// Between chains in a row
 pub const CHAIN_GAP: Nm = 1000;
+
+/// A drawn source or drain region, for its junction
+#[derive(Clone, Debug, PartialEq)]
+pub struct Region {
+    pub net: String,
+    pub kind: Kind,
+    pub rect: Rect,
+    /// sides against a gate, 1 at a chain's end and 2 inside it
+    pub gate_edges: u32,
+}
+
+/// The metal of each net, and the diffusion of each source and drain region
+#[derive(Clone, Debug, Default)]
+pub struct Wiring {
+    pub shapes: Vec<(String, Layer, Rect)>,
+    pub regions: Vec<Region>,
+}
+
+impl Wiring {
+    pub fn of<'a>(&'a self, net: &'a str) -> impl Iterator<Item = (Layer, Rect)> + 'a {
+        self.shapes.iter().filter(move |(name, _, _)| name == net).map(|(_, layer, rect)| (*layer, *rect))
+    }
+
+    pub fn nets(&self) -> Vec<String> {
+        let mut nets: Vec<String> = self.shapes.iter().map(|(net, _, _)| net.clone()).collect();
+        nets.sort();
+        nets.dedup();
+        nets
+    }
+}
 
 /// met2 bar with via1 drops
 #[derive(Clone, Debug)]
@@ -43,6 +73,9 @@ pub struct Placer {
     off_channel: Vec<String>,
     /// bars stop at their last drop rather than at the row's end
     trim: bool,
+    /// metal drawn in the rows, by net
+    drawn: Vec<(String, Layer, Rect)>,
+    regions: Vec<Region>,
 }
 
 fn mos_kind(device: &Device) -> MosKind {
@@ -69,6 +102,21 @@ fn try_chain(chain: &[&Device], first_flipped: bool) -> Result<Vec<String>, Stri
     Ok(regions)
 }
 
+/// Each device of a chain of several has a gate bar of its own, which must be wide
+/// enough for a contact.
+pub fn chain_fits(chain: &[&Device]) -> Result<(), String> {
+    if chain.len() < 2 {
+        return Ok(());
+    }
+    for device in chain {
+        let span = device.fingers as Nm * nm(device.l) + (device.fingers as Nm - 1) * SD;
+        if span < BAR_MIN_WIDTH {
+            return Err(format!("{} spans {span} nm of gate bar in a chain, short of the {BAR_MIN_WIDTH} nm a contact needs", device.name));
+        }
+    }
+    Ok(())
+}
+
 /// Where two devices meet they share a region, so each device is drawn source
 /// first or drain first as its neighbour needs.
 pub fn chain_regions(chain: &[&Device]) -> Result<Vec<String>, String> {
@@ -91,7 +139,18 @@ impl Placer {
 
     /// Tracks in the order given
     pub fn with_tracks(name: &str, nets: Vec<String>) -> Placer {
-        Placer { cell: Cell::new(name), bars: Vec::new(), nets, gates: Vec::new(), local: Vec::new(), reach: Vec::new(), off_channel: Vec::new(), trim: false }
+        Placer {
+            cell: Cell::new(name),
+            bars: Vec::new(),
+            nets,
+            gates: Vec::new(),
+            local: Vec::new(),
+            reach: Vec::new(),
+            off_channel: Vec::new(),
+            trim: false,
+            drawn: Vec::new(),
+            regions: Vec::new(),
+        }
     }
 
     /// The inner node of a series chain needs no bar.
@@ -169,21 +228,32 @@ impl Placer {
             assert!(chain.iter().all(|device| device.kind == first.kind && device.w == first.w && device.l == first.l), "chain of {} mixes sizes", first.name);
             let mos = Mos::chain(mos_kind(first), nm(first.w), nm(first.l), chain.iter().map(|device| device.fingers).collect());
             let drawn = mos.draw(Point::new(x, diff_y), bar_above);
-            for (strip, net) in drawn.strips.iter().zip(nets) {
+            for (index, (strip, net)) in drawn.strips.iter().zip(nets).enumerate() {
+                let centre = strip.centre().x;
+                let gate_edges = if index == 0 || index + 1 == drawn.strips.len() { 1 } else { 2 };
+                self.regions.push(Region { net: net.clone(), kind: first.kind, rect: Rect::new(centre - SD / 2, drawn.diff.y0, centre + SD / 2, drawn.diff.y1), gate_edges });
+                self.drawn.push((net.clone(), Layer::Met1, *strip));
                 let Some(index) = sd_nets.iter().position(|name| name == net) else {
                     // a strip with no riser is short of met1's minimum area on a narrow device
                     let height = crate::geom::snap_up((tech::MET1_AREA / strip.width() as i128) as Nm + 1, tech::GRID).max(strip.height());
-                    self.cell.rect(Layer::Met1, Rect::new(strip.x0, strip.y1 - height, strip.x1, strip.y1));
+                    let patch = Rect::new(strip.x0, strip.y1 - height, strip.x1, strip.y1);
+                    self.cell.rect(Layer::Met1, patch);
+                    self.drawn.push((net.clone(), Layer::Met1, patch));
                     continue;
                 };
-                self.cell.rect(Layer::Met1, Rect::new(strip.x0, bar_y(index), strip.x1, strip.y1));
+                let riser = Rect::new(strip.x0, bar_y(index), strip.x1, strip.y1);
+                self.cell.rect(Layer::Met1, riser);
+                self.drawn.push((net.clone(), Layer::Met1, riser));
                 sd_drops[index].push(strip.centre().x);
             }
             for (pad, device) in drawn.gate_pads.iter().zip(chain) {
                 let index = gate_nets.iter().position(|name| name == device.gate()).unwrap();
                 let centre = pad.centre().x;
                 let half = tech::STRIP_HALF_WIDTH;
-                self.cell.rect(Layer::Met1, Rect::new(centre - half, pad.y0, centre + half, gate_bar_y(index) + BAR));
+                let riser = Rect::new(centre - half, pad.y0, centre + half, gate_bar_y(index) + BAR);
+                self.cell.rect(Layer::Met1, riser);
+                self.drawn.push((device.gate().to_string(), Layer::Met1, *pad));
+                self.drawn.push((device.gate().to_string(), Layer::Met1, riser));
                 gate_drops[index].push(centre);
             }
             let mut fingers = drawn.gates.iter();
@@ -219,33 +289,39 @@ impl Placer {
         outer
     }
 
-    /// Ports labelled on their tracks
-    pub fn finish(mut self, ports: &[&str]) -> Cell {
+    /// Bars, their vias and the tracks, in drawing order, with a pin over each port's
+    /// track
+    fn channel(&self, ports: &[&str]) -> Vec<(String, Layer, Rect)> {
+        let mut shapes: Vec<(String, Layer, Rect)> = Vec::new();
+        let via = |shapes: &mut Vec<(String, Layer, Rect)>, net: &str, stack: ViaStack, at: Point| {
+            let mut scratch = Cell::new("via");
+            stack.draw(&mut scratch, at);
+            shapes.extend(scratch.shapes.into_iter().map(|(layer, rect)| (net.to_string(), layer, rect)));
+        };
         let mut spans: BTreeMap<String, (Nm, Nm)> = BTreeMap::new();
         let left = 500;
-        for bar in std::mem::take(&mut self.bars) {
+        for bar in &self.bars {
             let centre_y = bar.y + BAR / 2;
             for &x in &bar.drops {
-                ViaStack::new(Layer::Met1, Layer::Met2).draw(&mut self.cell, Point::new(x, centre_y));
+                via(&mut shapes, &bar.net, ViaStack::new(Layer::Met1, Layer::Met2), Point::new(x, centre_y));
             }
             if self.off_channel.contains(&bar.net) {
                 let start = bar.drops.iter().min().expect("a bar off the channel has a drop") - BAR / 2;
-                self.cell.rect(Layer::Met2, Rect::new(start, bar.y, bar.x_end, bar.y + BAR));
+                shapes.push((bar.net.clone(), Layer::Met2, Rect::new(start, bar.y, bar.x_end, bar.y + BAR)));
                 assert!(!spans.contains_key(&bar.net), "{} has a second bar but no track", bar.net);
                 spans.insert(bar.net.clone(), (centre_y, centre_y));
                 continue;
             }
-            self.cell.rect(Layer::Met2, Rect::new(left, bar.y, bar.x_end, bar.y + BAR));
-            let track = self.track_x(&bar.net);
-            ViaStack::new(Layer::Met2, Layer::Met3).draw(&mut self.cell, Point::new(track, centre_y));
+            shapes.push((bar.net.clone(), Layer::Met2, Rect::new(left, bar.y, bar.x_end, bar.y + BAR)));
+            via(&mut shapes, &bar.net, ViaStack::new(Layer::Met2, Layer::Met3), Point::new(self.track_x(&bar.net), centre_y));
             let span = spans.entry(bar.net.clone()).or_insert((centre_y, centre_y));
             span.0 = span.0.min(centre_y);
             span.1 = span.1.max(centre_y);
         }
-        for (net, y) in std::mem::take(&mut self.reach) {
-            let span = spans.entry(net).or_insert((y, y));
-            span.0 = span.0.min(y);
-            span.1 = span.1.max(y);
+        for (net, y) in &self.reach {
+            let span = spans.entry(net.clone()).or_insert((*y, *y));
+            span.0 = span.0.min(*y);
+            span.1 = span.1.max(*y);
         }
         for (net, (low, high)) in &spans {
             if self.off_channel.contains(net) {
@@ -253,17 +329,101 @@ impl Placer {
             }
             let x = self.track_x(net);
             let track = Rect::new(x - TRACK / 2, low - 600, x + TRACK / 2, high + 600);
-            self.cell.rect(Layer::Met3, track);
+            shapes.push((net.clone(), Layer::Met3, track));
             if ports.contains(&net.as_str()) {
-                self.cell.rect(Layer::Met3Pin, track);
-                self.cell.label(Layer::Met3Label, net, track.centre());
+                shapes.push((net.clone(), Layer::Met3Pin, track));
             }
         }
         for port in ports {
             assert!(spans.contains_key(*port), "port {port} has no net in the cell");
         }
+        shapes
+    }
+
+    /// The metal that the cell holds so far and that finish will add, by net. Metal
+    /// drawn into the cell by the caller (a tap onto a bar and the wire on from it)
+    /// takes the net of the placer's shape that it touches.
+    pub fn wiring(&self) -> Wiring {
+        let mut shapes = self.drawn.clone();
+        shapes.extend(self.channel(&[]));
+        let known: std::collections::HashSet<(Layer, Rect)> = shapes.iter().map(|(_, layer, rect)| (*layer, *rect)).collect();
+        // A via3 over a capm lands on the MIM's top plate, not on the met3 under it.
+        let capm: Vec<&Rect> = self.cell.on(Layer::Capm).collect();
+        let on_capm = |layer: Layer, rect: &Rect| layer == Layer::Via3 && capm.iter().any(|plate| plate.contains(rect));
+        let loose: Vec<(Layer, Rect)> = self.cell.shapes.iter().filter(|(layer, rect)| is_wiring(*layer) && !on_capm(*layer, rect) && !known.contains(&(*layer, *rect))).copied().collect();
+        let nets = trace(&shapes, &loose);
+        for ((layer, rect), net) in loose.into_iter().zip(nets) {
+            if let Some(net) = net {
+                shapes.push((net, layer, rect));
+            }
+        }
+        Wiring { shapes, regions: self.regions.clone() }
+    }
+
+    /// Ports labelled on their tracks
+    pub fn finish(mut self, ports: &[&str]) -> Cell {
+        for (net, layer, rect) in self.channel(ports) {
+            self.cell.rect(layer, rect);
+            if layer == Layer::Met3Pin {
+                self.cell.label(Layer::Met3Label, &net, rect.centre());
+            }
+        }
         self.cell
     }
+}
+
+/// Metal and the cuts between metals
+fn is_wiring(layer: Layer) -> bool {
+    matches!(layer, Layer::Met1 | Layer::Via | Layer::Met2 | Layer::Via2 | Layer::Met3 | Layer::Via3 | Layer::Met4)
+}
+
+/// Cuts join the metal below and above them.
+fn joins(a: Layer, b: Layer) -> bool {
+    let cut = |cut: Layer, metal: Layer| tech::CUTS.iter().any(|rule| rule.cut == cut && (rule.below == metal || rule.above == metal));
+    a == b || cut(a, b) || cut(b, a)
+}
+
+fn touch(a: &Rect, b: &Rect) -> bool {
+    a.x0 <= b.x1 && b.x0 <= a.x1 && a.y0 <= b.y1 && b.y0 <= a.y1
+}
+
+fn root(parent: &mut [usize], mut index: usize) -> usize {
+    while parent[index] != index {
+        parent[index] = parent[parent[index]];
+        index = parent[index];
+    }
+    index
+}
+
+/// The net of each loose shape, from the named shapes it is joined to
+fn trace(named: &[(String, Layer, Rect)], loose: &[(Layer, Rect)]) -> Vec<Option<String>> {
+    let all: Vec<(Layer, Rect)> = named.iter().map(|(_, layer, rect)| (*layer, *rect)).chain(loose.iter().copied()).collect();
+    let mut parent: Vec<usize> = (0..all.len()).collect();
+    let mut order: Vec<usize> = (0..all.len()).collect();
+    order.sort_by_key(|&index| all[index].1.x0);
+    // sweep in x, keeping the shapes that still reach the current one
+    let mut open: Vec<usize> = Vec::new();
+    for &index in &order {
+        let (layer, rect) = all[index];
+        open.retain(|&other| all[other].1.x1 >= rect.x0);
+        for &other in &open {
+            let (other_layer, other_rect) = all[other];
+            // one side of the pair must be in the loose part, or both named shapes
+            // already carry their nets
+            if (index < named.len() && other < named.len()) || !joins(layer, other_layer) || !touch(&rect, &other_rect) {
+                continue;
+            }
+            let (a, b) = (root(&mut parent, index), root(&mut parent, other));
+            parent[a.max(b)] = a.min(b);
+        }
+        open.push(index);
+    }
+    // a named shape is its group's root where the group holds one
+    let mut net_of: BTreeMap<usize, String> = BTreeMap::new();
+    for (index, (net, _, _)) in named.iter().enumerate() {
+        net_of.entry(root(&mut parent, index)).or_insert_with(|| net.clone());
+    }
+    (0..loose.len()).map(|offset| net_of.get(&root(&mut parent, named.len() + offset)).cloned()).collect()
 }
 
 #[cfg(test)]

@@ -2,7 +2,7 @@
 
 use super::miller::{GROUP_GAP, RING_MARGIN, WELL_PAST_TAP};
 use super::mim::{Mim, PLATE_MARGIN};
-use super::place::{chain_regions, Placer, BAR_PITCH, FIRST_TRACK, TRACK_PITCH};
+use super::place::{chain_regions, Placer, Wiring, BAR_PITCH, FIRST_TRACK, TRACK_PITCH};
 use super::ring::{TapKind, TAP_WIDTH};
 use super::via::{wire, ViaStack};
 use super::Cell;
@@ -67,6 +67,8 @@ pub struct Drawn {
     pub cell: Cell,
     /// channel of each finger, by device
     pub gates: Vec<(String, Rect)>,
+    /// metal of each net, A2 apart
+    pub wiring: Wiring,
 }
 
 /// Inner nodes of series chains that no other terminal meets
@@ -259,6 +261,7 @@ pub fn draw(sizing: &Sizing) -> Drawn {
     wire(&mut placer.cell, Layer::Met3, bottom_tap, Point::new(plate.x + 100, bottom_tap.y), 600);
 
     let gates = std::mem::take(&mut placer.gates);
+    let wiring = placer.wiring();
     let mut cell = placer.finish(&sc_servo::PORTS);
 
     // A2 without its labels
@@ -266,7 +269,18 @@ pub fn draw(sizing: &Sizing) -> Drawn {
     amp.labels.clear();
     amp.shapes.retain(|(layer, _)| *layer != Layer::Met3Pin);
     cell.append(&amp);
-    Drawn { cell, gates }
+    Drawn { cell, gates, wiring }
+}
+
+/// Whether the placer can draw every chain of the cell at these sizes
+pub fn drawable(sizing: &Sizing) -> Result<(), String> {
+    let devices = sc_servo::devices(sizing);
+    for groups in [SWITCHES_N, SWITCHES_P, CLOCK_N, CLOCK_P, COMPARATOR_P, COMPARATOR_N] {
+        for names in groups.iter() {
+            super::place::chain_fits(&names.iter().map(|name| find(&devices, name)).collect::<Vec<_>>())?;
+        }
+    }
+    Ok(())
 }
 
 #[cfg(test)]

@@ -25,14 +25,12 @@ pub fn run(root: &Path, design_path: &Path, out: &Path) -> Result<String, String
     let network = &design.network;
     let r3 = Resistor { units: network.r3_units, length_um: environment.corners[0].passives.unit_length(network.r3_kohm * 1e3, network.r3_units) };
     crate::sizing::check_resistor(&r3).map_err(|error| format!("r3: {error}"))?;
-    let sc_servo = sc_servo::size(&design, &environment)?;
-    let sizing = Sizing {
-        design: design_path.display().to_string(),
-        r3,
-        tia_amp: SizedAmp { sizes: tia.sizes, predictions: tia.predictions },
-        servo_amp: SizedAmp { sizes: servo.sizes, predictions: servo.predictions },
-        sc_servo,
-    };
+    let tia_amp = SizedAmp { sizes: tia.sizes, predictions: tia.predictions };
+    let servo_amp = SizedAmp { sizes: servo.sizes, predictions: servo.predictions };
+    let model = sc_servo::Model::load(&root.join("gmid/tables"), &environment)?;
+    let parts = sc_servo::Parts { design: design_path.display().to_string(), r3, tia_amp: &tia_amp, servo_amp: &servo_amp };
+    let sc_servo = sc_servo::size(&design, &environment, &model, &parts)?;
+    let sizing = Sizing { design: design_path.display().to_string(), r3, tia_amp, servo_amp, sc_servo };
     crate::sizing::write(&sizing, out)?;
     let seconds = start.elapsed().as_secs_f64();
     Ok(format!("legar size: tia_amp {tia_count} and servo_amp {servo_count} candidates judged in {seconds:.3} s"))
