@@ -499,6 +499,60 @@ mod tests {
         assert!(!cell.on(Layer::Met3).any(|rect| rect.contains_point(Point::new(track, tap.y))));
     }
 
+    /// The listing holds every metal shape that finish draws, under the net of its bar
+    /// or track, and a wire the caller draws from a bar takes the bar's net.
+    #[test]
+    fn listing_holds_what_is_drawn_with_its_nets() {
+        let a = device("a", 1, ["x", "g", "s", "t"]);
+        let mut placer = Placer::new("list", &[a.clone()]);
+        let x0 = placer.rows_x();
+        let row = placer.row(&[vec![&a]], x0, 0);
+        let tap = placer.extend_bar("x", row, row.x1 + 5000);
+        ViaStack::new(Layer::Met2, Layer::Met3).draw(&mut placer.cell, tap);
+        let wire = Rect::new(tap.x - 300, tap.y, tap.x + 300, tap.y + 20_000);
+        placer.cell.rect(Layer::Met3, wire);
+        let stray = Rect::new(tap.x + 5000, 0, tap.x + 5400, 400);
+        placer.cell.rect(Layer::Met3, stray);
+        let wiring = placer.wiring();
+        let cell = placer.finish(&[]);
+        for (layer, rect) in cell.shapes.iter().filter(|(layer, _)| is_wiring(*layer)) {
+            if *rect != stray {
+                assert!(wiring.shapes.iter().any(|(_, listed, shape)| listed == layer && shape == rect), "{layer:?} {rect:?} is drawn but not listed");
+            }
+        }
+        assert!(wiring.of("x").any(|(layer, rect)| layer == Layer::Met3 && rect == wire));
+        assert!(!wiring.shapes.iter().any(|(_, _, rect)| *rect == stray), "a shape that touches no net is listed");
+        // every listed shape of x is drawn
+        assert!(wiring.of("x").all(|(layer, rect)| cell.shapes.contains(&(layer, rect))));
+        // one drawn region per source and drain, each against one gate
+        assert_eq!(wiring.regions.iter().map(|region| (region.net.as_str(), region.gate_edges)).collect::<Vec<_>>(), [("s", 1), ("x", 1)]);
+    }
+
+    /// A via3 over a capm lands on the MIM's top plate, so the met3 under it keeps its
+    /// own net.
+    #[test]
+    fn plates_of_a_mim_keep_their_nets() {
+        let a = device("a", 1, ["top", "g", "bottom", "t"]);
+        let mut placer = Placer::new("mim", &[a.clone()]);
+        let x0 = placer.rows_x();
+        let row = placer.row(&[vec![&a]], x0, 0);
+        let bottom_tap = placer.extend_bar("bottom", row, row.x1 + 3000);
+        let top_tap = placer.extend_bar("top", row, row.x1 + 6000);
+        ViaStack::new(Layer::Met2, Layer::Met3).draw(&mut placer.cell, bottom_tap);
+        ViaStack::new(Layer::Met2, Layer::Met4).draw(&mut placer.cell, top_tap);
+        let capm = Rect::new(row.x1 + 2000, 10_000, row.x1 + 8000, 16_000);
+        placer.cell.rect(Layer::Met3, Rect::new(bottom_tap.x - 300, bottom_tap.y, bottom_tap.x + 300, capm.y0 + 500));
+        placer.cell.rect(Layer::Met3, capm.grow(500));
+        placer.cell.rect(Layer::Capm, capm);
+        placer.cell.rect(Layer::Met4, capm);
+        placer.cell.rect(Layer::Via3, Rect::from_centre(capm.centre(), 200, 200));
+        placer.cell.rect(Layer::Met4, Rect::new(top_tap.x - 300, top_tap.y, top_tap.x + 300, capm.y0 + 1000));
+        let wiring = placer.wiring();
+        assert!(wiring.of("top").any(|(layer, rect)| layer == Layer::Met4 && rect == capm));
+        assert!(wiring.of("bottom").any(|(layer, rect)| layer == Layer::Met3 && rect == capm.grow(500)));
+        assert!(!wiring.of("bottom").any(|(layer, _)| layer == Layer::Met4));
+    }
+
     #[test]
     fn chain_whose_nets_do_not_meet_is_refused() {
         let a = device("a", 2, ["x", "g", "t", "t"]);

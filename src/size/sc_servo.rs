@@ -512,6 +512,93 @@ mod tests {
         assert!(size(&within, &environment, &model, &parts(&base)).is_ok());
     }
 
+    /// The first candidate that the placer can draw, with the sizes the sizer gave it
+    fn drawn_first(design: &Design, environment: &Environment, base: &Sizing) -> (ScServoSizes, Drawn) {
+        let sizes = sized(design, environment).unwrap().sizes;
+        let drawn = Drawn::new(&sizes, &parts(base)).unwrap();
+        (sizes, drawn)
+    }
+
+    /// The clock nets carry most of their load as wiring, so twice the wiring takes
+    /// the non-overlap to nearly twice.
+    #[test]
+    fn doubled_wiring_nearly_doubles_the_non_overlap() {
+        let (design, environment) = project("doubled");
+        let (model, base) = (model(&environment), around());
+        let (sizes, mut drawn) = drawn_first(&design, &environment, &base);
+        let least = |drawn: &Drawn| predict_all(&sizes, drawn, &design, &environment, &model).unwrap()["tt"]["nonoverlap_ns"];
+        let single = least(&drawn);
+        drawn.wiring.ground.values_mut().for_each(|value| *value *= 2.0);
+        drawn.wiring.coupling.values_mut().for_each(|value| *value *= 2.0);
+        let ratio = least(&drawn) / single;
+        assert!(ratio > 1.7 && ratio < 2.0, "{ratio}");
+    }
+
+    /// The edge and settling targets name themselves just past the best candidate, and
+    /// hold just inside it.
+    #[test]
+    fn edge_and_settling_targets_just_past_reach_name_them() {
+        let text = std::fs::read_to_string(root().join("designs/ambient_tia.toml")).unwrap();
+        let (design, environment) = project("reach_edge");
+        let (model, base) = (model(&environment), around());
+        let choices = &design.sc_servo.choices;
+        let template = sized(&design, &environment).unwrap().sizes;
+        let (mut lead, mut settling) = (0.0f64, f64::INFINITY);
+        for &w in &choices.switch_widths_um {
+            for &l in &choices.gate_lengths_um {
+                let mut sizes = template.clone();
+                sizes.switch_n.w = w;
+                sizes.gate_n.l = l;
+                sizes.gate_p.l = l;
+                // the sizer passes over what the placer cannot draw
+                let Ok(drawn) = Drawn::new(&sizes, &parts(&base)) else { continue };
+                let predictions = predict_all(&sizes, &drawn, &design, &environment, &model).unwrap();
+                lead = lead.max(predictions.values().map(|values| values["edge_ns"]).fold(f64::INFINITY, f64::min));
+                settling = settling.min(predictions.values().map(|values| values["settle_tau_ns"]).fold(0.0, f64::max));
+            }
+        }
+        for (line, past, within, named) in [
+            ("edge_ns = { min = 0.3 }", format!("edge_ns = {{ min = {:.5} }}", lead * 1.001), format!("edge_ns = {{ min = {:.5} }}", lead * 0.999), "edge_ns at least"),
+            ("settle_tau_ns = { max = 20.0 }", format!("settle_tau_ns = {{ max = {:.5} }}", settling * 0.999), format!("settle_tau_ns = {{ max = {:.5} }}", settling * 1.001), "settle_tau_ns at most"),
+        ] {
+            assert!(text.contains(line), "{line}");
+            let error = size(&design_from(&text.replacen(line, &past, 1), "past"), &environment, &model, &parts(&base)).unwrap_err();
+            assert!(error.contains(named), "{error}");
+            assert!(size(&design_from(&text.replacen(line, &within, 1), "within"), &environment, &model, &parts(&base)).is_ok(), "{within}");
+        }
+    }
+
+    /// A clock path that loses a device, or wiring that is not a number, stops the
+    /// prediction with its name.
+    #[test]
+    fn missing_device_or_garbled_wiring_fails() {
+        let (design, environment) = project("garbled");
+        let (model, base) = (model(&environment), around());
+        let (sizes, mut drawn) = drawn_first(&design, &environment, &base);
+        let whole = drawn.devices.clone();
+        drawn.devices.retain(|device| device.name != "i14n");
+        let error = predict(&sizes, &drawn, &design.sc_servo, &design, &environment, &model, 0).unwrap_err();
+        assert!(error.to_string().contains("below x1"), "{error}");
+        drawn.devices = whole.clone();
+        drawn.devices.retain(|device| device.name != "i21p");
+        let error = predict(&sizes, &drawn, &design.sc_servo, &design, &environment, &model, 0).unwrap_err();
+        assert!(error.to_string().contains("no pfet on n2 pulls p2e up"), "{error}");
+        drawn.devices = whole;
+        drawn.wiring.ground.insert("p1".into(), f64::NAN);
+        let error = predict(&sizes, &drawn, &design.sc_servo, &design, &environment, &model, 0).unwrap_err();
+        assert!(error.to_string().contains("stage p1: capacitances NaN F"), "{error}");
+    }
+
+    #[test]
+    fn missing_switch_table_stops_the_sizer() {
+        let (_, environment) = project("no_switch_table");
+        let folder = root().join("build/tests/no_switch_table");
+        let _ = std::fs::remove_dir_all(&folder);
+        std::fs::create_dir_all(&folder).unwrap();
+        let error = Model::load(&folder, &environment).err().unwrap();
+        assert!(error.contains("switch_tt.csv") && error.contains("No such file"), "{error}");
+    }
+
     #[test]
     fn mim_side_returns_the_capacitance_asked_for() {
         let (_, environment) = project("side");

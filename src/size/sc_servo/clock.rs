@@ -236,6 +236,17 @@ mod tests {
         assert!(error.to_string().contains("no current to switch it"), "{error}");
     }
 
+    /// A 10 uA nfet and a 5 uA pfet: the falling output takes C V/(2 I) of the nfet, 9 ns,
+    /// and the rising one that of the pfet, 18 ns, so swapping the edges swaps the times.
+    #[test]
+    fn each_edge_takes_its_own_device() {
+        let (down, up) = (Drive::source(10e-6), Drive::source(5e-6));
+        let stage = inverter(&down, &up, 100e-15, 0.0);
+        let falling = respond(&stage, &Wave::edge(0.0, 1.8, 1e-15), 1.8).unwrap().crossing(0.9).unwrap();
+        let rising = respond(&stage, &Wave::edge(1.8, 0.0, 1e-15), 1.8).unwrap().crossing(0.9).unwrap();
+        assert!((falling / 9e-9 - 1.0).abs() < 2e-3 && (rising / 18e-9 - 1.0).abs() < 2e-3, "{falling} {rising}");
+    }
+
     /// An RC stage: a 10 kOhm pull-down on 100 fF from a step crosses half the
     /// supply after RC ln 2.
     #[test]
