@@ -1342,7 +1342,11 @@ Sizes
 C6 is 25 units of 30 µm, the count that gives 46 pF at tt. C5 is then the one square
 unit whose capacitance at tt puts the corner at 1513 Hz with R3 as drawn and R4 trimmed
 to 1 MΩ, which is 4.01 µm. The sizer then takes the narrowest switch and the shortest
-gate length in the clock generator that meet the targets at every corner.
+gate length in the clock generator that meet the targets at every corner. It draws each
+candidate for its wiring (see Predictions). Gates of 0.15 and 0.25 µm cannot be drawn,
+because each nfet of a NAND stack has a gate bar of its own, which needs 0.33 µm for its
+contact. The shortest length drawn, 0.5 µm, meets every target, with a non-overlap of
+9.1 ns at fast_hot against the 2 ns target.
 
 ==================  ==========================================  ==========  ========
 device              role                                        W (µm)      L (µm)
@@ -1354,7 +1358,7 @@ src, shc, sha       run and hold switches on ci and ai          0.42        0.15
 srp, shp            A2's + input, vrefi in run, vhold in hold   1.0         0.15
 c5                  cap_mim_m3_1, one unit                      4.01        4.01
 c6                  cap_mim_m3_1, 25 units                      30          30
-gates               NAND and inverter NMOS / PMOS               0.42/0.84   1.5
+gates               NAND and inverter NMOS / PMOS               0.42/0.84   0.5
 ma, mb              comparator pairs, per finger                4           1
 mna, mnb            comparator mirrors                          1           4
 ms                  comparator second stage                     0.42        1
@@ -1377,20 +1381,53 @@ prediction          tt          slow_cold   fast_hot
 Req (MΩ)            57.83       49.63       68.00
 corner (Hz)         1514        1154        1955
 offset at out (mV)  0           0           0
-settling τ (ns)     0.196       0.249       0.162
-non-overlap (ns)    2.02        2.51        2.62
-early lead (ns)     0.87        1.12        1.13
+settling τ (ns)     0.427       0.697       0.288
+non-overlap (ns)    11.28       16.94       9.09
+early lead (ns)     5.75        8.74        4.63
 ==================  ==========  ==========  ==========
 
 The offset is the first-order charge balance of the two bottom-plate switches, which
 leave half their channels in each transfer, one into C6 and one on C5 against
 ``vrefi_raw``. They are one size and both sit at vrefi, so the balance is zero. The
 bench also shows the offset that A2's input error adds, since the transfer charge is
-C5·((out − vcm) + (ai − vrefi_raw)). The settling time constant is the on-resistance
-of the two switches in series with C5, from the tables at VDS = 0.1 V with the gate at
-vdd. The non-overlap is three gate delays, each the gate's load at mid-swing over the
-saturated drive of its pulling devices. Neither of the last two models holds the
-wiring, which the layout adds (see Figures after extraction).
+C5·((out − vcm) + (ai − vrefi_raw)).
+
+The last three figures depend on the layout, so the sizer draws each candidate and
+estimates the capacitance of every net from the placer's metal (see Wiring under
+Layout). A candidate takes about 0.25 s for its three corners.
+
+The settling time constant is read the way the static testbench reads it. ``out``
+steps with φ1 held, and the charge into ``vrefi_raw`` is timed from 50 to 90 % of its
+final value and divided by ln 5. C5's plates ``a`` and ``b`` are the two nodes of the
+network, between s1an and s1ap from ``out`` and s1b to ``vrefi_raw``. Each plate
+carries its wiring, the junctions of its drawn diffusion and the capacitances of the
+switches on it, and the wiring from ``out`` and ``vrefi_raw`` onto the plates is kept
+apart, because it moves charge at the step. The switches' conductance is read from the
+switch tables with s1an and s1ap at vcm and s1b at vrefi, so the body effect is in it
+(gm/ID tables, section Switches and junctions). With its source at vcm and its body at
+vdd, the pfet of the driven plate is nearly off, and the nfet carries the charge.
+
+The non-overlap and the early lead come from the two paths through the clock
+generator, integrated stage by stage in time. A falling clock ends φ1 and starts φ2
+(clk, n1, p1e, q1, p1, x1, n2, p2e), and a rising one ends φ2 and starts φ1 (clk, clkb,
+n2, p2e, q2, p2, x2, n1, p1e). Each stage is driven by the waveform of the stage before
+it, so the input slope is carried along. The output node holds its wiring, the gates on
+it and the drains with their junctions. Its coupling to its own input (wiring and the
+gate-drain capacitance of its devices) is driven by the input, which is the Miller
+charge, twice that of the same capacitance to ground over a full swing. The nfet on the
+switching input is taken as the top of its stack, with the rest merged into one device
+of their summed length and the node between them carried as a node of its own. The
+currents come from the gm/ID tables over the whole swing. As in the bench, the
+non-overlap is the lesser of p2e rising less p1 falling and p1e rising less p2
+falling, and the early lead the lesser of p1 less p1e falling and p2 less p2e falling,
+all at vdd/2.
+
+The model leaves out the body effect in the stacks (the gm/ID tables hold VSB = 0), the
+narrow-width effect of the 0.42 and 0.84 µm gate devices (the tables hold 10 µm
+fingers), the bias dependence of the gate capacitance (read at mid-swing), and
+switching on coupled nets other than the input, whose coupling counts as to ground.
+With 0.5 µm gates the wiring carries most of each clock net's load, and the estimate
+holds it to about 12 %.
 
 Layout
 ------
@@ -1402,12 +1439,63 @@ A2, drawn by the amplifier generator, is placed over the rows, and its port trac
 straight into the cell's tracks for ``ap``, ``ai``, ``v9``, ``ibias``, ``vdd`` and
 ``vss``. C5 sits right of the switch rows. C6's 25 units stand in three columns on one
 met3 plate (v9), with met4 straps across their top plates (``ci``). The ``ci`` bar runs
-from its three switches straight to C6 and never enters the channel. ``signoff run
-signoff/ambient_tia.toml --only drc,lvs,pex,rebuilt`` on 2026-12-23 passes DRC and LVS
-for sc_servo (151 devices, 12 ports), with a cell of 214 × 314 µm (67,266 µm²) and
-5062 fF of extracted wiring. Of that, 2023 fF is the extractor's met4-over-met3 term
-between ``ci`` and ``v9`` over C6's capm, on top of the MIM device, so the simulated C6
-is about 4 % larger than the model's.
+from its three switches straight to C6 and never enters the channel. With the 0.5 µm
+gates, ``signoff run signoff/ambient_tia.toml -v`` on 2026-12-23 passes DRC and LVS for
+sc_servo (151 devices, 12 ports), with a cell of 214 × 314 µm (67,266 µm²) and 4942 fF
+of extracted wiring. Of that, 2023 fF is the extractor's met4-over-met3 term between
+``ci`` and ``v9`` over C6's capm, on top of the MIM device, so the simulated C6 is about
+4 % larger than the model's.
+
+Wiring
+~~~~~~
+
+The placer lists the metal of every net as it draws it: the met1 risers, strips and
+gate pads, the met2 bars with their via1 drops, the via2 onto each track and the met3
+tracks. The taps, wires and plates that the cell draws onto the bars for C5 and C6 take
+the net of the placer's shape they touch. A via3 over a capm lands on the MIM's top
+plate, so each plate keeps its own net. The listing changes nothing that is drawn (the
+GDS of all three cells compared equal with ``cmp -i 100``, which skips the date in the
+GDS header, before and after the listing was added, on 2026-12-23). The placer also
+lists every drawn source and drain region, for its junction.
+
+``legar::layout::wiring::estimate`` turns the listing into a capacitance to ground for
+each net and a coupling for each pair of nets, with the terms of Magic's extraction
+rules in the kit's ``sky130A.tech``: area over the substrate or over the nearest lower
+metal, the fringe of an edge down onto the lower metal beyond it or onto the substrate,
+the fringe of a lower edge up onto metal above it, and the sidewall between facing
+edges within the side halo of 8 µm, nearest first. A neighbour at a distance d leaves
+2/π·atan(d/h) of an edge's fringe to the substrate, h being the metal's height. Poly,
+li1 and diffusion are left out. The sizer adds the devices and the drawn junctions.
+
+The estimate was compared once with the extracted netlist, after ``signoff extract
+signoff/ambient_tia.toml sc_servo``, by ``legar wiring build/ambient_tia/sizing.json
+build/extracted/sc_servo.spice`` (2026-12-23, 0.5 µm gates). Each figure is a net's whole
+capacitance, to ground and to every other net.
+
+=====  ===============  ================  ==========
+net    estimate (fF)    extracted (fF)    ratio
+=====  ===============  ================  ==========
+clk    28.42            25.53             1.113
+clkb   69.23            62.24             1.112
+n1     67.74            60.30             1.123
+p1e    82.29            74.02             1.112
+q1     69.68            62.26             1.119
+p1     86.33            78.01             1.107
+x1     84.25            75.73             1.112
+n2     76.60            69.04             1.110
+p2e    95.81            86.92             1.102
+q2     77.43            70.27             1.102
+p2     98.32            89.23             1.102
+x2     83.32            74.44             1.119
+a      33.51            31.07             1.078
+b      4.52             4.58              0.986
+=====  ===============  ================  ==========
+
+The estimate reads 10 to 12 % above the extraction on the clock nets, 8 % above on
+``a`` and 1 % below on ``b``. With the 1.5 µm gates of the build before, the same
+command gave ratios of 1.06 to 1.11 on the clock nets. Most of a clock net's
+capacitance is coupling to the nets on the neighbouring bars and tracks, and little of
+it goes to the substrate.
 
 Testbench
 ---------
@@ -1441,60 +1529,64 @@ predictions with its figure at the same corner.
 Figures after extraction
 ------------------------
 
-These are from ``signoff run signoff/ambient_tia.toml -v`` on 2026-12-23, which took
-6 min 34 s of wall time, the sc_servo bench about 6 min of it at each corner on one
-thread, the three corners side by side.
+These are from ``signoff run signoff/ambient_tia.toml -v`` on 2026-12-23 with the
+0.5 µm gates, which took 3 min 38 s of wall time, 3 min 22 s of it the benches with the
+sc_servo bench on one thread at each corner, the three corners side by side.
 
 ======================================  ========  ==========  ==========  =================
 figure                                  tt        slow_cold   fast_hot    row
 ======================================  ========  ==========  ==========  =================
 C5 (fF)                                 37.56     43.30       32.37
 C6 (pF)                                 47.49     53.05       42.24
-Req (MΩ)                                54.64     47.26       63.69
-Req over T/C5                           1.026     1.023       1.031       0.95 to 1.05
-corner (Hz)                             1533      1165        1987        1000 to 2200
-offset at out (mV)                      −0.42     0.16        −1.49       −5 to 5
-A2's input error (mV)                   0.12      −0.62       1.06
+Req (MΩ)                                54.69     47.33       63.69
+Req over T/C5                           1.027     1.025       1.031       0.95 to 1.05
+corner (Hz)                             1532      1163        1987        1000 to 2200
+offset at out (mV)                      −0.38     0.26        −1.30       −5 to 5
+A2's input error (mV)                   0.12      −0.63       1.05
 v9 in hold less vhold (mV)              0.12      −0.63       1.20        −10 to 10
-v9 step at release (mV)                 0.16      −0.59       1.10        −5 to 5
-ai below vrefi in windup (mV)           26.1      23.5        27.8        at most 32
-φ2 held off in windup (µs)              64.6      83.2        44.2        at least 10
-lowest node (V)                         −0.277    −0.336      −0.238      at least −0.3
-vrefi move over 1 ms (mV)               1.34      1.57        1.13        at most 2
-hold entry, lowest (V)                  −0.357    −0.247      −0.337      at least −0.3
-non-overlap (ns)                        37.5      55.9        28.9        at least 1
-early lead (ns)                         18.8      28.7        14.5
-clock and comparator supply (µA)        2.02      (1.49)      (2.79)      at most 4 at tt
-switch RC (ns)                          0.339     0.534       0.232
+v9 step at release (mV)                 0.16      −0.60       1.10        −5 to 5
+ai below vrefi in windup (mV)           26.8      24.2        28.6        at most 32
+φ2 held off in windup (µs)              64.6      83.9        44.0        at least 10
+lowest node (V)                         −0.199    −0.252      −0.165      at least −0.3
+vrefi move over 1 ms (mV)               1.26      1.59        1.01        at most 2
+hold entry, lowest (V)                  −0.358    −0.247      −0.339      at least −0.3
+non-overlap (ns)                        11.28     17.39       8.47        at least 1
+early lead (ns)                         5.73      8.97        4.29
+clock and comparator supply (µA)        1.85      (1.34)      (2.59)      at most 4 at tt
+switch RC (ns)                          0.340     0.534       0.237
 ======================================  ========  ==========  ==========  =================
 
 ======================================  ========  ==========  ==========  ============
 sizer against the bench                 tt        slow_cold   fast_hot    tolerance
 ======================================  ========  ==========  ==========  ============
-Req, predicted over measured            1.058     1.050       1.068       0.9 to 1.1
-corner, predicted over measured         0.987     0.991       0.984       0.85 to 1.15
-offset, predicted less measured         0.42      −0.16       1.49        −2 to 2 mV
-switch RC, predicted over measured      0.579     0.467       0.698       0.5 to 2
-non-overlap, predicted over measured    0.054     0.045       0.091       0.5 to 2
+Req, predicted over measured            1.057     1.048       1.068       0.9 to 1.1
+corner, predicted over measured         0.988     0.992       0.984       0.85 to 1.15
+offset, predicted less measured         0.38      −0.26       1.30        −2 to 2 mV
+switch RC, predicted over measured      1.256     1.305       1.217       0.5 to 2
+non-overlap, predicted over measured    1.000     0.974       1.073       0.5 to 2
 ======================================  ========  ==========  ==========  ============
 
 Req, the corner and the offset hold. Req reads 5 to 7 % under the sizer's, because the
 extractor adds its met4-over-met3 term over C5's capm to the MIM device, as it does over
 C6's. The corner holds within 1.6 %, because the same term raises C6 and the corner
 follows Req·C6. Req over T/C5 stays within 3 % of 1, so the parasitics of the plates do
-not set Req. The offset is A2's input error plus up to 2.55 mV of charge that the
-first-order balance leaves (−0.55, 0.79 and −2.55 mV).
+not set Req. The offset is A2's input error plus up to 2.35 mV of charge that the
+first-order balance leaves (−0.50, 0.89 and −2.35 mV).
 
-Four rows miss, and each stands in ``signoff/pending`` with its figures. The lowest
-node at slow_cold is a node inside a NAND stack of the clock generator, which gate
-edges pull below ground while it floats. The plate and integrating nets stay above
-ground. Entry into hold with v9 at 1 V pulls ``vrefi_raw`` and ``ci`` below ground,
-because C6's charge can come only from the string tap (review of the switched-capacitor
-servo, C1). The sizer's switch RC is low by up to a factor of 2.1 at slow_cold, and its
-non-overlap by a factor of 11 to 22, because neither model holds the wiring. On the
-schematic the non-overlap reads 5.35, 6.98 and 4.47 ns, so the delay model alone is
-short by a factor of 1.7 to 2.8, and the clock nets' wiring of 64 to 102 fF each does
-the rest. The non-overlap itself is far above its 1 ns row.
+The non-overlap and the switch RC now hold. The sizer's non-overlap is within 3 % of the
+bench at tt and slow_cold and 7 % at fast_hot, and its early lead within 3 % and 8 %
+(5.75, 8.74 and 4.63 ns). The non-overlap is 8.47 ns or more, far above its 1 ns row.
+The switch RC reads 22 to 31 % above the bench. A copy of the static deck at tt with a
+10 ps step, without the C6 and ceiling instances, read 0.382 ns where the bench reads
+0.340 ns, so the bench's 20 ns step takes about 11 % off the figure, and the sizer reads
+12 % above the finer one.
+
+With the shorter gates the lowest node, a node inside a NAND stack of the clock
+generator that gate edges pull below ground while it floats, stays inside its row. It
+read −0.336 V at slow_cold with the 1.5 µm gates. One row misses and stands in
+``signoff/pending`` with its figures. Entry into hold with v9 at 1 V pulls
+``vrefi_raw`` and ``ci`` below ground, because C6's charge can come only from the string
+tap (review of the switched-capacitor servo, C1).
 
 Not run
 -------

@@ -4,7 +4,8 @@ gm/ID tables
 The sizer looks transistors up in tables that ngspice sweeps from the kit's
 ``sky130.lib.spice`` (``libs.tech/combined`` under ``$PDK_ROOT/sky130A``). There is one
 table for each of nfet_01v8 and pfet_01v8 at each process (tt, ss, ff) and each
-temperature (-40, 27 and 85 °C), 18 in all, in ``gmid/tables/``. A corner is always
+temperature (-40, 27 and 85 °C), 18 in all, in ``gmid/tables/``, with the passives and
+the switch tables of each specification corner beside them. A corner is always
 looked up in its own table. ss at -40 °C is the table of slow_cold and ff at 85 °C the
 table of fast_hot, and a pair that has no table is an error that names it.
 
@@ -164,6 +165,37 @@ tt           1469.8        49.0        2.000         0.151
 slow_cold    2007.3        30.2        2.230         0.277
 fast_hot     1093.0        45.8        1.780         0.049
 ===========  ============  ==========  ============  ============
+
+Switches and junctions
+----------------------
+
+The tables above hold the body on the source, but the switches of sc_servo have their
+sources at vcm and vrefi, and the sizer also needs the junction of the drain
+diffusion that the placer draws. ``gmid/switch.sp`` sweeps both at each corner of the
+specification at the switch length (0.15 µm). For nfet_01v8 and pfet_01v8 fingers of
+0.42, 0.84 and 1.26 µm it steps VSB from 0 to 1.4 V in 0.1 V steps and VGS from 0 to
+2 V in 20 mV steps at VDS = 10 mV, and writes the conductance ID/VDS of the whole finger
+to ``switch_CORNER.csv``. For 10 µm fingers it writes the drain junction per µm² of
+drain and per µm of drain edge past the gate against the reverse bias (0 to 2 V) to
+``junction_CORNER.csv``, from ``capbd`` with no drain drawn, with 10 µm² of drain and
+with 20 µm of edge. The kit counts the gate edge in ``pd`` and puts its junction in
+the table's ``cdb_w`` already. Both files of a corner come from one ngspice run that
+``make gmid-tables`` starts, and the rebuilt check holds them like the other tables.
+Between swept VSB and VGS the reader interpolates linearly, and outside them it fails.
+
+A few points at tt show the size of the effect (``gmid/tables/switch_tt.csv``):
+
+===================================  ============  ============
+0.42/0.15 µm finger                  VSB = 0       VSB as in C5's switches
+===================================  ============  ============
+nfet, VGS = 1.2 V (s1an, VSB 0.6 V)  248 µS        190 µS
+nfet, VGS = 1.6 V (s1b, VSB 0.2 V)   386 µS        367 µS
+pfet, VGS = 0.6 V (s1ap, VSB 1.2 V)  1.43 µS       0.11 µS
+===================================  ============  ============
+
+The pfet half of the gate on C5's driven plate is nearly off with its source at vcm,
+so the nfet carries the charge. At 0.9 V of reverse bias the junction is 0.95 fF/µm²
+and 0.037 fF/µm for the nfet drain and 0.55 fF/µm² and 0.078 fF/µm for the pfet drain.
 
 Plots
 -----

@@ -323,9 +323,7 @@ pub struct OverlapCap {
     pub lower_edge: f64,
 }
 
-// From the extraction section of Magic's sky130A.tech in the kit (nominal variant):
-// defaultareacap, defaultperimeter, defaultsidewall, defaultoverlap, defaultsideoverlap
-// and height.
+// Magic's sky130A.tech in the kit, extract section, nominal variant (default* and height lines)
 pub const METAL_CAPS: [MetalCap; 4] = [
     MetalCap { layer: Layer::Met1, area: 25.78, perimeter: 40.57, sidewall: 44.0, sidewall_offset_um: 0.25, height_um: 1.3761 },
     MetalCap { layer: Layer::Met2, area: 17.5, perimeter: 37.76, sidewall: 50.0, sidewall_offset_um: 0.3, height_um: 2.0061 },

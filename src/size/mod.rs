@@ -25,12 +25,18 @@ pub fn run(root: &Path, design_path: &Path, out: &Path) -> Result<String, String
     let network = &design.network;
     let r3 = Resistor { units: network.r3_units, length_um: environment.corners[0].passives.unit_length(network.r3_kohm * 1e3, network.r3_units) };
     crate::sizing::check_resistor(&r3).map_err(|error| format!("r3: {error}"))?;
-    let tia_amp = SizedAmp { sizes: tia.sizes, predictions: tia.predictions };
-    let servo_amp = SizedAmp { sizes: servo.sizes, predictions: servo.predictions };
+    // sc_servo draws each candidate with A2 inside it
     let model = sc_servo::Model::load(&root.join("gmid/tables"), &environment)?;
-    let parts = sc_servo::Parts { design: design_path.display().to_string(), r3, tia_amp: &tia_amp, servo_amp: &servo_amp };
+    let (tia_drawn, servo_drawn) = (SizedAmp { sizes: tia.sizes.clone(), predictions: tia.predictions.clone() }, SizedAmp { sizes: servo.sizes.clone(), predictions: servo.predictions.clone() });
+    let parts = sc_servo::Parts { design: design_path.display().to_string(), r3, tia_amp: &tia_drawn, servo_amp: &servo_drawn };
     let sc_servo = sc_servo::size(&design, &environment, &model, &parts)?;
-    let sizing = Sizing { design: design_path.display().to_string(), r3, tia_amp, servo_amp, sc_servo };
+    let sizing = Sizing {
+        design: design_path.display().to_string(),
+        r3,
+        tia_amp: SizedAmp { sizes: tia.sizes, predictions: tia.predictions },
+        servo_amp: SizedAmp { sizes: servo.sizes, predictions: servo.predictions },
+        sc_servo,
+    };
     crate::sizing::write(&sizing, out)?;
     let seconds = start.elapsed().as_secs_f64();
     Ok(format!("legar size: tia_amp {tia_count} and servo_amp {servo_count} candidates judged in {seconds:.3} s"))

@@ -15,7 +15,7 @@ Legar is a Rust sizing tool and layout generator for one analog block, `ambient_
 ```
 make         # size the amplifiers, build the netlists and layout, sweep the gm/ID tables again, then signoff run signoff/ambient_tia.toml
 make test    # build everything from source, cargo test, signoff run whole, print signoff/pending and each step's time
-make -j8 gmid   # sweep the 18 gm/ID tables into gmid/tables and draw doc/gmid/*.png
+make -j8 gmid   # sweep the 18 gm/ID tables, 3 passives and 6 switch and junction tables into gmid/tables and draw doc/gmid/*.png
 make thesis-plot   # the thesis's transfer, equations against ngspice, for doc/design.rst
 ```
 
@@ -26,7 +26,7 @@ Only a last line of `SIGNOFF PASS` from `signoff` counts as signed off.
 | path | contents |
 |---|---|
 | designs/ | targets, loads and choices for the block's amplifiers and servo, from which `legar size` picks every size |
-| gmid/ | the gm/ID sweep deck, its tables (generated, committed) and the plot script |
+| gmid/ | the gm/ID, passives and switch sweep decks, their 27 tables (generated, committed) and the plot script |
 | src/ | the Rust crate `legar` |
 | benches/ | ngspice testbenches, run by signoff through `legar bench NAME`, which puts the resistor model of models/ ahead of the kit's |
 | models/ | our res_xhigh_po with a linear body, because the kit's gives ngspice neither its temperature coefficients nor thermal noise |
