@@ -3,6 +3,8 @@ use crate::tech;
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub enum Kind {
     Nfet,
+    /// low-Vt NMOS, drawn under lvtn
+    NfetLvt,
     Pfet,
     ResXhigh,
     Mim,
@@ -12,6 +14,7 @@ impl Kind {
     pub fn model(self) -> &'static str {
         match self {
             Kind::Nfet => tech::NFET,
+            Kind::NfetLvt => tech::NFET_LVT,
             Kind::Pfet => tech::PFET,
             Kind::ResXhigh => tech::XHIGH_PO,
             Kind::Mim => tech::MIM,
@@ -19,7 +22,7 @@ impl Kind {
     }
 
     pub fn is_transistor(self) -> bool {
-        matches!(self, Kind::Nfet | Kind::Pfet)
+        matches!(self, Kind::Nfet | Kind::NfetLvt | Kind::Pfet)
     }
 }
 

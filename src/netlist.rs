@@ -9,7 +9,7 @@ fn number(value: f64) -> String {
 pub fn instances(device: &Device) -> Vec<String> {
     let nets = device.nets.join(" ");
     let size = match device.kind {
-        Kind::Nfet | Kind::Pfet | Kind::Mim => format!("w={} l={}", number(device.w), number(device.l)),
+        Kind::Nfet | Kind::NfetLvt | Kind::Pfet | Kind::Mim => format!("w={} l={}", number(device.w), number(device.l)),
         Kind::ResXhigh => format!("l={}", number(device.l)),
     };
     (0..device.fingers)
@@ -69,7 +69,7 @@ mod tests {
         let design = design();
         let devices = tia_amp::devices(&design);
         let text = netlist();
-        for kind in [Kind::Nfet, Kind::Pfet, Kind::ResXhigh, Kind::Mim] {
+        for kind in [Kind::Nfet, Kind::NfetLvt, Kind::Pfet, Kind::ResXhigh, Kind::Mim] {
             let expected: u32 = devices.iter().filter(|device| device.kind == kind).map(|device| device.fingers).sum();
             let count = text.lines().filter(|line| line.split_whitespace().any(|word| word == kind.model())).count();
             assert_eq!(count as u32, expected, "{}", kind.model());

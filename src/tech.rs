@@ -20,6 +20,7 @@ pub enum Layer {
     Nsdm,
     Psdm,
     Npc,
+    Lvtn,
     Capm,
     /// 2 kOhm/sq res_xhigh_po implant
     Urpm,
@@ -59,6 +60,7 @@ impl Layer {
             Nsdm => (93, 44),
             Psdm => (94, 20),
             Npc => (95, 20),
+            Lvtn => (125, 44),
             Capm => (89, 44),
             Urpm => (79, 20),
             PolyRes => (66, 13),
@@ -168,6 +170,7 @@ pub const GRID: Nm = 5;
 
 // Device models
 pub const NFET: &str = "sky130_fd_pr__nfet_01v8";
+pub const NFET_LVT: &str = "sky130_fd_pr__nfet_01v8_lvt";
 pub const PFET: &str = "sky130_fd_pr__pfet_01v8";
 pub const MIM: &str = "sky130_fd_pr__cap_mim_m3_1";
 /// Magic extracts a res_xhigh_po by its width, so the model is that of XHIGH_PO_WIDTH.
@@ -183,6 +186,15 @@ pub const NWELL_PTAP_SPACE: Nm = 130; // diff/tap.11
 pub const SDM_WIDTH: Nm = 380; // nsdm.2, psdm.2
 pub const SDM_SPACE: Nm = 380; // nsdm.1, psdm.1
 pub const SDM_DIFF_ENCLOSURE: Nm = 125; // nsd.5a, psd.5a
+
+// Low-Vt implant
+pub const LVTN_WIDTH: Nm = 380; // lvtn.1a
+pub const LVTN_SPACE: Nm = 380; // lvtn.2
+/// Magic writes lvtn 180 nm past the gate (lvtn.4b).
+pub const LVTN_GATE_ENCLOSURE: Nm = 180;
+/// Magic asks for 360 nm from an lvt gate to any other gate (lvtn.3a) and 415 nm
+/// across source and drain (lvtn.3b).
+pub const LVTN_OTHER_GATE_SPACE: Nm = 415;
 
 // Diffusion and tap
 pub const DIFF_WIDTH: Nm = 150; // difftap.1

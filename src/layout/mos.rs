@@ -6,6 +6,7 @@ use crate::tech::{self, Layer};
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub enum MosKind {
     Nfet,
+    NfetLvt,
     Pfet,
 }
 
@@ -65,10 +66,13 @@ impl Mos {
         let diff = Rect::new(x0, y0, x0 + self.width(), y0 + self.w);
         cell.rect(Layer::Diff, diff);
         let implant = match self.kind {
-            MosKind::Nfet => Layer::Nsdm,
+            MosKind::Nfet | MosKind::NfetLvt => Layer::Nsdm,
             MosKind::Pfet => Layer::Psdm,
         };
         cell.rect(implant, diff.grow(tech::SDM_DIFF_ENCLOSURE));
+        if self.kind == MosKind::NfetLvt {
+            cell.rect(Layer::Lvtn, diff.grow(tech::LVTN_GATE_ENCLOSURE));
+        }
 
         // gates
         let bar_y = y0 + bar_above;
@@ -181,5 +185,21 @@ mod tests {
         let p = Mos::new(MosKind::Pfet, 1000, 500, 1).draw(Point::new(0, 0), 1400);
         assert_eq!((n.cell.on(Layer::Nsdm).count(), n.cell.on(Layer::Psdm).count()), (1, 0));
         assert_eq!((p.cell.on(Layer::Nsdm).count(), p.cell.on(Layer::Psdm).count()), (0, 1));
+    }
+
+    #[test]
+    fn lvt_nfet_lies_under_lvtn_and_the_others_have_none() {
+        let lvt = Mos::new(MosKind::NfetLvt, 5000, 500, 4).draw(Point::new(0, 0), 5400);
+        let implant: Vec<&Rect> = lvt.cell.on(Layer::Lvtn).collect();
+        assert_eq!(implant.len(), 1);
+        for gate in &lvt.gates {
+            let (inside, gate) = (implant[0].grow(-tech::LVTN_GATE_ENCLOSURE), *gate);
+            assert!(inside.contains(&gate), "{gate:?} is not 180 nm inside lvtn");
+        }
+        assert!(implant[0].width().min(implant[0].height()) >= tech::LVTN_WIDTH);
+        assert_eq!(lvt.cell.on(Layer::Nsdm).count(), 1);
+        for kind in [MosKind::Nfet, MosKind::Pfet] {
+            assert_eq!(Mos::new(kind, 1000, 500, 1).draw(Point::new(0, 0), 1400).cell.on(Layer::Lvtn).count(), 0);
+        }
     }
 }

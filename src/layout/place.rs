@@ -48,6 +48,7 @@ pub struct Placer {
 fn mos_kind(device: &Device) -> MosKind {
     match device.kind {
         Kind::Nfet => MosKind::Nfet,
+        Kind::NfetLvt => MosKind::NfetLvt,
         Kind::Pfet => MosKind::Pfet,
         _ => panic!("{} is not a transistor", device.name),
     }
