@@ -60,7 +60,7 @@ echo "vrefi_low_v = $&vrefi_low"
 echo "shift_v9_end_v = $&v9_end"
 
 * lowest level of the cell's own nets
-set nets = ( a b ci ai ap clkb rstb n1 n2 p1 p1e p2 p2e q1 q2 x1 x2 g1_0 g1_1 g2_0 g2_1 g2_2 pass pinned above gp_0 pbc tail_pin diode_pin first_pin second_pin starved_pin tail_up diode_up first_up second_up starved_up )
+set nets = ( a b ci ai ap clkb rstb n1 n2 p1 p1e p2 p2e q1 q2 x1 x2 g1_0 g1_1 g2_0 g2_1 g2_2 pass pinned above gp_0 pbc tail_pin diode_pin first_pin second_pin starved_pin tail_up diode_up first_up second_up starved_up drive )
 let lowest_v = 1e3
 foreach net $nets
   meas tran net_low min v(xshift.xdut.$net) from=$&release to=$&end >> measures.txt

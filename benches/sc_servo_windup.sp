@@ -65,7 +65,7 @@ echo "windup_start_v = $&windup_start"
 echo "windup_blocked_us = $&windup_blocked_us"
 
 * lowest level of the cell's own nets
-set nets = ( a b ci ai ap clkb rstb n1 n2 p1 p1e p2 p2e q1 q2 x1 x2 g1_0 g1_1 g2_0 g2_1 g2_2 pass pinned above gp_0 pbc tail_pin diode_pin first_pin second_pin starved_pin tail_up diode_up first_up second_up starved_up )
+set nets = ( a b ci ai ap clkb rstb n1 n2 p1 p1e p2 p2e q1 q2 x1 x2 g1_0 g1_1 g2_0 g2_1 g2_2 pass pinned above gp_0 pbc tail_pin diode_pin first_pin second_pin starved_pin tail_up diode_up first_up second_up starved_up drive )
 let lowest_v = 1e3
 foreach net $nets
   meas tran net_low min v(xwindup.xdut.$net) from=0 to=$&span >> measures.txt

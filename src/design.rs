@@ -105,6 +105,10 @@ pub struct ScChoices {
     /// PMOS half of the gates on C5's driven plate
     pub switch_p: Finger,
     pub input_switch: Finger,
+    /// C6's plate onto vrefi_raw in hold, wide for C6's charge on entry with light
+    pub hold_switch: Finger,
+    /// low-Vt NMOS follower that gives vrefi_raw that charge from vdd
+    pub driver: Finger,
     /// clock generator, shortest first; its delays set the non-overlap
     pub gate_lengths_um: Vec<f64>,
     pub gate_n_width_um: f64,
@@ -219,6 +223,7 @@ fn check_sc_servo(sc: &ScServo, corners: &[String], lengths: (f64, f64)) -> Resu
     for (key, finger) in [
         ("switch_p", &choices.switch_p),
         ("input_switch", &choices.input_switch),
+        ("hold_switch", &choices.hold_switch),
         ("comparator_pair", &choices.comparator_pair),
         ("comparator_mirror", &choices.comparator_mirror),
         ("comparator_stage", &choices.comparator_stage),
@@ -443,6 +448,15 @@ mod tests {
         let error = edited("sc_side", "c6_side_um = 30.0", "c6_side_um = 100.005").unwrap_err();
         assert!(error.contains("sc_servo.c6_side_um = 100.005 is outside"), "{error}");
         assert!(edited("sc_edge", "c6_side_um = 30.0", "c6_side_um = 100.0").is_ok());
+    }
+
+    #[test]
+    fn hold_switch_and_driver_choices_are_checked() {
+        let error = edited("sc_hold_long", "hold_switch = { w = 2.0, l = 0.15 }", "hold_switch = { w = 2.0, l = 16.005 }").unwrap_err();
+        assert!(error.contains("sc_servo.choices.hold_switch holds 16.005 um, outside the tables"), "{error}");
+        assert!(edited("sc_hold_edge", "hold_switch = { w = 2.0, l = 0.15 }", "hold_switch = { w = 2.0, l = 16.0 }").is_ok());
+        let error = edited("sc_no_driver", "driver = { w = 5.0, l = 0.5, fingers = 4 }\n", "").unwrap_err();
+        assert!(error.contains("missing field `driver`"), "{error}");
     }
 
     #[test]

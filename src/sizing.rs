@@ -66,6 +66,10 @@ pub struct ScServoSizes {
     pub switch_p: Finger,
     /// A2's + input
     pub input_switch: Finger,
+    /// C6's plate onto vrefi_raw in hold
+    pub hold_switch: Finger,
+    /// low-Vt follower from vdd onto vrefi_raw
+    pub driver: Finger,
     /// clock generator
     pub gate_n: Finger,
     pub gate_p: Finger,
@@ -200,6 +204,8 @@ pub fn check_sc_servo(sizes: &ScServoSizes) -> Result<(), String> {
         ("switch_n", &sizes.switch_n),
         ("switch_p", &sizes.switch_p),
         ("input_switch", &sizes.input_switch),
+        ("hold_switch", &sizes.hold_switch),
+        ("driver", &sizes.driver),
         ("gate_n", &sizes.gate_n),
         ("gate_p", &sizes.gate_p),
         ("comparator_pair", &sizes.comparator_pair),
@@ -328,6 +334,27 @@ mod tests {
             (|s| s.switch_n.w = 0.42, |s| s.switch_n.w = 0.415, "switch_n.w"),
             (|s| s.gate_p.l = 0.15, |s| s.gate_p.l = 0.145, "gate_p.l"),
             (|s| s.c5_side = 4.005, |s| s.c5_side = 4.001, "not on the 5 nm grid"),
+        ];
+        for (inside, outside, words) in cases {
+            let mut sizes = base.clone();
+            inside(&mut sizes);
+            assert!(check_sc_servo(&sizes).is_ok(), "{words} inside: {:?}", check_sc_servo(&sizes));
+            let mut sizes = base.clone();
+            outside(&mut sizes);
+            let error = check_sc_servo(&sizes).unwrap_err();
+            assert!(error.contains(words), "{words} outside: {error}");
+        }
+    }
+
+    #[test]
+    fn hold_switch_and_driver_limits_hold_just_inside_and_fail_just_outside() {
+        let base = read(&case("sizing_first_cut.json")).unwrap().sc_servo.sizes;
+        type Edit = fn(&mut ScServoSizes);
+        let cases: [(Edit, Edit, &str); 4] = [
+            (|s| s.hold_switch.w = 0.42, |s| s.hold_switch.w = 0.415, "hold_switch.w"),
+            (|s| s.driver.fingers = 64, |s| s.driver.fingers = 65, "driver.fingers"),
+            (|s| s.driver.l = 100.0, |s| s.driver.l = 100.005, "driver.l"),
+            (|s| s.driver.w = 5.005, |s| s.driver.w = 5.001, "driver.w = 5.001 um is not on the 5 nm grid"),
         ];
         for (inside, outside, words) in cases {
             let mut sizes = base.clone();

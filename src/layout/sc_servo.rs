@@ -13,7 +13,7 @@ use crate::sizing::Sizing;
 use crate::tech::{Layer, CAPM_MET3_SPACE};
 
 // rows, bottom up, one chain per entry
-const SWITCHES_N: &[&[&str]] = &[&["sha"], &["srp"], &["shp"], &["s1an"], &["s2an"], &["src"], &["shc"], &["s2b"], &["s1b"]];
+const SWITCHES_N: &[&[&str]] = &[&["sha"], &["srp"], &["shp"], &["s1an"], &["s2an"], &["src"], &["shc"], &["s2b"], &["s1b"], &["drv"], &["mrr"]];
 const SWITCHES_P: &[&[&str]] = &[&["s1ap"], &["s2ap"]];
 const CLOCK_N: &[&[&str]] = &[
     &["ikn"],
@@ -45,8 +45,17 @@ const CLOCK_P: &[&[&str]] = &[
     &["i24p"],
     &["gpp0", "gpp1"],
 ];
-const COMPARATOR_P: &[&[&str]] = &[&["mcp", "mt_pin"], &["ml_pin", "mc_pin"], &["mip_pin"], &["mt_up", "ml_up"], &["mc_up"], &["mip_up"]];
-const COMPARATOR_N: &[&[&str]] = &[&["mcb"], &["mna_pin", "mnb_pin"], &["ms_pin"], &["min_pin"], &["mna_up", "mnb_up"], &["ms_up"], &["min_up"]];
+const COMPARATOR_P: &[&[&str]] = &[&["mcp", "mt_pin"], &["ml_pin", "mc_pin"], &["mip_pin"], &["mt_up", "ml_up"], &["mc_up", "mrb"], &["mip_up"]];
+const COMPARATOR_N: &[&[&str]] = &[
+    &["mcb"],
+    &["mna_pin", "mnb_pin"],
+    &["ms_pin"],
+    &["min_pin"],
+    &["mxa_up", "mna_up"],
+    &["mxb_up", "mnb_up"],
+    &["ms_up"],
+    &["min_up"],
+];
 
 /// C5's top plate and C6's run on short bars of their own, beside the switches.
 const OFF_CHANNEL: [&str; 2] = ["b", "ci"];
@@ -113,14 +122,18 @@ fn tracks(devices: &[Device], fixed: &[(&str, Rect)], local: &[String]) -> Vec<S
     slots.into_iter().flatten().chain(rest).collect()
 }
 
-pub fn draw(sizing: &Sizing) -> Drawn {
-    let devices = sc_servo::devices(sizing);
-    let chain = |names: &[&str]| -> Vec<&Device> { names.iter().map(|name| find(&devices, name)).collect() };
-    let rows = |groups: &[&[&str]]| -> Vec<Vec<&Device>> { groups.iter().map(|names| chain(names)).collect() };
+/// The channel of the cell
+struct Channel {
+    /// A2's port tracks, by the cell's net
+    amp_tracks: Vec<(&'static str, Rect)>,
+    /// tracks from the left
+    order: Vec<String>,
+    /// nets with no track
+    local: Vec<String>,
+}
 
-    // A2 and its port tracks
-    let amp = super::miller::draw(servo_amp::NAME, &servo_amp::devices(sizing), &servo_amp::PORTS);
-    let amp_tracks: Vec<(&str, Rect)> = servo_amp::PORTS
+fn channel(devices: &[Device], amp: &Cell) -> Channel {
+    let amp_tracks: Vec<(&'static str, Rect)> = servo_amp::PORTS
         .iter()
         .zip(sc_servo::AMP_NETS)
         .map(|(port, net)| {
@@ -129,10 +142,22 @@ pub fn draw(sizing: &Sizing) -> Drawn {
             (net, *track)
         })
         .collect();
+    let groups = [SWITCHES_N, SWITCHES_P, CLOCK_N, CLOCK_P, COMPARATOR_P, COMPARATOR_N];
+    let all: Vec<Vec<&Device>> = groups.iter().flat_map(|rows| rows.iter().map(|names| names.iter().map(|name| find(devices, name)).collect())).collect();
+    let local = local_nets(devices, &all);
+    let order = tracks(devices, &amp_tracks, &local);
+    Channel { amp_tracks, order, local }
+}
 
-    let all: Vec<Vec<&Device>> = [SWITCHES_N, SWITCHES_P, CLOCK_N, CLOCK_P, COMPARATOR_P, COMPARATOR_N].iter().flat_map(|groups| rows(groups)).collect();
-    let local = local_nets(&devices, &all);
-    let mut placer = Placer::with_tracks(sc_servo::NAME, tracks(&devices, &amp_tracks, &local));
+pub fn draw(sizing: &Sizing) -> Drawn {
+    let devices = sc_servo::devices(sizing);
+    let chain = |names: &[&str]| -> Vec<&Device> { names.iter().map(|name| find(&devices, name)).collect() };
+    let rows = |groups: &[&[&str]]| -> Vec<Vec<&Device>> { groups.iter().map(|names| chain(names)).collect() };
+
+    // A2 and its port tracks
+    let amp = super::miller::draw(servo_amp::NAME, &servo_amp::devices(sizing), &servo_amp::PORTS);
+    let Channel { amp_tracks, order, local } = channel(&devices, &amp);
+    let mut placer = Placer::with_tracks(sc_servo::NAME, order);
     placer.keep_local(&local);
     placer.keep_off_channel(&OFF_CHANNEL);
     placer.trim_bars();
@@ -335,6 +360,57 @@ mod tests {
             }
             assert!(!seen.contains(&well), "both pairs share a well");
             seen.push(well);
+        }
+    }
+
+    /// `above` and `pass` switch with every overload, so no track of theirs runs beside
+    /// v9 or ai, and ci stays off the channel.
+    #[test]
+    fn anti_windup_outputs_keep_off_the_tracks_beside_the_integrator() {
+        let sizing = sizing();
+        let devices = sc_servo::devices(&sizing);
+        let amp = super::super::miller::draw(servo_amp::NAME, &servo_amp::devices(&sizing), &servo_amp::PORTS);
+        let order = channel(&devices, &amp).order;
+        let index = |net: &str| order.iter().position(|name| name == net);
+        assert_eq!(index("ci"), None);
+        for quiet in ["v9", "ai"] {
+            let at = index(quiet).unwrap_or_else(|| panic!("{quiet} has no track"));
+            for loud in ["above", "pass"] {
+                let other = index(loud).unwrap_or_else(|| panic!("{loud} has no track"));
+                assert!(at.abs_diff(other) > 1, "{loud} runs beside {quiet} ({order:?})");
+            }
+        }
+        // the tracks are where the placer puts them
+        let placer = Placer::with_tracks("order", order.clone());
+        assert_eq!(placer.track_x("above") - placer.track_x(order[0].as_str()), index("above").unwrap() as Nm * TRACK_PITCH);
+    }
+
+    /// lvtn covers the low-Vt gates by 180 nm and keeps clear of every other gate.
+    #[test]
+    fn lvtn_covers_the_low_vt_gates_only() {
+        let sizing = sizing();
+        let devices = sc_servo::devices(&sizing);
+        let drawn = draw(&sizing);
+        let implants: Vec<&Rect> = drawn.cell.on(Layer::Lvtn).collect();
+        let lvt: Vec<&str> = devices.iter().filter(|device| device.kind == crate::device::Kind::NfetLvt).map(|device| device.name.as_str()).collect();
+        assert_eq!(implants.len(), lvt.len(), "one lvtn per low-Vt chain");
+        for (name, gate) in &drawn.gates {
+            if lvt.contains(&name.as_str()) {
+                assert!(implants.iter().any(|implant| implant.grow(-crate::tech::LVTN_GATE_ENCLOSURE).contains(gate)), "{name} is not inside lvtn");
+            } else {
+                for implant in &implants {
+                    let (dx, dy) = implant.gap(gate);
+                    assert!(dx.max(dy) >= crate::tech::LVTN_GATE_ENCLOSURE, "{name} is {dx} nm, {dy} nm from lvtn");
+                }
+                for (other, lvt_gate) in drawn.gates.iter().filter(|(other, _)| lvt.contains(&other.as_str())) {
+                    let (dx, dy) = lvt_gate.gap(gate);
+                    assert!(dx.max(dy) >= crate::tech::LVTN_OTHER_GATE_SPACE, "{name} is {dx} nm, {dy} nm from {other}");
+                }
+            }
+        }
+        for pair in implants.windows(2) {
+            let (dx, dy) = pair[0].gap(pair[1]);
+            assert!(dx.max(dy) >= crate::tech::LVTN_SPACE, "lvtn {dx} nm, {dy} nm apart");
         }
     }
 
