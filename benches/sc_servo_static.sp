@@ -67,12 +67,19 @@ let stop = 4*period
 tran 20n $&stop
 let settled = 3.9*period
 
+* The driver on vrefi_raw carries its rest current through the meters all along, so
+* each meter's drift ahead of its step is read and taken off.
+let quiet = period/4
+
 * C6 from the charge through vrefi_raw
 meas tran v9_before find v(v9_c6) at=$&period >> measures.txt
 meas tran v9_after find v(v9_c6) at=$&settled >> measures.txt
+let c6_quiet = period - quiet
+meas tran c6_early find v(charge_c6) at=$&c6_quiet >> measures.txt
 meas tran c6_start find v(charge_c6) at=$&period >> measures.txt
 meas tran c6_end find v(charge_c6) at=$&settled >> measures.txt
-let c6_charge = (c6_end - c6_start)*1n
+let c6_drift = (c6_start - c6_early)/quiet
+let c6_charge = (c6_end - c6_start - c6_drift*(settled - period))*1n
 let c6_step_v = v9_after - v9_before
 echo "c6_charge = $&c6_charge"
 echo "c6_step_v = $&c6_step_v"
@@ -80,8 +87,12 @@ echo "c6_step_v = $&c6_step_v"
 * C5 and the settling of its two switches
 let before = out_edge - 10n
 let after = out_edge + period/2
+let c5_quiet = before - quiet
+meas tran c5_early find v(charge_c5) at=$&c5_quiet >> measures.txt
 meas tran c5_start find v(charge_c5) at=$&before >> measures.txt
-meas tran c5_end find v(charge_c5) at=$&after >> measures.txt
+let c5_drift = (c5_start - c5_early)/quiet
+let c5_meter = v(charge_c5) - c5_drift*(time - before)
+meas tran c5_end find c5_meter at=$&after >> measures.txt
 let c5_charge = (c5_end - c5_start)*1p
 echo "c5_charge = $&c5_charge"
 echo "c5_step_v = $&out_step"
@@ -91,8 +102,8 @@ echo "c5_step_v = $&out_step"
 * that would stand for the peak of an RC, so the peak is not used.
 let half = c5_start + 0.5*(c5_end - c5_start)
 let most = c5_start + 0.9*(c5_end - c5_start)
-meas tran c5_half when v(charge_c5)=$&half cross=1 from=$&out_edge >> measures.txt
-meas tran c5_most when v(charge_c5)=$&most cross=1 from=$&out_edge >> measures.txt
+meas tran c5_half when c5_meter=$&half cross=1 from=$&out_edge >> measures.txt
+meas tran c5_most when c5_meter=$&most cross=1 from=$&out_edge >> measures.txt
 let c5_rise_s = c5_most - c5_half
 echo "c5_rise_s = $&c5_rise_s"
 

@@ -1,5 +1,6 @@
 //! legar bench sc_servo
 
+use crate::complex::Complex;
 use crate::ngspice::{self, figure, Figures};
 use super::predict::{self, check, Check, Tolerance};
 use crate::sizing::{self, Sizing};
@@ -24,6 +25,7 @@ pub const RUN: &str = "sc_servo_run";
 pub const WINDUP: &str = "sc_servo_windup";
 pub const ENTRY: &str = "sc_servo_entry";
 pub const SHIFT: &str = "sc_servo_shift";
+pub const SIGNAL: &str = "sc_servo_signal";
 
 pub const SIZING: &str = "build/ambient_tia/sizing.json";
 
@@ -63,6 +65,42 @@ impl Slopes {
     }
 }
 
+/// v9's component at the signal frequency, as a phasor of the sine's phase
+///
+/// Each period moves C5 (out - vcm) into C6 at the end of phase 1, so v9 is a staircase
+/// that steps right after each sample. The fundamental of such a staircase is the
+/// integral of out with no delay, since the half period that the hold adds is taken
+/// back by sampling at the end of the interval that each step stands for. What is
+/// left is the time from the sample to the step, the non-overlap and A2's settling.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Signal {
+    pub measured: Complex,
+    /// out's sine, in V
+    pub amplitude: f64,
+    pub frequency: f64,
+}
+
+impl Signal {
+    /// A sine A sin(wt) is -jA, so the ideal integrator gives -jA/(jw Req C6).
+    pub fn ideal(self, req: f64, c6: f64) -> Result<Complex, String> {
+        if !(self.amplitude > 0.0 && self.frequency > 0.0 && req > 0.0 && c6 > 0.0) {
+            return Err(format!("{SIGNAL}: a sine of {} V at {} Hz with Req {req} Ohm and C6 {c6} F gives no ideal", self.amplitude, self.frequency));
+        }
+        let omega = 2.0 * PI * self.frequency;
+        Ok(Complex::new(0.0, -self.amplitude) / Complex::new(0.0, omega * req * c6))
+    }
+
+    /// Complex difference over the ideal's magnitude, in per cent
+    pub fn error_pct(self, ideal: Complex) -> f64 {
+        (self.measured - ideal).abs() / ideal.abs() * 100.0
+    }
+
+    /// How far the measured phasor lags the ideal, as a time, in s
+    pub fn delay_s(self, ideal: Complex) -> f64 {
+        -(self.measured / ideal).degrees().to_radians() / (2.0 * PI * self.frequency)
+    }
+}
+
 /// R4/(R3 2 pi Req C6), in Hz
 pub fn corner_hz(r3: f64, req: f64, c6: f64) -> f64 {
     R4_OHM / (r3 * 2.0 * PI * req * c6)
@@ -84,6 +122,7 @@ pub struct Printed {
     pub windup: Figures,
     pub entry: Figures,
     pub shift: Figures,
+    pub signal: Figures,
 }
 
 fn named(figures: &Figures, deck: &str, name: &str) -> Result<f64, String> {
@@ -97,6 +136,7 @@ pub fn figures(printed: &Printed, period: f64) -> Result<Vec<(&'static str, f64)
     let windup = |name| named(&printed.windup, WINDUP, name);
     let entry = |name| named(&printed.entry, ENTRY, name);
     let shift = |name| named(&printed.shift, SHIFT, name);
+    let signal = |name| named(&printed.signal, SIGNAL, name);
 
     // capacitors and settling, from the charges through vrefi_raw
     let c5 = -fixed("c5_charge")? / fixed("c5_step_v")?;
@@ -130,6 +170,26 @@ pub fn figures(printed: &Printed, period: f64) -> Result<Vec<(&'static str, f64)
         return Err(format!("{ENTRY}: v9 was at {entry_v9} V ahead of the entry into hold, not within {ENTRY_MARGIN} V of {ENTRY_V9} V"));
     }
 
+    // and from A2's ceiling, which must be where it starts
+    let ceiling_entry = entry("ceiling_v9_v")?;
+    if !(ceiling_entry > ceiling - CEILING_MARGIN) {
+        return Err(format!("{ENTRY}: the entry from the ceiling starts with v9 at {ceiling_entry} V, more than {CEILING_MARGIN} V below A2's ceiling of {ceiling} V"));
+    }
+    let entry_lowest = [entry("entry_raw_low_v")?, entry("entry_ci_low_v")?, entry("ceiling_raw_low_v")?, entry("ceiling_ci_low_v")?].into_iter().fold(f64::INFINITY, f64::min);
+    let recovery = entry("entry_recovery_s")?.max(entry("ceiling_recovery_s")?);
+
+    // 16 kHz on out
+    let sine = Signal {
+        measured: Complex::new(signal("signal_re_v")?, signal("signal_im_v")?),
+        amplitude: signal("signal_amplitude_v")?,
+        frequency: signal("signal_frequency_hz")?,
+    };
+    let periods = signal("signal_span_s")? * sine.frequency;
+    if !((periods - periods.round()).abs() < 1e-6 && periods.round() >= 1.0) {
+        return Err(format!("{SIGNAL}: the record holds {periods:.3} periods of the sine, not a whole number"));
+    }
+    let ideal = sine.ideal(req, c6)?;
+
     let vrefi_start = shift("vrefi_start_v")?;
     let vrefi_shift = (shift("vrefi_high_v")? - vrefi_start).abs().max((shift("vrefi_low_v")? - vrefi_start).abs());
 
@@ -152,8 +212,16 @@ pub fn figures(printed: &Printed, period: f64) -> Result<Vec<(&'static str, f64)
         ("windup_blocked_us", windup("windup_blocked_us")?),
         ("lowest_v", windup("windup_lowest_v")?.min(shift("shift_lowest_v")?)),
         ("vrefi_shift_mv", vrefi_shift * 1e3),
-        ("hold_entry_lowest_v", entry("entry_raw_low_v")?.min(entry("entry_ci_low_v")?)),
+        ("hold_entry_lowest_v", entry_lowest),
         ("hold_entry_vrefi_mv", (entry("entry_vrefi_before_v")? - entry("entry_vrefi_low_v")?) * 1e3),
+        ("hold_entry_ceiling_vrefi_mv", (entry("ceiling_vrefi_before_v")? - entry("ceiling_vrefi_low_v")?) * 1e3),
+        ("hold_entry_recovery_us", recovery * 1e6),
+        ("driver_rest_na", run("driver_rest_na")?),
+        ("signal_v9_uv", sine.measured.abs() * 1e6),
+        ("signal_ideal_uv", ideal.abs() * 1e6),
+        ("signal_error_pct", sine.error_pct(ideal)),
+        ("signal_delay_ns", sine.delay_s(ideal) * 1e9),
+        ("above_flips", signal("above_flips")?),
         ("nonoverlap_ns", run("nonoverlap_ns")?),
         ("edge_ns", run("edge_ns")?),
         ("clock_supply_ua", run("clock_supply_ua")?),
@@ -196,7 +264,10 @@ impl Setup<'_> {
         let windup = self.simulate(WINDUP, &[("period", period), ("vrefi_level", vrefi)])?;
         let entry = self.simulate(ENTRY, &[("period", period), ("vrefi_level", vrefi)])?;
         let shift = self.simulate(SHIFT, &[("period", period)])?;
-        Ok(Printed { fixed, run, windup, entry, shift })
+        // out sits at the offset the run deck measured, so that v9 does not ramp
+        let slopes = Slopes { up: named(&run, RUN, "slope_up")?, down: named(&run, RUN, "slope_down")?, offset: named(&run, RUN, "out_offset_v")? };
+        let signal = self.simulate(SIGNAL, &[("period", period), ("out_offset_level", slopes.offset_v())])?;
+        Ok(Printed { fixed, run, windup, entry, shift, signal })
     }
 }
 
@@ -288,6 +359,7 @@ mod tests {
                 ("nonoverlap_ns", 5.0),
                 ("edge_ns", 2.0),
                 ("a2_error_mv", 0.9),
+                ("driver_rest_na", 2.0),
             ]),
             windup: figures(&[("windup_mv", 25.0), ("windup_start_v", 1.74), ("windup_blocked_us", 80.0), ("windup_lowest_v", -0.1)]),
             entry: figures(&[
@@ -296,8 +368,23 @@ mod tests {
                 ("entry_vrefi_low_v", 0.19),
                 ("entry_raw_low_v", -0.3),
                 ("entry_ci_low_v", -0.32),
+                ("ceiling_v9_v", 1.745),
+                ("ceiling_vrefi_before_v", 0.2),
+                ("ceiling_vrefi_low_v", 0.185),
+                ("ceiling_raw_low_v", -0.25),
+                ("ceiling_ci_low_v", -0.26),
+                ("entry_recovery_s", 400e-6),
+                ("ceiling_recovery_s", 500e-6),
             ]),
             shift: figures(&[("vrefi_start_v", 0.2), ("vrefi_high_v", 0.2012), ("vrefi_low_v", 0.1995), ("shift_lowest_v", -0.2)]),
+            signal: figures(&[
+                ("signal_re_v", -3.0e-6),
+                ("signal_im_v", 0.5e-6),
+                ("signal_amplitude_v", 1e-3),
+                ("signal_frequency_hz", 16e3),
+                ("signal_span_s", 250e-6),
+                ("above_flips", 0.0),
+            ]),
         }
     }
 
@@ -326,6 +413,87 @@ mod tests {
         for (name, value) in hand {
             assert!(close(figures[name], value), "{name} = {} against {value}", figures[name]);
         }
+    }
+
+    /// 1 mV at 16 kHz on Req C6 = 56.465 MOhm 46 pF = 2.5974 ms is
+    /// 1 mV/(2 pi 16 kHz 2.5974 ms) = 3.8297 uV. The printed -3.0 + j0.5 uV lies
+    /// |0.8297 + j0.5|/3.8297 = 25.29 % off it and lags it by 165.3 degrees, 1642.8 ns.
+    #[test]
+    fn signal_is_held_against_the_ideal_integrator_by_hand() {
+        let figures: BTreeMap<&str, f64> = figures(&printed(), 2e-6).unwrap().into_iter().collect();
+        for (name, hand) in [("signal_ideal_uv", 3.8296658), ("signal_v9_uv", 3.0413813), ("signal_error_pct", 25.294173), ("signal_delay_ns", 1642.7643), ("above_flips", 0.0)] {
+            assert!((figures[name] - hand).abs() <= 1e-6 * hand.abs().max(1.0), "{name} = {} against {hand}", figures[name]);
+        }
+    }
+
+    /// 5 % in magnitude is 5 %, and 100 ns at 16 kHz is 2 sin(0.5 w 100 ns) = 1.0053 %.
+    #[test]
+    fn signal_error_takes_magnitude_and_phase() {
+        let sine = |measured| Signal { measured, amplitude: 1e-3, frequency: 16e3 };
+        let ideal = sine(Complex::real(0.0)).ideal(54.64e6, 47.49e-12).unwrap();
+        assert!((ideal.abs() * 1e6 - 3.8334278).abs() < 1e-6 && ideal.re < 0.0 && ideal.im.abs() < 1e-18, "{ideal:?}");
+        assert!((sine(ideal * 1.05).error_pct(ideal) - 5.0).abs() < 1e-9);
+        let late = sine(ideal * Complex::from_polar(1.0, -(2.0 * PI * 16e3 * 100e-9).to_degrees()));
+        assert!((late.error_pct(ideal) - 1.0053054).abs() < 1e-6, "{}", late.error_pct(ideal));
+        assert!((late.delay_s(ideal) - 100e-9).abs() < 1e-15);
+        let error = sine(ideal).ideal(0.0, 47.49e-12).unwrap_err();
+        assert!(error.contains("gives no ideal"), "{error}");
+        assert!(Signal { measured: ideal, amplitude: 0.0, frequency: 16e3 }.ideal(54.64e6, 47.49e-12).is_err());
+    }
+
+    #[test]
+    fn signal_record_of_part_periods_fails() {
+        let mut values = printed();
+        values.signal.insert("signal_span_s".into(), 260e-6);
+        let error = figures(&values, 2e-6).unwrap_err();
+        assert!(error.contains("holds 4.160 periods of the sine, not a whole number"), "{error}");
+        let mut values = printed();
+        values.signal.remove("above_flips");
+        assert_eq!(figures(&values, 2e-6).unwrap_err(), "sc_servo_signal: ngspice printed no above_flips");
+    }
+
+    /// The printed case has the 1 V entry lower and the ceiling's recovery longer, so
+    /// each is swapped here.
+    #[test]
+    fn hold_entry_takes_the_lower_and_the_longer_of_both_entries() {
+        let pick = |edit: &dyn Fn(&mut Printed)| -> BTreeMap<&'static str, f64> {
+            let mut values = printed();
+            edit(&mut values);
+            figures(&values, 2e-6).unwrap().into_iter().collect()
+        };
+        let base = pick(&|_| {});
+        assert_eq!((base["hold_entry_lowest_v"], base["hold_entry_recovery_us"]), (-0.32, 500.0));
+        let swapped = pick(&|values| {
+            values.entry.insert("ceiling_raw_low_v".into(), -0.33);
+            values.entry.insert("entry_recovery_s".into(), 600e-6);
+        });
+        assert_eq!((swapped["hold_entry_lowest_v"], swapped["hold_entry_recovery_us"]), (-0.33, 600.0));
+        let ci = pick(&|values| {
+            values.entry.insert("ceiling_ci_low_v".into(), -0.34);
+        });
+        assert_eq!(ci["hold_entry_lowest_v"], -0.34);
+        assert_eq!((base["hold_entry_ceiling_vrefi_mv"], base["driver_rest_na"]), (15.000000000000014, 2.0));
+    }
+
+    #[test]
+    fn entry_from_below_the_ceiling_fails() {
+        let mut values = printed();
+        values.entry.insert("ceiling_v9_v".into(), 1.73);
+        let error = figures(&values, 2e-6).unwrap_err();
+        assert!(error.contains("the entry from the ceiling starts with v9 at 1.73 V, more than 0.02 V below A2's ceiling of 1.75 V"), "{error}");
+        values.entry.insert("ceiling_v9_v".into(), 1.7301);
+        assert!(figures(&values, 2e-6).is_ok());
+        values.entry.remove("ceiling_recovery_s");
+        assert_eq!(figures(&values, 2e-6).unwrap_err(), "sc_servo_entry: ngspice printed no ceiling_recovery_s");
+    }
+
+    /// The slopes 3.3 and -4.4 V/s 10 mV either side of vcm balance at +1.4286 mV.
+    #[test]
+    fn signal_deck_runs_at_the_offset_of_the_run_deck() {
+        let values = printed();
+        let folder = stub_root("sc_bench_stub_signal", &echo("stub static", &values.fixed, ""), &echo("stub run", &values.run, ""), &echo("stub windup", &values.windup, ""));
+        let measured = measure(&folder).unwrap();
+        assert!((measured.signal["level_seen"] - 1.4285714e-3).abs() < 1e-8, "{}", measured.signal["level_seen"]);
     }
 
     #[test]
@@ -398,7 +566,9 @@ mod tests {
 
     /// A root with stub decks that print fixed values through ngspice
     fn stub_root(name: &str, static_deck: &str, run_deck: &str, windup_deck: &str) -> PathBuf {
-        let entry = "* stub entry\nrstub stub 0 1\n.control\nop\necho \"entry_v9_v = 1.0\"\necho \"entry_vrefi_before_v = 0.2\"\necho \"entry_vrefi_low_v = 0.19\"\necho \"entry_raw_low_v = -0.3\"\necho \"entry_ci_low_v = -0.32\"\n.endc\n.end\n";
+        let entry = "* stub entry\nrstub stub 0 1\n.control\nop\necho \"entry_v9_v = 1.0\"\necho \"entry_vrefi_before_v = 0.2\"\necho \"entry_vrefi_low_v = 0.19\"\necho \"entry_raw_low_v = -0.3\"\necho \"entry_ci_low_v = -0.32\"\n\
+            echo \"ceiling_v9_v = 1.745\"\necho \"ceiling_vrefi_before_v = 0.2\"\necho \"ceiling_vrefi_low_v = 0.185\"\necho \"ceiling_raw_low_v = -0.25\"\n\
+            echo \"ceiling_ci_low_v = -0.26\"\necho \"entry_recovery_s = 4e-4\"\necho \"ceiling_recovery_s = 5e-4\"\n.endc\n.end\n";
         let folder = root().join("build/tests").join(name);
         let _ = std::fs::remove_dir_all(&folder);
         std::fs::create_dir_all(folder.join("benches")).unwrap();
@@ -408,7 +578,11 @@ mod tests {
             std::fs::write(folder.join(file), "* empty\n").unwrap();
         }
         let shift = "* stub shift\nrstub stub 0 1\n.control\nop\necho \"vrefi_start_v = 0.2\"\necho \"vrefi_high_v = 0.2012\"\necho \"vrefi_low_v = 0.1995\"\necho \"shift_lowest_v = -0.2\"\n.endc\n.end\n";
-        for (deck, text) in [(STATIC, static_deck), (RUN, run_deck), (WINDUP, windup_deck), (ENTRY, entry), (SHIFT, shift)] {
+        // The signal stub prints the offset it was handed, which the run stub's slopes give.
+        let signal = "* stub signal\n.csparam level = {out_offset_level}\nrstub stub 0 1\n.control\nop\necho \"signal_re_v = -3e-6\"\necho \"signal_im_v = 5e-7\"\n\
+            echo \"signal_amplitude_v = 1e-3\"\necho \"signal_frequency_hz = 16e3\"\necho \"signal_span_s = 2.5e-4\"\necho \"above_flips = 0\"\n\
+            echo \"level_seen = $&level\"\n.endc\n.end\n";
+        for (deck, text) in [(STATIC, static_deck), (RUN, run_deck), (WINDUP, windup_deck), (ENTRY, entry), (SHIFT, shift), (SIGNAL, signal)] {
             std::fs::write(folder.join("benches").join(format!("{deck}.sp")), text).unwrap();
         }
         folder
