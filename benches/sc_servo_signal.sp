@@ -48,8 +48,8 @@ vrst rst 0 pwl(0 {vdd} {release} {vdd} {release + 10n} 0)
 xsignal v9_signal sum clk rst vdd vddc servo_bench offset={out_offset_level} signal={amplitude}
 xquiet v9_quiet sum clk rst vdd vddc servo_bench offset={out_offset_level}
 
-* v9's component is 3.8 uV on 0.18 V. reltol 1e-4 reads it within 0.3 % of 1e-5 at
-* tt, on the schematic.
+* v9's component is 3.8 uV on 0.18 V. reltol 1e-4 read it within 0.2 % of 1e-5 at
+* tt on the schematic, in half the time.
 .options method=gear reltol=1e-4
 
 .control

@@ -1291,15 +1291,17 @@ port        use
 ==========  ==============================================================
 out         TIA output, sampled in φ1
 vcm         setpoint of ``out``, a low-impedance string tap
-vrefi_raw   unfiltered string tap at vrefi's level, for C5 and the hold switch
+vrefi_raw   unfiltered string tap at vrefi's level, for C5, the hold switch and
+            its driver
 vrefi       filtered reference, A2's + input in run
 vhold       hold level of v9, A2's + input in hold
 v9          A2's output, the bottom plate of C6
 clk         500 kHz clock, 0 to vdd
 rst         1 holds the servo
-ibias       bias current in, 1 µA nominal (PTAT), for A2 and the comparators
-vdd         supply of A2 and the plate switches
-vddc        supply of the clock generator and the comparators
+ibias       bias current in, 1 µA nominal (PTAT), for A2, the comparators and the
+            driver's replica
+vdd         supply of A2, the plate switches and the driver
+vddc        supply of the clock generator, the comparators and the replica
 vss         ground and substrate
 ==========  ==============================================================
 
@@ -1313,26 +1315,79 @@ C6 keeps (vhold − vrefi) across it. At release ``ci`` returns to ``ai``, which
 holds at vrefi, so v9 stays at vhold to within A2's offset and the difference between
 vrefi and vrefi_raw (Modes of the plan and the second review of the servo, S3).
 
+``rst`` may also rise while light is present. A2 then pulls v9 down to vhold within
+about 10 µs, and C6 gives up its charge through the hold switch ``shc``: 39 pC from
+v9 at 1 V (20 µA at tt) and up to 76 pC from A2's ceiling, with C6 as extracted. The string tap alone
+(67 kΩ with 10 pF in the bench) cannot supply it, and ``vrefi_raw`` and ``ci`` fell
+to −0.36 V, where the n+ junctions under C6 start to conduct (review of the
+switched-capacitor servo, C1, and review of the block steps, B5). That charge now
+comes from vdd through ``drv``, a low-Vt NMOS follower onto ``vrefi_raw``, and
+``shc`` is 2 µm wide, so ``ci`` stays within 13 mV of ``vrefi_raw``.
+
+The follower's gate (``drive``) sits one Vgs of its replica ``mrr`` above ground. The
+replica is one finger of the same size, diode-connected, and carries a copy of the
+comparator bias (0.25 µA at tt). At rest the source of ``drv`` sits at vrefi, so
+``drv`` carries its four fingers' share of the replica current reduced by
+exp(−vrefi/nVT). vrefi is PTAT, so that factor is the same number of thermal voltages
+at every corner, and the driver draws 0.9 to 3.0 nA at rest. This current lifts
+``vrefi_raw`` by 67 kΩ times the current, which moves the offset at ``out`` and v9's
+step at release one to one, so the row ``sc_servo_driver_rest`` holds it to 7.5 nA
+(0.5 mV). When ``vrefi_raw`` falls to ground, ``drv`` carries four times the
+replica's current, and below ground its current grows roughly tenfold for every
+nVT·ln 10 (60 to 90 mV from slow_cold to fast_hot), so ``vrefi_raw`` stops 0.06 to
+0.12 V below ground. A
+gate on the filtered vrefi, as in the review's probe, does not work at slow_cold. There the
+low-Vt threshold is near 0.5 V while vrefi is 0.155 V, and on the schematic a 20 µm
+follower left ``vrefi_raw`` at −0.32 V on entry from the ceiling, and 960 µm at
+−0.23 V (probes of our own, 2026-12-23). The replica also keeps the driver's gate off
+the filtered vrefi, so that node sees no gate capacitance.
+
+The filtered vrefi still dips on entry, by 4 to 9 mV, because ``vrefi_raw`` sits below
+ground for several microseconds and draws on the filter, and it recovers through its
+200 µs filter. It is back
+within 0.5 mV of its level before the entry 447 to 587 µs after ``rst`` rises (see
+Figures after extraction). Hold must therefore last at least 0.6 ms before release
+whenever ``rst`` was raised with light.
+
 The anti-windup stops the φ2 transfer while A2 is pinned and ``out`` sits above
 ``vcm``. A2 is pinned when it can no longer hold its inverting input at vrefi, which
-is where v9 meets its ceiling. A comparator reads that as ``ai`` more than
+is where v9 meets its ceiling. The ``pinned`` comparator reads that as ``ai`` more than
 nVT·ln 1.5 below ``vrefi_raw``, built in by a pair of three fingers on the reference
 side against two on ``ai``. Its pair runs at a gm/ID near 17 /V, so nVT is about
 57 mV at tt and the threshold about 23 mV. A first cut with a 2:1 pair tripped at
-33 to 44 mV over the corners, where n = 1.3 had been assumed. A second comparator reads ``out`` against
-``vcm``. Their NAND feeds the φ2 gate of the clock generator, so a blocked cycle
-leaves both φ2 switches open and φ1 runs on. Without the block each transfer at
-1.5 times the rejection limit pulls ``ai`` further down, toward the n+ junctions near
-−0.55 V (R6). With it ``ai`` stops about one comparator offset below vrefi, and the
-recovery starts as soon as ``out`` falls below ``vcm``. Both comparators have PMOS
-pairs in wells of their own tied to their tails, because at slow_cold ``vcm`` is
-0.466 V on a 1.62 V supply.
+33 to 44 mV over the corners, where n = 1.3 had been assumed. The ``above`` comparator
+reads ``out`` against ``vcm``. Their NAND feeds the φ2 gate of the clock generator, so a
+blocked cycle leaves both φ2 switches open and φ1 runs on. Without the block each
+transfer at 1.5 times the rejection limit pulls ``ai`` further down, toward the n+
+junctions near −0.55 V (R6). With it ``ai`` stops about one comparator offset below
+vrefi. Both comparators have PMOS pairs in wells of their own tied to their tails,
+because at slow_cold ``vcm`` is 0.466 V on a 1.62 V supply.
+
+The servo holds ``out`` at ``vcm``, where the 16 kHz signal swings it by ±1 mV, so
+``above`` must stay still there. A first ``above`` with equal pair fingers and a
+mirror load flipped at +1.00 and −0.90 mV on the extracted cell, and each flip coupled
+20 to 33 µV into v9 (review of the block steps, B6). ``above`` now has a pair of three
+fingers on ``out`` against two on ``vcm`` and a latch load, a diode of four fingers and a
+cross-coupled device of five on each side. The latch flips once one side carries 5/4
+of the other side's diode current, so ``above`` rises with ``out`` at nVT·ln(3/2 · 5/4)
+above ``vcm``. Its second stage mirrors the ``vcm`` side's diode 2:1 against a tail's
+current, so ``above`` falls again as soon as the pair is balanced, at nVT·ln 1.5. On
+the extracted cell it rises at 35.1, 31.7 and 37.2 mV and falls at 20.8, 20.2 and
+22.4 mV (tt, slow_cold, fast_hot), from ``python3 doc/handcalc/sc_servo_thresholds.py``
+on 2026-12-23, which ramps ``out`` by 90 mV over 400 µs in hold. After an overload the
+recovery therefore starts once ``out`` is back within about 21 mV of ``vcm``. The test
+``comparator_finger_counts_are_pinned`` holds every count that sets a threshold or the
+hysteresis.
 
 The clock generator is the usual pair of cross-coupled NAND gates with four
 inverters on each side. The first inverter gives the early phase, the third the
 phase itself and the fourth its complement, which drives the PMOS of the plate gate
 and closes the loop to the other NAND. The non-overlap is three gate delays and the
-early phase leads by two, so the gate length sets both.
+early phase leads by two, so the gate length sets both. In each NAND the
+cross-coupled input sits next to the output and the clock below it. When the clock
+turns its device off, the device above it is still on, so the node between them
+follows the output. With the clock next to the output that node floated under the
+edge and fell to −0.336 V at slow_cold on the extracted cell.
 
 Sizes
 -----
@@ -1342,7 +1397,8 @@ Sizes
 C6 is 25 units of 30 µm, the count that gives 46 pF at tt. C5 is then the one square
 unit whose capacitance at tt puts the corner at 1513 Hz with R3 as drawn and R4 trimmed
 to 1 MΩ, which is 4.01 µm. The sizer then takes the narrowest switch and the shortest
-gate length in the clock generator that meet the targets at every corner.
+gate length in the clock generator that meet the targets at every corner. The hold
+switch, the driver and the comparators are taken as the design file gives them.
 
 ==================  ==========================================  ==========  ========
 device              role                                        W (µm)      L (µm)
@@ -1350,19 +1406,30 @@ device              role                                        W (µm)      L (
 s1an, s2an          C5's driven plate, NMOS half                0.42        0.15
 s1ap, s2ap          C5's driven plate, PMOS half                0.42        0.15
 s1b, s2b            C5's bottom-plate switches                  0.42        0.15
-src, shc, sha       run and hold switches on ci and ai          0.42        0.15
+src, sha            run switch and hold switch on ai            0.42        0.15
+shc                 hold switch of ci onto vrefi_raw            2.0         0.15
 srp, shp            A2's + input, vrefi in run, vhold in hold   1.0         0.15
+drv                 nfet_01v8_lvt follower, 4 fingers           5           0.5
+mrr                 its replica, nfet_01v8_lvt, 1 finger        5           0.5
+mrb                 the replica's current, PMOS                 2.5         4
 c5                  cap_mim_m3_1, one unit                      4.01        4.01
 c6                  cap_mim_m3_1, 25 units                      30          30
 gates               NAND and inverter NMOS / PMOS               0.42/0.84   1.5
 ma, mb              comparator pairs, per finger                4           1
-mna, mnb            comparator mirrors                          1           4
-ms                  comparator second stage                     0.42        1
+mna, mnb            ``pinned`` mirror                           1           4
+mna, mnb, mxa, mxb  ``above`` latch, per finger                 0.42        1
+ms                  second stage, per finger                    0.42        1
 mcb, mcp, mt, ml    comparator bias, 0.25 µA each at tt         2.5         4
 ==================  ==========================================  ==========  ========
 
-The ``pinned`` pair has three fingers on ``vrefi_raw`` and two on ``ai``, and the
-``above`` pair one on each side.
+==============  =========  =========  ======  =====  ============
+comparator      pair high  pair low   diode   cross  second stage
+==============  =========  =========  ======  =====  ============
+``pinned``      3          2          1       none   1
+``above``       3          2          4       5      8
+==============  =========  =========  ======  =====  ============
+
+The pair's high side is ``vrefi_raw`` for ``pinned`` and ``out`` for ``above``.
 
 Predictions
 -----------
@@ -1397,22 +1464,27 @@ Layout
 
 The transistors sit in rows on the placer's channel, NMOS in p-tap rings on vss and
 PMOS in one n-well for each bulk net (vdd for the plate gates, vddc for the clock
-generator and comparators, and one well for each comparator pair, tied to its tail).
-A2, drawn by the amplifier generator, is placed over the rows, and its port tracks run
-straight into the cell's tracks for ``ap``, ``ai``, ``v9``, ``ibias``, ``vdd`` and
-``vss``. C5 sits right of the switch rows. C6's 25 units stand in three columns on one
+generator, the comparators and the replica's current source, and one well for each
+comparator pair, tied to its tail). ``drv`` and ``mrr`` end the switch row, each chain
+under its own lvtn (GDS 125/44) drawn 180 nm past its diffusion, which Magic extracts
+as nfet_01v8_lvt. A2, drawn by the amplifier generator, is placed over the rows, and
+its port tracks run straight into the cell's tracks for ``ap``, ``ai``, ``v9``,
+``ibias``, ``vdd`` and ``vss``. The tracks beside A2's go to DC nets, so ``above`` and
+``pass``, which switch with every overload, never run beside ``v9`` or ``ai``, and the
+test ``anti_windup_outputs_keep_off_the_tracks_beside_the_integrator`` holds that
+order. C5 sits right of the switch rows. C6's 25 units stand in three columns on one
 met3 plate (v9), with met4 straps across their top plates (``ci``). The ``ci`` bar runs
 from its three switches straight to C6 and never enters the channel. ``signoff run
-signoff/ambient_tia.toml --only drc,lvs,pex,rebuilt`` on 2026-12-23 passes DRC and LVS
-for sc_servo (151 devices, 12 ports), with a cell of 214 × 314 µm (67,266 µm²) and
-5062 fF of extracted wiring. Of that, 2023 fF is the extractor's met4-over-met3 term
-between ``ci`` and ``v9`` over C6's capm, on top of the MIM device, so the simulated C6
-is about 4 % larger than the model's.
+signoff/ambient_tia.toml -v`` on 2026-12-23 passes DRC (KLayout and Magic) and LVS for
+sc_servo (185 devices, 12 ports), with a cell of 214 × 322 µm (68,873 µm²) and
+5213 fF of extracted wiring. An earlier extraction (5062 fF in all) found 2023 fF as
+the extractor's met4-over-met3 term between ``ci`` and ``v9`` over C6's capm, on top of
+the MIM device, so the simulated C6 is about 4 % larger than the model's.
 
 Testbench
 ---------
 
-``legar bench sc_servo`` runs five decks one after another at each corner, on the
+``legar bench sc_servo`` runs six decks one after another at each corner, on the
 extracted cell with A2 inside it. The references come from PTAT sources through the
 plan's impedances: ``vrefi_raw`` a string tap of 67 kΩ with 10 pF, ``vcm`` 300 kΩ with
 10 pF, ``vrefi`` and ``vhold`` each through 10 MΩ into 20 pF. R3 runs from v9 to a stiff
@@ -1423,84 +1495,122 @@ source clamped to vdd.
 deck              what it reads
 ================  ==========================================================================
 sc_servo_static   C5 with φ1 held and C6 in hold, each as the charge through an ideal
-                  ``vrefi_raw`` when ``out`` or vhold steps; the RC of C5's two switches from
-                  50 to 90 % of that charge; R3; A2's ceiling
+                  ``vrefi_raw`` when ``out`` or vhold steps, less the driver's rest current
+                  read on the same meter ahead of the step; the RC of C5's two switches
+                  from 50 to 90 % of that charge; R3; A2's ceiling
 sc_servo_run      two instances on one clock, ``out`` 10 mV above and below vcm, held and
                   released, then 100 periods: v9 in hold, its step at release, the slopes of
-                  C6's voltage, the phases and the clock supply
+                  C6's voltage, the phases, the clock supply and the driver's rest current
 sc_servo_windup   v9 at A2's ceiling and ``out`` 0.5 V above vcm for 100 periods
-sc_servo_entry    ``rst`` rising with v9 at 1 V
+sc_servo_entry    ``rst`` rising with v9 at 1 V and, in a second instance, at A2's ceiling,
+                  then 400 periods of hold for the filtered vrefi to recover
 sc_servo_shift    1 ms with ``out`` 1 V above vcm, released from hold
+sc_servo_signal   two instances at the offset that the run deck measured, released from
+                  hold, one with a 1 mV, 16 kHz sine on ``out``; v9's 16 kHz component of
+                  their difference over four signal periods (125 clock periods), and how
+                  often ``above`` changes state
 ================  ==========================================================================
 
 From the two slopes, Req = 20 mV/((s_up − s_down)·C6), the offset at ``out`` is
 −10 mV·(s_up + s_down)/(s_up − s_down), and the corner is R4/(R3·2π·Req·C6) with R4
 trimmed to 1 MΩ and R3 read in the deck. The bench compares each of the sizer's
-predictions with its figure at the same corner.
+predictions with its figure at the same corner. The driver's rest current is the lift of
+``vrefi_raw`` above its source over the 67 kΩ tap, averaged over both instances, whose
+transfers draw equal and opposite charges from the tap.
+
+The signal deck's figure is held against the ideal integrator −jA/(jω·Req·C6), with A
+the sine's amplitude and Req·C6 from the run deck's slopes. Each transfer moves the
+sample taken at the end of φ1 into C6 right away, so v9 is a staircase that steps just
+after each sample. The fundamental of such a staircase is the integral of ``out`` with
+no delay, because the half period that the hold adds is taken back by the sum, which
+counts each sample for the half period that follows it as well. The half-period delay
+that the plan attaches to the ideal (Legar architecture, Modes) therefore does not apply
+here. The bench prints the lag of the measured component behind the undelayed ideal as a
+time, which is the non-overlap and A2's settling (118 to 254 ns). Against an ideal
+delayed by half a period (1 µs) the same records read 7.8 to 9.0 % off. The
+deck runs at reltol 1e-4, which read v9's component within 0.2 % of reltol 1e-5 at tt on
+the schematic, at half the time.
 
 Figures after extraction
 ------------------------
 
 These are from ``signoff run signoff/ambient_tia.toml -v`` on 2026-12-23, which took
-6 min 34 s of wall time, the sc_servo bench about 6 min of it at each corner on one
-thread, the three corners side by side.
+7 min 26 s of wall time. The sc_servo bench took 6 min 37 s at tt, 7 min 11 s at
+slow_cold and 6 min 33 s at fast_hot on one thread each, the three corners side by side.
+Of that the signal deck took 107 to 120 s and the entry deck 64 to 66 s.
 
 ======================================  ========  ==========  ==========  =================
 figure                                  tt        slow_cold   fast_hot    row
 ======================================  ========  ==========  ==========  =================
-C5 (fF)                                 37.56     43.30       32.37
-C6 (pF)                                 47.49     53.05       42.24
-Req (MΩ)                                54.64     47.26       63.69
-Req over T/C5                           1.026     1.023       1.031       0.95 to 1.05
+C5 (fF)                                 37.46     43.22       32.26
+C6 (pF)                                 47.49     53.03       42.24
+Req (MΩ)                                54.64     47.28       63.67
+Req over T/C5                           1.023     1.022       1.027       0.95 to 1.05
 corner (Hz)                             1533      1165        1987        1000 to 2200
-offset at out (mV)                      −0.42     0.16        −1.49       −5 to 5
-A2's input error (mV)                   0.12      −0.62       1.06
+offset at out (mV)                      0.10      0.80        −0.86       −5 to 5
+A2's input error (mV)                   0.12      −0.63       1.05
 v9 in hold less vhold (mV)              0.12      −0.63       1.20        −10 to 10
-v9 step at release (mV)                 0.16      −0.59       1.10        −5 to 5
-ai below vrefi in windup (mV)           26.1      23.5        27.8        at most 32
-φ2 held off in windup (µs)              64.6      83.2        44.2        at least 10
-lowest node (V)                         −0.277    −0.336      −0.238      at least −0.3
-vrefi move over 1 ms (mV)               1.34      1.57        1.13        at most 2
-hold entry, lowest (V)                  −0.357    −0.247      −0.337      at least −0.3
-non-overlap (ns)                        37.5      55.9        28.9        at least 1
-early lead (ns)                         18.8      28.7        14.5
-clock and comparator supply (µA)        2.02      (1.49)      (2.79)      at most 4 at tt
-switch RC (ns)                          0.339     0.534       0.232
+v9 step at release (mV)                 0.18      −0.58       1.11        −5 to 5
+ai below vrefi in windup (mV)           26.3      23.6        28.0        at most 32
+φ2 held off in windup (µs)              65.6      83.4        45.7        at least 10
+lowest node (V)                         −0.216    −0.259      −0.189      at least −0.3
+vrefi move over 1 ms (mV)               1.35      1.58        1.13        at most 2
+hold entry from 1 V, lowest (V)         −0.076    −0.067      −0.088
+hold entry from ceiling, lowest (V)     −0.113    −0.098      −0.130      at least −0.3
+vrefi dip, from 1 V (mV)                5.19      6.72        4.06
+vrefi dip, from the ceiling (mV)        6.79      8.59        4.99
+vrefi back within 0.5 mV (µs)           535       587         561
+driver at rest (nA)                     1.68      0.89        3.00        at most 7.5
+v9 at 16 kHz (µV)                       3.893     4.036       3.746
+ideal integrator (µV)                   3.834     3.967       3.699
+v9 against the ideal (%)                2.26      3.11        1.76        at most 5
+lag behind the ideal (ns)               163       254         118
+changes of ``above`` in the record      0         0           0
+non-overlap (ns)                        38.8      57.8        30.0        at least 1
+early lead (ns)                         19.0      29.0        14.6
+clock and comparator supply (µA)        2.05      (1.52)      (2.83)      at most 4 at tt
+switch RC (ns)                          0.344     0.555       0.234
 ======================================  ========  ==========  ==========  =================
+
+The lowest node is ``q2``, an inverter output of the clock generator, at every corner.
+The recovery time is the longer of the two entries, the one from the ceiling at tt and
+slow_cold (471 and 447 µs from 1 V) and the one from 1 V at fast_hot (466 µs from the
+ceiling). Before the driver, the hold entry from 1 V read −0.357, −0.247 and −0.337 V,
+and the lowest node, then inside a NAND stack, −0.277, −0.336 and −0.238 V.
 
 ======================================  ========  ==========  ==========  ============
 sizer against the bench                 tt        slow_cold   fast_hot    tolerance
 ======================================  ========  ==========  ==========  ============
 Req, predicted over measured            1.058     1.050       1.068       0.9 to 1.1
 corner, predicted over measured         0.987     0.991       0.984       0.85 to 1.15
-offset, predicted less measured         0.42      −0.16       1.49        −2 to 2 mV
-switch RC, predicted over measured      0.579     0.467       0.698       0.5 to 2
-non-overlap, predicted over measured    0.054     0.045       0.091       0.5 to 2
+offset, predicted less measured         −0.10     −0.80       0.86        −2 to 2 mV
+switch RC, predicted over measured      0.571     0.448       0.692       0.5 to 2
+non-overlap, predicted over measured    0.052     0.043       0.087       0.5 to 2
 ======================================  ========  ==========  ==========  ============
 
 Req, the corner and the offset hold. Req reads 5 to 7 % under the sizer's, because the
 extractor adds its met4-over-met3 term over C5's capm to the MIM device, as it does over
-C6's. The corner holds within 1.6 %, because the same term raises C6 and the corner
+C6's. The corner holds within 1.7 %, because the same term raises C6 and the corner
 follows Req·C6. Req over T/C5 stays within 3 % of 1, so the parasitics of the plates do
-not set Req. The offset is A2's input error plus up to 2.55 mV of charge that the
-first-order balance leaves (−0.55, 0.79 and −2.55 mV).
+not set Req. The offset is A2's input error plus up to 1.9 mV of charge that the
+first-order balance leaves (−0.02, 1.43 and −1.91 mV).
 
-Four rows miss, and each stands in ``signoff/pending`` with its figures. The lowest
-node at slow_cold is a node inside a NAND stack of the clock generator, which gate
-edges pull below ground while it floats. The plate and integrating nets stay above
-ground. Entry into hold with v9 at 1 V pulls ``vrefi_raw`` and ``ci`` below ground,
-because C6's charge can come only from the string tap (review of the switched-capacitor
-servo, C1). The sizer's switch RC is low by up to a factor of 2.1 at slow_cold, and its
-non-overlap by a factor of 11 to 22, because neither model holds the wiring. On the
-schematic the non-overlap reads 5.35, 6.98 and 4.47 ns, so the delay model alone is
-short by a factor of 1.7 to 2.8, and the clock nets' wiring of 64 to 102 fF each does
-the rest. The non-overlap itself is far above its 1 ns row.
+Two rows miss, and each stands in ``signoff/pending``. The sizer's switch RC is low by
+up to a factor of 2.2 at slow_cold, and its non-overlap by a factor of 11 to 23, because
+neither model holds the wiring. Before the NAND inputs were reordered the schematic's
+non-overlap read 5.35, 6.98 and 4.47 ns, so the delay model alone was short by a factor
+of 1.7 to 2.8, and the clock nets' wiring of 64 to 102 fF each did the rest. The non-overlap itself is far above
+its 1 ns row.
 
 Not run
 -------
 
-No mismatch sample of the offset or of the comparator thresholds was run, nor the
-crossings. The bench drives ``out`` from a source, so the loop through A1, R4 and R3 is
-left to the block's benches, as are recovery after overload and the 20 µA step of S1 in
-the whole block. PSRR from ``vddc`` was not run. The 4 µA budget of the clock generator
-and comparators is held at tt only, because their bias is PTAT like the amplifiers'.
+No mismatch sample of the offset, of the comparator thresholds or of the driver's rest
+current was run, nor the crossings. The thresholds of ``above`` come from the ramp in
+``doc/handcalc/sc_servo_thresholds.py``, not from the bench. The bench drives ``out``
+from a source, so the loop through A1, R4 and R3 is left to the block's benches, as are
+recovery after overload, the 20 µA step of S1 in the whole block and the startup bench
+with light. The hold entry was run with the bench's string tap of 67 kΩ and 10 pF, not
+with the bias block, which is not built. PSRR from ``vddc`` was not run. The 4 µA budget
+of the clock generator and comparators is held at tt only, because their bias is PTAT
+like the amplifiers'.

@@ -204,8 +204,8 @@ Review of the switched-capacitor servo
    * - C1
      - ``rst`` asserted in run with v9 at 1.000 V (20 µA at tt). A2 becomes a follower and drives v9 down to vhold within microseconds, and the 37 pC that C6 gives up can only come through the hold switch from ``vrefi_raw``. With the string tap of 67 kΩ and 10 pF, ``vrefi_raw`` falls to −0.345 V and ``ci`` to −0.362 V, which forward-biases the n+ junctions under C6. The filtered vrefi drops by 11.4 mV and is still 9.3 mV low 60 µs later.
      - medium
-     - Not fixed in the cell. Hold is meant for power-up and for the hold-mode benches, which run with no light, so ``rst`` may be asserted only with v9 near vhold. A fix needs a driver that can give C6 its charge at A2's slew rate (about 40 µA), for example a follower of ``vrefi_raw`` enabled only in hold.
-     - The sc_servo bench reads the lowest voltage of ``vrefi_raw`` and ``ci`` when ``rst`` rises with v9 at 1.0 V (row ``sc_servo_hold_entry``). The row stands in ``signoff/pending`` with its figures until the driver is built.
+     - A low-Vt NMOS follower from vdd onto ``vrefi_raw``, its gate one replica Vgs above ground so that it draws 0.9 to 3.0 nA at rest, and a hold switch of 2 µm (design note, section sc_servo, Modes). Hold must last at least 0.6 ms before release after an entry with light, for the filtered vrefi to recover.
+     - The sc_servo bench reads the lowest voltage of ``vrefi_raw`` and ``ci`` when ``rst`` rises with v9 at 1.0 V and at A2's ceiling (row ``sc_servo_hold_entry``, −0.113, −0.098 and −0.130 V on the extracted cell in ``signoff run signoff/ambient_tia.toml -v`` on 2026-12-23), the driver's rest current (row ``sc_servo_driver_rest``) and the time for vrefi to recover.
    * - C2
      - The ``pinned`` threshold was 39.8, 33.3 and 44.3 mV (tt, slow_cold, fast_hot) where 18 to 28 mV had been claimed, because the 2:1 pair runs at gm/ID near 17 /V (nVT about 57 mV, not n = 1.3). In overload ``ai`` went as far as 50 mV below vrefi at tt.
      - low

@@ -160,10 +160,11 @@ pub fn devices(sizing: &Sizing) -> Vec<Device> {
     list.extend(comparator("up", sizes, "out", "vcm", ABOVE, "above"));
     list.extend(nand("gp", sizes, &["pinned", "above"], "pass"));
 
-    // When rst rises with light, A2 pulls v9 down and C6 draws its charge through shc.
-    // The follower gives it from vdd. Its gate sits one replica Vgs above ground, which
-    // at rest leaves it vrefi_raw short of the replica's current. vrefi is PTAT, so
-    // that shortfall is the same number of thermal voltages at every corner.
+    // When rst rises with light, A2 pulls v9 down and C6 draws its charge through shc,
+    // which the follower gives from vdd. Its gate sits one replica Vgs above ground, so
+    // at rest its source sits vrefi above the replica's and each finger draws
+    // exp(-vrefi/nVT) of the replica's current. vrefi is PTAT, so that factor holds at
+    // every corner.
     let driver = sizes.driver;
     list.push(mos("mrb", Kind::Pfet, sizes.comparator_bias_p, 1, ["drive", "pbc", "vddc", "vddc"]));
     list.push(mos("mrr", Kind::NfetLvt, driver, 1, ["drive", "drive", "vss", "vss"]));

@@ -1,6 +1,6 @@
 # Legar
 
-Legar is a Rust sizing tool and layout generator for one analog block, `ambient_tia`, an ambient-light-rejecting photodiode TIA on SKY130 at 1.8 V. The DC part of the photocurrent is cancelled through R3 by a switched-capacitor servo, so a weak 16 kHz signal can be read under full sun. Legar sizes the block's amplifiers from gm/ID tables swept by ngspice, writes the SPICE netlists and the GDS of the cells from the same sizes, and `signoff` judges the result against the locked specification. Today the two amplifiers `tia_amp` (A1) and `servo_amp` (A2) and the switched-capacitor servo `sc_servo` (C5, C6, their switches, the hold switches, the anti-windup and the clock generator, with A2 inside) are sized and drawn and have rows of their own in signoff; the block is not signed off. Every part that is not built yet stands in `signoff/pending`.
+Legar is a Rust sizing tool and layout generator for one analog block, `ambient_tia`, an ambient-light-rejecting photodiode TIA on SKY130 at 1.8 V. The DC part of the photocurrent is cancelled through R3 by a switched-capacitor servo, so a weak 16 kHz signal can be read under full sun. Legar sizes the block's amplifiers from gm/ID tables swept by ngspice, writes the SPICE netlists and the GDS of the cells from the same sizes, and `signoff` judges the result against the locked specification. Today the two amplifiers `tia_amp` (A1) and `servo_amp` (A2) and the switched-capacitor servo `sc_servo` (C5, C6, their switches, the hold switches and the driver of vrefi_raw, the anti-windup and the clock generator, with A2 inside) are sized and drawn and have rows of their own in signoff; the block is not signed off. Every part that is not built yet stands in `signoff/pending`.
 
 ## Tools
 
