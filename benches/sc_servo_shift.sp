@@ -61,7 +61,7 @@ echo "shift_v9_end_v = $&v9_end"
 
 * Lowest level of the cell's own nets. The count lets legar refuse a list that
 * read fewer nets than the cell has, which would leave the start value of 1e3.
-set nets = ( a b ci ai ap clkb rstb n1 n2 p1 p1e p2 p2e q1 q2 x1 x2 g1_0 g1_1 g2_0 g2_1 g2_2 pass pinned above gp_0 pbc tail_pin diode_pin first_pin second_pin starved_pin tail_up diode_up first_up second_up starved_up )
+set nets = ( a b ci ai ap clkb rstb n1 n2 p1 p1e p2 p2e q1 q2 x1 x2 g1_0 g1_1 g2_0 g2_1 g2_2 pass pinned above gp_0 pbc tail_pin diode_pin first_pin second_pin starved_pin tail_up diode_up first_up second_up starved_up drive )
 let lowest_v = 1e3
 let nets_read = 0
 foreach net $nets

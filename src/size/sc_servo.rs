@@ -369,6 +369,8 @@ pub fn size(design: &Design, environment: &Environment, model: &Model, parts: &P
         switch_n: finger(choices.switch_widths_um[0], choices.switch_length_um),
         switch_p: choices.switch_p,
         input_switch: choices.input_switch,
+        hold_switch: choices.hold_switch,
+        driver: choices.driver,
         gate_n: finger(choices.gate_n_width_um, choices.gate_lengths_um[0]),
         gate_p: finger(choices.gate_p_width_um, choices.gate_lengths_um[0]),
         comparator_pair: choices.comparator_pair,
