@@ -11,29 +11,6 @@
 .csparam out_offset = {out_offset}
 .csparam half = {vdd/2}
 
-* sc_servo in the block: references through the plan's impedances, PTAT bias, out
-* held at an offset from vcm, and R3 from v9 to the summing node
-.subckt servo_bench v9 sum clk rst vdd vddc offset=0
-braw raw_source 0 v = 0.2*(temper+273.15)/300.15
-rraw raw_source vrefi_raw 67k
-craw vrefi_raw 0 10p
-rfilter vrefi_raw vrefi 10meg
-cfilter vrefi 0 20p
-bcm cm_source 0 v = 0.6*(temper+273.15)/300.15
-rcm cm_source vcm 300k
-ccm vcm 0 10p
-bhold hold_source 0 v = 0.184*(temper+273.15)/300.15
-rhold hold_source vhold 10meg
-chold vhold 0 20p
-* out stays below vdd, as A1's output does. Without the clamp the operating point
-* can settle with out above vdd, s1ap on from its source side, and vcm pulled up
-* through C5's switches in a loop of unity gain.
-bout out 0 v = min(v(vcm) + offset, v(vdd))
-xr3 v9 sum 0 r3
-bibias vdd ibias i = {ibias_nom}*(0.58*(temper-27)*(temper-85)/(67*125) - (temper+40)*(temper-85)/(67*58) + 1.63*(temper+40)*(temper-27)/(125*58))
-xdut out vcm vrefi_raw vrefi vhold v9 clk rst ibias vdd vddc 0 sc_servo
-.ends servo_bench
-
 * supply, clock and the summing node, which is stiff
 vdd vdd 0 {vdd}
 vclk clk 0 pulse(0 {vdd} {period/2} 5n 5n {period/2 - 5n} {period})

@@ -13,18 +13,25 @@ pub fn environment(name: &str) -> Result<String, String> {
 /// ngspice keeps the first definition of a subcircuit, so the stand-in must come
 /// ahead of the header, and signoff's own [spice] includes come after it.
 pub fn deck(root: &Path, bench: &str, header: &str, netlist: &str) -> Result<String, String> {
-    deck_with(root, bench, header, netlist, &[])
+    deck_with(root, bench, header, netlist, &[], &[])
 }
 
-/// A deck with parameters of the bench's own after the includes
-pub fn deck_with(root: &Path, bench: &str, header: &str, netlist: &str, params: &[(&str, f64)]) -> Result<String, String> {
+/// A deck with files of the project's own (paths from the root) and parameters after
+/// signoff's includes
+pub fn deck_with(root: &Path, bench: &str, header: &str, netlist: &str, includes: &[&str], params: &[(&str, f64)]) -> Result<String, String> {
     let path = root.join("benches").join(format!("{bench}.sp"));
     let text = std::fs::read_to_string(&path).map_err(|error| format!("{}: {error}", path.display()))?;
     let (title, body) = text.split_once('\n').ok_or_else(|| format!("{}: no line after the title", path.display()))?;
     let standin = root.join(STANDIN);
     let standin = std::fs::canonicalize(&standin).map_err(|error| format!("the resistor stand-in {}: {error}", standin.display()))?;
+    let mut own = String::new();
+    for include in includes {
+        let file = root.join(include);
+        let file = std::fs::canonicalize(&file).map_err(|error| format!("{}: {error}", file.display()))?;
+        own.push_str(&format!(".include \"{}\"\n", file.display()));
+    }
     let params: String = params.iter().map(|(name, value)| format!(".param {name} = {value:e}\n")).collect();
-    Ok(format!("{title}\n.include \"{}\"\n.include \"{header}\"\n.include \"{netlist}\"\n{params}{body}", standin.display()))
+    Ok(format!("{title}\n.include \"{}\"\n.include \"{header}\"\n.include \"{netlist}\"\n{own}{params}{body}", standin.display()))
 }
 
 /// One bench at signoff's corner
@@ -53,9 +60,13 @@ mod tests {
 
     #[test]
     fn parameters_follow_the_includes() {
-        let text = deck_with(root(), "tia_amp", "/h/header.spice", "/n/cells.spice", &[("period", 2e-6), ("vrefi_level", 0.155356)]).unwrap();
+        let text = deck_with(root(), "tia_amp", "/h/header.spice", "/n/cells.spice", &["benches/sc_servo_bench.spice"], &[("period", 2e-6), ("vrefi_level", 0.155356)]).unwrap();
         let lines: Vec<&str> = text.lines().collect();
-        assert_eq!(lines[3..6], [".include \"/n/cells.spice\"", ".param period = 2e-6", ".param vrefi_level = 1.55356e-1"]);
+        assert_eq!(lines[3], ".include \"/n/cells.spice\"");
+        assert!(lines[4].starts_with(".include \"/") && lines[4].ends_with("benches/sc_servo_bench.spice\""), "{}", lines[4]);
+        assert_eq!(lines[5..7], [".param period = 2e-6", ".param vrefi_level = 1.55356e-1"]);
+        let error = deck_with(root(), "tia_amp", "h", "n", &["benches/no_such_part.spice"], &[]).unwrap_err();
+        assert!(error.contains("benches/no_such_part.spice") && error.contains("No such file"), "{error}");
     }
 
     /// One unit's resistance and noise

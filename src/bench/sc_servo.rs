@@ -10,7 +10,7 @@ use std::path::Path;
 
 pub const NAME: &str = "sc_servo";
 
-/// Sizer predictions that this bench measures and compares in one command
+/// Predictions checked here
 pub const CHECKS: [Check; 5] = [
     check("req_mohm", NAME, "req_mohm", Tolerance::Ratio(0.1), "req_ratio"),
     check("corner_hz", NAME, "corner_hz", Tolerance::Ratio(0.15), "corner_ratio"),
@@ -27,6 +27,9 @@ pub const ENTRY: &str = "sc_servo_entry";
 pub const SHIFT: &str = "sc_servo_shift";
 pub const SIGNAL: &str = "sc_servo_signal";
 
+/// The cell between the plan's references and R3, which every deck but the static one places
+pub const BENCH_PART: &str = "benches/sc_servo_bench.spice";
+
 pub const SIZING: &str = "build/ambient_tia/sizing.json";
 
 /// R4 after trim
@@ -36,12 +39,11 @@ pub const R4_OHM: f64 = 1e6;
 /// the ceiling that 55 mV or more gives, in V.
 pub const CEILING_MARGIN: f64 = 0.02;
 
-/// v9 ahead of the entry into hold, and how far A2 may have left it, in V
+/// Entry level of v9 and its margin, in V
 pub const ENTRY_V9: f64 = 1.0;
 pub const ENTRY_MARGIN: f64 = 0.05;
 
-/// Slopes of C6's voltage (v9 less vrefi) in V/s with out offset above and below
-/// vcm, offset in V
+/// C6's slopes in V/s, out's offset in V
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct Slopes {
     pub up: f64,
@@ -59,7 +61,7 @@ impl Slopes {
         Ok(2.0 * self.offset / (difference * c6))
     }
 
-    /// out less vcm at which the net transfer is zero, in V
+    /// Balance point of out, in V
     pub fn offset_v(self) -> f64 {
         -self.offset * (self.up + self.down) / (self.up - self.down)
     }
@@ -67,8 +69,8 @@ impl Slopes {
 
 /// v9's component at the signal frequency, as a phasor of the sine's phase
 ///
-/// Each period moves C5 (out - vcm) into C6 at the end of phase 1, so v9 is a staircase
-/// that steps right after each sample. The fundamental of such a staircase is the
+/// Each phase 2 moves C5 (out - vcm) into C6 right after the phase-1 sample, so v9 is
+/// a staircase that steps right after each sample. The fundamental of such a staircase is the
 /// integral of out with no delay, since the half period that the hold adds is taken
 /// back by sampling at the end of the interval that each step stands for. What is
 /// left is the time from the sample to the step, the non-overlap and A2's settling.
@@ -90,12 +92,12 @@ impl Signal {
         Ok(Complex::new(0.0, -self.amplitude) / Complex::new(0.0, omega * req * c6))
     }
 
-    /// Complex difference over the ideal's magnitude, in per cent
+    /// Complex error, in per cent
     pub fn error_pct(self, ideal: Complex) -> f64 {
         (self.measured - ideal).abs() / ideal.abs() * 100.0
     }
 
-    /// How far the measured phasor lags the ideal, as a time, in s
+    /// Lag behind the ideal, in s
     pub fn delay_s(self, ideal: Complex) -> f64 {
         -(self.measured / ideal).degrees().to_radians() / (2.0 * PI * self.frequency)
     }
@@ -129,8 +131,7 @@ fn named(figures: &Figures, deck: &str, name: &str) -> Result<f64, String> {
     figure(figures, name).map_err(|error| format!("{deck}: {error}"))
 }
 
-/// Nets of the cell's own devices and of A2's instance, less the cell's ports: those
-/// whose lowest level the windup and shift decks read
+/// Nets the lowest-level lists must read
 pub fn internal_nets(sizing: &Sizing) -> Vec<String> {
     let devices = crate::cells::sc_servo::devices(sizing);
     let mut internal: Vec<String> = devices.iter().flat_map(|device| device.nets.clone()).chain(crate::cells::sc_servo::amp().nets).collect();
@@ -140,8 +141,7 @@ pub fn internal_nets(sizing: &Sizing) -> Vec<String> {
     internal
 }
 
-/// Bench figures in print order. `nets` is the count of internal nets that each
-/// lowest-level list must have read.
+/// Figures in print order
 pub fn figures(printed: &Printed, period: f64, nets: usize) -> Result<Vec<(&'static str, f64)>, String> {
     let fixed = |name| named(&printed.fixed, STATIC, name);
     let run = |name| named(&printed.run, RUN, name);
@@ -150,7 +150,7 @@ pub fn figures(printed: &Printed, period: f64, nets: usize) -> Result<Vec<(&'sta
     let shift = |name| named(&printed.shift, SHIFT, name);
     let signal = |name| named(&printed.signal, SIGNAL, name);
 
-    // capacitors and settling, from the charges through vrefi_raw
+    // capacitors and settling
     let c5 = -fixed("c5_charge")? / fixed("c5_step_v")?;
     let c6 = -fixed("c6_charge")? / fixed("c6_step_v")?;
     if !(c5 > 0.0 && c5.is_finite() && c6 > 0.0 && c6.is_finite()) {
@@ -163,33 +163,33 @@ pub fn figures(printed: &Printed, period: f64, nets: usize) -> Result<Vec<(&'sta
     let req = slopes.req_ohm(c6)?;
     let r3 = fixed("r3_kohm")? * 1e3;
 
-    // hold and release, the worse of the two instances
+    // hold and release
     let settle_time = run("settle_s")?;
     let hold_up = run("held_up_v")? - run("vhold_up_v")?;
     let hold_down = run("held_down_v")? - run("vhold_down_v")?;
     let step_up = run("released_up_v")? - run("held_up_v")? - slopes.up * settle_time;
     let step_down = run("released_down_v")? - run("held_down_v")? - slopes.down * settle_time;
 
-    // the windup run must start at A2's ceiling
+    // windup start
     let (ceiling, start) = (fixed("ceiling_v")?, windup("windup_start_v")?);
     if !(start > ceiling - CEILING_MARGIN) {
         return Err(format!("{WINDUP}: the windup run starts with v9 at {start} V, more than {CEILING_MARGIN} V below A2's ceiling of {ceiling} V"));
     }
 
-    // entry into hold from v9 at 1 V
+    // entry from 1 V
     let entry_v9 = entry("entry_v9_v")?;
     if !((entry_v9 - ENTRY_V9).abs() < ENTRY_MARGIN) {
         return Err(format!("{ENTRY}: v9 was at {entry_v9} V ahead of the entry into hold, not within {ENTRY_MARGIN} V of {ENTRY_V9} V"));
     }
 
-    // lowest levels, from lists as long as the cell's
+    // lowest-level lists
     for (deck, read) in [(WINDUP, windup("windup_nets_read")?), (SHIFT, shift("shift_nets_read")?)] {
         if read != nets as f64 {
             return Err(format!("{deck}: the lowest level was read on {read} nets, where the cell has {nets}"));
         }
     }
 
-    // and from A2's ceiling, which must be where it starts
+    // entry from the ceiling
     let ceiling_entry = entry("ceiling_v9_v")?;
     if !(ceiling_entry > ceiling - CEILING_MARGIN) {
         return Err(format!("{ENTRY}: the entry from the ceiling starts with v9 at {ceiling_entry} V, more than {CEILING_MARGIN} V below A2's ceiling of {ceiling} V"));
@@ -247,7 +247,7 @@ pub fn figures(printed: &Printed, period: f64, nets: usize) -> Result<Vec<(&'sta
     ])
 }
 
-/// Sizer against bench, with the tolerances of the predict rows
+/// Sizer against bench
 pub fn compare(sizing: &Sizing, corner: &str, measured: &[(&'static str, f64)]) -> Result<Vec<predict::Outcome>, String> {
     let predicted = predict::predictions(sizing, NAME, corner)?;
     let figures: Figures = measured.iter().map(|(name, value)| (name.to_string(), *value)).collect();
@@ -255,7 +255,7 @@ pub fn compare(sizing: &Sizing, corner: &str, measured: &[(&'static str, f64)]) 
     predict::compare(&CHECKS, &predicted, &simulated)
 }
 
-/// Where the decks find the cell and write their runs
+/// Decks' inputs and run folder
 pub struct Setup<'a> {
     pub root: &'a Path,
     pub header: &'a str,
@@ -265,11 +265,11 @@ pub struct Setup<'a> {
 
 impl Setup<'_> {
     fn simulate(&self, bench: &str, params: &[(&str, f64)]) -> Result<Figures, String> {
-        let text = super::deck::deck_with(self.root, bench, self.header, self.netlist, params)?;
+        let text = super::deck::deck_with(self.root, bench, self.header, self.netlist, &[BENCH_PART], params)?;
         ngspice::run(&self.folder.join(bench), &text).map_err(|error| format!("{bench}: {error}"))
     }
 
-    /// The static deck gives the levels that the later decks start from.
+    /// Every deck, static first
     pub fn measure(&self, sizing: &Sizing) -> Result<Printed, String> {
         let period = period(sizing);
         let fixed = self.simulate(STATIC, &[("period", period)])?;
@@ -712,7 +712,7 @@ mod tests {
         std::fs::create_dir_all(folder.join("benches")).unwrap();
         std::fs::create_dir_all(folder.join("models")).unwrap();
         std::fs::copy(root().join(crate::bench::deck::STANDIN), folder.join(crate::bench::deck::STANDIN)).unwrap();
-        for file in ["header.spice", "netlist.spice"] {
+        for file in ["header.spice", "netlist.spice", BENCH_PART] {
             std::fs::write(folder.join(file), "* empty\n").unwrap();
         }
         let shift = &format!("* stub shift\nrstub stub 0 1\n.control\nop\necho \"vrefi_start_v = 0.2\"\necho \"vrefi_high_v = 0.2012\"\necho \"vrefi_low_v = 0.1995\"\necho \"shift_lowest_v = -0.2\"\necho \"shift_nets_read = {NETS}\"\n.endc\n.end\n");

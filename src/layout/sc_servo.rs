@@ -57,19 +57,19 @@ const COMPARATOR_N: &[&[&str]] = &[
     &["min_up"],
 ];
 
-/// C5's top plate and C6's run on short bars of their own, beside the switches.
+/// Plate nets with short bars of their own
 const OFF_CHANNEL: [&str; 2] = ["b", "ci"];
 
 /// The tracks beside A2's inputs, which run the height of the rows, are given to
 /// DC nets so that no clock runs next to ai or ap.
 const QUIET: [&str; 5] = ["vrefi_raw", "vrefi", "vddc", "vhold", "vcm"];
 
-/// Between C6 units, so that their bottom plates meet
+/// Gap between C6 units
 const UNIT_GAP: Nm = 2 * PLATE_MARGIN;
 /// Top plate straps are wide metal themselves, because Magic flags a narrow strap
 /// that bridges two plates less than 1.2 um apart (met4.5a).
 const STRAP: Nm = 4000;
-/// Rows or A2 to C6's bottom plate, room for the ci and v9 taps
+/// Rows to C6, for the ci and v9 taps
 const C6_SPACE: Nm = 4000;
 
 pub struct Drawn {
@@ -80,7 +80,7 @@ pub struct Drawn {
     pub wiring: Wiring,
 }
 
-/// Inner nodes of series chains that no other terminal meets
+/// Inner nodes of series chains
 fn local_nets(devices: &[Device], chains: &[Vec<&Device>]) -> Vec<String> {
     let mut local = Vec::new();
     for chain in chains {
@@ -97,8 +97,7 @@ fn local_nets(devices: &[Device], chains: &[Vec<&Device>]) -> Vec<String> {
     local
 }
 
-/// A2's port tracks keep their places, so our tracks of the same nets run straight
-/// up into them.
+/// Track order, A2's port tracks in place
 fn tracks(devices: &[Device], fixed: &[(&str, Rect)], local: &[String]) -> Vec<String> {
     let mut slots: Vec<Option<String>> = Vec::new();
     for (net, track) in fixed {
@@ -225,7 +224,7 @@ pub fn draw(sizing: &Sizing) -> Drawn {
     }
     let amp_top = amp_bounds.y1 + lift;
 
-    // C5 beside the switches, its risers off the a and b bars
+    // C5 beside the switches
     let c5 = find(&devices, "c5");
     let (top_net, bottom_net) = (&c5.nets[0], &c5.nets[1]);
     let plate_x = switch_ring.x1 + 2000;
@@ -243,7 +242,7 @@ pub fn draw(sizing: &Sizing) -> Drawn {
     ViaStack::new(Layer::Met2, Layer::Met4).draw(&mut placer.cell, top_tap);
     wire(&mut placer.cell, Layer::Met4, top_tap, Point::new(top_riser, c5_drawn.capm.y0 + 1000), 600);
 
-    // C6, units on one bottom plate, as tall as the cell
+    // C6 units on one bottom plate
     let c6 = find(&devices, "c6");
     let unit = Mim { w: nm(c6.w), l: nm(c6.l) };
     let pitch = (unit.w + UNIT_GAP, unit.l + UNIT_GAP);
@@ -274,7 +273,7 @@ pub fn draw(sizing: &Sizing) -> Drawn {
     let first_row = crate::geom::bounds(units.iter().take(columns as usize)).expect("C6 has a unit");
     placer.cell.rect(Layer::Met4, Rect::new(first_row.x0, first_row.centre().y - STRAP / 2, first_row.x1, first_row.centre().y + STRAP / 2));
 
-    // top plate straight from the switches, bottom plate onto v9's bar
+    // C6 plate taps
     let (top_net, bottom_net) = (&c6.nets[0], &c6.nets[1]);
     let top_tap = placer.extend_bar(top_net, switches, plate.x - 2000);
     ViaStack::new(Layer::Met2, Layer::Met4).draw(&mut placer.cell, top_tap);
@@ -297,7 +296,7 @@ pub fn draw(sizing: &Sizing) -> Drawn {
     Drawn { cell, gates, wiring }
 }
 
-/// Whether the placer can draw every chain of the cell at these sizes
+/// Drawable at these sizes
 pub fn drawable(sizing: &Sizing) -> Result<(), String> {
     let devices = sc_servo::devices(sizing);
     for groups in [SWITCHES_N, SWITCHES_P, CLOCK_N, CLOCK_P, COMPARATOR_P, COMPARATOR_N] {

@@ -28,7 +28,7 @@ pub fn mim(data: &CornerData, side: f64) -> f64 {
     data.passives.mim(side, side)
 }
 
-/// Side on the 5 nm grid whose square unit holds c at tt
+/// Unit side for c at tt, on the grid
 pub fn mim_side(data: &CornerData, c: f64) -> f64 {
     let (area, edge) = (data.passives.mim_ff_per_um2 * 1e-15, data.passives.mim_ff_per_um * 1e-15);
     // area s^2 + 4 edge s = c
@@ -36,7 +36,7 @@ pub fn mim_side(data: &CornerData, c: f64) -> f64 {
     crate::sizing::snap(side)
 }
 
-/// Conductance of a switch at small VDS with its source vsb above its body, in S
+/// Switch conductance at small VDS, in S
 pub fn conductance(switches: &Switches, device: &str, finger: &Finger, vsb: f64, vgs: f64) -> Result<f64, Miss> {
     let g = switches.conductance(device, finger.w, vsb, vgs).map_err(Miss::Candidate)?;
     Ok(g * finger.fingers as f64)
@@ -49,7 +49,7 @@ pub fn channel_charge(table: &Table, finger: &Finger, vgs: f64) -> Result<f64, M
     Ok(point.cgg_w * width * (vgs - point.vth).max(0.0))
 }
 
-/// The rest of the sizing, which each candidate is drawn with
+/// Sizing around the candidate
 pub struct Parts<'a> {
     pub design: String,
     pub r3: Resistor,
@@ -57,7 +57,7 @@ pub struct Parts<'a> {
     pub servo_amp: &'a SizedAmp,
 }
 
-/// One candidate as drawn: its devices, the wiring estimate and the drawn diffusion
+/// One candidate as drawn
 pub struct Drawn {
     pub devices: Vec<Device>,
     pub wiring: Parasitics,
@@ -65,7 +65,7 @@ pub struct Drawn {
 }
 
 impl Drawn {
-    /// A candidate that the placer cannot draw is a miss of its own.
+    /// An undrawable candidate is a miss.
     pub fn new(sizes: &ScServoSizes, parts: &Parts) -> Result<Drawn, Miss> {
         let sizing = Sizing {
             design: parts.design.clone(),
@@ -80,7 +80,7 @@ impl Drawn {
     }
 }
 
-/// The switch tables of every corner, and device currents as they are asked for
+/// Switch tables and device currents
 pub struct Model {
     pub switches: Vec<Switches>,
     drives: RefCell<HashMap<(usize, bool, i64, i64), Rc<Drive>>>,
@@ -112,8 +112,7 @@ fn width(device: &Device) -> f64 {
     device.w * device.fingers as f64
 }
 
-/// Capacitance of a net from its wiring, the devices on it at mid-swing and the
-/// junctions of its drawn diffusion, with the part to each of `apart` kept apart
+/// Net capacitance, with the part to each of `apart` kept apart
 fn node(net: &str, apart: &[&str], drawn: &Drawn, data: &CornerData, switches: &Switches) -> Result<(f64, Vec<f64>), Miss> {
     let half = data.corner.vdd / 2.0;
     let mut still = drawn.wiring.total(net);
@@ -145,7 +144,7 @@ fn node(net: &str, apart: &[&str], drawn: &Drawn, data: &CornerData, switches: &
     Ok((still, parts))
 }
 
-/// The series nfets from net down to vss
+/// Series nfets below net
 fn series<'a>(devices: &'a [Device], net: &str) -> Result<Vec<&'a Device>, Miss> {
     let mut chain: Vec<&Device> = Vec::new();
     let mut node = net.to_string();
@@ -160,7 +159,7 @@ fn series<'a>(devices: &'a [Device], net: &str) -> Result<Vec<&'a Device>, Miss>
     Ok(chain)
 }
 
-/// A stage's devices and capacitances, before it is tied to its drives
+/// One stage before its drives
 struct StageParts {
     output: String,
     down: Rc<Drive>,
@@ -171,9 +170,8 @@ struct StageParts {
     inner: f64,
 }
 
-/// The gate that drives output from input: the nfet on input with the rest of its
-/// stack merged into one device of their summed length, and the pfet on input. Every
-/// other input of a NAND is taken as high, which holds on the clock paths.
+/// The gate from input to output, its nfet stack merged into one device of the summed
+/// length. The other inputs of a NAND are taken as high, which holds on the clock paths.
 fn stage(output: &str, input: &str, drawn: &Drawn, data: &CornerData, index: usize, model: &Model) -> Result<StageParts, Miss> {
     let switches = &model.switches[index];
     let chain = series(&drawn.devices, output)?;
@@ -206,7 +204,7 @@ fn stage(output: &str, input: &str, drawn: &Drawn, data: &CornerData, index: usi
     Ok(StageParts { output: output.into(), down, stack, up: model.drive(data, index, Kind::Pfet, up.l, width(up))?, load, coupling: coupling[0], inner })
 }
 
-/// Times at half the supply of every net on a path, from a clock edge at t = 0
+/// Mid-swing times along a path
 fn path(nets: &[&str], rising: bool, drawn: &Drawn, data: &CornerData, index: usize, model: &Model) -> Result<BTreeMap<String, f64>, Miss> {
     let vdd = data.corner.vdd;
     let parts: Vec<StageParts> = nets.windows(2).map(|pair| stage(pair[1], pair[0], drawn, data, index, model)).collect::<Result<_, _>>()?;
@@ -229,7 +227,7 @@ pub const PHASE_2: [&str; 8] = ["clk", "n1", "p1e", "q1", "p1", "x1", "n2", "p2e
 /// Clock rising: phase 2 ends, then phase 1 starts
 pub const PHASE_1: [&str; 9] = ["clk", "clkb", "n2", "p2e", "q2", "p2", "x2", "n1", "p1e"];
 
-/// Non-overlap and early lead, in s: the least of both edges of the clock
+/// Least non-overlap and early lead, in s
 fn edges(drawn: &Drawn, data: &CornerData, index: usize, model: &Model) -> Result<(f64, f64), Miss> {
     let falling = path(&PHASE_2, false, drawn, data, index, model)?;
     let rising = path(&PHASE_1, true, drawn, data, index, model)?;
@@ -238,10 +236,8 @@ fn edges(drawn: &Drawn, data: &CornerData, index: usize, model: &Model) -> Resul
     Ok((gap, lead))
 }
 
-/// C5 charged through s1an and s1ap from out at vcm, and through s1b from vrefi_raw,
-/// as the static bench reads it: the charge into vrefi_raw after a step of out, from 50
-/// to 90 % of its final value, over ln 5. Wiring from out and vrefi_raw onto C5's
-/// plates and between them is kept, since it moves charge at the step.
+/// C5's charging as the static bench reads it. The wiring from out and vrefi_raw onto
+/// the plates is kept, because it moves charge at the step.
 fn settle(sizes: &ScServoSizes, c5: f64, drawn: &Drawn, data: &CornerData, vcm: f64, vrefi: f64, switches: &Switches) -> Result<f64, Miss> {
     let vdd = data.corner.vdd;
     let driven = conductance(switches, "nfet_01v8", &sizes.switch_n, vcm, vdd - vcm)? + conductance(switches, "pfet_01v8", &sizes.switch_p, vdd - vcm, vcm)?;
@@ -254,7 +250,7 @@ fn settle(sizes: &ScServoSizes, c5: f64, drawn: &Drawn, data: &CornerData, vcm: 
     Ok(charge_time(Network { driven, reference, a: a_still + a_out + a_raw + plates, b: b_still + b_out + b_raw + plates, plates, a_out, a_raw, b_out, b_raw, out_raw }))
 }
 
-/// C5's plates a and b between their switches, with 1 V stepped onto out at t = 0
+/// C5's plates between their switches
 #[derive(Clone, Copy, Debug)]
 struct Network {
     driven: f64,
@@ -270,7 +266,7 @@ struct Network {
     out_raw: f64,
 }
 
-/// 50 to 90 % of the charge into vrefi_raw, over ln 5, in s
+/// Charge time, 50 to 90 % over ln 5, in s
 fn charge_time(network: Network) -> f64 {
     let Network { driven, reference, a, b, plates, a_out, a_raw, b_out, b_raw, out_raw } = network;
     let determinant = a * b - plates * plates;
@@ -348,8 +344,7 @@ fn predict_all(sizes: &ScServoSizes, drawn: &Drawn, design: &Design, environment
     Ok(out)
 }
 
-/// C5 from the corner, C6 from its units, then the narrowest switch and the
-/// shortest gates that meet every target, each drawn for its wiring
+/// C5 from the corner, then the narrowest switch and shortest gates
 pub fn size(design: &Design, environment: &Environment, model: &Model, parts: &Parts) -> Result<SizedScServo, String> {
     let sc = &design.sc_servo;
     let choices = &sc.choices;
@@ -428,7 +423,7 @@ mod tests {
         (design, environment)
     }
 
-    /// The amplifiers and R3 that each candidate is drawn with, from a sizing case
+    /// Amplifiers and R3 from a sizing case
     fn around() -> Sizing {
         crate::sizing::read(&root().join("tests/cases/sizing_first_cut.json")).unwrap()
     }
@@ -499,7 +494,7 @@ mod tests {
                 sizes.switch_n.w = w;
                 sizes.gate_n.l = l;
                 sizes.gate_p.l = l;
-                // the sizer passes over what the placer cannot draw
+                // skipped, as the sizer does
                 let Ok(drawn) = Drawn::new(&sizes, &parts(&base)) else { continue };
                 let least = predict_all(&sizes, &drawn, &design, &environment, &model).unwrap().values().map(|values| values["nonoverlap_ns"]).fold(f64::INFINITY, f64::min);
                 reach = reach.max(least);
@@ -514,7 +509,7 @@ mod tests {
         assert!(size(&within, &environment, &model, &parts(&base)).is_ok());
     }
 
-    /// The first candidate that the placer can draw, with the sizes the sizer gave it
+    /// First drawable candidate
     fn drawn_first(design: &Design, environment: &Environment, base: &Sizing) -> (ScServoSizes, Drawn) {
         let sizes = sized(design, environment).unwrap().sizes;
         let drawn = Drawn::new(&sizes, &parts(base)).unwrap();
@@ -552,7 +547,7 @@ mod tests {
                 sizes.switch_n.w = w;
                 sizes.gate_n.l = l;
                 sizes.gate_p.l = l;
-                // the sizer passes over what the placer cannot draw
+                // skipped, as the sizer does
                 let Ok(drawn) = Drawn::new(&sizes, &parts(&base)) else { continue };
                 let predictions = predict_all(&sizes, &drawn, &design, &environment, &model).unwrap();
                 lead = lead.max(predictions.values().map(|values| values["edge_ns"]).fold(f64::INFINITY, f64::min));
