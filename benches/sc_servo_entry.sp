@@ -33,8 +33,7 @@ xceiling v9_ceiling sum clk rst vdd vddc servo_bench offset=0.5
 .options method=gear reltol=1e-3
 
 .control
-* meas prints name = value lines of its own, so they go to measures.txt and only
-* the echoed figures reach legar.
+* meas output goes to measures.txt, so that legar reads only the echoed figures
 let before = entry - period/20
 let watched = entry + watch
 let stop = entry + recovery

@@ -11,7 +11,7 @@
 .csparam out_offset = {out_offset}
 .csparam half = {vdd/2}
 
-* supply, clock and the summing node, which is stiff
+* supply, clock and stiff summing node
 vdd vdd 0 {vdd}
 vclk clk 0 pulse(0 {vdd} {period/2} 5n 5n {period/2 - 5n} {period})
 bsum sum 0 v = 0.2*(temper+273.15)/300.15
@@ -29,8 +29,7 @@ xdown v9_down sum clk rst vdd vddc_down servo_bench offset={-out_offset}
 .options method=gear reltol=1e-4
 
 .control
-* meas prints name = value lines of its own, so they go to measures.txt and only
-* the echoed figures reach legar.
+* meas output goes to measures.txt, so that legar reads only the echoed figures
 let span = periods*period
 let held = release - period/20
 let start = held + settle
@@ -38,7 +37,7 @@ let end = start + span
 let stop = end + period/4
 tran 50n $&stop
 
-* hold, release and the slopes, each read at the same point of a phase 1
+* hold, release and slopes, all mid phase 1
 meas tran up_held find v(v9_up) at=$&held >> measures.txt
 meas tran down_held find v(v9_down) at=$&held >> measures.txt
 meas tran vhold_up find v(xup.vhold) at=$&held >> measures.txt
@@ -69,7 +68,7 @@ echo "slope_down = $&slope_down"
 echo "settle_s = $&settle_s"
 echo "out_offset_v = $&out_offset"
 
-* A2's input error, ai less vrefi_raw, which reaches out one to one
+* A2's input error, ai less vrefi_raw
 let error_up = v(xup.xdut.ai) - v(xup.vrefi_raw)
 let error_down = v(xdown.xdut.ai) - v(xdown.vrefi_raw)
 meas tran a2_error_up avg error_up from=$&start to=$&end >> measures.txt
@@ -91,8 +90,8 @@ meas tran clock_current avg i(vddc_up) from=$&start to=$&end >> measures.txt
 let clock_supply_ua = -clock_current*1e6
 echo "clock_supply_ua = $&clock_supply_ua"
 
-* Phases over three cycles from the middle of a phase 1, so that the k-th p1 fall
-* comes ahead of the k-th p2e rise and the k-th p2 fall ahead of the k-th p1e rise
+* Phases over three cycles from mid phase 1, so that the k-th p1 fall comes ahead of
+* the k-th p2e rise and the k-th p2 fall ahead of the k-th p1e rise.
 let first = start
 let gaps = vector(6)
 let leads = vector(6)

@@ -20,8 +20,7 @@ xshift v9 sum clk rst vdd vddc servo_bench offset=1
 .options method=gear reltol=1e-3
 
 .control
-* meas prints name = value lines of its own, so they go to measures.txt and only
-* the echoed figures reach legar.
+* meas output goes to measures.txt, so that legar reads only the echoed figures
 let held = release - period/20
 let end = release + length
 let stop = end + period/4

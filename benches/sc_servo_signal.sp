@@ -30,8 +30,7 @@ xquiet v9_quiet sum clk rst vdd vddc servo_bench offset={out_offset_level}
 .options method=gear reltol=1e-4
 
 .control
-* meas prints name = value lines of its own, so they go to measures.txt and only
-* the echoed figures reach legar.
+* meas output goes to measures.txt, so that legar reads only the echoed figures
 let span = periods*period
 let start = release + settle
 let end = start + span

@@ -23,7 +23,7 @@ bvrefi vrefi 0 v = 0.2*(temper+273.15)/300.15
 bvcm vcm 0 v = 0.6*(temper+273.15)/300.15
 bvhold vhold 0 v = 0.184*(temper+273.15)/300.15
 
-* R3 at this corner, from a copy carrying 1 uA
+* R3 from a copy at 1 uA
 ir3_copy 0 r3_ratio 1u
 xr3_copy r3_ratio 0 0 r3
 
@@ -61,8 +61,7 @@ xr3_ceiling v9_ceiling vrefi 0 r3
 .ic v(charge_c6) = 0 v(charge_c5) = 0
 
 .control
-* meas prints name = value lines of its own, so they go to measures.txt and only
-* the echoed figures reach legar.
+* meas output goes to measures.txt, so that legar reads only the echoed figures
 let stop = 4*period
 tran 20n $&stop
 let settled = 3.9*period
@@ -84,7 +83,7 @@ let c6_step_v = v9_after - v9_before
 echo "c6_charge = $&c6_charge"
 echo "c6_step_v = $&c6_step_v"
 
-* C5 and the settling of its two switches
+* C5 and its switches' settling
 let before = out_edge - 10n
 let after = out_edge + period/2
 let c5_quiet = before - quiet

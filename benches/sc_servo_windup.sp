@@ -23,8 +23,7 @@ xwindup v9 sum clk 0 vdd vddc servo_bench offset=0.5
 .options method=gear reltol=1e-4
 
 .control
-* meas prints name = value lines of its own, so they go to measures.txt and only
-* the echoed figures reach legar.
+* meas output goes to measures.txt, so that legar reads only the echoed figures
 let span = periods*period
 let stop = span + period/4
 tran 50n $&stop
