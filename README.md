@@ -4,7 +4,7 @@ Legar is a Rust sizing tool and layout generator for one analog block, `ambient_
 
 ## Tools
 
-- Rust through cargo, with `RUSTUP_HOME=/root/.rustup` and `/root/.cargo/bin` on `PATH`. The GDS is written by the gds21 crate, version 0.2.0.
+- Rust through cargo, with `RUSTUP_HOME=/root/.rustup` and `/root/.cargo/bin` on `PATH`. The GDS is written by the gds21 crate, version 0.2.0. `make` copies the binary that cargo reports to `build/bin/legar`, where signoff's commands find it, so `CARGO_TARGET_DIR` may point anywhere.
 - ngspice, Magic, Netgen and KLayout, which signoff calls.
 - Python 3 with matplotlib (3.11.2 from PyPI), for the plots that `make gmid` draws.
 - The machine's `signoff` command, which runs DRC, LVS, extraction and our testbenches on the extracted netlists.
@@ -27,11 +27,11 @@ Only a last line of `SIGNOFF PASS` from `signoff` counts as signed off.
 |---|---|
 | designs/ | targets, loads and choices for the block's amplifiers and servo, from which `legar size` picks every size |
 | gmid/ | the gm/ID, passives and switch sweep decks, their 27 tables (generated, committed) and the plot script |
-| src/ | the Rust crate `legar` |
+| src/ | the Rust crate `legar`: `cells/` (one device list per cell), `layout/`, `size/` (corner data, the search, one sizer per cell), `bench/` (the shared deck writer, predict-check, one file per command bench) |
 | benches/ | ngspice testbenches, run by signoff through `legar bench NAME`, which puts the resistor model of models/ ahead of the kit's |
 | models/ | our res_xhigh_po with a linear body, because the kit's gives ngspice neither its temperature coefficients nor thermal noise |
 | signoff/ | signoff configuration, the locked limits and the pending list |
 | doc/ | design notes and the design review |
 | views/ | committed netlists of tia_amp, servo_amp and sc_servo, held equal to the built ones by signoff (LEF and symbol not written yet) |
-| tests/faults/ | planted faults, each a patch that signoff applies to a copy (amp_half_miller_cap, pfet_table_for_nfet) |
+| tests/faults/ | planted faults, each a patch that signoff applies to a copy (amp_half_miller_cap, caught by three rows, and pfet_table_for_nfet) |
 | tests/cases/ | test inputs written for this project |
