@@ -135,7 +135,7 @@ slow_cold    46.19 kΩ    54.48 kΩ    54.48 kΩ    1.362    0.114 / 1.000
 fast_hot     34.14 kΩ    29.78 kΩ    29.78 kΩ    0.745    0.114 / 1.000
 ===========  ==========  ==========  ==========  =======  ===============
 
-The tests in ``src/bench.rs`` hold the stand-in. ``standin_reads_as_the_kit_at_27_c``
+The tests in ``src/bench/deck.rs`` hold the stand-in. ``standin_reads_as_the_kit_at_27_c``
 holds one unit within 1 % of the kit at tt and 27 °C.
 ``standin_has_the_thermal_noise_of_its_resistance`` holds its noise within 1 % of
 4kTR. ``standin_follows_the_kit_coefficients_to_minus_40_c`` holds the ratio of its
