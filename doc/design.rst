@@ -1342,11 +1342,11 @@ follower left ``vrefi_raw`` at −0.32 V on entry from the ceiling, and 960 µm 
 −0.23 V (probes of our own, 2026-12-23). The replica also keeps the driver's gate off
 the filtered vrefi, so that node sees no gate capacitance.
 
-The filtered vrefi still dips on entry, by 4 to 9 mV, because ``vrefi_raw`` sits below
+The filtered vrefi still dips on entry, by 5 to 9 mV, because ``vrefi_raw`` sits below
 ground for several microseconds and draws on the filter, and it recovers through its
 200 µs filter. It is back
-within 0.5 mV of its level before the entry 447 to 587 µs after ``rst`` rises (see
-Figures after extraction). Hold must therefore last at least 0.6 ms before release
+within 0.5 mV of its level before the entry 460 to 615 µs after ``rst`` rises (see
+Figures after extraction). Hold must therefore last at least 0.65 ms before release
 whenever ``rst`` was raised with light.
 
 The anti-windup stops the φ2 transfer while A2 is pinned and ``out`` sits above
@@ -1372,10 +1372,10 @@ cross-coupled device of five on each side. The latch flips once one side carries
 of the other side's diode current, so ``above`` rises with ``out`` at nVT·ln(3/2 · 5/4)
 above ``vcm``. Its second stage mirrors the ``vcm`` side's diode 2:1 against a tail's
 current, so ``above`` falls again as soon as the pair is balanced, at nVT·ln 1.5. On
-the extracted cell it rises at 35.1, 31.7 and 37.2 mV and falls at 20.8, 20.2 and
-22.4 mV (tt, slow_cold, fast_hot), from ``python3 doc/handcalc/sc_servo_thresholds.py``
-on 2026-12-23, which ramps ``out`` by 90 mV over 400 µs in hold. After an overload the
-recovery therefore starts once ``out`` is back within about 21 mV of ``vcm``. The test
+the extracted cell it rises at 35.0, 31.4 and 37.1 mV and falls at 20.9, 18.8 and
+23.1 mV (tt, slow_cold, fast_hot), from ``python3 doc/handcalc/sc_servo_thresholds.py``
+on 2026-12-23 at commit 1853ba8, which ramps ``out`` by 90 mV over 400 µs in hold. After an overload the
+block lets φ2 run again once ``out`` is back within 19 to 23 mV of ``vcm``. The test
 ``comparator_finger_counts_are_pinned`` holds every count that sets a threshold or the
 hysteresis.
 
@@ -1511,36 +1511,12 @@ its port tracks run straight into the cell's tracks for ``ap``, ``ai``, ``v9``,
 test ``anti_windup_outputs_keep_off_the_tracks_beside_the_integrator`` holds that
 order. C5 sits right of the switch rows. C6's 25 units stand in three columns on one
 met3 plate (v9), with met4 straps across their top plates (``ci``). The ``ci`` bar runs
-net    estimate (fF)    extracted (fF)    ratio
-=====  ===============  ================  ==========
-clk    28.42            25.53             1.113
-clkb   69.23            62.24             1.112
-n1     67.74            60.30             1.123
-p1e    82.29            74.02             1.112
-q1     69.68            62.26             1.119
-p1     86.33            78.01             1.107
-x1     84.25            75.73             1.112
-n2     76.60            69.04             1.110
-p2e    95.81            86.92             1.102
-q2     77.43            70.27             1.102
-p2     98.32            89.23             1.102
-x2     83.32            74.44             1.119
-a      33.51            31.07             1.078
-b      4.52             4.58              0.986
-=====  ===============  ================  ==========
-
-The estimate reads 10 to 12 % above the extraction on the clock nets, 8 % above on
-``a`` and 1 % below on ``b``. With the 1.5 µm gates of the build before, the same
-command gave ratios of 1.06 to 1.11 on the clock nets. Most of a clock net's
-capacitance is coupling to the nets on the neighbouring bars and tracks, and little of
-it goes to the substrate.
-=======
 from its three switches straight to C6 and never enters the channel. ``signoff run
-signoff/ambient_tia.toml -v`` on 2026-12-23 passes DRC (KLayout and Magic) and LVS for
-sc_servo (185 devices, 12 ports), with a cell of 214 × 322 µm (68,873 µm²) and
-5213 fF of extracted wiring. An earlier extraction (5062 fF in all) found 2023 fF as
-the extractor's met4-over-met3 term between ``ci`` and ``v9`` over C6's capm, on top of
-the MIM device, so the simulated C6 is about 4 % larger than the model's.
+signoff/ambient_tia.toml -v`` on 2026-12-23 at commit 1853ba8 passes DRC (KLayout and
+Magic) and LVS for sc_servo (185 devices, 12 ports), with a cell of 214 × 322 µm
+(68,873 µm²) and 5105 fF of extracted wiring. An earlier extraction (5062 fF in all)
+found 2023 fF as the extractor's met4-over-met3 term between ``ci`` and ``v9`` over C6's
+capm, on top of the MIM device, so the simulated C6 is about 4 % larger than the model's.
 
 Wiring
 ~~~~~~
@@ -1568,7 +1544,31 @@ signoff/ambient_tia.toml sc_servo``, by ``legar wiring build/ambient_tia/sizing.
 build/extracted/sc_servo.spice`` (2026-12-23, 0.5 µm gates). Each figure is a net's whole
 capacitance, to ground and to every other net.
 
-=====  ===============  ================  ===
+=====  ===============  ================  ==========
+net    estimate (fF)    extracted (fF)    ratio
+=====  ===============  ================  ==========
+clk    28.42            25.53             1.113
+clkb   69.23            62.24             1.112
+n1     67.74            60.30             1.123
+p1e    82.29            74.02             1.112
+q1     69.68            62.26             1.119
+p1     86.33            78.01             1.107
+x1     84.25            75.73             1.112
+n2     76.60            69.04             1.110
+p2e    95.81            86.92             1.102
+q2     77.43            70.27             1.102
+p2     98.32            89.23             1.102
+x2     83.32            74.44             1.119
+a      33.51            31.07             1.078
+b      4.52             4.58              0.986
+=====  ===============  ================  ==========
+
+The estimate reads 10 to 12 % above the extraction on the clock nets, 8 % above on
+``a`` and 1 % below on ``b``. With the 1.5 µm gates of the build before, the same
+command gave ratios of 1.06 to 1.11 on the clock nets. Most of a clock net's
+capacitance is coupling to the nets on the neighbouring bars and tracks, and little of
+it goes to the substrate.
+
 Testbench
 ---------
 
@@ -1614,82 +1614,84 @@ no delay, because the half period that the hold adds is taken back by the sum, w
 counts each sample for the half period that follows it as well. The half-period delay
 that the plan attaches to the ideal (Legar architecture, Modes) therefore does not apply
 here. The bench prints the lag of the measured component behind the undelayed ideal as a
-time, which is the non-overlap and A2's settling (118 to 254 ns). Against an ideal
-delayed by half a period (1 µs) the same records read 7.8 to 9.0 % off. The
+time, which is the non-overlap and A2's settling (47 to 84 ns with the 0.5 µm gates,
+118 to 254 ns with the 1.5 µm gates before). Against an ideal delayed by half a period
+(1 µs) the same records read 9.5 to 9.7 % off. The
 deck runs at reltol 1e-4, which read v9's component within 0.2 % of reltol 1e-5 at tt on
 the schematic, at half the time.
 
 Figures after extraction
 ------------------------
 
-These are from ``signoff run signoff/ambient_tia.toml -v`` on 2026-12-23, which took
-7 min 26 s of wall time. The sc_servo bench took 6 min 37 s at tt, 7 min 11 s at
-slow_cold and 6 min 33 s at fast_hot on one thread each, the three corners side by side.
-Of that the signal deck took 107 to 120 s and the entry deck 64 to 66 s.
+These are from ``signoff run signoff/ambient_tia.toml -v`` on 2026-12-23 at commit
+1853ba8 (the driver, the quiet comparator and the 0.5 µm gates), which took 7 min 50 s
+of wall time. The sc_servo bench took 6 min 44 s at tt, 7 min 27 s at slow_cold and
+6 min 20 s at fast_hot on one thread each, the three corners side by side. Of that the
+signal deck took 99 to 126 s and the entry deck 65 to 66 s.
 
 ======================================  ========  ==========  ==========  =================
 figure                                  tt        slow_cold   fast_hot    row
 ======================================  ========  ==========  ==========  =================
 C5 (fF)                                 37.46     43.22       32.26
 C6 (pF)                                 47.49     53.03       42.24
-Req (MΩ)                                54.64     47.28       63.67
-Req over T/C5                           1.023     1.022       1.027       0.95 to 1.05
-corner (Hz)                             1533      1165        1987        1000 to 2200
-offset at out (mV)                      0.10      0.80        −0.86       −5 to 5
+Req (MΩ)                                54.69     47.34       63.72
+Req over T/C5                           1.024     1.023       1.028       0.95 to 1.05
+corner (Hz)                             1532      1164        1986        1000 to 2200
+offset at out (mV)                      0.22      0.84        −0.74       −5 to 5
 A2's input error (mV)                   0.12      −0.63       1.05
 v9 in hold less vhold (mV)              0.12      −0.63       1.20        −10 to 10
 v9 step at release (mV)                 0.18      −0.58       1.11        −5 to 5
-ai below vrefi in windup (mV)           26.3      23.6        28.0        at most 32
-φ2 held off in windup (µs)              65.6      83.4        45.7        at least 10
-lowest node (V)                         −0.216    −0.259      −0.189      at least −0.3
-vrefi move over 1 ms (mV)               1.35      1.58        1.13        at most 2
+ai below vrefi in windup (mV)           26.9      24.2        28.4        at most 32
+φ2 held off in windup (µs)              66        84          44          at least 10
+lowest node (V)                         −0.198    −0.251      −0.165      at least −0.3
+vrefi move over 1 ms (mV)               1.39      1.63        1.15        at most 2
 hold entry from 1 V, lowest (V)         −0.076    −0.067      −0.088
 hold entry from ceiling, lowest (V)     −0.113    −0.098      −0.130      at least −0.3
-vrefi dip, from 1 V (mV)                5.19      6.72        4.06
-vrefi dip, from the ceiling (mV)        6.79      8.59        4.99
-vrefi back within 0.5 mV (µs)           535       587         561
+vrefi dip, from 1 V (mV)                6.00      7.20        5.21
+vrefi dip, from the ceiling (mV)        7.83      9.18        6.61
+vrefi back within 0.5 mV (µs)           564       601         615
 driver at rest (nA)                     1.68      0.89        3.00        at most 7.5
-v9 at 16 kHz (µV)                       3.893     4.036       3.746
-ideal integrator (µV)                   3.834     3.967       3.699
-v9 against the ideal (%)                2.26      3.11        1.76        at most 5
-lag behind the ideal (ns)               163       254         118
+v9 at 16 kHz (µV)                       3.889     4.032       3.744
+ideal integrator (µV)                   3.830     3.962       3.696
+v9 against the ideal (%)                1.65      1.95        1.38        at most 5
+lag behind the ideal (ns)               58        84          47
 changes of ``above`` in the record      0         0           0
-non-overlap (ns)                        38.8      57.8        30.0        at least 1
-early lead (ns)                         19.0      29.0        14.6
-clock and comparator supply (µA)        2.05      (1.52)      (2.83)      at most 4 at tt
-switch RC (ns)                          0.344     0.555       0.234
+non-overlap (ns)                        11.56     17.82       8.67        at least 1
+early lead (ns)                         5.85      9.15        4.38
+clock and comparator supply (µA)        1.87      (1.36)      (2.62)      at most 4 at tt
+switch RC (ns)                          0.348     0.562       0.237
 ======================================  ========  ==========  ==========  =================
 
 The lowest node is ``q2``, an inverter output of the clock generator, at every corner.
 The recovery time is the longer of the two entries, the one from the ceiling at tt and
-slow_cold (471 and 447 µs from 1 V) and the one from 1 V at fast_hot (466 µs from the
+slow_cold (501 and 460 µs from 1 V) and the one from 1 V at fast_hot (524 µs from the
 ceiling). Before the driver, the hold entry from 1 V read −0.357, −0.247 and −0.337 V,
 and the lowest node, then inside a NAND stack, −0.277, −0.336 and −0.238 V.
 
 ======================================  ========  ==========  ==========  ============
 sizer against the bench                 tt        slow_cold   fast_hot    tolerance
 ======================================  ========  ==========  ==========  ============
-Req, predicted over measured            1.057     1.048       1.068       0.9 to 1.1
-corner, predicted over measured         0.988     0.992       0.984       0.85 to 1.15
-offset, predicted less measured         0.38      −0.26       1.30        −2 to 2 mV
-switch RC, predicted over measured      1.256     1.305       1.217       0.5 to 2
-non-overlap, predicted over measured    1.000     0.974       1.073       0.5 to 2
+Req, predicted over measured            1.057     1.048       1.067       0.9 to 1.1
+corner, predicted over measured         0.988     0.992       0.985       0.85 to 1.15
+offset, predicted less measured         −0.22     −0.84       0.74        −2 to 2 mV
+switch RC, predicted over measured      1.275     1.288       1.270       0.5 to 2
+non-overlap, predicted over measured    0.999     0.975       1.073       0.5 to 2
 ======================================  ========  ==========  ==========  ============
 
 Req, the corner and the offset hold. Req reads 5 to 7 % under the sizer's, because the
 extractor adds its met4-over-met3 term over C5's capm to the MIM device, as it does over
 C6's. The corner holds within 1.7 %, because the same term raises C6 and the corner
 follows Req·C6. Req over T/C5 stays within 3 % of 1, so the parasitics of the plates do
-not set Req. The offset is A2's input error plus up to 1.9 mV of charge that the
-first-order balance leaves (−0.02, 1.43 and −1.91 mV).
+not set Req. The offset is A2's input error plus up to 1.8 mV of charge that the
+first-order balance leaves (0.10, 1.47 and −1.80 mV).
 
-The non-overlap and the switch RC now hold. The sizer's non-overlap is within 3 % of the
-bench at tt and slow_cold and 7 % at fast_hot, and its early lead within 3 % and 8 %
-(5.75, 8.74 and 4.63 ns). The non-overlap is 8.47 ns or more, far above its 1 ns row.
-The switch RC reads 22 to 31 % above the bench. A copy of the static deck at tt with a
-10 ps step, without the C6 and ceiling instances, read 0.382 ns where the bench reads
-0.340 ns, so the bench's 20 ns step takes about 11 % off the figure, and the sizer reads
-12 % above the finer one.
+The non-overlap and the switch RC hold. The sizer's non-overlap is within 3 % of the
+bench at tt and slow_cold and 7 % at fast_hot. The non-overlap is 8.67 ns or more, far
+above its 1 ns row. The switch RC reads 27 to 29 % above the bench. A copy of the static
+deck at tt with a 10 ps step, without the C6 and ceiling instances, read 0.382 ns where
+the bench read 0.340 ns with the 0.5 µm gates before the driver, so the bench's 20 ns
+step takes about 11 % off the figure, and the sizer reads about 12 % above the finer
+one.
 
 Not run
 -------

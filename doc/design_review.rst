@@ -204,8 +204,8 @@ Review of the switched-capacitor servo
    * - C1
      - ``rst`` asserted in run with v9 at 1.000 V (20 µA at tt). A2 becomes a follower and drives v9 down to vhold within microseconds, and the 37 pC that C6 gives up can only come through the hold switch from ``vrefi_raw``. With the string tap of 67 kΩ and 10 pF, ``vrefi_raw`` falls to −0.345 V and ``ci`` to −0.362 V, which forward-biases the n+ junctions under C6. The filtered vrefi drops by 11.4 mV and is still 9.3 mV low 60 µs later.
      - medium
-     - A low-Vt NMOS follower from vdd onto ``vrefi_raw``, its gate one replica Vgs above ground so that it draws 0.9 to 3.0 nA at rest, and a hold switch of 2 µm (design note, section sc_servo, Modes). Hold must last at least 0.6 ms before release after an entry with light, for the filtered vrefi to recover.
-     - The sc_servo bench reads the lowest voltage of ``vrefi_raw`` and ``ci`` when ``rst`` rises with v9 at 1.0 V and at A2's ceiling (row ``sc_servo_hold_entry``, −0.113, −0.098 and −0.130 V on the extracted cell in ``signoff run signoff/ambient_tia.toml -v`` on 2026-12-23), the driver's rest current (row ``sc_servo_driver_rest``) and the time for vrefi to recover.
+     - A low-Vt NMOS follower from vdd onto ``vrefi_raw``, its gate one replica Vgs above ground so that it draws 0.9 to 3.0 nA at rest, and a hold switch of 2 µm (design note, section sc_servo, Modes). Hold must last at least 0.65 ms before release after an entry with light, for the filtered vrefi to recover.
+     - The sc_servo bench reads the lowest voltage of ``vrefi_raw`` and ``ci`` when ``rst`` rises with v9 at 1.0 V and at A2's ceiling (row ``sc_servo_hold_entry``, −0.113, −0.098 and −0.130 V at tt, slow_cold and fast_hot on the extracted cell in ``signoff run signoff/ambient_tia.toml -v`` on 2026-12-23 at commit 1853ba8), the driver's rest current (row ``sc_servo_driver_rest``, 1.68, 0.89 and 3.00 nA) and the time for vrefi to recover (564, 601 and 615 µs).
    * - C2
      - The ``pinned`` threshold was 39.8, 33.3 and 44.3 mV (tt, slow_cold, fast_hot) where 18 to 28 mV had been claimed, because the 2:1 pair runs at gm/ID near 17 /V (nVT about 57 mV, not n = 1.3). In overload ``ai`` went as far as 50 mV below vrefi at tt.
      - low
@@ -247,7 +247,7 @@ With the amplifiers and ``sc_servo`` built, a further review read the requiremen
      - CI time. A block transient costs about 200 s per simulated ms on one core at reltol 1e-3 (the probe ran 0.1 ms in 20 to 22 s), twice what the plan allowed. The planned records (33.9 ms over three corners, 40 offset samples and the ``short_r3_segment`` fault) come to about 140 core-minutes with the sc_servo and AC benches, which is about 90 minutes on 2 cores against the 60-minute limit.
      - high
      - With B1 and B2 the records are cut to reject 2 × 0.2 ms, offset 0.1 ms, tran 2 × 0.25 ms and corner 0.6 ms, 11.8 ms in all and about 40 core-minutes. No corner or sample is dropped. Every bench is timed on the extracted block, and ``.ci/run`` prints the core count.
-     - Not built yet: the block benches above, and the step times that ``.ci/run`` prints with the core count, on 8 and on 2 cores. Today ``make test`` prints the time of each step and ``.ci/run`` the total, but neither prints the core count.
+     - Not built yet: the block benches above. ``make test`` prints the time of each step, and ``.ci/run`` the core count and the total, so the budget can be read on 8 and on 2 cores once the block benches run.
    * - B4
      - The plan sent the fault half_miller_cap to ``spec:phase_margin`` or else to the UGBW prediction. With Cc halved the TIA loop keeps 93.8° (crossover 194 to 426 kHz) and the UGBW moves by 5.4 %, so neither catches it.
      - medium
@@ -256,10 +256,10 @@ With the amplifiers and ``sc_servo`` built, a further review read the requiremen
    * - B5
      - ``rst`` rising with light present. A2 drives v9 from 1 V to vhold within microseconds, and C6's 37 pC can come only through the string tap, so ``vrefi_raw`` and ``ci`` fall to −0.36 V (C1).
      - medium
-     - A driver on ``vrefi_raw`` that sources C6's charge from vdd and is off at rest, and a wider ``ci`` hold switch. In the probe a low-Vt follower with its gate on the filtered vrefi and a 2 µm switch gave −0.216, −0.236 and −0.167 V on the schematic (tt, slow_cold, fast_hot), so the driver is sized for 50 mV above the row. Release waits 1 ms for the filtered vrefi to recover from its 12 mV dip. The driver and the switch are being built on branch ``circuit``.
-     - The row ``sc_servo_hold_entry`` (at least −0.3 V), the lowest of ``vrefi_raw`` and ``ci`` when ``rst`` rises with v9 at 1 V and with v9 at A2's ceiling, at every corner: FIGURES-PENDING. Not built yet: the startup bench with light.
+     - A driver on ``vrefi_raw`` that sources C6's charge from vdd and is off at rest, and a wider ``ci`` hold switch. In the probe a low-Vt follower with its gate on the filtered vrefi and a 2 µm switch gave −0.216, −0.236 and −0.167 V on the schematic (tt, slow_cold, fast_hot), so the driver is sized for 50 mV above the row. Release waits for the filtered vrefi to recover from its dip. Built as a low-Vt follower whose gate sits one replica Vgs above ground, because a gate on the filtered vrefi left ``vrefi_raw`` at −0.32 V on entry from the ceiling at slow_cold on the schematic (C1 above).
+     - The row ``sc_servo_hold_entry`` (at least −0.3 V), the lowest of ``vrefi_raw`` and ``ci`` when ``rst`` rises with v9 at 1 V and with v9 at A2's ceiling, at every corner: −0.113, −0.098 and −0.130 V at tt, slow_cold and fast_hot, the dip of the filtered vrefi 7.8, 9.2 and 6.6 mV from the ceiling, and vrefi back within 0.5 mV after 564, 601 and 615 µs, so hold must last at least 0.65 ms (``signoff run signoff/ambient_tia.toml -v`` on 2026-12-23 at commit 1853ba8, extracted). Not built yet: the startup bench with light, and the entry with the bias block's string in place of the bench's 67 kΩ and 10 pF tap.
    * - B6
      - The anti-windup comparator on ``out`` flips at +1.00 and −0.90 mV on the extracted cell, so the 16 kHz signal toggles it, and each flip couples 20 to 33 µV into v9. v9's 16 kHz component read 5.75 µV where the ideal integrator gives 3.81 µV at tt, about 5 % of the signal at ``out``.
      - medium
-     - The ``above`` comparator gets a threshold about 30 mV above vcm with hysteresis, and its output is kept away from v9, ``ci`` and ``ai``. It is being changed on branch ``circuit``.
-     - The new row ``sc_servo_signal`` (figure ``sc_servo.signal_error_pct``, at most 5 %): v9's 16 kHz component with a 1 mV, 16 kHz sine on ``out``, against the ideal integrator with its half-period delay built from the bench's own Req and C6. FIGURES-PENDING. Not built yet: the tran bench of the block.
+     - The ``above`` comparator has a pair of three fingers on ``out`` against two on vcm and a latch load, so it rises at 35.0, 31.4 and 37.1 mV and falls at 20.9, 18.8 and 23.1 mV above vcm (tt, slow_cold, fast_hot, ``python3 doc/handcalc/sc_servo_thresholds.py`` on the extracted cell on 2026-12-23 at commit 1853ba8). The tracks of ``above`` and ``pass`` never run beside v9 or ``ai``, and ``ci`` has no track.
+     - The new row ``sc_servo_signal`` (figure ``sc_servo.signal_error_pct``, at most 5 %): v9's 16 kHz component with a 1 mV, 16 kHz sine on ``out``, against the ideal integrator built from the bench's own Req and C6, which reads 1.65, 1.95 and 1.38 % with ``above`` changing state 0 times in each record (``signoff run signoff/ambient_tia.toml -v`` on 2026-12-23 at commit 1853ba8). The ideal carries no half-period delay. Each sample is moved into C6 right after it is taken, and the measured component lags the undelayed ideal by only 47 to 84 ns, while an ideal delayed by 1 µs would read 9.5 to 9.7 % off a circuit that works (design note, sc_servo, Testbench). The same holds for the servo admittance that the plan's trim bench adds (the second review's case), which the pending row ``legar:run_mode_transimpedance`` now records. Not built yet: the tran bench of the block.
