@@ -3,17 +3,24 @@
 * an offset from vcm, with a sine of amplitude signal on top, and R3 runs from v9 to
 * the summing node.
 .subckt servo_bench v9 sum clk rst vdd vddc offset=0 signal=0 frequency=16k
+
+* The string taps and the filters are res_xhigh_po into MIM in the block, so they are
+* drawn here as the kit's devices, sized for the plan's values at tt, and move with the
+* corner: at slow_cold the vrefi filter is 13.7 MOhm into 22 pF, not 10 MOhm into 20 pF.
+* 67 kOhm, 300 kOhm and 10 MOhm at 1469.8 Ohm/um and 49 Ohm of heads, 10 and 20 pF
 braw raw_source 0 v = 0.2*(temper+273.15)/300.15
-rraw raw_source vrefi_raw 67k
-craw vrefi_raw 0 10p
-rfilter vrefi_raw vrefi 10meg
-cfilter vrefi 0 20p
+vtap raw_source tap 0
+xraw tap vrefi_raw 0 sky130_fd_pr__res_xhigh_po_1p41 l=45.55
+xcraw vrefi_raw 0 sky130_fd_pr__cap_mim_m3_1 w=70.55 l=70.55
+xfilter vrefi_raw vrefi 0 sky130_fd_pr__res_xhigh_po_1p41 l=6803.5
+xcfilter vrefi 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 bcm cm_source 0 v = 0.6*(temper+273.15)/300.15
-rcm cm_source vcm 300k
-ccm vcm 0 10p
+xcm cm_source vcm 0 sky130_fd_pr__res_xhigh_po_1p41 l=204.1
+xccm vcm 0 sky130_fd_pr__cap_mim_m3_1 w=70.55 l=70.55
 bhold hold_source 0 v = 0.184*(temper+273.15)/300.15
-rhold hold_source vhold 10meg
-chold vhold 0 20p
+xhold hold_source vhold 0 sky130_fd_pr__res_xhigh_po_1p41 l=6803.5
+xchold vhold 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+
 * out stays below vdd, as A1's output does. Without the clamp the operating point
 * can settle with out above vdd, s1ap on from its source side, and vcm pulled up
 * through C5's switches in a loop of unity gain.

@@ -2,7 +2,7 @@
 
 .param entry = {5*period}
 .param watch = {20*period}
-.param recovery = {400*period}
+.param recovery = {650*period}
 .param overdrive = 5m
 .param settled = 0.5m
 .csparam period = {period}

@@ -76,13 +76,11 @@ meas tran a2_error_down avg error_down from=$&start to=$&end >> measures.txt
 let a2_error_mv = 1e3*(a2_error_up + a2_error_down)/2
 echo "a2_error_mv = $&a2_error_mv"
 
-* The driver's current at rest, from the lift of vrefi_raw over the string tap. The
-* transfers draw equal and opposite charges from the tap in the two instances.
-let lift_up = v(xup.vrefi_raw) - v(xup.raw_source)
-let lift_down = v(xdown.vrefi_raw) - v(xdown.raw_source)
-meas tran lift_up_avg avg lift_up from=$&start to=$&end >> measures.txt
-meas tran lift_down_avg avg lift_down from=$&start to=$&end >> measures.txt
-let driver_rest_na = 1e9*(lift_up_avg + lift_down_avg)/(2*67k)
+* The driver's current at rest returns through the string tap. The transfers draw
+* equal and opposite charges from the tap in the two instances.
+meas tran tap_up_avg avg i(xup.vtap) from=$&start to=$&end >> measures.txt
+meas tran tap_down_avg avg i(xdown.vtap) from=$&start to=$&end >> measures.txt
+let driver_rest_na = -1e9*(tap_up_avg + tap_down_avg)/2
 echo "driver_rest_na = $&driver_rest_na"
 
 * clock supply in run

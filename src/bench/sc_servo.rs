@@ -229,7 +229,7 @@ pub fn figures(printed: &Printed, period: f64, nets: usize) -> Result<Vec<(&'sta
         ("windup_start_v", start),
         ("windup_mv", windup("windup_mv")?),
         ("windup_blocked_us", windup("windup_blocked_us")?),
-        ("lowest_v", windup("windup_lowest_v")?.min(shift("shift_lowest_v")?)),
+        ("lowest_v", [windup("windup_lowest_v")?, windup("windup_entry_lowest_v")?, shift("shift_lowest_v")?].into_iter().fold(f64::INFINITY, f64::min)),
         ("vrefi_shift_mv", vrefi_shift * 1e3),
         ("hold_entry_lowest_v", entry_lowest),
         ("hold_entry_vrefi_mv", (entry("entry_vrefi_before_v")? - entry("entry_vrefi_low_v")?) * 1e3),
@@ -380,7 +380,7 @@ mod tests {
                 ("a2_error_mv", 0.9),
                 ("driver_rest_na", 2.0),
             ]),
-            windup: figures(&[("windup_mv", 25.0), ("windup_start_v", 1.74), ("windup_blocked_us", 80.0), ("windup_lowest_v", -0.1), ("windup_nets_read", NETS as f64)]),
+            windup: figures(&[("windup_mv", 25.0), ("windup_start_v", 1.74), ("windup_blocked_us", 80.0), ("windup_lowest_v", -0.1), ("windup_entry_lowest_v", -0.15), ("windup_nets_read", NETS as f64)]),
             entry: figures(&[
                 ("entry_v9_v", 0.99),
                 ("entry_vrefi_before_v", 0.2),
@@ -446,6 +446,14 @@ mod tests {
             .unwrap()["lowest_v"]
         };
         assert_eq!((lowest(-0.1, -0.2), lowest(-0.2, -0.1)), (-0.2, -0.2));
+        // and through the entry from the ceiling, which the windup deck reads too
+        let through_entry = |level: f64| {
+            with(|values| {
+                values.windup.insert("windup_entry_lowest_v".into(), level);
+            })
+            .unwrap()["lowest_v"]
+        };
+        assert_eq!((through_entry(-0.25), through_entry(-0.05)), (-0.25, -0.2));
         // lowest of vrefi_raw and ci on entry
         let entry = |raw: f64, ci: f64| {
             with(|values| {
