@@ -78,8 +78,8 @@ echo "a2_error_mv = $&a2_error_mv"
 
 * The driver's current at rest returns through the string tap. The transfers draw
 * equal and opposite charges from the tap in the two instances.
-meas tran tap_up_avg avg i(xup.vtap) from=$&start to=$&end >> measures.txt
-meas tran tap_down_avg avg i(xdown.vtap) from=$&start to=$&end >> measures.txt
+meas tran tap_up_avg avg i(v.xup.vtap) from=$&start to=$&end >> measures.txt
+meas tran tap_down_avg avg i(v.xdown.vtap) from=$&start to=$&end >> measures.txt
 let driver_rest_na = -1e9*(tap_up_avg + tap_down_avg)/2
 echo "driver_rest_na = $&driver_rest_na"
 

@@ -263,3 +263,35 @@ With the amplifiers and ``sc_servo`` built, a further review read the requiremen
      - medium
      - The ``above`` comparator has a pair of three fingers on ``out`` against two on vcm and a latch load, so it rises at 35.0, 31.4 and 37.1 mV and falls at 20.9, 18.8 and 23.1 mV above vcm (tt, slow_cold, fast_hot, ``python3 doc/handcalc/sc_servo_thresholds.py`` on the extracted cell on 2026-12-23 at commit 1853ba8). The tracks of ``above`` and ``pass`` never run beside v9 or ``ai``, and ``ci`` has no track.
      - The new row ``sc_servo_signal`` (figure ``sc_servo.signal_error_pct``, at most 5 %): v9's 16 kHz component with a 1 mV, 16 kHz sine on ``out``, against the ideal integrator built from the bench's own Req and C6, which reads 1.65, 1.95 and 1.38 % with ``above`` changing state 0 times in each record (``signoff run signoff/ambient_tia.toml -v`` on 2026-12-23 at commit 1853ba8). The ideal carries no half-period delay. Each sample is moved into C6 right after it is taken, and the measured component lags the undelayed ideal by only 47 to 84 ns, while an ideal delayed by 1 µs would read 9.5 to 9.7 % off a circuit that works (design note, sc_servo, Testbench). The same holds for the servo admittance that the plan's trim bench adds (the second review's case), which the pending row ``legar:run_mode_transimpedance`` now records. Not built yet: the tran bench of the block.
+
+Review of the repaired servo
+----------------------------
+
+The repair of ``sc_servo`` for B5 and B6 added a driver on ``vrefi_raw``, changed the ``above`` comparator, reordered the NAND inputs of the clock generator with 0.5 µm gates, and added the row ``sc_servo_signal`` with an ideal that has no half-period delay. One fresh reviewer read the requirements, the plan and its reviews and the cell at commit 1853ba8, ran the sc_servo bench on the extracted cell at the three corners (``signoff sim``) and decks of its own on the extracted and schematic netlists, and reported three faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - V1
+     - The plan gives the servo path a half-period delay at 16 kHz (the second review's case, −0.0096 − j0.0953 µS at tt). The sample fixed when φ1e falls is moved into C6 at the start of φ2, so the sampled integrator's lead of T/2 and the staircase's lag of T/2 cancel, and only the time from sample to step is left (58, 84 and 47 ns at tt, slow_cold and fast_hot on the bench). At tt the servo admittance is then −0.0006 − j0.0957 µS, and a block trimmed to 1.000 MΩ in hold reads 1.035 MΩ in run rather than the plan's 1.044 MΩ. A calibration that adds the delayed admittance would leave the run-mode transimpedance near 0.99 MΩ, and the planned check against the tran bench within 1 % would fail at fast_hot (1.12 %) on that error alone. The figures are the reviewer's calculation with the hold-mode susceptance of tt at every corner, not a block simulation.
+     - medium
+     - The row ``sc_servo_signal`` compares with the undelayed ideal. The trim bench, when it is built, adds 1/(jω·Req·C6·R3) with the delay that the bench measures (``signal_delay_ns``), and the calibration's unit tests use that admittance.
+     - The row ``sc_servo_signal`` at every corner. Not built yet: the trim bench and the calibration (pending row ``legar:run_mode_transimpedance``, which records the finding).
+   * - V2
+     - The note asked for a hold of at least 0.6 ms after an entry with light. The bench read vrefi back within 0.5 mV after 564, 601 and 615 µs, so the rule failed at slow_cold and fast_hot, and no row held it. The bench's filters were also ideal at every corner. With the plan's res_xhigh_po and MIM at slow_cold (13.65 MΩ and 22.3 pF) the entry from the ceiling read 776 µs on the extracted cell, and 660 µs with a 91 kΩ string tap and ``in`` falling to −0.5 V.
+     - low
+     - The string taps and filters of the bench are the kit's res_xhigh_po (with the stand-in) and MIM, sized for the plan's values at tt, so they move with the corner. The entry record is 1.3 ms long, the design note asks for the plan's 1 ms, and the row ``sc_servo_hold_recovery`` holds the recovery to it.
+     - The row ``sc_servo_hold_recovery`` (at most 1000 µs) at every corner.
+   * - V3
+     - The design note's figures at commit 1853ba8 were from the build with 1.5 µm gates (non-overlap 38.8, 57.8 and 30.0 ns where the bench reads 11.56, 17.82 and 8.67 ns).
+     - low
+     - Commit 7b828c3 renewed the figures from the merged run at 1853ba8, and they were renewed again after the changes for V2.
+     - Reading the design note against the run it names.
+
+The reviewer found no fault in the driver's rest current (a hand estimate from the kit's mismatch term for nfet_01v8_lvt puts 3σ at about 3.9 nA at fast_hot against the 7.5 nA row), in the driver during run (C5's transfers and the signal move ``vrefi_raw`` by tens of µV), in the entry at slow_cold with a 91 kΩ tap (``ci`` at −0.119 V), in the anti-windup between the two thresholds of ``above`` (a pinned integrator stops by itself with ``ai`` about (out − vcm) below ``vrefi_raw``), in the thresholds of ``above`` in run (34.1 and 36.4 mV at tt and fast_hot) or against signal, ripple and offset (a 3σ rising threshold of 18.7 mV at slow_cold against ``out`` within about 6.2 mV of vcm), in ``pinned`` asserting in hold (harmless, because φ2 is held off) or in the leakage into ``ai`` (below 0.3 pA). On the entry from the ceiling it read ``g1_1`` at −0.24 to −0.26 V at reltol 1e-4 and 1e-5 and down to −0.32 V at 1e-3, so the windup deck now also reads every net through such an entry at 1e-4 for the row ``sc_servo_lowest``. It did not simulate power-up in hold, run no mismatch sample, no crossing and nothing at block level, and did not measure the falling threshold of ``above`` in run.
