@@ -1344,10 +1344,11 @@ the filtered vrefi, so that node sees no gate capacitance.
 
 The filtered vrefi still dips on entry, by 5 to 9 mV, because ``vrefi_raw`` sits below
 ground for several microseconds and draws on the filter, and it recovers through its
-200 µs filter. It is back
-within 0.5 mV of its level before the entry 460 to 615 µs after ``rst`` rises (see
-Figures after extraction). Hold must therefore last at least 0.65 ms before release
-whenever ``rst`` was raised with light.
+filter, whose time constant is 200 µs at tt and 1.5 times that at slow_cold. It is back
+within 0.5 mV of its level before the entry 447 to 826 µs after ``rst`` rises (see
+Figures after extraction). Hold must therefore last at least 1 ms, the plan's figure,
+before release whenever ``rst`` was raised with light, and the row
+``sc_servo_hold_recovery`` holds the recovery to that.
 
 The anti-windup stops the φ2 transfer while A2 is pinned and ``out`` sits above
 ``vcm``. A2 is pinned when it can no longer hold its inverting input at vrefi, which
@@ -1575,7 +1576,10 @@ Testbench
 ``legar bench sc_servo`` runs six decks one after another at each corner, on the
 extracted cell with A2 inside it. The references come from PTAT sources through the
 plan's impedances: ``vrefi_raw`` a string tap of 67 kΩ with 10 pF, ``vcm`` 300 kΩ with
-10 pF, ``vrefi`` and ``vhold`` each through 10 MΩ into 20 pF. R3 runs from v9 to a stiff
+10 pF, ``vrefi`` and ``vhold`` each through 10 MΩ into 20 pF. These are the kit's
+res_xhigh_po (with the stand-in) and cap_mim_m3_1, sized for those values at tt in
+``benches/sc_servo_bench.spice``, because in the block they will be such devices and
+move with the corner. At slow_cold the vrefi filter is 13.7 MΩ into 22 pF. R3 runs from v9 to a stiff
 source at vrefi's level, which stands for the summing node that A1 holds. ``out`` is a
 source clamped to vdd.
 
@@ -1589,9 +1593,11 @@ sc_servo_static   C5 with φ1 held and C6 in hold, each as the charge through an
 sc_servo_run      two instances on one clock, ``out`` 10 mV above and below vcm, held and
                   released, then 100 periods: v9 in hold, its step at release, the slopes of
                   C6's voltage, the phases, the clock supply and the driver's rest current
-sc_servo_windup   v9 at A2's ceiling and ``out`` 0.5 V above vcm for 100 periods
+sc_servo_windup   v9 at A2's ceiling and ``out`` 0.5 V above vcm for 100 periods, and a
+                  second instance that enters hold from there after five periods, for the
+                  lowest level of the cell's nets at reltol 1e-4
 sc_servo_entry    ``rst`` rising with v9 at 1 V and, in a second instance, at A2's ceiling,
-                  then 400 periods of hold for the filtered vrefi to recover
+                  then 650 periods of hold for the filtered vrefi to recover
 sc_servo_shift    1 ms with ``out`` 1 V above vcm, released from hold
 sc_servo_signal   two instances at the offset that the run deck measured, released from
                   hold, one with a 1 mV, 16 kHz sine on ``out``; v9's 16 kHz component of
@@ -1602,8 +1608,8 @@ sc_servo_signal   two instances at the offset that the run deck measured, releas
 From the two slopes, Req = 20 mV/((s_up − s_down)·C6), the offset at ``out`` is
 −10 mV·(s_up + s_down)/(s_up − s_down), and the corner is R4/(R3·2π·Req·C6) with R4
 trimmed to 1 MΩ and R3 read in the deck. The bench compares each of the sizer's
-predictions with its figure at the same corner. The driver's rest current is the lift of
-``vrefi_raw`` above its source over the 67 kΩ tap, averaged over both instances, whose
+predictions with its figure at the same corner. The driver's rest current is the
+current that returns through the string tap, averaged over both instances, whose
 transfers draw equal and opposite charges from the tap.
 
 The signal deck's figure is held against the ideal integrator −jA/(jω·Req·C6), with A
@@ -1614,9 +1620,9 @@ no delay, because the half period that the hold adds is taken back by the sum, w
 counts each sample for the half period that follows it as well. The half-period delay
 that the plan attaches to the ideal (Legar architecture, Modes) therefore does not apply
 here. The bench prints the lag of the measured component behind the undelayed ideal as a
-time, which is the non-overlap and A2's settling (47 to 84 ns with the 0.5 µm gates,
+time, which is the non-overlap and A2's settling (25 to 112 ns with the 0.5 µm gates,
 118 to 254 ns with the 1.5 µm gates before). Against an ideal delayed by half a period
-(1 µs) the same records read 9.5 to 9.7 % off. The
+(1 µs) the records of the run at 1853ba8 read 9.5 to 9.7 % off. The
 deck runs at reltol 1e-4, which read v9's component within 0.2 % of reltol 1e-5 at tt on
 the schematic, at half the time.
 
@@ -1624,58 +1630,70 @@ Figures after extraction
 ------------------------
 
 These are from ``signoff run signoff/ambient_tia.toml -v`` on 2026-12-23 at commit
-1853ba8 (the driver, the quiet comparator and the 0.5 µm gates), which took 7 min 50 s
-of wall time. The sc_servo bench took 6 min 44 s at tt, 7 min 27 s at slow_cold and
-6 min 20 s at fast_hot on one thread each, the three corners side by side. Of that the
-signal deck took 99 to 126 s and the entry deck 65 to 66 s.
+dd2fa23 (the driver, the quiet comparator, the 0.5 µm gates and the bench's string taps
+and filters as kit devices), which took 8 min 46 s of wall time. The sc_servo bench took
+7 min 34 s at tt, 8 min 24 s at slow_cold and 7 min 18 s at fast_hot on one thread each,
+the three corners side by side. Of that the entry deck took about 100 s and the signal
+deck about 100 s.
 
 ======================================  ========  ==========  ==========  =================
 figure                                  tt        slow_cold   fast_hot    row
 ======================================  ========  ==========  ==========  =================
 C5 (fF)                                 37.46     43.22       32.26
 C6 (pF)                                 47.49     53.03       42.24
-Req (MΩ)                                54.69     47.34       63.72
-Req over T/C5                           1.024     1.023       1.028       0.95 to 1.05
-corner (Hz)                             1532      1164        1986        1000 to 2200
-offset at out (mV)                      0.22      0.84        −0.74       −5 to 5
-A2's input error (mV)                   0.12      −0.63       1.05
+Req (MΩ)                                54.69     47.37       63.70
+Req over T/C5                           1.024     1.024       1.027       0.95 to 1.05
+corner (Hz)                             1532      1163        1986        1000 to 2200
+offset at out (mV)                      0.21      0.86        −0.78       −5 to 5
+A2's input error (mV)                   0.12      −0.63       1.06
 v9 in hold less vhold (mV)              0.12      −0.63       1.20        −10 to 10
-v9 step at release (mV)                 0.18      −0.58       1.11        −5 to 5
-ai below vrefi in windup (mV)           26.9      24.2        28.4        at most 32
-φ2 held off in windup (µs)              66        84          44          at least 10
-lowest node (V)                         −0.198    −0.251      −0.165      at least −0.3
-vrefi move over 1 ms (mV)               1.39      1.63        1.15        at most 2
-hold entry from 1 V, lowest (V)         −0.076    −0.067      −0.088
-hold entry from ceiling, lowest (V)     −0.113    −0.098      −0.130      at least −0.3
-vrefi dip, from 1 V (mV)                6.00      7.20        5.21
-vrefi dip, from the ceiling (mV)        7.83      9.18        6.61
-vrefi back within 0.5 mV (µs)           564       601         615
+v9 step at release (mV)                 0.17      −0.59       1.11        −5 to 5
+ai below vrefi in windup (mV)           26.9      24.0        28.4        at most 32
+φ2 held off in windup (µs)              64        86          44          at least 10
+lowest node (V)                         −0.211    −0.252      −0.181      at least −0.3
+vrefi move over 1 ms (mV)               1.38      2.06        0.90        at most 2
+hold entry from 1 V, lowest (V)         −0.076    −0.071      −0.084
+hold entry from ceiling, lowest (V)     −0.113    −0.100      −0.127      at least −0.3
+vrefi dip, from 1 V (mV)                5.87      5.18        6.37
+vrefi dip, from the ceiling (mV)        7.66      6.43        8.58
+vrefi back within 0.5 mV (µs)           575       826         447         at most 1000
 driver at rest (nA)                     1.68      0.89        3.00        at most 7.5
-v9 at 16 kHz (µV)                       3.889     4.032       3.744
-ideal integrator (µV)                   3.830     3.962       3.696
-v9 against the ideal (%)                1.65      1.95        1.38        at most 5
-lag behind the ideal (ns)               58        84          47
+v9 at 16 kHz (µV)                       3.887     4.020       3.749
+ideal integrator (µV)                   3.830     3.960       3.697
+v9 against the ideal (%)                1.63      1.90        1.43        at most 5
+lag behind the ideal (ns)               62        112         25
 changes of ``above`` in the record      0         0           0
-non-overlap (ns)                        11.56     17.82       8.67        at least 1
-early lead (ns)                         5.85      9.15        4.38
-clock and comparator supply (µA)        1.87      (1.36)      (2.62)      at most 4 at tt
+non-overlap (ns)                        11.55     17.82       8.67        at least 1
+early lead (ns)                         5.85      9.15        4.39
+clock and comparator supply (µA)        1.86      (1.36)      (2.62)      at most 4 at tt
 switch RC (ns)                          0.348     0.562       0.237
 ======================================  ========  ==========  ==========  =================
 
-The lowest node is ``q2``, an inverter output of the clock generator, at every corner.
-The recovery time is the longer of the two entries, the one from the ceiling at tt and
-slow_cold (501 and 460 µs from 1 V) and the one from 1 V at fast_hot (524 µs from the
-ceiling). Before the driver, the hold entry from 1 V read −0.357, −0.247 and −0.337 V,
-and the lowest node, then inside a NAND stack, −0.277, −0.336 and −0.238 V.
+The lowest node is ``q2``, an inverter output of the clock generator, in run at every
+corner, and ``g1_1``, inside the phase-1 NAND's stack, through the entry from the ceiling
+at tt and fast_hot (−0.211 and −0.181 V). The recovery time is the longer of the two
+entries, the one from the ceiling at tt and slow_cold (510 and 634 µs from 1 V) and the
+one from 1 V at fast_hot (392 µs from the ceiling). Before the driver, the hold entry
+from 1 V read −0.357, −0.247 and −0.337 V, and the lowest node, then inside a NAND
+stack, −0.277, −0.336 and −0.238 V.
+
+One row misses and stands in ``signoff/pending``. The filtered vrefi moves 2.06 mV at
+slow_cold over 1 ms with ``out`` 1 V above vcm, against 2 mV. Each φ1 pushes
+C5·(out − vcm), 43 fC at slow_cold, into ``vrefi_raw``, which is about 21.6 nA into the
+string tap. Drawn as res_xhigh_po the tap is 91 kΩ at slow_cold, so ``vrefi_raw`` and
+with it the filtered vrefi rise by about 2 mV. With the tap as an ideal 67 kΩ the same
+row read 1.63 mV (the run at 1853ba8). The driver only sources current, so the load
+cannot be taken off in the servo. The bias block's ``vrefi_raw`` tap must stay below
+about 88 kΩ at slow_cold (64 kΩ at tt), or be buffered.
 
 ======================================  ========  ==========  ==========  ============
 sizer against the bench                 tt        slow_cold   fast_hot    tolerance
 ======================================  ========  ==========  ==========  ============
-Req, predicted over measured            1.057     1.048       1.067       0.9 to 1.1
-corner, predicted over measured         0.988     0.992       0.985       0.85 to 1.15
-offset, predicted less measured         −0.22     −0.84       0.74        −2 to 2 mV
+Req, predicted over measured            1.057     1.048       1.068       0.9 to 1.1
+corner, predicted over measured         0.988     0.993       0.984       0.85 to 1.15
+offset, predicted less measured         −0.21     −0.86       0.78        −2 to 2 mV
 switch RC, predicted over measured      1.275     1.288       1.270       0.5 to 2
-non-overlap, predicted over measured    0.999     0.975       1.073       0.5 to 2
+non-overlap, predicted over measured    1.000     0.975       1.073       0.5 to 2
 ======================================  ========  ==========  ==========  ============
 
 Req, the corner and the offset hold. Req reads 5 to 7 % under the sizer's, because the
@@ -1683,7 +1701,7 @@ extractor adds its met4-over-met3 term over C5's capm to the MIM device, as it d
 C6's. The corner holds within 1.7 %, because the same term raises C6 and the corner
 follows Req·C6. Req over T/C5 stays within 3 % of 1, so the parasitics of the plates do
 not set Req. The offset is A2's input error plus up to 1.8 mV of charge that the
-first-order balance leaves (0.10, 1.47 and −1.80 mV).
+first-order balance leaves (0.09, 1.48 and −1.84 mV).
 
 The non-overlap and the switch RC hold. The sizer's non-overlap is within 3 % of the
 bench at tt and slow_cold and 7 % at fast_hot. The non-overlap is 8.67 ns or more, far

@@ -287,7 +287,7 @@ The repair of ``sc_servo`` for B5 and B6 added a driver on ``vrefi_raw``, change
      - The note asked for a hold of at least 0.6 ms after an entry with light. The bench read vrefi back within 0.5 mV after 564, 601 and 615 µs, so the rule failed at slow_cold and fast_hot, and no row held it. The bench's filters were also ideal at every corner. With the plan's res_xhigh_po and MIM at slow_cold (13.65 MΩ and 22.3 pF) the entry from the ceiling read 776 µs on the extracted cell, and 660 µs with a 91 kΩ string tap and ``in`` falling to −0.5 V.
      - low
      - The string taps and filters of the bench are the kit's res_xhigh_po (with the stand-in) and MIM, sized for the plan's values at tt, so they move with the corner. The entry record is 1.3 ms long, the design note asks for the plan's 1 ms, and the row ``sc_servo_hold_recovery`` holds the recovery to it.
-     - The row ``sc_servo_hold_recovery`` (at most 1000 µs) at every corner.
+     - The row ``sc_servo_hold_recovery`` (at most 1000 µs) at every corner, which reads 575, 826 and 447 µs at tt, slow_cold and fast_hot (``signoff run signoff/ambient_tia.toml -v`` on 2026-12-23 at commit dd2fa23, extracted). The same change drew the string tap as res_xhigh_po, 91 kΩ at slow_cold, and there the row ``sc_servo_vrefi`` reads 2.06 mV against its 2 mV and stands in the pending list, with the tap impedance that the bias block must keep.
    * - V3
      - The design note's figures at commit 1853ba8 were from the build with 1.5 µm gates (non-overlap 38.8, 57.8 and 30.0 ns where the bench reads 11.56, 17.82 and 8.67 ns).
      - low
