@@ -325,7 +325,7 @@ mod tests {
     fn sc_servo_limits_hold_just_inside_and_fail_just_outside() {
         let base = read(&case("sizing_first_cut.json")).unwrap().sc_servo.sizes;
         type Edit = fn(&mut ScServoSizes);
-        let cases: [(Edit, Edit, &str); 8] = [
+        let cases: [(Edit, Edit, &str); 12] = [
             (|s| s.c5_side = 2.0, |s| s.c5_side = 1.995, "c5_side"),
             (|s| s.c6_side = 100.0, |s| s.c6_side = 100.005, "c6_side"),
             (|s| s.c6_units = 1, |s| s.c6_units = 0, "c6_units = 0"),
@@ -334,23 +334,6 @@ mod tests {
             (|s| s.switch_n.w = 0.42, |s| s.switch_n.w = 0.415, "switch_n.w"),
             (|s| s.gate_p.l = 0.15, |s| s.gate_p.l = 0.145, "gate_p.l"),
             (|s| s.c5_side = 4.005, |s| s.c5_side = 4.001, "not on the 5 nm grid"),
-        ];
-        for (inside, outside, words) in cases {
-            let mut sizes = base.clone();
-            inside(&mut sizes);
-            assert!(check_sc_servo(&sizes).is_ok(), "{words} inside: {:?}", check_sc_servo(&sizes));
-            let mut sizes = base.clone();
-            outside(&mut sizes);
-            let error = check_sc_servo(&sizes).unwrap_err();
-            assert!(error.contains(words), "{words} outside: {error}");
-        }
-    }
-
-    #[test]
-    fn hold_switch_and_driver_limits_hold_just_inside_and_fail_just_outside() {
-        let base = read(&case("sizing_first_cut.json")).unwrap().sc_servo.sizes;
-        type Edit = fn(&mut ScServoSizes);
-        let cases: [(Edit, Edit, &str); 4] = [
             (|s| s.hold_switch.w = 0.42, |s| s.hold_switch.w = 0.415, "hold_switch.w"),
             (|s| s.driver.fingers = 64, |s| s.driver.fingers = 65, "driver.fingers"),
             (|s| s.driver.l = 100.0, |s| s.driver.l = 100.005, "driver.l"),
