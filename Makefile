@@ -17,7 +17,7 @@ KIT := sky130A
 
 all: signoff
 
-$(LEGAR): Cargo.toml Cargo.lock $(wildcard src/*.rs src/*/*.rs)
+$(LEGAR): Cargo.toml Cargo.lock $(wildcard src/*.rs src/*/*.rs src/*/*/*.rs)
 	@mkdir -p $(@D)
 	cargo build --release --locked -q --message-format=json-render-diagnostics > build/cargo.json
 	@built=$$(sed -n 's/.*"executable":"\([^"]*\/legar\)".*/\1/p' build/cargo.json | tail -n 1); \
