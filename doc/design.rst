@@ -895,6 +895,12 @@ top end of the ladder (fast_hot). At slow_cold the code sits near the bottom, an
 mode brings it closer to the two spare steps there, to 3.4 steps above them. Mismatch
 takes its share out of the spare steps at both ends.
 
+A code holds only near the temperature at which it was chosen, because R4 follows the
+temperature coefficient of res_xhigh_po, which puts it 18 % above the kit's
+temperature-free body at slow_cold and 13 % below at fast_hot (see The res_xhigh_po
+stand-in). The calibration of the plan therefore picks one at each corner, and a code
+chosen at room temperature does not keep the transimpedance within ±3 % cold or hot.
+
 We hold GBW16 at 3.25 MHz or more at fast_hot (row amp_gbw_16k). The row was set from
 the 3.22 MHz at which the hold-mode code reached 61 with the hand-worked factor. With
 the factor from the passives tables the bound is 3.14 MHz, so the row now keeps 3.4 %
